@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was put through a review before any design work. The reviewers had only the requirements and the plan, and each row below is a case they worked through, given with the figure at which the plan fails and the fix now written into the architecture notes. No limit of the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With a 2 : 1 sum of the two output nodes, N(s) has its zeros on the imaginary axis at ±j0.576 (nodes subtracted) or ±j0.997 (nodes added), which is a notch inside the ripple band. Real zeros at ±1 need w5 : w7 = 1 : −2.509. The α7 = 0.337464 of the leap-frog filter paper, Section III, only appears after a mapping to circuit weights.
+     - high
+     - The output is formed as α5·(V5 − V7) − (α5 + α7)·V7 and built from +2 : −5 unit outputs (one OTA on n5, three on n7), which makes eleven filter OTAs. ``lf7 size`` prints τ, α and the circuit weights and checks for a real root pair at ±1 within 0.5 %.
+     - Ideal-gm netlist generated from the structure table, compared with the scipy model at 20 frequencies including 0.576 fc. A unit test on the roots of the netlisted N(s).
+     - open, covered at build step 4 (``lf7 size``, reference and ideal-gm netlist)
+   * - R2
+     - The loss budget had been worked out on ``lp``. On ``out``, loss at nodes 6 and 7 adds an s term to N(s), and a gain of 20 per output gives 5.1 % ripple. With D(s) pre-distorted the ripple is still 2.9 % at a gain of 30 and 4.3 % at 20. Real mirrors with L = 0.5 µm reach a gain of only 5 to 10 per output.
+     - high on SG13G2, medium on SKY130
+     - The OTA targets a gain of 40 per output. ``lf7 size`` pre-distorts τ and the output weights together against the whole H(s) at ``out``, adds a weighted node-6 path where it is needed, and predicts the ``out`` ripple per corner from the extracted OTA figures.
+     - Ideal-gm netlist with VCCS output conductance at gains of 20, 30 and 40, pre-distorted, with the ripple measured at ``out``. The gdr bench at the hot and low-supply corners.
+     - open, covered at build step 6 (filter on SKY130)
+   * - R3
+     - An OTA pole at 20·fc gives 9.8 % ripple and 5.1 dB boost once the code has retuned fc, and the PMOS mirror poles of real devices sit at 10 to 16·fc. The master balances dc gm only, so the loop would settle about 25 % high.
+     - high
+     - An integrator phase error at fc within ±1° (loss lead against pole lag) is an OTA target. ``lf7 size`` uses the extracted complex gm. The master ratio is calibrated at tt and its spread over corners is reported.
+     - Ideal-gm netlist with a VCCS pole at 20, 50 and 100·fc, retuned by the code search. An OTA bench that prints the phase error at fc.
+     - open, covered at build step 5 (unit OTA on SKY130)
+   * - R4
+     - Dynamic range on ``out`` over the row's band at 125 °C. The output mirror noise alone sets F ≥ 4.4 on SKY130 and F ≥ 7.5 on SG13G2, which gives 46 to 50 dB against the 55 dB of the specification. Reaching 55 dB would take four to eight times the current that the 8 mA row allows.
+     - high
+     - The row is unchanged and stays binding. The OTA noise factor is measured and the attempts to lower it are recorded (degenerated mirrors, higher overdrive, current moved to the input pairs). The master is powered down once the loop settles. After three recorded attempts the row may be marked out of reach with its best figure.
+     - OTA output-noise bench at ss, −40 °C and −10 % supply, compared with the hand bound 1 + 4γ(gm_p + gm_n)/gm. The noise bench on ``out`` at the slow, hot, high-capacitor corner.
+     - open, covered at build step 6 (filter on SKY130)
+   * - R5
+     - On SKY130 the ``pfet_01v8`` threshold magnitude is about 1.1 V at ss and −40 °C. A PMOS diode load then needs 1.73 V from a 1.62 V supply, and PMOS input pairs leave the node common mode near 0.2 V. SG13G2 fits with 70 mV to spare.
+     - high
+     - The input polarity and the output stage are chosen per kit from a headroom table at ``ss_cold_low``. On SKY130 no diode-connected PMOS is placed in the signal path. NMOS signal mirrors, PMOS fixed sources under the CMFB, or a folded input are used instead.
+     - OTA operating-point table with Vds − Vdsat of every device at all nine corners. The OTA THD bench at ``ss_cold_low`` with the full input swing.
+     - open, covered at build step 5 (unit OTA on SKY130)
+   * - R6
+     - The planted C7 fault. With grounded arrays one unit is 1/(2N) of the differential τ7, which is 1.6 to 2.8 % for 18 to 32 units. That gives 1.8 to 2.4 % ripple on the ideal filter, and on a loss-pre-distorted design the fault can even lower the ripple. The master's C_s of 1.5 pF was larger than C7.
+     - high
+     - The unit size is set by matching and area and is not changed to help the catch. Each array is whole units plus one trim unit. C_s is cut to about 0.75 pF. ``lf7 size`` predicts the ripple with the fault in place. If ``spec:gdr`` misses it, the miss is listed and our per-node capacitance check (extracted netlist against ``size.json``) catches the fault.
+     - The fault run on the ideal-gm netlist with the real unit count. Tests of the capacitance check, including a case just past its tolerance.
+     - open, covered at build step 6 (filter on SKY130)
+   * - R7
+     - ``pair`` had a common source only. The degenerated pairs of the OTA need split sources, so a pair drawn from it would short MR1 and MR2 and the code would no longer move fc.
+     - medium
+     - ``pair(sources="split")`` breaks the diffusion at each A/B boundary, and a ``degeneration`` primitive is added. Both are in the primitive sweep.
+     - Split-source and degeneration points in the primitive sweep, DRC and LVS on both kits. LVS of ``lf7_ota``.
+     - covered at build step 1: split-source and degeneration points in the SKY130 primitive sweep, DRC and LVS through signoff
+   * - R8
+     - Python's argparse rejects the user's line ``--temp -40,27,125`` because it reads the value as an option.
+     - medium
+     - The command line accepts lists with negative numbers as typed.
+     - CLI tests that run the seven command lines of the requirements as typed.
+     - covered at build step 1 for the primitive command lines; the negative-number list parser is tested in ``tests/test_cli.py``
+
+Build steps are those of the numbered list in the architecture notes, section Build order.
+
+Second review
+-------------
+
+A second review of the fixed plan found four more cases by reading it. Nothing was simulated for these rows, and their figures are hand calculations from the plan's own numbers. None of the four parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - One common-mode loop per OTA cannot control the two nodes that the OTA drives. If the loop senses all four outputs, the node common-mode pattern +d, −d, −d, +d, +d, −d, −d over n1..n7 is invisible to the loops of g1 to g6. If it senses only the forward pair, no loop senses n1. A mismatch of 2 µA into two outputs of 7.5 µS each (gain 40) moves a node common mode by about 130 mV, while SG13G2 has about 70 mV of headroom at 1.08 V.
+     - high
+     - Each output pair gets its own common-mode loop, which senses the node that the pair drives.
+     - Mismatch run at ``ss_cold_low`` that checks the common mode of every node.
+     - not built yet; rule carried into the part's design and listed in signoff/pending as ``kutla:ota_cmfb_per_pair``
+   * - C2
+     - Offset in the master OTA reads as a gm error. With v_r = 100 mV, a 2 % mismatch in one 75 µA output branch is 1.5 µA, or 5 mV at the input for 0.30 mS. The balance then sets gm 5 % wrong, and fc settles near the edges of the 47.5 to 52.5 MHz window before the code step of about 3 % is added. The ``fc_loop`` bench runs with matched devices only.
+     - medium
+     - The connections of v_r and of the integrator are reversed halfway through each count, so that the offset cancels. The loop bench also runs with the 16 mismatch seeds.
+     - Loop bench for ``fc_loop`` with matched devices and with the 16 mismatch seeds.
+     - not built yet; rule carried into the part's design and listed in signoff/pending as ``kutla:master_offset_chop``
+   * - C3
+     - A reset in manual mode (``tune_en`` = 0, ``code_in`` = 0, then ``rst_n`` released) runs the search while the DAC is held at ``code_in``. Every trial reads gm too low, so the search stores 31, raises ``lock`` and powers the master down. When tuning is enabled later, the code jumps to 31 (about 75 MHz at tt) and no new search is run.
+     - high
+     - While ``tune_en`` is 0 the search is held in reset, with ``lock`` low and the master off. The search starts when ``rst_n`` and ``tune_en`` are both high.
+     - Tuner testbench in Icarus and the loop bench, each run with ``rst_n`` released before ``tune_en`` is asserted and in the reverse order.
+     - not built yet; rule carried into the part's design and listed in signoff/pending as ``kutla:tuner_manual_reset``
+   * - C4
+     - The THD and dynamic-range input level of half the tail current (75 µA) can be read in two ways that are a factor of two apart. One reading is ±75 µA on each of ``inp`` and ``inn``, the other is a differential ``inp`` − ``inn`` of 75 µA peak (±37.5 µA per side). The dr figure differs by 6 dB between the two.
+     - high
+     - The peak is defined once, as a current per side, following the THD measurement in the leap-frog filter paper, Section IV. The OTA output branches are sized for it, and the THD bench prints and checks the ``inp`` and ``inn`` currents separately. The per-side definition is to be fixed when the THD bench is written (build step 6).
+     - THD bench, which prints and checks both input currents, and the noise bench at the same input level.
+     - not built yet; rule carried into the part's design and listed in signoff/pending as ``kutla:thd_input_per_side``

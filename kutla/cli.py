@@ -1,0 +1,167 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from kutla.kits import KIT_NAMES, KitError, get_kit
+
+# Allowed values, printed with any error on that option.
+ALLOWED = {
+    "--kit": f"one of {', '.join(KIT_NAMES)}",
+    "--kind": "nfet or pfet",
+    "--w": "a width in um within the kit's device range",
+    "--l": "a length in um within the kit's device range",
+    "--units": "a whole number from 1 to 64",
+    "--fingers": "a whole number from 1 to 64",
+    "--pattern": "letters A and B, as many of each, such as ABBA",
+    "--dummies": "a whole number from 0 to 8",
+    "--sources": "common or split",
+    "--ring": "p or n",
+    "--width": "an opening width in um from 2 to 200",
+    "--height": "an opening height in um from 2 to 200",
+    "--out": "a folder",
+}
+
+NUMBER_LIST = re.compile(r"^-\d[\d.eE+-]*(,-?\d[\d.eE+-]*)*$")
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        match = re.search(r"argument (--[a-z-]+)", message)
+        if match and match.group(1) in ALLOWED:
+            message = f"{message} (allowed: {ALLOWED[match.group(1)]})"
+        raise UsageError(message)
+
+
+def join_negative_values(argv):
+    """Glue a value that starts with a minus sign to its option, as --temp=-40,27,125.
+
+    argparse reads such a value as an option of its own, so a list typed with a
+    negative first number would otherwise be refused.
+    """
+    joined = []
+    index = 0
+    while index < len(argv):
+        token = argv[index]
+        if (token.startswith("--") and "=" not in token and index + 1 < len(argv)
+                and NUMBER_LIST.match(argv[index + 1])):
+            joined.append(f"{token}={argv[index + 1]}")
+            index += 2
+            continue
+        joined.append(token)
+        index += 1
+    return joined
+
+
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+
+
+def length(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number in um") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number in um")
+    return value
+
+
+def build_parser():
+    parser = Parser(prog="kutla", description="Analog layout primitives and blocks on SKY130 and SG13G2.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    prim = commands.add_parser("prim", help="draw one primitive cell, or the sweep")
+    kinds = prim.add_subparsers(dest="primitive", required=True, parser_class=Parser)
+
+    def common(sub):
+        sub.add_argument("--kit", required=True, choices=KIT_NAMES)
+        sub.add_argument("--out", default=None)
+
+    sub = kinds.add_parser("fet")
+    common(sub)
+    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
+    sub.add_argument("--w", type=length, required=True)
+    sub.add_argument("--l", type=length, required=True)
+    sub.add_argument("--fingers", type=whole, default=1)
+
+    sub = kinds.add_parser("pair")
+    common(sub)
+    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
+    sub.add_argument("--w", type=length, required=True)
+    sub.add_argument("--l", type=length, required=True)
+    sub.add_argument("--units", type=whole, required=True)
+    sub.add_argument("--pattern", required=True)
+    sub.add_argument("--dummies", type=whole, default=0)
+    sub.add_argument("--sources", default="common", choices=("common", "split"))
+
+    sub = kinds.add_parser("degeneration")
+    common(sub)
+    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
+    sub.add_argument("--w", type=length, required=True)
+    sub.add_argument("--l", type=length, required=True)
+    sub.add_argument("--units", type=whole, default=1)
+
+    sub = kinds.add_parser("guardring")
+    common(sub)
+    sub.add_argument("--ring", required=True, choices=("p", "n"))
+    sub.add_argument("--width", type=length, required=True)
+    sub.add_argument("--height", type=length, required=True)
+
+    sub = kinds.add_parser("sweep")
+    common(sub)
+
+    for later in ("lf7", "views"):
+        sub = commands.add_parser(later, help="not built yet")
+        sub.add_argument("rest", nargs=argparse.REMAINDER)
+    return parser
+
+
+def draw(args):
+    from kutla import prim, sweep
+
+    kit = get_kit(args.kit)
+    if args.primitive == "sweep":
+        return sweep.cells(kit)
+    if args.primitive == "fet":
+        return [prim.fet(kit, args.kind, args.w, args.l, args.fingers)]
+    if args.primitive == "pair":
+        if args.dummies < 0:
+            raise KitError(f"--dummies must be a whole number from 0 to 8, not {args.dummies}")
+        return [prim.pair(kit, args.w, args.l, args.units, args.pattern, args.dummies, args.sources, kind=args.kind)]
+    if args.primitive == "degeneration":
+        return [prim.degeneration(kit, args.kind, args.w, args.l, args.units)]
+    return [prim.guardring(kit, args.ring, args.width, args.height)]
+
+
+def main(argv=None):
+    argv = join_negative_values(list(sys.argv[1:] if argv is None else argv))
+    try:
+        args = build_parser().parse_args(argv)
+        if args.command != "prim":
+            print(f"kutla: {args.command} is not built yet (listed in signoff/pending)", file=sys.stderr)
+            return 1
+        cells = draw(args)
+    except (UsageError, KitError) as error:
+        print(f"kutla: error: {error}", file=sys.stderr)
+        return 2
+
+    folder = Path(args.out) if args.out else Path("build") / "prim" / args.kit
+    for cell in cells:
+        gds, spice = cell.write(folder)
+        print(cell.summary())
+        print(f"written  {gds} {spice}")
+    if args.primitive == "sweep":
+        (folder / "sweep.txt").write_text("".join(f"{cell.name}\n" for cell in cells))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,13 @@
+from kutla.kits.base import Kit, KitError, Rule
+
+KIT_NAMES = ("sky130",)
+
+
+def get_kit(name):
+    if name == "sky130":
+        from kutla.kits.sky130 import KIT
+        return KIT
+    raise KitError(f"--kit must be one of {', '.join(KIT_NAMES)}, not '{name}'")
+
+
+__all__ = ["Kit", "KitError", "Rule", "KIT_NAMES", "get_kit"]

@@ -1,0 +1,98 @@
+from kutla.kits.base import Kit, Rule
+
+# LAYERS (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "contact": (66, 44),      # licon1
+    "npc": (95, 20),
+    "nplus": (93, 44),        # nsdm
+    "pplus": (94, 20),        # psdm
+    "local": (67, 20),        # li1
+    "local_via": (67, 44),    # mcon
+    "m1": (68, 20),
+    "via1": (68, 44),
+    "m2": (69, 20),
+}
+
+PIN_LAYERS = {
+    "local": {"pin": (67, 16), "label": (67, 5)},
+    "m1": {"pin": (68, 16), "label": (68, 5)},
+    "m2": {"pin": (69, 16), "label": (69, 5)},
+}
+
+# RULES
+# Values in um from the SkyWater periphery rules as coded in the kit's KLayout deck
+# (libs.tech/klayout/drc/sky130A_mr.drc) and Magic deck (libs.tech/magic/sky130A.tech).
+RULES = [
+    Rule("grid", 0.005, "x.1b"),
+    Rule("diff_width", 0.15, "difftap.1"),
+    Rule("diff_space", 0.27, "difftap.3"),
+    Rule("tap_width", 0.15, "difftap.1"),
+    Rule("nwell_width", 0.84, "nwell.1"),
+    Rule("nwell_space", 1.27, "nwell.2a"),
+    Rule("nwell_enclose_pdiff", 0.18, "difftap.8"),
+    Rule("nwell_enclose_ntap", 0.18, "difftap.10"),
+    Rule("ndiff_space_nwell", 0.34, "difftap.9"),
+    Rule("implant_enclose_diff", 0.125, "nsd.5a"),
+    Rule("implant_width", 0.38, "nsd.2"),
+    Rule("poly_width", 0.15, "poly.1a"),
+    Rule("poly_space", 0.21, "poly.2"),
+    Rule("poly_space_diff", 0.075, "poly.4"),
+    Rule("diff_extend_gate", 0.25, "poly.7"),
+    Rule("poly_extend_gate", 0.13, "poly.8"),
+    Rule("contact_size", 0.17, "licon.1"),
+    Rule("contact_space", 0.17, "licon.2"),
+    Rule("diff_enclose_contact", 0.04, "licon.5a"),
+    Rule("diff_enclose_contact_one", 0.06, "licon.5c"),
+    Rule("tap_enclose_contact_one", 0.12, "licon.7"),
+    Rule("poly_enclose_contact", 0.05, "licon.8"),
+    Rule("poly_enclose_contact_one", 0.08, "licon.8a"),
+    Rule("contact_space_gate", 0.055, "licon.11"),
+    Rule("poly_contact_space_diff", 0.19, "licon.14"),
+    Rule("poly_contact_space_pdiff", 0.235, "licon.9 + psd.5a"),
+    Rule("npc_enclose_poly_contact", 0.1, "licon.15"),
+    Rule("npc_space_diff_contact", 0.09, "licon.4"),
+    Rule("npc_width", 0.27, "npc.1"),
+    Rule("local_width", 0.17, "li.1"),
+    Rule("local_space", 0.17, "li.3"),
+    Rule("local_enclose_contact_one", 0.08, "li.5"),
+    Rule("local_min_area", 0.0561, "li.6"),
+    Rule("local_via_size", 0.17, "ct.1"),
+    Rule("local_via_space", 0.19, "ct.2"),
+    Rule("m1_enclose_local_via", 0.03, "m1.4"),
+    Rule("m1_enclose_local_via_one", 0.06, "m1.5"),
+    Rule("m1_width", 0.14, "m1.1"),
+    Rule("m1_space", 0.14, "m1.2"),
+    Rule("m1_min_area", 0.083, "m1.6"),
+    Rule("via1_size", 0.15, "via.1a"),
+    Rule("via1_space", 0.17, "via.2"),
+    Rule("m1_enclose_via1", 0.055, "via.4a"),
+    Rule("m1_enclose_via1_one", 0.085, "via.5a"),
+    Rule("m2_width", 0.14, "m2.1"),
+    Rule("m2_space", 0.14, "m2.2"),
+    Rule("m2_enclose_via1", 0.055, "m2.4"),
+    Rule("m2_enclose_via1_one", 0.085, "m2.5"),
+    Rule("m2_min_area", 0.0676, "m2.6"),
+    Rule("latchup_tap_distance", 15.0, "LU.2"),
+]
+
+KIT = Kit(
+    name="sky130",
+    signoff_name="sky130",
+    layers=LAYERS,
+    pin_layers=PIN_LAYERS,
+    rules={rule.name: rule for rule in RULES},
+    devices={
+        "nfet": "sky130_fd_pr__nfet_01v8",
+        "pfet": "sky130_fd_pr__pfet_01v8",
+    },
+    # Smallest W of the 1.8 V devices whose model bins cover every L in ngspice
+    # (libs.tech/combined/continuous/models_fet.spice).
+    w_range=(0.42, 100.0),
+    l_range=(0.15, 20.0),
+    vdd=1.8,
+    vdd_range=(1.62, 1.98),
+)

@@ -1,0 +1,70 @@
+import klayout.db as db
+
+from kutla.kits import KitError
+from kutla.prim.cell import Port, Ring
+from kutla.prim.draw import cut_positions, label, polygon, rect
+
+RING_KINDS = ("p", "n")
+
+
+def ring_width(kit):
+    return kit.nm("contact_size") + 2 * kit.nm("tap_enclose_contact_one")
+
+
+def _frame(inner, width):
+    outer = inner.enlarged(width, width)
+    shape = db.Polygon(outer)
+    shape.insert_hole(inner)
+    return shape
+
+
+def _side_cuts(cell, role, inner, width, inset, size, space):
+    """Square cuts along the four sides of a frame, corners on the bottom and top rows."""
+    grid = cell.kit.nm("grid")
+    left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
+    offset = (width - size) // 2 // grid * grid
+    for y in (bottom - width + offset, top + offset):
+        for x in cut_positions(left - width + inset, right + width - inset, size, space, grid):
+            rect(cell, role, x, y, x + size, y + size)
+    clear = space - (width - inset - offset - size) + 10
+    for x in (left - width + offset, right + offset):
+        for y in cut_positions(bottom + max(clear, 0), top - max(clear, 0), size, space, grid):
+            rect(cell, role, x, y, x + size, y + size)
+
+
+def draw_ring(cell, kind, inner, net, group, fill_well=True):
+    """Closed tap ring around the opening `inner` (dbu), contacted and strapped in first metal."""
+    kit = cell.kit
+    if kind not in RING_KINDS:
+        raise KitError(f"ring must be one of {', '.join(RING_KINDS)}, not '{kind}'")
+    width = ring_width(kit)
+    implant = kit.nm("implant_enclose_diff")
+
+    # TAP AND IMPLANT
+    polygon(cell, "tap", _frame(inner, width))
+    implant_inner = inner.enlarged(-implant, -implant)
+    polygon(cell, "pplus" if kind == "p" else "nplus", _frame(implant_inner, width + 2 * implant))
+    if kind == "n" and fill_well:
+        margin = kit.nm("nwell_enclose_ntap") + 20
+        outer = inner.enlarged(width + margin, width + margin)
+        rect(cell, "nwell", outer.left, outer.bottom, outer.right, outer.top)
+
+    # CONTACTS, LOCAL INTERCONNECT, FIRST METAL
+    size, space = kit.nm("contact_size"), kit.nm("contact_space")
+    _side_cuts(cell, "contact", inner, width, kit.nm("tap_enclose_contact_one"), size, space)
+    strap = kit.nm("contact_size") + 2 * kit.nm("local_enclose_contact_one")
+    trim = (width - strap) // 2
+    strap_inner = inner.enlarged(trim, trim)
+    if "local" in kit.layers:
+        polygon(cell, "local", _frame(strap_inner, strap))
+        via = kit.nm("local_via_size")
+        _side_cuts(cell, "local_via", inner, width, trim + kit.nm("m1_enclose_local_via_one"), via, kit.nm("local_via_space"))
+    polygon(cell, "m1", _frame(strap_inner, strap))
+
+    # PORT
+    x_mid = (inner.left + inner.right) // 2 // 5 * 5
+    pin = db.Box(x_mid - strap, inner.bottom - width + trim, x_mid + strap, inner.bottom - trim)
+    label(cell, "m1", pin, net)
+    ring = Ring(kind=kind, net=net, inner=inner, width=width, group=group)
+    cell.rings.append(ring)
+    return ring, Port(net, "m1", pin)

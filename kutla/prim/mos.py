@@ -1,0 +1,381 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from kutla.kits import KitError
+from kutla.prim.cell import Device, Port, new_cell
+from kutla.prim.draw import cuts, label, rect, snap_up, to_dbu, on_grid
+from kutla.prim.guardring import draw_ring
+
+KINDS = ("nfet", "pfet")
+BULK = "b"
+
+
+@dataclass
+class Finger:
+    device: str           # device label such as A, B, M or D (dummy)
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class Island:
+    stripes: list         # net of each source/drain stripe, left to right
+    fingers: list         # one Finger per gate, between stripes k and k+1
+
+
+def check_size(kit, w, l):
+    w_lo, w_hi = kit.w_range
+    l_lo, l_hi = kit.l_range
+    if not (w_lo <= w <= w_hi) or not on_grid(kit, w):
+        raise KitError(f"--w must lie from {w_lo} to {w_hi} um on the {kit.rule('grid')} um grid, not {w}")
+    if not (l_lo <= l <= l_hi) or not on_grid(kit, l):
+        raise KitError(f"--l must lie from {l_lo} to {l_hi} um on the {kit.rule('grid')} um grid, not {l}")
+
+
+def check_kind(kind):
+    if kind not in KINDS:
+        raise KitError(f"--kind must be one of {', '.join(KINDS)}, not '{kind}'")
+
+
+def arrange(sequence, nets):
+    """Split a gate sequence into diffusion islands.
+
+    `nets` maps a device label to (drain, gate, source). Neighbouring gates share
+    a stripe when its net is a drain or source of both, otherwise the diffusion
+    is broken there.
+    """
+    islands = []
+    current = None
+    for index, device in enumerate(sequence):
+        drain, gate, source = nets[device]
+        if current is not None and current.stripes[-1] not in (drain, source):
+            current = None
+        if current is None:
+            following = sequence[index + 1] if index + 1 < len(sequence) else None
+            first = source
+            if following is not None:
+                next_drain, _, next_source = nets[following]
+                if source in (next_drain, next_source):
+                    first = drain
+            current = Island(stripes=[first], fingers=[])
+            islands.append(current)
+        left = current.stripes[-1]
+        right = drain if left == source else source
+        current.fingers.append(Finger(device, drain, gate, source))
+        current.stripes.append(right)
+    return islands
+
+
+class RowGeometry:
+    """Derived pitches of one transistor row, in dbu."""
+
+    @staticmethod
+    def strap_width(kit):
+        return max(kit.nm("via1_size") + 2 * kit.nm("m1_enclose_via1"),
+                   kit.nm("local_via_size") + 2 * kit.nm("m1_enclose_local_via"))
+
+    def __init__(self, kit, w, l):
+        self.w = to_dbu(kit, w)
+        self.l = to_dbu(kit, l)
+        contact = kit.nm("contact_size")
+        self.head = max(self.l, contact + 2 * kit.nm("poly_enclose_contact"))
+        self.sd = snap_up(kit, max(
+            contact + 2 * kit.nm("contact_space_gate"),
+            kit.nm("diff_extend_gate"),
+            kit.nm("poly_space") + self.head - self.l,
+            kit.nm("local_space") + kit.nm("local_width") - self.l,
+            kit.nm("m1_space") + self.strap_width(kit) - self.l,
+        ))
+        self.pitch = self.l + self.sd
+        self.strap = self.strap_width(kit)
+        self.track = kit.nm("via1_size") + 2 * kit.nm("m2_enclose_via1")
+        self.track_pitch = self.track + max(kit.nm("m2_space"), kit.nm("via1_space")) + 100
+        self.gap = kit.nm("diff_space") + 80
+        # gate contact above the diffusion, clear of the source/drain straps
+        self.gate_contact_y = self.w + snap_up(kit, max(
+            kit.nm("poly_contact_space_pdiff"),
+            kit.nm("local_enclose_contact_one") + kit.nm("local_space") + kit.nm("local_enclose_contact_one") + 20,
+        ))
+
+
+def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None):
+    """Draw islands of fingers in one row, with stripes taken down to bottom
+    tracks and gates up to top tracks, in second metal; returns the ports."""
+    kit = cell.kit
+    geo = RowGeometry(kit, w, l)
+    model = kit.model(kind)
+    contact = kit.nm("contact_size")
+    via = kit.nm("via1_size")
+    local_via = kit.nm("local_via_size")
+    grid = kit.nm("grid")
+
+    # X POSITIONS
+    stripe_x = []         # per island, left edge of each stripe
+    gate_x = []           # per island, left edge of each gate
+    x = 0
+    for island in islands:
+        xs, gs = [], []
+        for k in range(len(island.fingers)):
+            xs.append(x)
+            gs.append(x + geo.sd)
+            x += geo.pitch
+        xs.append(x)
+        stripe_x.append(xs)
+        gate_x.append(gs)
+        x += geo.sd + geo.gap
+
+    # TRACK Y POSITIONS
+    bottom_top = -600
+    bottom_track = {net: (bottom_top - geo.track - k * geo.track_pitch, bottom_top - k * geo.track_pitch)
+                    for k, net in enumerate(bottom_nets)}
+    top_bottom = geo.gate_contact_y + contact + 600
+    top_track = {net: (top_bottom + k * geo.track_pitch, top_bottom + geo.track + k * geo.track_pitch)
+                 for k, net in enumerate(top_nets)}
+
+    implant = "nplus" if kind == "nfet" else "pplus"
+    enclose_one = kit.nm("diff_enclose_contact_one")
+    li_enclose = kit.nm("local_enclose_contact_one")
+    m1_enclose_one = kit.nm("m1_enclose_local_via_one")
+    via_enclose_one = kit.nm("m1_enclose_via1_one")
+    x_lo, x_hi = None, None
+    npc_lo, npc_hi = None, None
+    devices = []
+    counts = {}
+
+    for island, xs, gs in zip(islands, stripe_x, gate_x):
+        left, right = xs[0], xs[-1] + geo.sd
+        rect(cell, "diff", left, 0, right, geo.w)
+        x_lo = left if x_lo is None else min(x_lo, left)
+        x_hi = right if x_hi is None else max(x_hi, right)
+
+        # SOURCE AND DRAIN STRIPES
+        for net, sx in zip(island.stripes, xs):
+            center = sx + geo.sd // 2
+            half = contact // 2
+            column = db.Box(center - half, enclose_one, center + half, geo.w - enclose_one)
+            ys = _column(kit, column, contact, kit.nm("contact_space"))
+            for box in ys:
+                rect(cell, "contact", box.left, box.bottom, box.right, box.top)
+            via_column = db.Box(center - half, enclose_one, center + half, geo.w - m1_enclose_one)
+            vias = _column(kit, via_column, local_via, kit.nm("local_via_space"))
+            for box in vias:
+                rect(cell, "local_via", box.left, box.bottom, box.right, box.top)
+            rect(cell, "local", center - half, min(ys[0].bottom - li_enclose, vias[0].bottom),
+                 center + half, max(ys[-1].top + li_enclose, vias[-1].top))
+            track_lo, track_hi = bottom_track[net]
+            strap_half = geo.strap // 2
+            rect(cell, "m1", center - strap_half, track_lo - (via_enclose_one - kit.nm("m1_enclose_via1")), center + strap_half, geo.w)
+            _via(cell, center, (track_lo + track_hi) // 2, via)
+
+        # GATES
+        for finger, gx in zip(island.fingers, gs):
+            center = gx + geo.l // 2 // grid * grid
+            yc = geo.gate_contact_y
+            head_half = geo.head // 2
+            rect(cell, "poly", gx, -kit.nm("poly_extend_gate") - 20, gx + geo.l, yc - kit.nm("poly_enclose_contact_one"))
+            rect(cell, "poly", center - head_half, yc - kit.nm("poly_enclose_contact_one"),
+                 center - head_half + geo.head, yc + contact + kit.nm("poly_enclose_contact_one"))
+            half = contact // 2
+            rect(cell, "contact", center - half, yc, center + half, yc + contact)
+            rect(cell, "local", center - half, yc - li_enclose - 20, center + half, yc + contact + li_enclose + 20)
+            rect(cell, "local_via", center - half, yc, center + half, yc + local_via)
+            track_lo, track_hi = top_track[finger.gate]
+            strap_half = geo.strap // 2
+            rect(cell, "m1", center - strap_half, yc - m1_enclose_one, center + strap_half,
+                 track_hi + (via_enclose_one - kit.nm("m1_enclose_via1")))
+            _via(cell, center, (track_lo + track_hi) // 2, via)
+            npc_lo = center - half if npc_lo is None else min(npc_lo, center - half)
+            npc_hi = center + half if npc_hi is None else max(npc_hi, center + half)
+
+            label_ = finger.device
+            counts[label_] = counts.get(label_, 0) + 1
+            devices.append(Device(name=f"{label_}{counts[label_]}", model=model,
+                                  terminals=(finger.drain, finger.gate, finger.source, BULK),
+                                  w=geo.w * kit.dbu, l=geo.l * kit.dbu))
+
+    # NITRIDE POLY CUT OVER GATE CONTACTS
+    if "npc" in kit.layers:
+        enclose = kit.nm("npc_enclose_poly_contact")
+        yc = geo.gate_contact_y
+        rect(cell, "npc", npc_lo - enclose, yc - enclose, npc_hi + enclose, yc + contact + enclose)
+
+    # IMPLANT
+    implant_enclose = kit.nm("implant_enclose_diff")
+    rect(cell, implant, x_lo - implant_enclose, -implant_enclose, x_hi + implant_enclose, geo.w + implant_enclose)
+
+    # TRACKS
+    ports = []
+    track_left, track_right = x_lo - 100, x_hi + 100
+    for nets, tracks in ((bottom_nets, bottom_track), (top_nets, top_track)):
+        for net in nets:
+            lo, hi = tracks[net]
+            box = rect(cell, "m2", track_left, lo, track_right, hi)
+            if net != BULK:
+                ports.append(Port(net, "m2", box))
+                label(cell, "m2", box, net)
+
+    # RING
+    if ring == "auto":
+        ring = "p" if kind == "nfet" else "n"
+    content = cell.top.bbox()
+    margin = 300
+    inner = content.enlarged(margin, margin)
+    if opening is not None:
+        width, height = opening
+        if width < inner.width() or height < inner.height():
+            need = f"{inner.width() * kit.dbu:.2f} x {inner.height() * kit.dbu:.2f}"
+            raise KitError(f"the ring opening must be at least {need} um to hold its device")
+        center = inner.center()
+        inner = db.Box(center.x - width // 2, center.y - height // 2, center.x - width // 2 + width, center.y - height // 2 + height)
+    inner = db.Box(inner.left // 10 * 10, inner.bottom // 10 * 10, -(-inner.right // 10) * 10, -(-inner.top // 10) * 10)
+    ring_info, ring_port = draw_ring(cell, ring, inner, BULK, group=cell.name)
+    ports.append(ring_port)
+    for device in devices:
+        device.group = cell.name
+
+    # BULK TRACKS TO THE RING
+    width = ring_info.width
+    for tracks, nets in ((bottom_track, bottom_nets), (top_track, top_nets)):
+        if BULK in nets:
+            lo, hi = tracks[BULK]
+            rect(cell, "m2", inner.left - width, lo, inner.right + width, hi)
+            for x in (inner.left - width // 2, inner.right + width // 2):
+                _via(cell, x, (lo + hi) // 2, via)
+
+    return devices, ports
+
+
+def _column(kit, box, size, space):
+    """Cuts of one size stacked along a column box."""
+    span = box.top - box.bottom
+    count = max(1, (span - size) // (size + space) + 1)
+    used = count * size + (count - 1) * space
+    grid = kit.nm("grid")
+    start = box.bottom + (span - used) // 2 // grid * grid
+    return [db.Box(box.left, start + k * (size + space), box.right, start + k * (size + space) + size)
+            for k in range(count)]
+
+
+def _via(cell, x, y, size):
+    half = size // 2
+    grid = cell.kit.nm("grid")
+    x0 = (x - half) // grid * grid
+    y0 = (y - half) // grid * grid
+    rect(cell, "via1", x0, y0, x0 + size, y0 + size)
+
+
+def _tag(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+# PRIMITIVES
+
+def fet(kit, kind, w, l, fingers, name=None):
+    check_kind(kind)
+    check_size(kit, w, l)
+    if not isinstance(fingers, int) or not 1 <= fingers <= 64:
+        raise KitError(f"--fingers must be a whole number from 1 to 64, not {fingers}")
+    cell = new_cell(kit, name or f"fet_{kind}_w{_tag(w)}_l{_tag(l)}_f{fingers}")
+    islands = arrange(["M"] * fingers, {"M": ("d", "g", "s")})
+    devices, ports = draw_row(cell, kind, w, l, islands, ["s", "d"], ["g"])
+    cell.devices = devices
+    cell.ports = _ordered(ports, ["d", "g", "s", "b"])
+    return cell
+
+
+PATTERN_LETTERS = set("AB")
+SOURCES = ("common", "split")
+
+
+def pair_sequence(pattern, units):
+    if not pattern or set(pattern) - PATTERN_LETTERS:
+        raise KitError(f"--pattern must hold only the letters A and B, not '{pattern}'")
+    count_a, count_b = pattern.count("A"), pattern.count("B")
+    if count_a != count_b:
+        raise KitError(f"--pattern must hold as many A as B, not '{pattern}'")
+    if not isinstance(units, int) or not 1 <= units <= 64:
+        raise KitError(f"--units must be a whole number from 1 to 64, not {units}")
+    if units % count_a:
+        raise KitError(f"--pattern {pattern} does not fit --units {units}: units must be a multiple of {count_a}")
+    return list(pattern * (units // count_a))
+
+
+def pair(kit, w, l, units, pattern, dummies, sources="common", kind="nfet", name=None):
+    check_kind(kind)
+    check_size(kit, w, l)
+    sequence = pair_sequence(pattern, units)
+    if not isinstance(dummies, int) or not 0 <= dummies <= 8:
+        raise KitError(f"--dummies must be a whole number from 0 to 8, not {dummies}")
+    if sources not in SOURCES:
+        raise KitError(f"--sources must be one of {', '.join(SOURCES)}, not '{sources}'")
+    cell = new_cell(kit, name or f"pair_{kind}_w{_tag(w)}_l{_tag(l)}_u{units}_{pattern.lower()}_d{dummies}_{sources}")
+    if sources == "common":
+        nets = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+        bottom = ["s", "da", "db"]
+        order = ["da", "db", "ga", "gb", "s", "b"]
+    else:
+        nets = {"A": ("da", "ga", "sa"), "B": ("db", "gb", "sb")}
+        bottom = ["sa", "sb", "da", "db"]
+        order = ["da", "db", "ga", "gb", "sa", "sb", "b"]
+    islands = arrange(sequence, nets)
+    top = ["ga", "gb"]
+    if dummies:
+        nets["D"] = (BULK, BULK, BULK)
+        dummy = arrange(["D"] * dummies, nets)
+        islands = dummy + islands + arrange(["D"] * dummies, nets)
+        bottom.append(BULK)
+        top.append(BULK)
+    devices, ports = draw_row(cell, kind, w, l, islands, bottom, top)
+    cell.devices = _renumber(devices)
+    cell.ports = _ordered(ports, order)
+    return cell
+
+
+def guardring(kit, ring, width_um, height_um, name=None):
+    """A guard ring of the given opening holding one minimum device of the kind it suits."""
+    if ring not in ("p", "n"):
+        raise KitError(f"--ring must be one of p, n, not '{ring}'")
+    for value, what in ((width_um, "width"), (height_um, "height")):
+        if not 2.0 <= value <= 200.0 or not on_grid(kit, value):
+            raise KitError(f"--{what} must lie from 2 to 200 um on the {kit.rule('grid')} um grid, not {value}")
+    kind = "nfet" if ring == "p" else "pfet"
+    w, l = kit.w_range[0], kit.l_range[0]
+    cell = new_cell(kit, name or f"ring_{ring}_{_tag(width_um)}x{_tag(height_um)}")
+    islands = arrange(["M"], {"M": ("d", "g", "s")})
+    opening = (to_dbu(kit, width_um), to_dbu(kit, height_um))
+    devices, ports = draw_row(cell, kind, w, l, islands, ["s", "d"], ["g"], ring=ring, opening=opening)
+    cell.devices = devices
+    cell.ports = _ordered(ports, ["d", "g", "s", "b"])
+    return cell
+
+
+def degeneration(kit, kind, w, l, units, name=None):
+    check_kind(kind)
+    check_size(kit, w, l)
+    if not isinstance(units, int) or not 1 <= units <= 64:
+        raise KitError(f"--units must be a whole number from 1 to 64, not {units}")
+    cell = new_cell(kit, name or f"degen_{kind}_w{_tag(w)}_l{_tag(l)}_u{units}")
+    islands = arrange(["R"] * units, {"R": ("sa", "g", "sb")})
+    devices, ports = draw_row(cell, kind, w, l, islands, ["sa", "sb"], ["g"])
+    cell.devices = devices
+    cell.ports = _ordered(ports, ["sa", "sb", "g", "b"])
+    return cell
+
+
+def _renumber(devices):
+    counts = {}
+    for device in devices:
+        letter = device.name.rstrip("0123456789")
+        counts[letter] = counts.get(letter, 0) + 1
+        device.name = f"{letter}{counts[letter]}"
+    return devices
+
+
+def _ordered(ports, order):
+    by_name = {port.name: port for port in ports}
+    missing = [name for name in order if name not in by_name]
+    if missing:
+        raise KitError(f"ports {' '.join(missing)} were not drawn")
+    return [by_name[name] for name in order]

@@ -1,0 +1,36 @@
+from kutla.prim import degeneration, fet, guardring, pair
+
+# SKY130 AND SHARED POINTS
+# Each entry is (primitive, keyword arguments); sizes in um.
+POINTS = [
+    (fet, dict(kind="nfet", w="min", l="min", fingers=1)),
+    (fet, dict(kind="nfet", w="min", l="min", fingers=8)),
+    (fet, dict(kind="nfet", w=12, l=2, fingers=1)),
+    (fet, dict(kind="nfet", w=12, l=2, fingers=8)),
+    (fet, dict(kind="pfet", w="min", l="min", fingers=1)),
+    (fet, dict(kind="pfet", w="min", l="min", fingers=8)),
+    (fet, dict(kind="pfet", w=12, l=2, fingers=1)),
+    (fet, dict(kind="pfet", w=12, l=2, fingers=8)),
+    (pair, dict(w=10, l=0.5, units=8, pattern="ABBA", dummies=2, sources="common")),
+    (pair, dict(w=1, l=0.15, units=4, pattern="ABAB", dummies=0, sources="common")),
+    (pair, dict(w=2, l=0.5, units=4, pattern="AABB", dummies=2, sources="split")),
+    (pair, dict(w=1, l=0.3, units=4, pattern="ABBABAAB", dummies=2, sources="split")),
+    (pair, dict(w=2, l=0.5, units=2, pattern="ABBA", dummies=2, sources="common", kind="pfet")),
+    (degeneration, dict(kind="nfet", w=4, l=1, units=2)),
+    (degeneration, dict(kind="pfet", w=2, l=0.5, units=4)),
+    (guardring, dict(ring="p", width_um=12, height_um=8)),
+    (guardring, dict(ring="n", width_um=12, height_um=8)),
+]
+
+
+def resolve(kit, arguments):
+    values = dict(arguments)
+    if values.get("w") == "min":
+        values["w"] = kit.w_range[0]
+    if values.get("l") == "min":
+        values["l"] = kit.l_range[0]
+    return values
+
+
+def cells(kit):
+    return [primitive(kit, **resolve(kit, arguments)) for primitive, arguments in POINTS]
