@@ -1,0 +1,107 @@
+import argparse
+import subprocess
+import sys
+
+import pytest
+
+from kutla.cli import join_negative_values
+
+USER_PAIR = "kutla prim pair --kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --dummies 2"
+
+
+def run(line, cwd):
+    words = line.split()
+    command = [sys.executable, "-m", "kutla.cli"] + words[1:]
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+
+
+def written(folder):
+    return sorted(path.name for path in folder.rglob("*") if path.is_file())
+
+
+# USER LINE AS TYPED
+
+def test_user_pair_line(tmp_path):
+    result = run(USER_PAIR, tmp_path)
+    assert result.returncode == 0, result.stderr
+    cell = "pair_nfet_w10_l0p5_u8_abba_d2_common"
+    assert written(tmp_path) == [f"{cell}.gds", f"{cell}.spice"]
+    assert (tmp_path / "build" / "prim" / "sky130" / f"{cell}.gds").stat().st_size > 0
+    assert f"cell     {cell}" in result.stdout
+    assert "devices  20" in result.stdout
+    assert "ports    da db ga gb s b" in result.stdout
+    assert "size     " in result.stdout
+
+
+def test_installed_command_runs_user_line(tmp_path):
+    result = subprocess.run(USER_PAIR.split(), cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+# BAD ARGUMENTS
+
+BAD = [
+    ("--kit nokit --w 10 --l 0.5 --units 8 --pattern ABBA", "--kit", "sky130"),
+    ("--kit sky130 --w 0.415 --l 0.5 --units 8 --pattern ABBA", "--w", "0.42"),
+    ("--kit sky130 --w 10 --l 0.145 --units 8 --pattern ABBA", "--l", "0.15"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8 --pattern ABCA", "--pattern", "A and B"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8 --pattern AAAB", "--pattern", "as many A as B"),
+    ("--kit sky130 --w 10 --l 0.5 --units 7 --pattern ABBA", "--units", "multiple of 2"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --dummies -1", "--dummies", "0 to 8"),
+    ("--kit sky130 --w --l 0.5 --units 8 --pattern ABBA", "--w", "allowed"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8", "--pattern", ""),
+    ("--kit sky130 --w ten --l 0.5 --units 8 --pattern ABBA", "--w", "not a number"),
+    ("--kit sky130 --w 10.001 --l 0.5 --units 8 --pattern ABBA", "--w", "grid"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --sources shared", "--sources", "common"),
+]
+
+
+@pytest.mark.parametrize("arguments, option, allowed", BAD)
+def test_bad_argument(tmp_path, arguments, option, allowed):
+    result = run(f"kutla prim pair {arguments}", tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert option in lines[0] and allowed in lines[0]
+    assert written(tmp_path) == []
+
+
+def test_bad_fet_and_ring(tmp_path):
+    for line in ("kutla prim fet --kit sky130 --kind nmos --w 1 --l 0.15",
+                 "kutla prim fet --kit sky130 --w 1 --l 0.15 --fingers 0",
+                 "kutla prim guardring --kit sky130 --ring x --width 10 --height 10",
+                 "kutla prim guardring --kit sky130 --ring p --width 1 --height 10",
+                 "kutla prim degeneration --kit nokit --w 1 --l 1"):
+        result = run(line, tmp_path)
+        assert result.returncode == 2, line
+        assert len(result.stderr.strip().splitlines()) == 1
+    assert written(tmp_path) == []
+
+
+def test_later_commands_say_not_built(tmp_path):
+    result = run("kutla lf7 sim --bench gd,boost --temp -40,27,125 --extracted", tmp_path)
+    assert result.returncode == 1
+    assert "not built yet" in result.stderr
+    assert written(tmp_path) == []
+
+
+# NEGATIVE LISTS
+
+def test_negative_list_is_joined_to_its_option():
+    argv = ["sim", "--temp", "-40,27,125", "--vdd", "0.9,1.0", "--corners", "ss"]
+    assert join_negative_values(argv) == ["sim", "--temp=-40,27,125", "--vdd", "0.9,1.0", "--corners", "ss"]
+
+
+def test_negative_list_parses_as_typed():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--temp")
+    parser.add_argument("--extracted", action="store_true")
+    with pytest.raises(SystemExit):
+        parser.parse_args(["--temp", "-40,27,125"])
+    args = parser.parse_args(join_negative_values(["--temp", "-40,27,125", "--extracted"]))
+    assert args.temp == "-40,27,125" and args.extracted
+
+
+def test_option_after_option_is_not_joined():
+    assert join_negative_values(["--extracted", "--temp", "-40"]) == ["--extracted", "--temp=-40"]
+    assert join_negative_values(["--w", "--l", "0.5"]) == ["--w", "--l", "0.5"]
