@@ -53,6 +53,12 @@ BAD = [
     ("--kit sky130 --w ten --l 0.5 --units 8 --pattern ABBA", "--w", "not a number"),
     ("--kit sky130 --w 10.001 --l 0.5 --units 8 --pattern ABBA", "--w", "grid"),
     ("--kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --sources shared", "--sources", "common"),
+    ("--kit sky130 --w 100.005 --l 0.5 --units 8 --pattern ABBA", "--w", "100"),
+    ("--kit sky130 --w 10 --l 20.005 --units 8 --pattern ABBA", "--l", "20"),
+    ("--kit sky130 --w 10 --l 0.5 --units 65 --pattern AB", "--units", "1 to 64"),
+    ("--kit sky130 --w 10 --l 0.5 --units 0 --pattern AB", "--units", "1 to 64"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --dummies 9", "--dummies", "0 to 8"),
+    ("--kit sky130 --w 10 --l 0.5 --units 8.5 --pattern ABBA", "--units", "whole number"),
 ]
 
 
@@ -69,6 +75,7 @@ def test_bad_argument(tmp_path, arguments, option, allowed):
 def test_bad_fet_and_ring(tmp_path):
     for line in ("kutla prim fet --kit sky130 --kind nmos --w 1 --l 0.15",
                  "kutla prim fet --kit sky130 --w 1 --l 0.15 --fingers 0",
+                 "kutla prim fet --kit sky130 --w 1 --l 0.15 --fingers 65",
                  "kutla prim guardring --kit sky130 --ring x --width 10 --height 10",
                  "kutla prim guardring --kit sky130 --ring p --width 1 --height 10",
                  "kutla prim degeneration --kit nokit --w 1 --l 1"):

@@ -1,0 +1,29 @@
+PYTHON ?= python3
+KITS_BUILT = sky130
+CONFIGS = prims-sky130 lf7-sky130 lf7-sg13g2
+
+.PHONY: all setup build signoff pytest test clean
+
+all: setup build signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+build: setup
+	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
+
+# Every configuration runs even after one fails, so that CI prints all of them.
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	$(PYTHON) -m kutla.pelgrom build/signoff/prims-sky130/report.json || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+pytest: setup
+	$(PYTHON) -m pytest -q
+
+test: pytest signoff
+
+clean:
+	rm -rf build
