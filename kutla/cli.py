@@ -85,29 +85,23 @@ def build_parser():
         sub.add_argument("--kit", required=True, choices=KIT_NAMES)
         sub.add_argument("--out", default=None)
 
-    sub = kinds.add_parser("fet")
-    common(sub)
-    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
-    sub.add_argument("--w", type=length, required=True)
-    sub.add_argument("--l", type=length, required=True)
-    sub.add_argument("--fingers", type=whole, default=1)
+    def device(name):
+        sub = kinds.add_parser(name)
+        common(sub)
+        sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
+        sub.add_argument("--w", type=length, required=True)
+        sub.add_argument("--l", type=length, required=True)
+        return sub
 
-    sub = kinds.add_parser("pair")
-    common(sub)
-    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
-    sub.add_argument("--w", type=length, required=True)
-    sub.add_argument("--l", type=length, required=True)
+    device("fet").add_argument("--fingers", type=whole, default=1)
+
+    sub = device("pair")
     sub.add_argument("--units", type=whole, required=True)
     sub.add_argument("--pattern", required=True)
     sub.add_argument("--dummies", type=whole, default=0)
     sub.add_argument("--sources", default="common", choices=("common", "split"))
 
-    sub = kinds.add_parser("degeneration")
-    common(sub)
-    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
-    sub.add_argument("--w", type=length, required=True)
-    sub.add_argument("--l", type=length, required=True)
-    sub.add_argument("--units", type=whole, default=1)
+    device("degeneration").add_argument("--units", type=whole, default=1)
 
     sub = kinds.add_parser("guardring")
     common(sub)

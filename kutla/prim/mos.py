@@ -272,17 +272,27 @@ def _tag(value):
 
 # PRIMITIVES
 
+def check_count(value, option, low, high):
+    if not isinstance(value, int) or not low <= value <= high:
+        raise KitError(f"{option} must be a whole number from {low} to {high}, not {value}")
+
+
+def _single_row(cell, kind, w, l, count, label, terminals, ports, **options):
+    """Fingers of one device in a row; terminals are its drain, gate and source nets."""
+    drain, gate, source = terminals
+    islands = arrange([label] * count, {label: terminals})
+    devices, drawn = draw_row(cell, kind, w, l, islands, [source, drain], [gate], **options)
+    cell.devices = devices
+    cell.ports = _ordered(drawn, ports)
+    return cell
+
+
 def fet(kit, kind, w, l, fingers, name=None):
     check_kind(kind)
     check_size(kit, w, l)
-    if not isinstance(fingers, int) or not 1 <= fingers <= 64:
-        raise KitError(f"--fingers must be a whole number from 1 to 64, not {fingers}")
+    check_count(fingers, "--fingers", 1, 64)
     cell = new_cell(kit, name or f"fet_{kind}_w{_tag(w)}_l{_tag(l)}_f{fingers}")
-    islands = arrange(["M"] * fingers, {"M": ("d", "g", "s")})
-    devices, ports = draw_row(cell, kind, w, l, islands, ["s", "d"], ["g"])
-    cell.devices = devices
-    cell.ports = _ordered(ports, ["d", "g", "s", "b"])
-    return cell
+    return _single_row(cell, kind, w, l, fingers, "M", ("d", "g", "s"), ["d", "g", "s", "b"])
 
 
 PATTERN_LETTERS = set("AB")
@@ -295,8 +305,7 @@ def pair_sequence(pattern, units):
     count_a, count_b = pattern.count("A"), pattern.count("B")
     if count_a != count_b:
         raise KitError(f"--pattern must hold as many A as B, not '{pattern}'")
-    if not isinstance(units, int) or not 1 <= units <= 64:
-        raise KitError(f"--units must be a whole number from 1 to 64, not {units}")
+    check_count(units, "--units", 1, 64)
     if units % count_a:
         raise KitError(f"--pattern {pattern} does not fit --units {units}: units must be a multiple of {count_a}")
     return list(pattern * (units // count_a))
@@ -306,8 +315,7 @@ def pair(kit, w, l, units, pattern, dummies, sources="common", kind="nfet", name
     check_kind(kind)
     check_size(kit, w, l)
     sequence = pair_sequence(pattern, units)
-    if not isinstance(dummies, int) or not 0 <= dummies <= 8:
-        raise KitError(f"--dummies must be a whole number from 0 to 8, not {dummies}")
+    check_count(dummies, "--dummies", 0, 8)
     if sources not in SOURCES:
         raise KitError(f"--sources must be one of {', '.join(SOURCES)}, not '{sources}'")
     cell = new_cell(kit, name or f"pair_{kind}_w{_tag(w)}_l{_tag(l)}_u{units}_{pattern.lower()}_d{dummies}_{sources}")
@@ -343,25 +351,16 @@ def guardring(kit, ring, width_um, height_um, name=None):
     kind = "nfet" if ring == "p" else "pfet"
     w, l = kit.w_range[0], kit.l_range[0]
     cell = new_cell(kit, name or f"ring_{ring}_{_tag(width_um)}x{_tag(height_um)}")
-    islands = arrange(["M"], {"M": ("d", "g", "s")})
     opening = (to_dbu(kit, width_um), to_dbu(kit, height_um))
-    devices, ports = draw_row(cell, kind, w, l, islands, ["s", "d"], ["g"], ring=ring, opening=opening)
-    cell.devices = devices
-    cell.ports = _ordered(ports, ["d", "g", "s", "b"])
-    return cell
+    return _single_row(cell, kind, w, l, 1, "M", ("d", "g", "s"), ["d", "g", "s", "b"], ring=ring, opening=opening)
 
 
 def degeneration(kit, kind, w, l, units, name=None):
     check_kind(kind)
     check_size(kit, w, l)
-    if not isinstance(units, int) or not 1 <= units <= 64:
-        raise KitError(f"--units must be a whole number from 1 to 64, not {units}")
+    check_count(units, "--units", 1, 64)
     cell = new_cell(kit, name or f"degen_{kind}_w{_tag(w)}_l{_tag(l)}_u{units}")
-    islands = arrange(["R"] * units, {"R": ("sa", "g", "sb")})
-    devices, ports = draw_row(cell, kind, w, l, islands, ["sa", "sb"], ["g"])
-    cell.devices = devices
-    cell.ports = _ordered(ports, ["sa", "sb", "g", "b"])
-    return cell
+    return _single_row(cell, kind, w, l, units, "R", ("sa", "g", "sb"), ["sa", "sb", "g", "b"])
 
 
 def _renumber(devices):
