@@ -62,7 +62,8 @@ def draw_ring(cell, kind, inner, net, group, fill_well=True):
     polygon(cell, "m1", _frame(strap_inner, strap))
 
     # PORT
-    x_mid = (inner.left + inner.right) // 2 // 5 * 5
+    grid = kit.nm("grid")
+    x_mid = (inner.left + inner.right) // 2 // grid * grid
     pin = db.Box(x_mid - strap, inner.bottom - width + trim, x_mid + strap, inner.bottom - trim)
     label(cell, "m1", pin, net)
     ring = Ring(kind=kind, net=net, inner=inner, width=width, group=group)

@@ -189,9 +189,8 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
             npc_lo = center - half if npc_lo is None else min(npc_lo, center - half)
             npc_hi = center + half if npc_hi is None else max(npc_hi, center + half)
 
-            label_ = finger.device
-            counts[label_] = counts.get(label_, 0) + 1
-            devices.append(Device(name=f"{label_}{counts[label_]}", model=model,
+            counts[finger.device] = counts.get(finger.device, 0) + 1
+            devices.append(Device(name=f"{finger.device}{counts[finger.device]}", model=model,
                                   terminals=(finger.drain, finger.gate, finger.source, BULK),
                                   w=geo.w * kit.dbu, l=geo.l * kit.dbu))
 
@@ -229,7 +228,9 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
             raise KitError(f"the ring opening must be at least {need} um to hold its device")
         center = inner.center()
         inner = db.Box(center.x - width // 2, center.y - height // 2, center.x - width // 2 + width, center.y - height // 2 + height)
-    inner = db.Box(inner.left // 10 * 10, inner.bottom // 10 * 10, -(-inner.right // 10) * 10, -(-inner.top // 10) * 10)
+    step = 2 * grid      # keeps the ring's centre line on grid
+    inner = db.Box(inner.left // step * step, inner.bottom // step * step,
+                   -(-inner.right // step) * step, -(-inner.top // step) * step)
     ring_info, ring_port = draw_ring(cell, ring, inner, BULK, group=cell.name)
     ports.append(ring_port)
     for device in devices:

@@ -22,7 +22,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 
 | Configuration | What it judges | Verdict now |
 |---|---|---|
-| `prims-sky130` | the 17 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, and the pair offset bench at three corners and 16 mismatch seeds | PASS |
+| `prims-sky130` | the 17 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, and the pair offset bench at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) and 16 mismatch seeds | PASS |
 | `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
