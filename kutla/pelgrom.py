@@ -11,12 +11,14 @@ import statistics
 import sys
 from pathlib import Path
 
-KIT_FOLDER = "sky130A"
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
-SECTION = "tt_mm"  # the kit's typical corner with MC_MM_SWITCH=1, as signoff loads it for samples
+from kutla.kits import get_kit
+
+KIT = get_kit("sky130")
+LIBRARY = KIT.extra["model_library"]
+SECTION = KIT.extra["mismatch_section"]
 MODELLED = ("delvto", "mulu0")  # threshold shift and mobility factor of the BSIM instance
 
-DEFAULT_MODEL = "sky130_fd_pr__nfet_01v8"
+DEFAULT_MODEL = KIT.model("nfet")
 DEFAULT_ROW = "pair_offset_mc"
 DEFAULT_BENCH = "pair"
 DEFAULT_SIZE = {"w": 10.0, "l": 0.5, "units": 8}
@@ -104,9 +106,9 @@ class Subcircuit:
 @functools.lru_cache(maxsize=None)
 def _kit(kit_root, model):
     """Global parameters of the mismatch section and the subcircuit that defines the model."""
-    library = Path(kit_root, KIT_FOLDER, LIBRARY)
+    library = Path(kit_root, LIBRARY)
     if not library.is_file():
-        raise KitError(f"no {KIT_FOLDER} model library under {kit_root} (looked for {library})")
+        raise KitError(f"no {KIT.name} model library under {kit_root} (looked for {library})")
     params, files = _section_files(library, SECTION)
     found = None
     for path in files:

@@ -95,4 +95,8 @@ KIT = Kit(
     l_range=(0.15, 20.0),
     vdd=1.8,
     vdd_range=(1.62, 1.98),
+    extra={
+        "model_library": "sky130A/libs.tech/combined/sky130.lib.spice",
+        "mismatch_section": "tt_mm",   # typical with MC_MM_SWITCH=1, as signoff loads it for samples
+    },
 )
