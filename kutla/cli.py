@@ -127,8 +127,6 @@ def draw(args):
     if args.primitive == "fet":
         return [prim.fet(kit, args.kind, args.w, args.l, args.fingers)]
     if args.primitive == "pair":
-        if args.dummies < 0:
-            raise KitError(f"--dummies must be a whole number from 0 to 8, not {args.dummies}")
         return [prim.pair(kit, args.w, args.l, args.units, args.pattern, args.dummies, args.sources, kind=args.kind)]
     if args.primitive == "degeneration":
         return [prim.degeneration(kit, args.kind, args.w, args.l, args.units)]

@@ -11,7 +11,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from kutla.kits import get_kit
+from kutla.kits import KitError, get_kit
 
 KIT = get_kit("sky130")
 LIBRARY = KIT.extra["model_library"]
@@ -22,10 +22,6 @@ DEFAULT_MODEL = KIT.model("nfet")
 DEFAULT_ROW = "pair_offset_mc"
 DEFAULT_BENCH = "pair"
 DEFAULT_SIZE = {"w": 10.0, "l": 0.5, "units": 8}
-
-
-class KitError(RuntimeError):
-    pass
 
 
 class ReportError(RuntimeError):

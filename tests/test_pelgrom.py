@@ -139,24 +139,15 @@ def test_small_kit_values():
     assert sigma == pytest.approx(100 * math.hypot(10 * finger.sigma_vt, finger.sigma_beta))
 
 
-def test_missing_kit_parameter():
-    with pytest.raises(pelgrom.KitError, match="sw_mm_vth0_missing"):
-        pelgrom.finger_mismatch(SMALL_KIT, "missing_nfet", 4, 1)
-
-
-def test_mismatch_outside_the_estimate():
-    with pytest.raises(pelgrom.KitError, match="deltox"):
-        pelgrom.finger_mismatch(SMALL_KIT, "tox_nfet", 4, 1)
-
-
-def test_model_without_mismatch():
-    with pytest.raises(pelgrom.KitError, match="no threshold mismatch"):
-        pelgrom.finger_mismatch(SMALL_KIT, "flat_nfet", 4, 1)
-
-
-def test_unknown_model():
-    with pytest.raises(pelgrom.KitError, match="no subcircuit"):
-        pelgrom.finger_mismatch(SMALL_KIT, "absent_nfet", 4, 1)
+@pytest.mark.parametrize("model, message", [
+    ("missing_nfet", "sw_mm_vth0_missing"),
+    ("tox_nfet", "deltox"),
+    ("flat_nfet", "no threshold mismatch"),
+    ("absent_nfet", "no subcircuit"),
+])
+def test_small_kit_refusals(model, message):
+    with pytest.raises(pelgrom.KitError, match=message):
+        pelgrom.finger_mismatch(SMALL_KIT, model, 4, 1)
 
 
 def test_wrong_kit(tmp_path):
