@@ -25,7 +25,7 @@ def test_user_pair_line(tmp_path):
     result = run(USER_PAIR, tmp_path)
     assert result.returncode == 0, result.stderr
     cell = "pair_nfet_w10_l0p5_u8_abba_d2_common"
-    assert written(tmp_path) == [f"{cell}.gds", f"{cell}.spice"]
+    assert written(tmp_path) == [f"{cell}.gds", f"{cell}.rings.json", f"{cell}.spice"]
     assert (tmp_path / "build" / "prim" / "sky130" / f"{cell}.gds").stat().st_size > 0
     assert f"cell     {cell}" in result.stdout
     assert "devices  20" in result.stdout

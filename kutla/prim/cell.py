@@ -1,3 +1,4 @@
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,6 +34,13 @@ class Ring:
 
 
 @dataclass
+class Group:
+    name: str
+    ring: str             # ring kind the generator asked for: p or n
+    gates: list = field(default_factory=list)   # db.Box of every gate (poly over diffusion), dbu
+
+
+@dataclass
 class Cell:
     kit: object
     name: str
@@ -41,6 +49,7 @@ class Cell:
     ports: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
 
     @property
     def port_names(self):
@@ -60,7 +69,17 @@ class Cell:
         spice = folder / f"{self.name}.spice"
         self.layout.write(str(gds))
         spice.write_text(self.spice())
+        (folder / f"{self.name}.rings.json").write_text(self.ring_record())
         return gds, spice
+
+    def ring_record(self):
+        """The device groups that the generator placed inside rings, for the ring check."""
+        dbu = self.layout.dbu
+        groups = [{"name": group.name, "ring": group.ring,
+                   "gates": [[round(value * dbu, 4) for value in (box.left, box.bottom, box.right, box.top)]
+                             for box in group.gates]}
+                  for group in self.groups]
+        return json.dumps({"cell": self.name, "kit": self.kit.name, "groups": groups}) + "\n"
 
     def summary(self):
         width, height = self.size_um()

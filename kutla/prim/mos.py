@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kutla.kits import KitError
-from kutla.prim.cell import Device, Port, new_cell
+from kutla.prim.cell import Device, Group, Port, new_cell
 from kutla.prim.draw import cuts, label, rect, snap_up, to_dbu, on_grid
 from kutla.prim.guardring import draw_ring
 
@@ -142,6 +142,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     x_lo, x_hi = None, None
     npc_lo, npc_hi = None, None
     devices = []
+    gate_boxes = []
     counts = {}
 
     for island, xs, gs in zip(islands, stripe_x, gate_x):
@@ -189,6 +190,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
             npc_lo = center - half if npc_lo is None else min(npc_lo, center - half)
             npc_hi = center + half if npc_hi is None else max(npc_hi, center + half)
 
+            gate_boxes.append(db.Box(gx, 0, gx + geo.l, geo.w))
             counts[finger.device] = counts.get(finger.device, 0) + 1
             devices.append(Device(name=f"{finger.device}{counts[finger.device]}", model=model,
                                   terminals=(finger.drain, finger.gate, finger.source, BULK),
@@ -231,6 +233,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     step = 2 * grid      # keeps the ring's centre line on grid
     inner = db.Box(inner.left // step * step, inner.bottom // step * step,
                    -(-inner.right // step) * step, -(-inner.top // step) * step)
+    cell.groups.append(Group(cell.name, ring, gate_boxes))
     ring_info, ring_port = draw_ring(cell, ring, inner, BULK, group=cell.name)
     ports.append(ring_port)
     for device in devices:
