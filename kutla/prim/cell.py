@@ -50,6 +50,7 @@ class Cell:
     devices: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     groups: list = field(default_factory=list)
+    values: dict = field(default_factory=dict)     # drawn capacitance of each port's capacitor, fF
 
     @property
     def port_names(self):
@@ -70,6 +71,8 @@ class Cell:
         self.layout.write(str(gds))
         spice.write_text(self.spice())
         (folder / f"{self.name}.rings.json").write_text(self.ring_record())
+        if self.values:
+            (folder / f"{self.name}.values.json").write_text(json.dumps(self.values) + "\n")
         return gds, spice
 
     def ring_record(self):
@@ -89,6 +92,7 @@ class Cell:
             f"devices  {len(self.devices)}",
             f"ports    {' '.join(self.port_names)}",
         ]
+        lines += [f"{port:<8} {value:.2f} fF" for port, value in self.values.items()]
         return "\n".join(lines)
 
 
