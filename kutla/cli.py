@@ -16,7 +16,8 @@ ALLOWED = {
     "--pattern": "letters A and B, as many of each, such as ABBA",
     "--dummies": "a whole number from 0 to 8",
     "--sources": "common or split",
-    "--ring": "p or n",
+    "--ring": "p or n (guardring); none, p for nfet or n for pfet (mirror)",
+    "--ratio": "REF:OUT, two whole numbers from 1 to 99, such as 5:6",
     "--width": "an opening width in um from 2 to 200",
     "--height": "an opening height in um from 2 to 200",
     "--out": "a folder",
@@ -103,6 +104,16 @@ def build_parser():
 
     device("degeneration").add_argument("--units", type=whole, default=1)
 
+    sub = kinds.add_parser("mirror")
+    common(sub)
+    sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
+    sub.add_argument("--w", type=length, default=2.0)
+    sub.add_argument("--l", type=length, default=1.0)
+    sub.add_argument("--ratio", required=True)
+    sub.add_argument("--units", type=whole, required=True)
+    sub.add_argument("--ring", default="none", choices=("none", "p", "n"))
+    sub.add_argument("--dummies", type=whole, default=2)
+
     sub = kinds.add_parser("guardring")
     common(sub)
     sub.add_argument("--ring", required=True, choices=("p", "n"))
@@ -130,6 +141,8 @@ def draw(args):
         return [prim.pair(kit, args.w, args.l, args.units, args.pattern, args.dummies, args.sources, kind=args.kind)]
     if args.primitive == "degeneration":
         return [prim.degeneration(kit, args.kind, args.w, args.l, args.units)]
+    if args.primitive == "mirror":
+        return [prim.mirror(kit, args.kind, args.ratio, args.units, args.ring, args.w, args.l, args.dummies)]
     return [prim.guardring(kit, args.ring, args.width, args.height)]
 
 

@@ -1,4 +1,4 @@
-from kutla.prim import degeneration, fet, guardring, pair
+from kutla.prim import degeneration, fet, guardring, mirror, pair
 
 # SKY130 AND SHARED POINTS
 # Each entry is (primitive, keyword arguments); sizes in um.
@@ -20,6 +20,12 @@ POINTS = [
     (degeneration, dict(kind="pfet", w=2, l=0.5, units=4)),
     (guardring, dict(ring="p", width_um=12, height_um=8)),
     (guardring, dict(ring="n", width_um=12, height_um=8)),
+    (mirror, dict(kind="nfet", ratio="1:1", units=4, ring="none")),
+    (mirror, dict(kind="nfet", ratio="1:4", units=5, ring="p")),
+    (mirror, dict(kind="nfet", ratio="5:6", units=11, ring="p")),
+    (mirror, dict(kind="pfet", ratio="1:1", units=4, ring="n")),
+    (mirror, dict(kind="pfet", ratio="1:4", units=10, ring="none")),
+    (mirror, dict(kind="pfet", ratio="5:6", units=11, ring="n")),
 ]
 
 

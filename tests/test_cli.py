@@ -7,6 +7,7 @@ import pytest
 from kutla.cli import join_negative_values
 
 USER_PAIR = "kutla prim pair --kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --dummies 2"
+USER_MIRROR = "kutla prim mirror --kit sg13g2 --ratio 5:6 --units 11 --ring p"
 
 
 def run(line, cwd):
@@ -36,6 +37,23 @@ def test_user_pair_line(tmp_path):
 def test_installed_command_runs_user_line(tmp_path):
     result = subprocess.run(USER_PAIR.split(), cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def test_user_mirror_line_on_sky130(tmp_path):
+    result = run(USER_MIRROR.replace("sg13g2", "sky130"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    cell = "mirror_nfet_w2_l1_r5to6_u11_d2_ringp"
+    assert written(tmp_path) == [f"{cell}.gds", f"{cell}.rings.json", f"{cell}.spice"]
+    assert "devices  15" in result.stdout
+    assert "ports    dref dout s b" in result.stdout
+
+
+def test_user_mirror_line_as_typed_names_the_kits_built(tmp_path):
+    # SG13G2 is not built yet; the line must fail cleanly until it is
+    result = run(USER_MIRROR, tmp_path)
+    assert result.returncode == 2
+    assert "--kit" in result.stderr and "sky130" in result.stderr
+    assert written(tmp_path) == []
 
 
 # BAD ARGUMENTS
@@ -78,7 +96,14 @@ def test_bad_fet_and_ring(tmp_path):
                  "kutla prim fet --kit sky130 --w 1 --l 0.15 --fingers 65",
                  "kutla prim guardring --kit sky130 --ring x --width 10 --height 10",
                  "kutla prim guardring --kit sky130 --ring p --width 1 --height 10",
-                 "kutla prim degeneration --kit nokit --w 1 --l 1"):
+                 "kutla prim degeneration --kit nokit --w 1 --l 1",
+                 "kutla prim mirror --kit sky130 --ratio 5:6 --units 12",
+                 "kutla prim mirror --kit sky130 --ratio 5/6 --units 11",
+                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 2",
+                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --ring n",
+                 "kutla prim mirror --kit sky130 --kind pfet --ratio 1:1 --units 4 --ring p",
+                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --dummies 9",
+                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --w 0.415"):
         result = run(line, tmp_path)
         assert result.returncode == 2, line
         assert len(result.stderr.strip().splitlines()) == 1

@@ -38,6 +38,7 @@ RULES = [
     Rule("ndiff_space_nwell", 0.34, "difftap.9"),
     Rule("implant_enclose_diff", 0.125, "nsd.5a"),
     Rule("implant_width", 0.38, "nsd.2"),
+    Rule("implant_space", 0.38, "nsd.1"),
     Rule("poly_width", 0.15, "poly.1a"),
     Rule("poly_space", 0.21, "poly.2"),
     Rule("poly_space_diff", 0.075, "poly.4"),

@@ -68,6 +68,16 @@ def arrange(sequence, nets):
     return islands
 
 
+@dataclass
+class Row:
+    devices: list
+    ports: list
+    gates: list           # gate boxes, dbu
+    taps: list            # tap column boxes, dbu
+    bottom: dict          # net -> (y_low, y_high) of its bottom track
+    top: dict             # net -> (y_low, y_high) of its top track
+
+
 class RowGeometry:
     """Derived pitches of one transistor row, in dbu."""
 
@@ -100,9 +110,14 @@ class RowGeometry:
         ))
 
 
-def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None):
+def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None, taps=False):
     """Draw islands of fingers in one row, with stripes taken down to bottom
-    tracks and gates up to top tracks, in second metal; returns the ports."""
+    tracks and gates up to top tracks, in second metal; returns the ports.
+
+    `ring` is p, n, auto (the kind that ties the bulk) or None. With `taps`,
+    a tap column at each end of the row ties the bulk apart from any ring.
+    A net on both a bottom and a top track gets a first-metal jumper at the
+    left end of the row (a diode-connected device)."""
     kit = cell.kit
     geo = RowGeometry(kit, w, l)
     model = kit.model(kind)
@@ -153,22 +168,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
 
         # SOURCE AND DRAIN STRIPES
         for net, sx in zip(island.stripes, xs):
-            center = sx + geo.sd // 2
-            half = contact // 2
-            column = db.Box(center - half, enclose_one, center + half, geo.w - enclose_one)
-            ys = _column(kit, column, contact, kit.nm("contact_space"))
-            for box in ys:
-                rect(cell, "contact", box.left, box.bottom, box.right, box.top)
-            via_column = db.Box(center - half, enclose_one, center + half, geo.w - m1_enclose_one)
-            vias = _column(kit, via_column, local_via, kit.nm("local_via_space"))
-            for box in vias:
-                rect(cell, "local_via", box.left, box.bottom, box.right, box.top)
-            rect(cell, "local", center - half, min(ys[0].bottom - li_enclose, vias[0].bottom),
-                 center + half, max(ys[-1].top + li_enclose, vias[-1].top))
-            track_lo, track_hi = bottom_track[net]
-            strap_half = geo.strap // 2
-            rect(cell, "m1", center - strap_half, track_lo - (via_enclose_one - kit.nm("m1_enclose_via1")), center + strap_half, geo.w)
-            _via(cell, center, (track_lo + track_hi) // 2, via)
+            _stripe(cell, geo, sx + geo.sd // 2, bottom_track[net])
 
         # GATES
         for finger, gx in zip(island.fingers, gs):
@@ -206,20 +206,58 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     implant_enclose = kit.nm("implant_enclose_diff")
     rect(cell, implant, x_lo - implant_enclose, -implant_enclose, x_hi + implant_enclose, geo.w + implant_enclose)
 
+    # TAP COLUMNS
+    tap_kind = "p" if kind == "nfet" else "n"
+    tap_width = kit.nm("contact_size") + 2 * kit.nm("tap_enclose_contact_one")
+    tap_boxes = []
+    if taps:
+        for x0 in (x_lo - geo.gap - tap_width, x_hi + geo.gap):
+            box = rect(cell, "tap", x0, 0, x0 + tap_width, geo.w)
+            tap_boxes.append(box)
+            rect(cell, "pplus" if tap_kind == "p" else "nplus", x0 - implant_enclose, -implant_enclose,
+                 x0 + tap_width + implant_enclose, geo.w + implant_enclose)
+            _stripe(cell, geo, x0 + tap_width // 2, bottom_track[BULK])
+        x_lo, x_hi = tap_boxes[0].left, tap_boxes[1].right
+
     # TRACKS
     ports = []
+    jumped = [net for net in top_nets if net in bottom_nets and (net != BULK or ring is None)]
+    jumper_x = x_lo - 100 - geo.track_pitch * len(jumped)
     track_left, track_right = x_lo - 100, x_hi + 100
     for nets, tracks in ((bottom_nets, bottom_track), (top_nets, top_track)):
         for net in nets:
             lo, hi = tracks[net]
-            box = rect(cell, "m2", track_left, lo, track_right, hi)
-            if net != BULK:
+            left = jumper_x - via // 2 - kit.nm("m2_enclose_via1_one") if net in jumped else track_left
+            box = rect(cell, "m2", left, lo, track_right, hi)
+            if net != BULK or taps or ring is None:
                 ports.append(Port(net, "m2", box))
                 label(cell, "m2", box, net)
 
-    # RING
-    if ring == "auto":
-        ring = "p" if kind == "nfet" else "n"
+    # JUMPERS
+    m1_enclose = via_enclose_one - kit.nm("m1_enclose_via1")
+    for index, net in enumerate(jumped):
+        x = jumper_x + index * geo.track_pitch
+        low, high = bottom_track[net], top_track[net]
+        half = geo.strap // 2
+        rect(cell, "m1", x - half, low[0] - m1_enclose, x + half, high[1] + m1_enclose)
+        _via(cell, x, (low[0] + low[1]) // 2, via)
+        _via(cell, x, (high[0] + high[1]) // 2, via)
+
+    row = Row(devices, ports, gate_boxes, tap_boxes, bottom_track, top_track)
+    if ring is None:
+        if kind == "pfet":
+            enclose = max(kit.nm("nwell_enclose_pdiff"), kit.nm("nwell_enclose_ntap"))
+            rect(cell, "nwell", x_lo - enclose, -enclose, x_hi + enclose, geo.w + enclose)
+        return row
+    surround(cell, "p" if ring == "auto" and kind == "nfet" else "n" if ring == "auto" else ring, row, opening)
+    return row
+
+
+def surround(cell, ring, row, opening=None):
+    """Closed ring around everything drawn so far, its devices recorded as one group."""
+    kit = cell.kit
+    grid = kit.nm("grid")
+    implant_enclose = kit.nm("implant_enclose_diff")
     content = cell.top.bbox()
     margin = 300
     inner = content.enlarged(margin, margin)
@@ -230,25 +268,53 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
             raise KitError(f"the ring opening must be at least {need} um to hold its device")
         center = inner.center()
         inner = db.Box(center.x - width // 2, center.y - height // 2, center.x - width // 2 + width, center.y - height // 2 + height)
+    if row.taps:
+        # same-kind implants of tap column and ring must keep their spacing
+        clear = 2 * implant_enclose + kit.nm("implant_space")
+        inner += db.Box(row.taps[0].left, row.taps[0].bottom, row.taps[-1].right, row.taps[-1].top).enlarged(clear, clear)
     step = 2 * grid      # keeps the ring's centre line on grid
     inner = db.Box(inner.left // step * step, inner.bottom // step * step,
                    -(-inner.right // step) * step, -(-inner.top // step) * step)
-    cell.groups.append(Group(cell.name, ring, gate_boxes))
+    cell.groups.append(Group(cell.name, ring, row.gates))
     ring_info, ring_port = draw_ring(cell, ring, inner, BULK, group=cell.name)
-    ports.append(ring_port)
-    for device in devices:
+    if not any(port.name == BULK for port in row.ports):
+        row.ports.append(ring_port)
+    for device in row.devices:
         device.group = cell.name
 
     # BULK TRACKS TO THE RING
     width = ring_info.width
-    for tracks, nets in ((bottom_track, bottom_nets), (top_track, top_nets)):
-        if BULK in nets:
+    for tracks in (row.bottom, row.top):
+        if BULK in tracks:
             lo, hi = tracks[BULK]
             rect(cell, "m2", inner.left - width, lo, inner.right + width, hi)
             for x in (inner.left - width // 2, inner.right + width // 2):
-                _via(cell, x, (lo + hi) // 2, via)
+                _via(cell, x, (lo + hi) // 2, kit.nm("via1_size"))
 
-    return devices, ports
+
+def _stripe(cell, geo, center, track):
+    """Contacted source, drain or tap stripe strapped down to its bottom track."""
+    kit = cell.kit
+    contact = kit.nm("contact_size")
+    local_via = kit.nm("local_via_size")
+    enclose_one = kit.nm("diff_enclose_contact_one")
+    li_enclose = kit.nm("local_enclose_contact_one")
+    half = contact // 2
+    column = db.Box(center - half, enclose_one, center + half, geo.w - enclose_one)
+    ys = _column(kit, column, contact, kit.nm("contact_space"))
+    for box in ys:
+        rect(cell, "contact", box.left, box.bottom, box.right, box.top)
+    via_column = db.Box(center - half, enclose_one, center + half, geo.w - kit.nm("m1_enclose_local_via_one"))
+    vias = _column(kit, via_column, local_via, kit.nm("local_via_space"))
+    for box in vias:
+        rect(cell, "local_via", box.left, box.bottom, box.right, box.top)
+    rect(cell, "local", center - half, min(ys[0].bottom - li_enclose, vias[0].bottom),
+         center + half, max(ys[-1].top + li_enclose, vias[-1].top))
+    track_lo, track_hi = track
+    strap_half = geo.strap // 2
+    extra = kit.nm("m1_enclose_via1_one") - kit.nm("m1_enclose_via1")
+    rect(cell, "m1", center - strap_half, track_lo - extra, center + strap_half, geo.w)
+    _via(cell, center, (track_lo + track_hi) // 2, kit.nm("via1_size"))
 
 
 def _column(kit, box, size, space):
@@ -285,9 +351,9 @@ def _single_row(cell, kind, w, l, count, label, terminals, ports, **options):
     """Fingers of one device in a row; terminals are its drain, gate and source nets."""
     drain, gate, source = terminals
     islands = arrange([label] * count, {label: terminals})
-    devices, drawn = draw_row(cell, kind, w, l, islands, [source, drain], [gate], **options)
-    cell.devices = devices
-    cell.ports = _ordered(drawn, ports)
+    row = draw_row(cell, kind, w, l, islands, [source, drain], [gate], **options)
+    cell.devices = row.devices
+    cell.ports = _ordered(row.ports, ports)
     return cell
 
 
@@ -339,9 +405,9 @@ def pair(kit, w, l, units, pattern, dummies, sources="common", kind="nfet", name
         islands = dummy + islands + arrange(["D"] * dummies, nets)
         bottom.append(BULK)
         top.append(BULK)
-    devices, ports = draw_row(cell, kind, w, l, islands, bottom, top)
-    cell.devices = _renumber(devices)
-    cell.ports = _ordered(ports, order)
+    row = draw_row(cell, kind, w, l, islands, bottom, top)
+    cell.devices = _renumber(row.devices)
+    cell.ports = _ordered(row.ports, order)
     return cell
 
 

@@ -1,0 +1,74 @@
+import re
+
+from kutla.kits import KitError
+from kutla.prim.cell import new_cell
+from kutla.prim.mos import (BULK, _ordered, _renumber, _tag, arrange, check_count, check_kind,
+                            check_size, draw_row, surround)
+
+RINGS = ("none", "p", "n")
+RING_FOR = {"nfet": "p", "pfet": "n"}
+RATIO = re.compile(r"^([1-9][0-9]?):([1-9][0-9]?)$")
+
+
+def parse_ratio(ratio):
+    match = RATIO.match(ratio) if isinstance(ratio, str) else None
+    if not match:
+        raise KitError(f"--ratio must be two whole numbers from 1 to 99 as REF:OUT, such as 5:6, not '{ratio}'")
+    return int(match.group(1)), int(match.group(2))
+
+
+def centroid_sequence(reference, output):
+    """One row of A (reference) and B (output) units, mirror-symmetric about its centre.
+
+    Each half holds half of each device's units, spread evenly, and the device
+    with an odd count takes the centre, so that both centroids fall on it.
+    """
+    if reference % 2 and output % 2:
+        raise KitError(f"--units gives {reference} reference and {output} output units, both odd, "
+                       "which cannot share a centre in one row; at most one count may be odd")
+    half_a, half_b = reference // 2, output // 2
+    half = []
+    placed_a = placed_b = 0
+    for index in range(half_a + half_b):
+        # the device furthest behind its even share goes next
+        if placed_b * half_a < placed_a * half_b or placed_a == half_a:
+            half.append("B")
+            placed_b += 1
+        else:
+            half.append("A")
+            placed_a += 1
+    centre = ["A"] if reference % 2 else ["B"] if output % 2 else []
+    return half + centre + half[::-1]
+
+
+def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=2.0, l=1.0, dummies=2, name=None):
+    check_kind(kind)
+    check_size(kit, w, l)
+    reference, output = parse_ratio(ratio)
+    check_count(units, "--units", 1, 64)
+    if units % (reference + output):
+        raise KitError(f"--units must be a multiple of {reference + output} for --ratio {ratio}, not {units}")
+    check_count(dummies, "--dummies", 0, 8)
+    if ring not in RINGS:
+        raise KitError(f"--ring must be one of {', '.join(RINGS)}, not '{ring}'")
+    if ring != "none" and ring != RING_FOR[kind]:
+        raise KitError(f"--ring must be none or {RING_FOR[kind]} for an {kind} mirror, not '{ring}'")
+    scale = units // (reference + output)
+    sequence = centroid_sequence(reference * scale, output * scale)
+
+    tag = f"{reference}to{output}"
+    cell = new_cell(kit, name or f"mirror_{kind}_w{_tag(w)}_l{_tag(l)}_r{tag}_u{units}_d{dummies}_ring{ring}")
+    nets = {"A": ("dref", "dref", "s"), "B": ("dout", "dref", "s")}
+    islands = arrange(sequence, nets)
+    if dummies:
+        nets["D"] = (BULK, BULK, BULK)
+        islands = arrange(["D"] * dummies, nets) + islands + arrange(["D"] * dummies, nets)
+    top = ["dref"] + ([BULK] if dummies else [])
+    row = draw_row(cell, kind, w, l, islands, ["s", "dref", "dout", BULK], top, ring=None, taps=True)
+
+    # The tap columns tie the bulk, so the guard ring adds no device and no net.
+    if ring != "none":
+        surround(cell, ring, row)
+    cell.devices = _renumber(row.devices)
+    cell.ports = _ordered(row.ports, ["dref", "dout", "s", BULK])
+    return cell
