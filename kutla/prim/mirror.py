@@ -3,7 +3,7 @@ import re
 from kutla.kits import KitError
 from kutla.prim.cell import new_cell
 from kutla.prim.mos import (BULK, _ordered, _renumber, _tag, arrange, check_count, check_kind,
-                            check_size, draw_row, surround)
+                            check_size, draw_row, place_in_ring, surround)
 
 RINGS = ("none", "p", "n")
 RING_FOR = {"nfet": "p", "pfet": "n"}
@@ -68,6 +68,7 @@ def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=2.0, l=1.0, du
 
     # The tap columns tie the bulk, so the guard ring adds no device and no net.
     if ring != "none":
+        place_in_ring(cell, ring, row)
         surround(cell, ring, row)
     cell.devices = _renumber(row.devices)
     cell.ports = _ordered(row.ports, ["dref", "dout", "s", BULK])

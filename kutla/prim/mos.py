@@ -249,12 +249,22 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
             enclose = max(kit.nm("nwell_enclose_pdiff"), kit.nm("nwell_enclose_ntap"))
             rect(cell, "nwell", x_lo - enclose, -enclose, x_hi + enclose, geo.w + enclose)
         return row
-    surround(cell, "p" if ring == "auto" and kind == "nfet" else "n" if ring == "auto" else ring, row, opening)
+    if ring == "auto":
+        ring = "p" if kind == "nfet" else "n"
+    place_in_ring(cell, ring, row)
+    surround(cell, ring, row, opening)
     return row
 
 
+def place_in_ring(cell, ring, row):
+    """Record the row's devices as one group that must sit inside a closed ring of this kind."""
+    cell.groups.append(Group(cell.name, ring, row.gates))
+    for device in row.devices:
+        device.group = cell.name
+
+
 def surround(cell, ring, row, opening=None):
-    """Closed ring around everything drawn so far, its devices recorded as one group."""
+    """Closed ring around everything drawn so far."""
     kit = cell.kit
     grid = kit.nm("grid")
     implant_enclose = kit.nm("implant_enclose_diff")
@@ -275,12 +285,9 @@ def surround(cell, ring, row, opening=None):
     step = 2 * grid      # keeps the ring's centre line on grid
     inner = db.Box(inner.left // step * step, inner.bottom // step * step,
                    -(-inner.right // step) * step, -(-inner.top // step) * step)
-    cell.groups.append(Group(cell.name, ring, row.gates))
     ring_info, ring_port = draw_ring(cell, ring, inner, BULK, group=cell.name)
     if not any(port.name == BULK for port in row.ports):
         row.ports.append(ring_port)
-    for device in row.devices:
-        device.group = cell.name
 
     # BULK TRACKS TO THE RING
     width = ring_info.width
