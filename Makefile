@@ -17,6 +17,7 @@ signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) -m kutla.pelgrom build/signoff/prims-sky130/report.json || status=1; \
+	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.ringcheck --list build/prim/$$kit/sweep.txt || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
