@@ -2,7 +2,7 @@
 
 KUTLA is a Python library of analog layout primitives drawn with `klayout.db`, and of the blocks built from them. The same call draws a cell on SKY130 or SG13G2, and every cell gets its SPICE subcircuit from the same device list as its layout, so the two cannot drift apart. The first block is `lf7`, a tunable seventh-order linear-phase current-mode leap-frog gm-C filter with its own tuning DAC and loop.
 
-Only SKY130 is built so far. The primitives on it are `fet`, `pair` (common or split sources), `degeneration` and the guard ring, and all of them are signed off. What is not built yet is listed in `signoff/pending`.
+Only SKY130 is built so far. The primitives on it are `fet`, `pair` (common or split sources), `degeneration`, the guard ring and `mirror`, and all of them are signed off. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -22,7 +22,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 
 | Configuration | What it judges | Verdict now |
 |---|---|---|
-| `prims-sky130` | the 17 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, and the pair offset bench at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) and 16 mismatch seeds | PASS |
+| `prims-sky130` | the 23 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset and mirror ratio benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) and 16 mismatch seeds, and the guard-ring fault | PASS |
 | `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
@@ -32,7 +32,7 @@ The specification's limits are in `signoff/lf7-*.limits.toml`, copied unchanged 
 
     kutla prim pair --kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --dummies 2
 
-This writes `build/prim/sky130/pair_nfet_w10_l0p5_u8_abba_d2_common.gds` and `.spice`, and prints the cell name, size, device count and ports. Sizes are in micrometres. A bad argument gets one line naming the argument and its allowed values, exit status 2, and nothing is written.
+This writes `build/prim/sky130/pair_nfet_w10_l0p5_u8_abba_d2_common.gds`, `.spice` and `.rings.json` (the device groups that must sit in a guard ring), and prints the cell name, size, device count and ports. Sizes are in micrometres. A bad argument gets one line naming the argument and its allowed values, exit status 2, and nothing is written.
 
 | Command | Cell | Ports |
 |---|---|---|
@@ -40,8 +40,19 @@ This writes `build/prim/sky130/pair_nfet_w10_l0p5_u8_abba_d2_common.gds` and `.s
 | `kutla prim pair --kit K --w W --l L --units N --pattern P --dummies D [--sources split]` | devices A and B in one row, shorted dummies at each end | `da db ga gb s b`, or `da db ga gb sa sb b` with split sources |
 | `kutla prim degeneration --kit K --w W --l L --units N` | triode device between two source nets | `sa sb g b` |
 | `kutla prim guardring --kit K --ring p --width X --height Y` | a ring of the given opening around one minimum device | `d g s b` |
+| `kutla prim mirror --kit K --ratio R:O --units N [--kind nfet] [--ring none] [--w 2 --l 1] [--dummies 2]` | reference and output in the ratio R:O from N unit devices, reference diode-connected | `dref dout s b` |
 | `kutla prim sweep --kit K` | every sweep cell | |
 
 Every cell is drawn in a closed tap ring that ties its bulk (`b`), a p+ ring in the substrate around NMOS and an n+ ring in an n-well around PMOS. Sources and drains are strapped in first metal down to second-metal tracks below the row, and gates are contacted above the diffusion and taken up to tracks above it. A pattern such as `ABBA` is repeated to fill `--units`. With common sources, neighbouring fingers of A and B share a source stripe, and the diffusion is broken only where they cannot. With split sources, it is broken at every A/B boundary.
+
+A mirror's units lie in one row, mirror-symmetric about its centre, so both devices share a centroid. At most one of the two unit counts may be odd (5:6 with 11 units is allowed, 1:1 with 2 units is not). Tap columns at both ends of the row tie the bulk, and `--ring` adds a guard ring around the whole row (`p` around NMOS, `n` around PMOS). The ring therefore adds no device and no net, and extraction cannot tell whether it is there.
+
+The mirror bench (`benches/mirror_ratio.sp`) drives the user's 5:6 mirror with 50 µA and holds its output at half the supply. The worst ratio error over the four corners is 1.98 % at ff_hot_high against a limit of 3 %. The random part is 1.04 % (one sigma over 16 seeds) against a limit of 1.5 %. Both figures come from `signoff run signoff/prims-sky130.toml` (`spec/values.csv`).
+
+## Guard-ring check
+
+Signoff does not judge guard rings, so we check them ourselves. Every generator records in `<cell>.rings.json` the gates of each device group that it placed inside a ring, taken from the request rather than from the drawing. `python3 -m kutla.ringcheck --list build/prim/sky130/sweep.txt` then requires, from the GDS alone, that each such group lies in the opening of a closed tap ring of the recorded kind with contacts on all four sides. `make signoff` runs it on every swept cell.
+
+The planted fault `tests/faults/guard_ring_deleted.patch` removes the ring of the swept 1:4 mirror. The `[[fault]]` entry of `prims-sky130` rebuilds the sweep from the patched copy and expects the ring check to report `no closed p ring`. `tests/test_ring_fault.py` extracts that cell with and without the ring. The devices, ports and the wire resistance of every signal net come out the same, and the ring adds 0.45 fF (4.6 %) to the capacitance of `dref` and less to the others, which no bench of the configuration would notice.
 
 The pair's offset bench (`benches/pair_mismatch.sp`) holds both drains at half the supply and both gates at one bias. Its random part is compared in CI with a Pelgrom hand calculation from the kit's own mismatch parameters (`python3 -m kutla.pelgrom`).
