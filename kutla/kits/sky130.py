@@ -15,12 +15,20 @@ LAYERS = {
     "m1": (68, 20),
     "via1": (68, 44),
     "m2": (69, 20),
+    # MIM capacitor
+    "m3": (70, 20),
+    "via3": (70, 44),
+    "m4": (71, 20),
+    "capm": (89, 44),
 }
 
 PIN_LAYERS = {
     "local": {"pin": (67, 16), "label": (67, 5)},
     "m1": {"pin": (68, 16), "label": (68, 5)},
     "m2": {"pin": (69, 16), "label": (69, 5)},
+    # MIM capacitor
+    "m3": {"pin": (70, 16), "label": (70, 5)},
+    "m4": {"pin": (71, 16), "label": (71, 5)},
 }
 
 # RULES
@@ -77,6 +85,28 @@ RULES = [
     Rule("m2_enclose_via1_one", 0.085, "m2.5"),
     Rule("m2_min_area", 0.0676, "m2.6"),
     Rule("latchup_tap_distance", 15.0, "LU.2"),
+    # MIM capacitor, third and fourth metal
+    Rule("capm_width", 1.0, "capm.1"),
+    Rule("capm_space", 0.84, "capm.2a"),
+    Rule("m3_enclose_capm", 0.14, "capm.3"),
+    Rule("capm_enclose_via3", 0.14, "capm.4"),
+    Rule("capm_space_via3", 0.14, "capm.5"),
+    # Magic's capm.11 (1.34 um to unrelated metal3) is the binding form of the KLayout
+    # deck's capm.2b_a, which asks 1.2 um from the plate grown by 0.14 um.
+    Rule("capm_space_m3", 1.34, "capm.11 (Magic deck), capm.2b_a"),
+    Rule("via3_size", 0.2, "via3.1"),
+    Rule("via3_space", 0.2, "via3.2"),
+    Rule("m3_enclose_via3", 0.06, "via3.4"),
+    Rule("m3_enclose_via3_one", 0.09, "via3.5"),
+    Rule("m3_width", 0.3, "m3.1"),
+    Rule("m3_space", 0.3, "m3.2"),
+    Rule("m3_wide_space", 0.4, "m3.3cd"),
+    Rule("m3_min_area", 0.24, "m3.6"),
+    Rule("m4_enclose_via3", 0.065, "m4.3"),
+    Rule("m4_width", 0.3, "m4.1"),
+    Rule("m4_space", 0.3, "m4.2"),
+    Rule("m4_wide_space", 0.4, "m4.5ab"),
+    Rule("m4_min_area", 0.24, "m4.4a"),
 ]
 
 KIT = Kit(
@@ -88,6 +118,8 @@ KIT = Kit(
     devices={
         "nfet": "sky130_fd_pr__nfet_01v8",
         "pfet": "sky130_fd_pr__pfet_01v8",
+        # MIM capacitor
+        "mim": "sky130_fd_pr__cap_mim_m3_1",
     },
     # Smallest W of the 1.8 V devices whose model bins cover every L in ngspice
     # (libs.tech/combined/continuous/models_fet.spice).
@@ -98,5 +130,11 @@ KIT = Kit(
     extra={
         "model_library": "sky130A/libs.tech/combined/sky130.lib.spice",
         "mismatch_section": "tt_mm",   # typical with MC_MM_SWITCH=1, as signoff loads it for samples
+        # MIM capacitor
+        # sw_cap_mim_ca and sw_cap_mim_dw at the nominal cap corner, in fF/um2 and um
+        # (libs.tech/combined/continuous/parameters_cap_nom.spice). The model that signoff
+        # simulates (libs.tech/combined/continuous/models_capacitors.spice) takes
+        # C = ca (W + dw) (L + dw), so its perimeter term is ca dw (W + L) and cp stays 0.
+        "mim": {"ca": 2.0, "dw": 0.15, "cp": 0.0},
     },
 )

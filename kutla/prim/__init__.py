@@ -1,3 +1,4 @@
+from kutla.prim.caparray import caparray
 from kutla.prim.mos import degeneration, fet, guardring, pair
 
-__all__ = ["degeneration", "fet", "guardring", "pair"]
+__all__ = ["caparray", "degeneration", "fet", "guardring", "pair"]

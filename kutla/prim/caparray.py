@@ -1,0 +1,387 @@
+import math
+import numbers
+import re
+
+from kutla.kits import KitError
+from kutla.prim.cell import Device, Port, new_cell
+from kutla.prim.draw import label, rect, to_dbu
+from kutla.prim.mos import _tag
+
+BOTTOM = "bot"
+DUMMY = "dummy"
+TRIM = "trim"
+MAX_SIDE = 30.0           # um, largest unit side we draw
+MAX_CAPACITORS = 16
+MAX_SLOTS = 256           # units and trim unit of all capacitors, without the dummy ring
+SPACE = 1.0               # um between top-plate tracks of different capacitors, and between their buses
+BUS = 2.0                 # um, shortest top-plate bus
+RAIL = 1.0                # um, width of the bottom-plate bus and its gap to the top-plate buses
+
+
+# DRAWN VALUE
+
+def mim_parameters(kit):
+    try:
+        mim = kit.extra["mim"]
+        return kit.model("mim"), mim["ca"], mim.get("dw", 0.0), mim.get("cp", 0.0)
+    except (KeyError, KitError):
+        raise KitError(f"kit {kit.name} has no MIM capacitor") from None
+
+
+def capacitance(kit, w, l):
+    """Drawn capacitance in fF of one capm rectangle of W x L um, from the kit's model parameters."""
+    _, ca, dw, cp = mim_parameters(kit)
+    return ca * (w + dw) * (l + dw) + cp * 2 * (w + l)
+
+
+def unit_range(kit):
+    low = kit.rule("capm_width")
+    return capacitance(kit, low, low), capacitance(kit, MAX_SIDE, MAX_SIDE)
+
+
+def unit_side(kit, unit):
+    """Side in dbu of the square unit whose drawn value is nearest the request."""
+    grid = kit.nm("grid")
+    if unit == "min":
+        return kit.nm("capm_width")
+    low, high = unit_range(kit)
+    if (not isinstance(unit, numbers.Real) or isinstance(unit, bool) or not math.isfinite(unit)
+            or not low <= unit <= high):
+        raise KitError(f"--unit must be min or a capacitance from {low:.3f} to {high:.1f} fF, not {unit!r}")
+    _, ca, dw, cp = mim_parameters(kit)
+    # ca s^2 + (2 ca dw + 4 cp) s + ca dw^2 - C = 0
+    b = 2 * ca * dw + 4 * cp
+    side = (-b + math.sqrt(b * b - 4 * ca * (ca * dw * dw - unit))) / (2 * ca)
+    below = max(kit.nm("capm_width"), int(side / kit.dbu) // grid * grid)
+    candidates = [below, min(below + grid, to_dbu(kit, MAX_SIDE))]
+    return min(candidates, key=lambda value: abs(_square(kit, value) - unit))
+
+
+def _square(kit, side):
+    size = side * kit.dbu
+    return capacitance(kit, size, size)
+
+
+def trim_length(kit, side, fraction):
+    """Length in dbu of the trim unit, of full width `side`, whose value is `fraction` of a unit."""
+    grid = kit.nm("grid")
+    width = side * kit.dbu
+    target = fraction * _square(kit, side)
+    # value is linear in the length
+    slope = capacitance(kit, width, 1.0) - capacitance(kit, width, 0.0)
+    exact = (target - capacitance(kit, width, 0.0)) / slope
+    below = int(exact / kit.dbu) // grid * grid
+    return min((below, below + grid), key=lambda value: abs(capacitance(kit, width, value * kit.dbu) - target))
+
+
+# ARGUMENTS
+
+def check_weights(kit, weights, side):
+    allowed = (f"a list of 1 to {MAX_CAPACITORS} numbers, each at least 1, at most one with a fractional part, "
+               f"and at most {MAX_SLOTS} units in all")
+    if (not isinstance(weights, (list, tuple)) or not 1 <= len(weights) <= MAX_CAPACITORS
+            or any(not isinstance(weight, numbers.Real) or isinstance(weight, bool)
+                   or not math.isfinite(weight) or weight < 1 for weight in weights)):
+        raise KitError(f"--weights must be {allowed}, not {weights!r}")
+    fractional = [index for index, weight in enumerate(weights) if weight != math.floor(weight)]
+    slots = sum(math.floor(weight) for weight in weights) + len(fractional)
+    if len(fractional) > 1 or slots > MAX_SLOTS:
+        raise KitError(f"--weights must be {allowed}, not {list(weights)!r}")
+    if not fractional:
+        return None
+    index = fractional[0]
+    fraction = weights[index] - math.floor(weights[index])
+    length = trim_length(kit, side, fraction)
+    if length < kit.nm("capm_width"):
+        least = capacitance(kit, side * kit.dbu, kit.rule("capm_width")) / _square(kit, side)
+        raise KitError(f"--weights fraction {fraction:.3g} of {weights[index]:g} would need a trim unit under the "
+                       f"{kit.rule('capm_width')} um capm width: fractions from {least:.3f} to 1 are allowed at this unit")
+    return index, length
+
+
+# PLACEMENT
+
+def grid_shape(slots):
+    columns = math.ceil(math.sqrt(slots))
+    return math.ceil(slots / columns), columns
+
+
+def place(counts, rows, columns, trim):
+    """Capacitor index, DUMMY or TRIM for every (row, column) of the grid.
+
+    Point-mirrored pairs of slots keep each capacitor's centroid at the centre. A capacitor
+    with an odd count takes a slot without a partner, or shares the nearest pair with another.
+    """
+    centre_row, centre_column = (rows - 1) / 2, (columns - 1) / 2
+
+    # Slots are taken in bands of mirrored rows from the middle outwards, so that each
+    # capacitor spans few rows and needs few tracks. Its routing then grows with its units.
+    def order(slot):
+        row, column = slot
+        return int(abs(row - centre_row)), abs(column - centre_column), abs(row - centre_row), slot
+
+    def distance(slot):
+        return math.hypot(slot[0] - centre_row, slot[1] - centre_column)
+
+    def mirror(slot):
+        return rows - 1 - slot[0], columns - 1 - slot[1]
+
+    placed = {}
+    if trim:
+        placed[(rows - 1, columns - 1)] = TRIM
+    free = sorted(((row, column) for row in range(rows) for column in range(columns)
+                   if (row, column) not in placed), key=order)
+    pairs, singles, seen = [], [], set()
+    for slot in free:
+        if slot in seen:
+            continue
+        seen.add(slot)
+        partner = mirror(slot)
+        if partner != slot and partner not in placed and partner not in seen:
+            seen.add(partner)
+            pairs.append((slot, partner))
+        else:
+            singles.append(slot)
+
+    need = list(counts)
+    dummies = len(free) - sum(counts)
+    smallest_first = sorted(range(len(counts)), key=lambda index: (counts[index], index))
+
+    def give(slot, owner):
+        nonlocal dummies
+        placed[slot] = owner
+        if owner == DUMMY:
+            dummies -= 1
+        else:
+            need[owner] -= 1
+
+    # ODD COUNTS
+    # Each takes the nearest lone slot or half of the nearest pair, smallest capacitor first
+    # because its centroid moves most. A last odd capacitor without a dummy to share with
+    # must take a lone slot.
+    odd = [index for index in smallest_first if counts[index] % 2]
+    while odd:
+        split = pairs and (len(odd) > 1 or dummies > 0)
+        if singles and (not split or distance(singles[0]) <= distance(pairs[0][0])):
+            give(singles.pop(0), odd.pop(0))
+            continue
+        first, second = pairs.pop(0)
+        give(first, odd.pop(0))
+        give(second, odd.pop(0) if odd else DUMMY)
+
+    # LONE SLOTS LEFT
+    while singles and dummies:
+        give(singles.pop(), DUMMY)
+    while singles:
+        largest = max(range(len(need)), key=lambda index: (need[index], -index))
+        give(singles.pop(0), largest)
+        give(singles.pop(0), largest)
+
+    # PAIRS, OUTERMOST TO DUMMIES
+    while dummies:
+        for slot in pairs.pop():
+            give(slot, DUMMY)
+    for pair in pairs:
+        owner = next(index for index in smallest_first if need[index] > 0)
+        for slot in pair:
+            give(slot, owner)
+    return placed
+
+
+# LAYOUT
+
+class Geometry:
+    """Pitches of the unit grid, in dbu."""
+
+    def __init__(self, kit, side, tracks):
+        self.side = side
+        self.wire = max(kit.nm("m3_width"), kit.nm("m4_width"),
+                        kit.nm("via3_size") + 2 * kit.nm("m3_enclose_via3_one"))
+        # Tracks and buses of different capacitors are kept further apart than the rules ask,
+        # because their sidewall coupling adds to each capacitor in the extracted netlist.
+        self.space = max(kit.nm("m3_wide_space"), kit.nm("m4_wide_space"), to_dbu(kit, SPACE))
+        self.track_pitch = self.wire + self.space
+        self.clear = kit.nm("capm_space_m3")
+        self.channel = 2 * self.clear + tracks * self.wire + (tracks - 1) * self.space
+        self.pitch_x = side + kit.nm("capm_space")
+        self.pitch_y = side + self.channel
+        # bottom plate reaches below each unit far enough to hold a dummy's via3
+        self.plate_below = kit.nm("capm_space_via3") + kit.nm("via3_size") + kit.nm("m3_enclose_via3_one")
+        self.plate_around = kit.nm("m3_enclose_capm")
+
+    def track(self, row_bottom, position):
+        """Bottom and top of a track in the channel below a row whose units start at `row_bottom`;
+        position 0 is nearest the row."""
+        top = row_bottom - self.clear - position * self.track_pitch
+        return top - self.wire, top
+
+
+def _unit(cell, geometry, x, y, length):
+    """One capm rectangle with its top-plate contact at the middle of its lower edge; returns the contact's pad."""
+    kit = cell.kit
+    grid = kit.nm("grid")
+    side = geometry.side
+    rect(cell, "capm", x, y, x + side, y + length)
+    # Magic does not take capm as a shield between a fourth-metal pad and the bottom plate,
+    # so it would add the whole pad's overlap to every unit. A 2 x 2 via3 contact keeps that small.
+    size, space = kit.nm("via3_size"), kit.nm("via3_space")
+    span = 2 * size + space
+    left = (x + (side - span) // 2) // grid * grid
+    bottom = y + kit.nm("capm_enclose_via3")
+    for column in range(2):
+        for row in range(2):
+            x0, y0 = left + column * (size + space), bottom + row * (size + space)
+            rect(cell, "via3", x0, y0, x0 + size, y0 + size)
+    enclose = kit.nm("m4_enclose_via3")
+    return rect(cell, "m4", left - enclose, bottom - enclose, left + span + enclose, bottom + span + enclose)
+
+
+def _via3(cell, x_center, y_center):
+    kit = cell.kit
+    grid = kit.nm("grid")
+    size = kit.nm("via3_size")
+    x0 = (x_center - size // 2) // grid * grid
+    y0 = (y_center - size // 2) // grid * grid
+    rect(cell, "via3", x0, y0, x0 + size, y0 + size)
+
+
+def draw(cell, side, counts, placed, rows, columns, trim, ring):
+    kit = cell.kit
+    grid = kit.nm("grid")
+    capacitors = len(counts)
+    owners = {}           # row -> capacitors with a unit in it, in port order
+    for (row, _), owner in placed.items():
+        if owner != DUMMY:
+            owners.setdefault(row, set()).add(trim[0] if owner == TRIM else owner)
+    owners = {row: sorted(found) for row, found in owners.items()}
+    geometry = Geometry(kit, side, max(len(found) for found in owners.values()))
+    model = kit.model("mim")
+    half_wire = geometry.wire // 2
+
+    slots = dict(placed)
+    first_row, first_column = 0, 0
+    if ring:
+        first_row, first_column = -1, -1
+        for row in range(-1, rows + 1):
+            for column in range(-1, columns + 1):
+                slots.setdefault((row, column), DUMMY)
+    last_row = max(row for row, _ in slots)
+    last_column = max(column for _, column in slots)
+
+    def origin(row, column):
+        return column * geometry.pitch_x, row * geometry.pitch_y
+
+    devices = []
+    unit_numbers = [0] * capacitors
+    dummy_count = 0
+    tracks = {}           # (row, capacitor) -> leftmost stub centre
+    rail = to_dbu(kit, RAIL)
+    strip_left = origin(0, first_column)[0] - geometry.plate_around - rail
+    strip_right = origin(0, last_column)[0] + side + geometry.plate_around
+
+    # UNITS
+    for (row, column), owner in sorted(slots.items()):
+        x, y = origin(row, column)
+        center = x + side // 2 // grid * grid
+        length = trim[1] if owner == TRIM else side
+        pad = _unit(cell, geometry, x, y, length)
+        if owner == DUMMY:
+            # top plate tied to the bottom plate through a via3 just below the capm
+            via_top = y - kit.nm("capm_space_via3")
+            via_bottom = via_top - kit.nm("via3_size")
+            _via3(cell, center, (via_top + via_bottom) // 2)
+            rect(cell, "m4", center - half_wire, via_bottom - kit.nm("m4_enclose_via3"), center + half_wire, pad.bottom + half_wire)
+            dummy_count += 1
+            devices.append(Device(f"D{dummy_count}", model, (BOTTOM, BOTTOM), round(side * kit.dbu, 4), round(side * kit.dbu, 4)))
+            continue
+        index = trim[0] if owner == TRIM else owner
+        net = f"c{index + 1}"
+        low, high = geometry.track(y, owners[row].index(index))
+        rect(cell, "m4", center - half_wire, low, center + half_wire, pad.bottom + half_wire)
+        _via3(cell, center, (low + high) // 2)
+        key = (row, index)
+        tracks[key] = min(tracks.get(key, center), center)
+        if owner == TRIM:
+            name = f"C{index + 1}_trim"
+        else:
+            unit_numbers[index] += 1
+            name = f"C{index + 1}_{unit_numbers[index]}"
+        devices.append(Device(name, model, (net, BOTTOM), round(side * kit.dbu, 4), round(length * kit.dbu, 4)))
+
+    # BOTTOM PLATE STRIPS AND BUS
+    strip_rows = range(first_row, last_row + 1)
+    for row in strip_rows:
+        _, y = origin(row, 0)
+        rect(cell, "m3", strip_left, y - geometry.plate_below, strip_right, y + side + geometry.plate_around)
+    bus_bottom = origin(first_row, 0)[1] - geometry.plate_below
+    bus_top = origin(last_row, 0)[1] + side + geometry.plate_around
+    bottom_box = rect(cell, "m3", strip_left, bus_bottom, strip_left + rail, bus_top)
+    label(cell, "m3", bottom_box, BOTTOM)
+
+    # TOP PLATE TRACKS AND BUSES
+    first_bus = origin(0, last_column)[0] + side + rail
+    ports = []
+    for index in range(capacitors):
+        left = first_bus + index * geometry.track_pitch
+        spans = []
+        for (row, owner), start in tracks.items():
+            if owner != index:
+                continue
+            low, high = geometry.track(origin(row, 0)[1], owners[row].index(index))
+            rect(cell, "m3", start - half_wire, low, left + geometry.wire, high)
+            _via3(cell, left + half_wire, (low + high) // 2)
+            spans += [low, high]
+        bottom, top = min(spans), max(max(spans), min(spans) + to_dbu(kit, BUS))
+        box = rect(cell, "m4", left, bottom, left + geometry.wire, top)
+        net = f"c{index + 1}"
+        label(cell, "m4", box, net)
+        ports.append(Port(net, "m4", box))
+    ports.append(Port(BOTTOM, "m3", bottom_box))
+    return devices, ports
+
+
+# PRIMITIVE
+
+def caparray(kit, unit, weights, dummy_ring=False, name=None):
+    mim_parameters(kit)
+    side = unit_side(kit, unit)
+    trim = check_weights(kit, weights, side)
+    if not isinstance(dummy_ring, bool):
+        raise KitError(f"--dummy-ring is a flag, on or off, not {dummy_ring!r}")
+
+    counts = [math.floor(weight) for weight in weights]
+    slots = sum(counts) + (1 if trim else 0)
+    rows, columns = grid_shape(slots)
+    placed = place(counts, rows, columns, trim is not None)
+
+    unit_tag = "min" if unit == "min" else f"{_tag(unit)}f"
+    weight_tag = "_".join(_tag(weight) for weight in weights)
+    cell = new_cell(kit, name or f"caparray_u{unit_tag}_w{weight_tag}{'_ring' if dummy_ring else ''}")
+    cell.devices, cell.ports = draw(cell, side, counts, placed, rows, columns, trim, dummy_ring)
+
+    values = {f"c{index + 1}": 0.0 for index in range(len(weights))}
+    for device in cell.devices:
+        if device.terminals[0] != BOTTOM:
+            values[device.terminals[0]] += capacitance(kit, device.w, device.l)
+    cell.values = values
+    return cell
+
+
+# COMMAND LINE VALUES
+
+def unit_from_text(text):
+    """--unit as typed: min, or a capacitance in fF with or without its unit (50f, 50)."""
+    if text == "min":
+        return "min"
+    match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)f?", text)
+    if not match:
+        raise KitError(f"--unit must be min or a capacitance in fF such as 50f, not '{text}'")
+    return float(match.group(1))
+
+
+def weights_from_text(text):
+    """--weights as typed: numbers separated by commas (3,11,16 or 16.4)."""
+    try:
+        return [float(part) for part in text.split(",")]
+    except ValueError:
+        raise KitError(f"--weights must be numbers separated by commas such as 3,11,16, not '{text}'") from None
