@@ -48,7 +48,7 @@ The plan was put through a review before any design work. The reviewers had only
      - high
      - The unit size is set by matching and area and is not changed to help the catch. Each array is whole units plus one trim unit. C_s is cut to about 0.75 pF. ``lf7 size`` predicts the ripple with the fault in place. If ``spec:gdr`` misses it, the miss is listed and our per-node capacitance check (extracted netlist against ``size.json``) catches the fault.
      - The fault run on the ideal-gm netlist with the real unit count. Tests of the capacitance check, including a case just past its tolerance.
-     - open, covered at build step 6 (filter on SKY130)
+     - open for the filter, covered at build step 6. The trim unit exists: ``caparray`` draws whole units plus at most one fractional trim unit per array in the same style at the array's edge, and the swept array ``caparray_u50f_w16p4_8_ring`` holds its 16.4 : 8 ratio within 0.70 % after extraction at every corner of ``prims-sky130`` (row ``caparray_trim_ratio``).
    * - R7
      - ``pair`` had a common source only. The degenerated pairs of the OTA need split sources, so a pair drawn from it would short MR1 and MR2 and the code would no longer move fc.
      - medium

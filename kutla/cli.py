@@ -20,6 +20,8 @@ ALLOWED = {
     "--ratio": "REF:OUT, two whole numbers from 1 to 99, such as 5:6",
     "--width": "an opening width in um from 2 to 200",
     "--height": "an opening height in um from 2 to 200",
+    "--unit": "min or a capacitance in fF such as 50f",
+    "--weights": "numbers of at least 1 separated by commas, at most one with a fractional part",
     "--out": "a folder",
 }
 
@@ -120,6 +122,12 @@ def build_parser():
     sub.add_argument("--width", type=length, required=True)
     sub.add_argument("--height", type=length, required=True)
 
+    sub = kinds.add_parser("caparray")
+    common(sub)
+    sub.add_argument("--unit", required=True)
+    sub.add_argument("--weights", required=True)
+    sub.add_argument("--dummy-ring", action="store_true")
+
     sub = kinds.add_parser("sweep")
     common(sub)
 
@@ -141,6 +149,9 @@ def draw(args):
         return [prim.pair(kit, args.w, args.l, args.units, args.pattern, args.dummies, args.sources, kind=args.kind)]
     if args.primitive == "degeneration":
         return [prim.degeneration(kit, args.kind, args.w, args.l, args.units)]
+    if args.primitive == "caparray":
+        from kutla.prim.caparray import unit_from_text, weights_from_text
+        return [prim.caparray(kit, unit_from_text(args.unit), weights_from_text(args.weights), dummy_ring=args.dummy_ring)]
     if args.primitive == "mirror":
         return [prim.mirror(kit, args.kind, args.ratio, args.units, args.ring, args.w, args.l, args.dummies)]
     return [prim.guardring(kit, args.ring, args.width, args.height)]

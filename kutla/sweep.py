@@ -1,4 +1,4 @@
-from kutla.prim import degeneration, fet, guardring, mirror, pair
+from kutla.prim import caparray, degeneration, fet, guardring, mirror, pair
 
 # SKY130 AND SHARED POINTS
 # Each entry is (primitive, keyword arguments); sizes in um.
@@ -26,6 +26,12 @@ POINTS = [
     (mirror, dict(kind="pfet", ratio="1:1", units=4, ring="n")),
     (mirror, dict(kind="pfet", ratio="1:4", units=10, ring="none")),
     (mirror, dict(kind="pfet", ratio="5:6", units=11, ring="n")),
+    (caparray, dict(unit="min", weights=[1])),
+    (caparray, dict(unit=50.0, weights=[3, 11, 16])),
+    (caparray, dict(unit=50.0, weights=[3, 11, 16], dummy_ring=True)),
+    (caparray, dict(unit=200.0, weights=[8, 8])),
+    (caparray, dict(unit=200.0, weights=[8, 8], dummy_ring=True)),
+    (caparray, dict(unit=50.0, weights=[16.4, 8], dummy_ring=True)),
 ]
 
 

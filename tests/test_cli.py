@@ -8,6 +8,7 @@ from kutla.cli import join_negative_values
 
 USER_PAIR = "kutla prim pair --kit sky130 --w 10 --l 0.5 --units 8 --pattern ABBA --dummies 2"
 USER_MIRROR = "kutla prim mirror --kit sg13g2 --ratio 5:6 --units 11 --ring p"
+USER_CAPARRAY = "kutla prim caparray --kit sky130 --unit 50f --weights 3,11,16 --dummy-ring"
 
 
 def run(line, cwd):
@@ -46,6 +47,17 @@ def test_user_mirror_line_on_sky130(tmp_path):
     assert written(tmp_path) == [f"{cell}.gds", f"{cell}.rings.json", f"{cell}.spice"]
     assert "devices  15" in result.stdout
     assert "ports    dref dout s b" in result.stdout
+
+
+def test_user_caparray_line(tmp_path):
+    result = run(USER_CAPARRAY, tmp_path)
+    assert result.returncode == 0, result.stderr
+    cell = "caparray_u50f_w3_11_16_ring"
+    assert written(tmp_path) == [f"{cell}.gds", f"{cell}.rings.json", f"{cell}.spice", f"{cell}.values.json"]
+    assert "ports    c1 c2 c3 bot" in result.stdout
+    values = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith(("c1 ", "c2 ", "c3 "))]
+    assert len(values) == 3
+    assert abs(values[1] / values[0] - 11 / 3) < 1e-3 and abs(values[2] / values[0] - 16 / 3) < 1e-3
 
 
 def test_user_mirror_line_as_typed_names_the_kits_built(tmp_path):
@@ -103,7 +115,11 @@ def test_bad_fet_and_ring(tmp_path):
                  "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --ring n",
                  "kutla prim mirror --kit sky130 --kind pfet --ratio 1:1 --units 4 --ring p",
                  "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --dummies 9",
-                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --w 0.415"):
+                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --w 0.415",
+                 "kutla prim caparray --kit sky130 --unit 1f --weights 3,11,16",
+                 "kutla prim caparray --kit sky130 --unit 50f --weights 16.2,3.5",
+                 "kutla prim caparray --kit sky130 --unit 50f --weights 0.5",
+                 "kutla prim caparray --kit nokit --unit 50f --weights 1"):
         result = run(line, tmp_path)
         assert result.returncode == 2, line
         assert len(result.stderr.strip().splitlines()) == 1

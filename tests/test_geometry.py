@@ -8,6 +8,7 @@ from kutla.sweep import cells
 
 KIT = get_kit("sky130")
 SWEEP = cells(KIT)
+MOS = [cell for cell in SWEEP if any("fet" in device.model for device in cell.devices)]
 
 
 def region(cell, role):
@@ -19,7 +20,7 @@ def gates(cell):
     return list((region(cell, "poly") & region(cell, "diff")).merged().each())
 
 
-@pytest.mark.parametrize("cell", SWEEP, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", MOS, ids=lambda cell: cell.name)
 def test_each_finger_has_the_drawn_w_and_l(cell):
     found = gates(cell)
     assert len(found) == len(cell.devices)
@@ -44,7 +45,7 @@ def test_every_vertex_on_grid(cell):
                     assert point.x % grid == 0 and point.y % grid == 0
 
 
-@pytest.mark.parametrize("cell", SWEEP, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", MOS, ids=lambda cell: cell.name)
 def test_pfet_gates_sit_in_nwell_and_nfet_gates_do_not(cell):
     wells = region(cell, "nwell")
     kinds = {"pfet" if "pfet" in device.model else "nfet" for device in cell.devices}
