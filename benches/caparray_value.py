@@ -162,7 +162,8 @@ def run(cell, weights, values_path):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(cell, plates, header, netlist))
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
     except OSError as error:
         raise BenchError(f"can't run ngspice: {error.strerror}") from None
     log = result.stdout + result.stderr
