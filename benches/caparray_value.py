@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from kutla.kits import KitError
+from kutla.prim.caparray import weights_from_text as parse_weights
+
 # The extracted arrays carry no series resistance. At 1 MHz the series parts of the kit's
 # other MIM model (a few ohms) would not show either, since even 50 pF is 3 kohm there.
 FREQUENCY = 1e6
@@ -22,10 +25,10 @@ class BenchError(RuntimeError):
 
 def weights_from_text(text):
     try:
-        weights = [float(part) for part in text.split(",")]
-    except ValueError:
-        raise BenchError(f"--weights must be numbers separated by commas, not '{text}'") from None
-    if not weights or any(not math.isfinite(weight) or weight < 1 for weight in weights):
+        weights = parse_weights(text)
+    except KitError as error:
+        raise BenchError(str(error)) from None
+    if any(not math.isfinite(weight) or weight < 1 for weight in weights):
         raise BenchError(f"--weights must be numbers of at least 1, not '{text}'")
     return weights
 

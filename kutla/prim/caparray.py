@@ -5,7 +5,7 @@ import re
 from kutla.kits import KitError
 from kutla.prim.cell import Device, Port, new_cell
 from kutla.prim.draw import label, rect, to_dbu
-from kutla.prim.mos import _tag
+from kutla.prim.mos import size_tag
 
 BOTTOM = "bot"
 DUMMY = "dummy"
@@ -354,8 +354,8 @@ def caparray(kit, unit, weights, dummy_ring=False, name=None):
     rows, columns = grid_shape(slots)
     placed = place(counts, rows, columns, trim is not None)
 
-    unit_tag = "min" if unit == "min" else f"{_tag(unit)}f"
-    weight_tag = "_".join(_tag(weight) for weight in weights)
+    unit_tag = "min" if unit == "min" else f"{size_tag(unit)}f"
+    weight_tag = "_".join(size_tag(weight) for weight in weights)
     cell = new_cell(kit, name or f"caparray_u{unit_tag}_w{weight_tag}{'_ring' if dummy_ring else ''}")
     cell.devices, cell.ports = draw(cell, side, counts, placed, rows, columns, trim, dummy_ring)
 

@@ -2,8 +2,8 @@ import re
 
 from kutla.kits import KitError
 from kutla.prim.cell import new_cell
-from kutla.prim.mos import (BULK, _ordered, _renumber, _tag, arrange, check_count, check_kind,
-                            check_size, draw_row, place_in_ring, surround)
+from kutla.prim.mos import (BULK, arrange, check_count, check_kind, check_size, draw_row, ordered_ports,
+                            place_in_ring, renumber, size_tag, surround)
 
 RINGS = ("none", "p", "n")
 RING_FOR = {"nfet": "p", "pfet": "n"}
@@ -57,7 +57,7 @@ def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=2.0, l=1.0, du
     sequence = centroid_sequence(reference * scale, output * scale)
 
     tag = f"{reference}to{output}"
-    cell = new_cell(kit, name or f"mirror_{kind}_w{_tag(w)}_l{_tag(l)}_r{tag}_u{units}_d{dummies}_ring{ring}")
+    cell = new_cell(kit, name or f"mirror_{kind}_w{size_tag(w)}_l{size_tag(l)}_r{tag}_u{units}_d{dummies}_ring{ring}")
     nets = {"A": ("dref", "dref", "s"), "B": ("dout", "dref", "s")}
     islands = arrange(sequence, nets)
     if dummies:
@@ -70,6 +70,6 @@ def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=2.0, l=1.0, du
     if ring != "none":
         place_in_ring(cell, ring, row)
         surround(cell, ring, row)
-    cell.devices = _renumber(row.devices)
-    cell.ports = _ordered(row.ports, ["dref", "dout", "s", BULK])
+    cell.devices = renumber(row.devices)
+    cell.ports = ordered_ports(row.ports, ["dref", "dout", "s", BULK])
     return cell

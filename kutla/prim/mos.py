@@ -343,7 +343,7 @@ def _via(cell, x, y, size):
     rect(cell, "via1", x0, y0, x0 + size, y0 + size)
 
 
-def _tag(value):
+def size_tag(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
@@ -360,7 +360,7 @@ def _single_row(cell, kind, w, l, count, label, terminals, ports, **options):
     islands = arrange([label] * count, {label: terminals})
     row = draw_row(cell, kind, w, l, islands, [source, drain], [gate], **options)
     cell.devices = row.devices
-    cell.ports = _ordered(row.ports, ports)
+    cell.ports = ordered_ports(row.ports, ports)
     return cell
 
 
@@ -368,7 +368,7 @@ def fet(kit, kind, w, l, fingers, name=None):
     check_kind(kind)
     check_size(kit, w, l)
     check_count(fingers, "--fingers", 1, 64)
-    cell = new_cell(kit, name or f"fet_{kind}_w{_tag(w)}_l{_tag(l)}_f{fingers}")
+    cell = new_cell(kit, name or f"fet_{kind}_w{size_tag(w)}_l{size_tag(l)}_f{fingers}")
     return _single_row(cell, kind, w, l, fingers, "M", ("d", "g", "s"), ["d", "g", "s", "b"])
 
 
@@ -395,7 +395,7 @@ def pair(kit, w, l, units, pattern, dummies, sources="common", kind="nfet", name
     check_count(dummies, "--dummies", 0, 8)
     if sources not in SOURCES:
         raise KitError(f"--sources must be one of {', '.join(SOURCES)}, not '{sources}'")
-    cell = new_cell(kit, name or f"pair_{kind}_w{_tag(w)}_l{_tag(l)}_u{units}_{pattern.lower()}_d{dummies}_{sources}")
+    cell = new_cell(kit, name or f"pair_{kind}_w{size_tag(w)}_l{size_tag(l)}_u{units}_{pattern.lower()}_d{dummies}_{sources}")
     if sources == "common":
         nets = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
         bottom = ["s", "da", "db"]
@@ -413,8 +413,8 @@ def pair(kit, w, l, units, pattern, dummies, sources="common", kind="nfet", name
         bottom.append(BULK)
         top.append(BULK)
     row = draw_row(cell, kind, w, l, islands, bottom, top)
-    cell.devices = _renumber(row.devices)
-    cell.ports = _ordered(row.ports, order)
+    cell.devices = renumber(row.devices)
+    cell.ports = ordered_ports(row.ports, order)
     return cell
 
 
@@ -427,7 +427,7 @@ def guardring(kit, ring, width_um, height_um, name=None):
             raise KitError(f"--{what} must lie from 2 to 200 um on the {kit.rule('grid')} um grid, not {value}")
     kind = "nfet" if ring == "p" else "pfet"
     w, l = kit.w_range[0], kit.l_range[0]
-    cell = new_cell(kit, name or f"ring_{ring}_{_tag(width_um)}x{_tag(height_um)}")
+    cell = new_cell(kit, name or f"ring_{ring}_{size_tag(width_um)}x{size_tag(height_um)}")
     opening = (to_dbu(kit, width_um), to_dbu(kit, height_um))
     return _single_row(cell, kind, w, l, 1, "M", ("d", "g", "s"), ["d", "g", "s", "b"], ring=ring, opening=opening)
 
@@ -436,11 +436,11 @@ def degeneration(kit, kind, w, l, units, name=None):
     check_kind(kind)
     check_size(kit, w, l)
     check_count(units, "--units", 1, 64)
-    cell = new_cell(kit, name or f"degen_{kind}_w{_tag(w)}_l{_tag(l)}_u{units}")
+    cell = new_cell(kit, name or f"degen_{kind}_w{size_tag(w)}_l{size_tag(l)}_u{units}")
     return _single_row(cell, kind, w, l, units, "R", ("sa", "g", "sb"), ["sa", "sb", "g", "b"])
 
 
-def _renumber(devices):
+def renumber(devices):
     counts = {}
     for device in devices:
         letter = device.name.rstrip("0123456789")
@@ -449,7 +449,7 @@ def _renumber(devices):
     return devices
 
 
-def _ordered(ports, order):
+def ordered_ports(ports, order):
     by_name = {port.name: port for port in ports}
     missing = [name for name in order if name not in by_name]
     if missing:
