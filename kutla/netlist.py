@@ -12,18 +12,19 @@ def _number(value):
     return text or "0"
 
 
-def device_line(device):
+def device_line(device, unit=""):
     for net in device.terminals:
         if not _NAME.match(net):
             raise NetlistError(f"net name '{net}' of {device.name} is not a plain SPICE name")
     if device.w <= 0 or device.l <= 0:
         raise NetlistError(f"{device.name} has W={device.w} L={device.l}")
     nets = " ".join(device.terminals)
-    return f"X{device.name} {nets} {device.model} W={_number(device.w)} L={_number(device.l)}"
+    return f"X{device.name} {nets} {device.model} W={_number(device.w)}{unit} L={_number(device.l)}{unit}"
 
 
-def subckt_text(name, ports, devices):
-    """One .subckt with a line for every finger or unit; no nf and no m."""
+def subckt_text(name, ports, devices, unit=""):
+    """One .subckt with a line for every finger or unit; no nf and no m.
+    W and L are in um, followed by `unit` where the kit's models take metres."""
     if not _NAME.match(name):
         raise NetlistError(f"cell name '{name}' is not a plain SPICE name")
     if len(set(ports)) != len(ports):
@@ -37,6 +38,6 @@ def subckt_text(name, ports, devices):
         raise NetlistError(f"{name}: port {' '.join(missing)} reaches no device")
     lines = [f"* {name}, written by kutla from the same device list as its layout",
              f".subckt {name} {' '.join(ports)}"]
-    lines += [device_line(device) for device in devices]
+    lines += [device_line(device, unit) for device in devices]
     lines.append(".ends")
     return "\n".join(lines) + "\n"

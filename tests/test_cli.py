@@ -40,8 +40,9 @@ def test_installed_command_runs_user_line(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-def test_user_mirror_line_on_sky130(tmp_path):
-    result = run(USER_MIRROR.replace("sg13g2", "sky130"), tmp_path)
+@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
+def test_user_mirror_line(tmp_path, kit):
+    result = run(USER_MIRROR.replace("sg13g2", kit), tmp_path)
     assert result.returncode == 0, result.stderr
     cell = "mirror_nfet_w2_l1_r5to6_u11_d2_ringp"
     assert written(tmp_path) == [f"{cell}.gds", f"{cell}.rings.json", f"{cell}.spice"]
@@ -58,14 +59,6 @@ def test_user_caparray_line(tmp_path):
     values = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith(("c1 ", "c2 ", "c3 "))]
     assert len(values) == 3
     assert abs(values[1] / values[0] - 11 / 3) < 1e-3 and abs(values[2] / values[0] - 16 / 3) < 1e-3
-
-
-def test_user_mirror_line_as_typed_names_the_kits_built(tmp_path):
-    # SG13G2 is not built yet; the line must fail cleanly until it is
-    result = run(USER_MIRROR, tmp_path)
-    assert result.returncode == 2
-    assert "--kit" in result.stderr and "sky130" in result.stderr
-    assert written(tmp_path) == []
 
 
 # BAD ARGUMENTS

@@ -25,6 +25,7 @@ class Kit:
     vdd: float
     vdd_range: tuple
     dbu: float = 0.001
+    length_unit: str = ""     # suffix of W and L in a netlist; "" where the models take um
     extra: dict = field(default_factory=dict)
 
     def rule(self, name):
@@ -33,6 +34,14 @@ class Kit:
     def nm(self, name):
         """A rule value in database units."""
         return round(self.rules[name].value / self.dbu)
+
+    def has(self, role):
+        return role in self.layers
+
+    @property
+    def contact_metal(self):
+        """The layer that contacts land on: local interconnect where the kit has one."""
+        return "local" if self.has("local") else "m1"
 
     def layer(self, role):
         try:

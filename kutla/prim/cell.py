@@ -57,7 +57,7 @@ class Cell:
         return [port.name for port in self.ports]
 
     def spice(self):
-        return subckt_text(self.name, self.port_names, self.devices)
+        return subckt_text(self.name, self.port_names, self.devices, self.kit.length_unit)
 
     def size_um(self):
         box = self.top.bbox()

@@ -43,7 +43,9 @@ def draw_ring(cell, kind, inner, net, group, fill_well=True):
     # TAP AND IMPLANT
     polygon(cell, "tap", _frame(inner, width))
     implant_inner = inner.enlarged(-implant, -implant)
-    polygon(cell, "pplus" if kind == "p" else "nplus", _frame(implant_inner, width + 2 * implant))
+    implant_role = "pplus" if kind == "p" else "nplus"
+    if kit.has(implant_role):
+        polygon(cell, implant_role, _frame(implant_inner, width + 2 * implant))
     if kind == "n" and fill_well:
         margin = kit.nm("nwell_enclose_ntap") + 20
         outer = inner.enlarged(width + margin, width + margin)
@@ -52,10 +54,10 @@ def draw_ring(cell, kind, inner, net, group, fill_well=True):
     # CONTACTS, LOCAL INTERCONNECT, FIRST METAL
     size, space = kit.nm("contact_size"), kit.nm("contact_space")
     _side_cuts(cell, "contact", inner, width, kit.nm("tap_enclose_contact_one"), size, space)
-    strap = kit.nm("contact_size") + 2 * kit.nm("local_enclose_contact_one")
+    strap = kit.nm("contact_size") + 2 * kit.nm(f"{kit.contact_metal}_enclose_contact_one")
     trim = (width - strap) // 2
     strap_inner = inner.enlarged(trim, trim)
-    if "local" in kit.layers:
+    if kit.has("local"):
         polygon(cell, "local", _frame(strap_inner, strap))
         via = kit.nm("local_via_size")
         _side_cuts(cell, "local_via", inner, width, trim + kit.nm("m1_enclose_local_via_one"), via, kit.nm("local_via_space"))

@@ -83,30 +83,39 @@ class RowGeometry:
 
     @staticmethod
     def strap_width(kit):
-        return max(kit.nm("via1_size") + 2 * kit.nm("m1_enclose_via1"),
-                   kit.nm("local_via_size") + 2 * kit.nm("m1_enclose_local_via"))
+        """First-metal strap over a stripe, holding its via1 and its local vias or contacts."""
+        below = (kit.nm("local_via_size") + 2 * kit.nm("m1_enclose_local_via") if kit.has("local")
+                 else kit.nm("contact_size") + 2 * kit.nm("m1_enclose_contact"))
+        return max(kit.nm("via1_size") + 2 * kit.nm("m1_enclose_via1"), below)
+
+    @staticmethod
+    def well_gap(kit):
+        """Diffusion space between a row and its tap columns, where opposite implants meet."""
+        enclose = kit.nm("implant_enclose_diff")
+        return max(kit.nm("diff_space"), 2 * enclose, enclose + kit.nm("implant_space_opposite_diff")) + 80
 
     def __init__(self, kit, w, l):
         self.w = to_dbu(kit, w)
         self.l = to_dbu(kit, l)
         contact = kit.nm("contact_size")
+        metal = kit.contact_metal
         self.head = max(self.l, contact + 2 * kit.nm("poly_enclose_contact"))
         self.sd = snap_up(kit, max(
             contact + 2 * kit.nm("contact_space_gate"),
             kit.nm("diff_extend_gate"),
             kit.nm("poly_space") + self.head - self.l,
-            kit.nm("local_space") + kit.nm("local_width") - self.l,
+            kit.nm(f"{metal}_space") + kit.nm(f"{metal}_width") - self.l,
             kit.nm("m1_space") + self.strap_width(kit) - self.l,
         ))
         self.pitch = self.l + self.sd
         self.strap = self.strap_width(kit)
         self.track = kit.nm("via1_size") + 2 * kit.nm("m2_enclose_via1")
         self.track_pitch = self.track + max(kit.nm("m2_space"), kit.nm("via1_space")) + 100
-        self.gap = kit.nm("diff_space") + 80
+        self.gap = self.well_gap(kit)
         # gate contact above the diffusion, clear of the source/drain straps
         self.gate_contact_y = self.w + snap_up(kit, max(
             kit.nm("poly_contact_space_pdiff"),
-            kit.nm("local_enclose_contact_one") + kit.nm("local_space") + kit.nm("local_enclose_contact_one") + 20,
+            2 * kit.nm(f"{metal}_enclose_contact_one") + kit.nm(f"{metal}_space") + 20,
         ))
 
 
@@ -123,7 +132,6 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     model = kit.model(kind)
     contact = kit.nm("contact_size")
     via = kit.nm("via1_size")
-    local_via = kit.nm("local_via_size")
     grid = kit.nm("grid")
 
     # X POSITIONS
@@ -150,9 +158,8 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
                  for k, net in enumerate(top_nets)}
 
     implant = "nplus" if kind == "nfet" else "pplus"
-    enclose_one = kit.nm("diff_enclose_contact_one")
-    li_enclose = kit.nm("local_enclose_contact_one")
-    m1_enclose_one = kit.nm("m1_enclose_local_via_one")
+    local = kit.has("local")
+    m1_enclose_one = kit.nm("m1_enclose_local_via_one" if local else "m1_enclose_contact_one")
     via_enclose_one = kit.nm("m1_enclose_via1_one")
     x_lo, x_hi = None, None
     npc_lo, npc_hi = None, None
@@ -180,8 +187,10 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
                  center - head_half + geo.head, yc + contact + kit.nm("poly_enclose_contact_one"))
             half = contact // 2
             rect(cell, "contact", center - half, yc, center + half, yc + contact)
-            rect(cell, "local", center - half, yc - li_enclose - 20, center + half, yc + contact + li_enclose + 20)
-            rect(cell, "local_via", center - half, yc, center + half, yc + local_via)
+            if local:
+                li_enclose = kit.nm("local_enclose_contact_one")
+                rect(cell, "local", center - half, yc - li_enclose - 20, center + half, yc + contact + li_enclose + 20)
+                rect(cell, "local_via", center - half, yc, center + half, yc + kit.nm("local_via_size"))
             track_lo, track_hi = top_track[finger.gate]
             strap_half = geo.strap // 2
             rect(cell, "m1", center - strap_half, yc - m1_enclose_one, center + strap_half,
@@ -204,7 +213,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
 
     # IMPLANT
     implant_enclose = kit.nm("implant_enclose_diff")
-    rect(cell, implant, x_lo - implant_enclose, -implant_enclose, x_hi + implant_enclose, geo.w + implant_enclose)
+    implant_rect(cell, implant, x_lo - implant_enclose, -implant_enclose, x_hi + implant_enclose, geo.w + implant_enclose)
 
     # TAP COLUMNS
     tap_kind = "p" if kind == "nfet" else "n"
@@ -214,8 +223,8 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
         for x0 in (x_lo - geo.gap - tap_width, x_hi + geo.gap):
             box = rect(cell, "tap", x0, 0, x0 + tap_width, geo.w)
             tap_boxes.append(box)
-            rect(cell, "pplus" if tap_kind == "p" else "nplus", x0 - implant_enclose, -implant_enclose,
-                 x0 + tap_width + implant_enclose, geo.w + implant_enclose)
+            implant_rect(cell, "pplus" if tap_kind == "p" else "nplus", x0 - implant_enclose, -implant_enclose,
+                         x0 + tap_width + implant_enclose, geo.w + implant_enclose)
             _stripe(cell, geo, x0 + tap_width // 2, bottom_track[BULK])
         x_lo, x_hi = tap_boxes[0].left, tap_boxes[1].right
 
@@ -303,25 +312,35 @@ def _stripe(cell, geo, center, track):
     """Contacted source, drain or tap stripe strapped down to its bottom track."""
     kit = cell.kit
     contact = kit.nm("contact_size")
-    local_via = kit.nm("local_via_size")
     enclose_one = kit.nm("diff_enclose_contact_one")
-    li_enclose = kit.nm("local_enclose_contact_one")
     half = contact // 2
     column = db.Box(center - half, enclose_one, center + half, geo.w - enclose_one)
     ys = _column(kit, column, contact, kit.nm("contact_space"))
     for box in ys:
         rect(cell, "contact", box.left, box.bottom, box.right, box.top)
-    via_column = db.Box(center - half, enclose_one, center + half, geo.w - kit.nm("m1_enclose_local_via_one"))
-    vias = _column(kit, via_column, local_via, kit.nm("local_via_space"))
-    for box in vias:
-        rect(cell, "local_via", box.left, box.bottom, box.right, box.top)
-    rect(cell, "local", center - half, min(ys[0].bottom - li_enclose, vias[0].bottom),
-         center + half, max(ys[-1].top + li_enclose, vias[-1].top))
+    if kit.has("local"):
+        # contacts to local interconnect, local vias up to first metal
+        local_via = kit.nm("local_via_size")
+        li_enclose = kit.nm("local_enclose_contact_one")
+        via_column = db.Box(center - half, enclose_one, center + half, geo.w - kit.nm("m1_enclose_local_via_one"))
+        vias = _column(kit, via_column, local_via, kit.nm("local_via_space"))
+        for box in vias:
+            rect(cell, "local_via", box.left, box.bottom, box.right, box.top)
+        rect(cell, "local", center - half, min(ys[0].bottom - li_enclose, vias[0].bottom),
+             center + half, max(ys[-1].top + li_enclose, vias[-1].top))
     track_lo, track_hi = track
     strap_half = geo.strap // 2
     extra = kit.nm("m1_enclose_via1_one") - kit.nm("m1_enclose_via1")
     rect(cell, "m1", center - strap_half, track_lo - extra, center + strap_half, geo.w)
     _via(cell, center, (track_lo + track_hi) // 2, kit.nm("via1_size"))
+
+
+def implant_rect(cell, role, x0, y0, x1, y1):
+    """An implant box, where the kit draws that implant; a kit may imply one implant
+    by the absence of the other (SG13G2's N+ Activ is Activ without pSD)."""
+    if cell.kit.has(role):
+        return rect(cell, role, x0, y0, x1, y1)
+    return None
 
 
 def _column(kit, box, size, space):
