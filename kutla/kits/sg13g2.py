@@ -42,6 +42,7 @@ RULES = [
     Rule("implant_space", 0.31, "pSD.b"),
     # pSD to N+ Activ in an n-well; 0.03 um (pSD.d1) in the substrate.
     Rule("implant_space_opposite_diff", 0.18, "pSD.d"),
+    Rule("implant_enclose_gate", 0.3, "pSD.i"),
     Rule("poly_width", 0.13, "Gat.a"),
     Rule("poly_space", 0.18, "Gat.b"),
     Rule("poly_space_diff", 0.07, "Gat.d"),

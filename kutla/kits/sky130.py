@@ -49,6 +49,7 @@ RULES = [
     Rule("implant_space", 0.38, "nsd.1"),
     # nsdm and psdm may abut, so the opposite implant may reach its enclosure's edge.
     Rule("implant_space_opposite_diff", 0.125, "nsd.5a, psd.5a"),
+    Rule("implant_enclose_gate", 0.125, "nsd.5a, psd.5a"),
     Rule("poly_width", 0.15, "poly.1a"),
     Rule("poly_space", 0.21, "poly.2"),
     Rule("poly_space_diff", 0.075, "poly.4"),

@@ -193,9 +193,8 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
                 rect(cell, "local_via", center - half, yc, center + half, yc + kit.nm("local_via_size"))
             track_lo, track_hi = top_track[finger.gate]
             strap_half = geo.strap // 2
-            rect(cell, "m1", center - strap_half, yc - m1_enclose_one, center + strap_half,
-                 track_hi + (via_enclose_one - kit.nm("m1_enclose_via1")))
-            _via(cell, center, (track_lo + track_hi) // 2, via)
+            cut = _via(cell, center, (track_lo + track_hi) // 2, via)
+            rect(cell, "m1", center - strap_half, yc - m1_enclose_one, center + strap_half, cut.top + via_enclose_one)
             npc_lo = center - half if npc_lo is None else min(npc_lo, center - half)
             npc_hi = center + half if npc_hi is None else max(npc_hi, center + half)
 
@@ -213,7 +212,8 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
 
     # IMPLANT
     implant_enclose = kit.nm("implant_enclose_diff")
-    implant_rect(cell, implant, x_lo - implant_enclose, -implant_enclose, x_hi + implant_enclose, geo.w + implant_enclose)
+    over_gate = max(implant_enclose, kit.nm("implant_enclose_gate"))     # gates end at the diffusion's edge
+    implant_rect(cell, implant, x_lo - implant_enclose, -over_gate, x_hi + implant_enclose, geo.w + over_gate)
 
     # TAP COLUMNS
     tap_kind = "p" if kind == "nfet" else "n"
@@ -243,14 +243,13 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
                 label(cell, "m2", box, net)
 
     # JUMPERS
-    m1_enclose = via_enclose_one - kit.nm("m1_enclose_via1")
     for index, net in enumerate(jumped):
         x = jumper_x + index * geo.track_pitch
         low, high = bottom_track[net], top_track[net]
         half = geo.strap // 2
-        rect(cell, "m1", x - half, low[0] - m1_enclose, x + half, high[1] + m1_enclose)
-        _via(cell, x, (low[0] + low[1]) // 2, via)
-        _via(cell, x, (high[0] + high[1]) // 2, via)
+        lower = _via(cell, x, (low[0] + low[1]) // 2, via)
+        upper = _via(cell, x, (high[0] + high[1]) // 2, via)
+        rect(cell, "m1", x - half, lower.bottom - via_enclose_one, x + half, upper.top + via_enclose_one)
 
     row = Row(devices, ports, gate_boxes, tap_boxes, bottom_track, top_track)
     if ring is None:
@@ -330,9 +329,8 @@ def _stripe(cell, geo, center, track):
              center + half, max(ys[-1].top + li_enclose, vias[-1].top))
     track_lo, track_hi = track
     strap_half = geo.strap // 2
-    extra = kit.nm("m1_enclose_via1_one") - kit.nm("m1_enclose_via1")
-    rect(cell, "m1", center - strap_half, track_lo - extra, center + strap_half, geo.w)
-    _via(cell, center, (track_lo + track_hi) // 2, kit.nm("via1_size"))
+    cut = _via(cell, center, (track_lo + track_hi) // 2, kit.nm("via1_size"))
+    rect(cell, "m1", center - strap_half, cut.bottom - kit.nm("m1_enclose_via1_one"), center + strap_half, geo.w)
 
 
 def implant_rect(cell, role, x0, y0, x1, y1):
@@ -359,7 +357,7 @@ def _via(cell, x, y, size):
     grid = cell.kit.nm("grid")
     x0 = (x - half) // grid * grid
     y0 = (y - half) // grid * grid
-    rect(cell, "via1", x0, y0, x0 + size, y0 + size)
+    return rect(cell, "via1", x0, y0, x0 + size, y0 + size)
 
 
 def size_tag(value):
