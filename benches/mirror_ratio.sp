@@ -1,6 +1,6 @@
 * mirror_ratio: current ratio error of mirror_nfet_w2_l1_r5to6_u11_d2_ringp
 
-.param vdd=1.8
+* The supply comes from the corner.
 .param iref=50u ; 10 uA in each reference unit
 
 xdut dref dout s b mirror_nfet_w2_l1_r5to6_u11_d2_ringp

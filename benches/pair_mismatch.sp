@@ -1,7 +1,7 @@
 * pair_mismatch: drain current offset of pair_nfet_w10_l0p5_u8_abba_d2_common
 
-.param vdd=1.8
-.param vgate=0.64 ; 75 uA in each device at tt, half of one input pair's tail
+* The supply comes from the corner. The gate bias vgate is a parameter of each kit's
+* configuration, set for 75 uA in each device at tt (half of one input pair's tail).
 
 xdut da db ga gb s b pair_nfet_w10_l0p5_u8_abba_d2_common
 
