@@ -109,8 +109,8 @@ def build_parser():
     sub = kinds.add_parser("mirror")
     common(sub)
     sub.add_argument("--kind", default="nfet", choices=("nfet", "pfet"))
-    sub.add_argument("--w", type=length, default=2.0)
-    sub.add_argument("--l", type=length, default=1.0)
+    sub.add_argument("--w", type=length, default=None)       # the kit's mirror unit
+    sub.add_argument("--l", type=length, default=None)
     sub.add_argument("--ratio", required=True)
     sub.add_argument("--units", type=whole, required=True)
     sub.add_argument("--ring", default="none", choices=("none", "p", "n"))

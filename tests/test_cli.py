@@ -40,11 +40,12 @@ def test_installed_command_runs_user_line(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
-def test_user_mirror_line(tmp_path, kit):
+# The unit device's length is the kit's own.
+@pytest.mark.parametrize("kit, cell", [("sg13g2", "mirror_nfet_w2_l3_r5to6_u11_d2_ringp"),
+                                       ("sky130", "mirror_nfet_w2_l1_r5to6_u11_d2_ringp")])
+def test_user_mirror_line(tmp_path, kit, cell):
     result = run(USER_MIRROR.replace("sg13g2", kit), tmp_path)
     assert result.returncode == 0, result.stderr
-    cell = "mirror_nfet_w2_l1_r5to6_u11_d2_ringp"
     assert written(tmp_path) == [f"{cell}.gds", f"{cell}.rings.json", f"{cell}.spice"]
     assert "devices  15" in result.stdout
     assert "ports    dref dout s b" in result.stdout
@@ -85,7 +86,20 @@ BAD = [
 ]
 
 
-@pytest.mark.parametrize("arguments, option, allowed", BAD)
+# The same refusals on SG13G2, with its own size limits.
+BAD_SG13G2 = [(arguments.replace("--kit sky130", "--kit sg13g2"), option, allowed)
+              for arguments, option, allowed in BAD if "--kit sky130" in arguments and option not in ("--w", "--l")]
+BAD_SG13G2 += [
+    ("--kit nokit --w 10 --l 0.5 --units 8 --pattern ABBA", "--kit", "sg13g2"),
+    ("--kit sg13g2 --w 0.295 --l 0.5 --units 8 --pattern ABBA", "--w", "0.3"),
+    ("--kit sg13g2 --w 10 --l 0.125 --units 8 --pattern ABBA", "--l", "0.13"),
+    ("--kit sg13g2 --w 100.005 --l 0.5 --units 8 --pattern ABBA", "--w", "100"),
+    ("--kit sg13g2 --w 10 --l 20.005 --units 8 --pattern ABBA", "--l", "20"),
+    ("--kit sg13g2 --w 10.001 --l 0.5 --units 8 --pattern ABBA", "--w", "grid"),
+]
+
+
+@pytest.mark.parametrize("arguments, option, allowed", BAD + BAD_SG13G2)
 def test_bad_argument(tmp_path, arguments, option, allowed):
     result = run(f"kutla prim pair {arguments}", tmp_path)
     assert result.returncode == 2
@@ -95,7 +109,8 @@ def test_bad_argument(tmp_path, arguments, option, allowed):
     assert written(tmp_path) == []
 
 
-def test_bad_fet_and_ring(tmp_path):
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_bad_fet_and_ring(tmp_path, kit):
     for line in ("kutla prim fet --kit sky130 --kind nmos --w 1 --l 0.15",
                  "kutla prim fet --kit sky130 --w 1 --l 0.15 --fingers 0",
                  "kutla prim fet --kit sky130 --w 1 --l 0.15 --fingers 65",
@@ -108,12 +123,12 @@ def test_bad_fet_and_ring(tmp_path):
                  "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --ring n",
                  "kutla prim mirror --kit sky130 --kind pfet --ratio 1:1 --units 4 --ring p",
                  "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --dummies 9",
-                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --w 0.415",
+                 "kutla prim mirror --kit sky130 --ratio 1:1 --units 4 --w 0.295",
                  "kutla prim caparray --kit sky130 --unit 1f --weights 3,11,16",
                  "kutla prim caparray --kit sky130 --unit 50f --weights 16.2,3.5",
                  "kutla prim caparray --kit sky130 --unit 50f --weights 0.5",
                  "kutla prim caparray --kit nokit --unit 50f --weights 1"):
-        result = run(line, tmp_path)
+        result = run(line.replace("--kit sky130", f"--kit {kit}"), tmp_path)
         assert result.returncode == 2, line
         assert len(result.stderr.strip().splitlines()) == 1
     assert written(tmp_path) == []

@@ -1,12 +1,13 @@
 import statistics
 
+import klayout.db as db
 import pytest
 
 from kutla.kits import KitError, get_kit
 from kutla.prim import mirror
 from kutla.prim.mirror import centroid_sequence, parse_ratio
 
-KIT = get_kit("sky130")
+KITS = [get_kit("sky130"), get_kit("sg13g2")]
 
 
 def centroids(sequence):
@@ -27,11 +28,12 @@ def test_units_are_spread_and_not_bunched():
     assert "BBBB" not in sequence and "AAA" not in sequence
 
 
-def test_both_counts_odd_is_refused():
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_both_counts_odd_is_refused(kit):
     with pytest.raises(KitError, match="both odd"):
         centroid_sequence(3, 5)
     with pytest.raises(KitError, match="both odd"):
-        mirror(KIT, "nfet", "1:1", 2)
+        mirror(kit, "nfet", "1:1", 2)
 
 
 @pytest.mark.parametrize("text", ["5-6", "0:1", "1:100", ":3", "5:6:7", "a:b", ""])
@@ -45,22 +47,25 @@ def test_ratio_limits():
     assert parse_ratio("5:6") == (5, 6)
 
 
-def test_units_must_fill_the_ratio():
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_units_must_fill_the_ratio(kit):
     with pytest.raises(KitError, match="multiple of 11"):
-        mirror(KIT, "nfet", "5:6", 12, "p")
-    cell = mirror(KIT, "nfet", "5:6", 22, "p")
+        mirror(kit, "nfet", "5:6", 12, "p")
+    cell = mirror(kit, "nfet", "5:6", 22, "p")
     kinds = [device.name.rstrip("0123456789") for device in cell.devices]
     assert kinds.count("A") == 10 and kinds.count("B") == 12 and kinds.count("D") == 4
 
 
 @pytest.mark.parametrize("kind, ring", [("nfet", "n"), ("pfet", "p"), ("nfet", "x")])
-def test_ring_of_the_other_kind_is_refused(kind, ring):
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_ring_of_the_other_kind_is_refused(kind, ring, kit):
     with pytest.raises(KitError, match="--ring"):
-        mirror(KIT, kind, "1:1", 4, ring)
+        mirror(kit, kind, "1:1", 4, ring)
 
 
-def test_reference_is_diode_connected_and_ports_in_order():
-    cell = mirror(KIT, "nfet", "5:6", 11, "p")
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_reference_is_diode_connected_and_ports_in_order(kit):
+    cell = mirror(kit, "nfet", "5:6", 11, "p")
     assert cell.port_names == ["dref", "dout", "s", "b"]
     for device in cell.devices:
         drain, gate, source, bulk = device.terminals
@@ -73,7 +78,75 @@ def test_reference_is_diode_connected_and_ports_in_order():
         assert bulk == "b"
 
 
-def test_ring_record_follows_the_request():
-    ringed = mirror(KIT, "nfet", "1:4", 5, "p")
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_ring_record_follows_the_request(kit):
+    ringed = mirror(kit, "nfet", "1:4", 5, "p")
     assert [(group.ring, len(group.gates)) for group in ringed.groups] == [("p", 9)]
-    assert mirror(KIT, "pfet", "1:4", 5, "none").groups == []
+    assert mirror(kit, "pfet", "1:4", 5, "none").groups == []
+
+
+@pytest.mark.parametrize("kit, size", [(KITS[0], (2.0, 1.0)), (KITS[1], (2.0, 3.0))], ids=["sky130", "sg13g2"])
+def test_unit_size_defaults_to_the_kits_and_can_be_given(kit, size):
+    assert {(device.w, device.l) for device in mirror(kit, "nfet", "1:4", 5, "p").devices} == {size}
+    assert {(device.w, device.l) for device in mirror(kit, "nfet", "1:4", 5, "p", w=4, l=0.5).devices} == {(4, 0.5)}
+
+
+# LATCH-UP WITHOUT A RING
+
+def tap_columns_and_gates(cell):
+    """Tap columns (diffusion without poly over it) and gate-bearing diffusion, from the layout."""
+    kit = cell.kit
+    layout, top = cell.layout, cell.top
+    def region(role):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(role))))
+    diffusion = (region("diff") + region("tap")).merged()
+    poly = region("poly")
+    return diffusion.not_interacting(poly), diffusion.interacting(poly)
+
+
+def farthest_in_layout(cell):
+    columns, active = tap_columns_and_gates(cell)
+    boxes = [polygon.bbox() for polygon in columns.each()]
+    worst = 0
+    for polygon in active.each():
+        box = polygon.bbox()
+        for x in range(box.left, box.right + 1, 10):
+            worst = max(worst, min(max(column.left - x, x - column.right, 0) for column in boxes))
+    return worst * cell.kit.dbu
+
+
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+@pytest.mark.parametrize("units", [10, 15, 20, 25])
+def test_rows_without_ring_keep_every_diffusion_near_a_tap(kit, units):
+    reach = kit.rule("latchup_tap_distance")
+    try:
+        cell = mirror(kit, "pfet", "1:4", units, "none")
+    except KitError as error:
+        assert "--ring" in str(error)
+        return
+    columns, _ = tap_columns_and_gates(cell)
+    assert columns.count() in (2, 3)
+    assert farthest_in_layout(cell) <= reach
+
+
+def test_centre_tap_appears_exactly_when_the_end_taps_fall_short():
+    kit = KITS[1]
+    reach = kit.rule("latchup_tap_distance")
+    counts = {}
+    for units in (5, 10):
+        plain = mirror(kit, "pfet", "1:4", units, "none", l=1)
+        counts[units] = tap_columns_and_gates(plain)[0].count()
+        assert farthest_in_layout(plain) <= reach
+    assert counts == {5: 2, 10: 2}
+    long_row = mirror(kit, "pfet", "1:4", 10, "none")
+    columns, _ = tap_columns_and_gates(long_row)
+    assert columns.count() == 3
+    # the centre column sits on the row's axis of symmetry
+    xs = sorted(polygon.bbox().center().x for polygon in columns.each())
+    assert xs[1] - xs[0] == xs[2] - xs[1]
+
+
+def test_odd_row_too_long_for_end_taps_is_refused():
+    with pytest.raises(KitError, match="--ring n"):
+        mirror(KITS[1], "pfet", "5:6", 11 * 3, "none")
+    assert mirror(KITS[1], "pfet", "5:6", 11 * 3, "n").groups

@@ -92,4 +92,10 @@ KIT = Kit(
     vdd_range=(1.08, 1.32),
     # The kit's models take W and L in metres.
     length_unit="u",
+    extra={
+        # Default W and L of a mirror's unit device, um. The output conductance of sg13_lv_nmos
+        # at L = 1 um gives a 5:6 mirror 9.5 % ratio error with its output at half the supply
+        # (ff_hot_high, extracted); at L = 3 um it is 2.2 %.
+        "mirror_unit": (2.0, 3.0),
+    },
 )

@@ -132,6 +132,7 @@ KIT = Kit(
     vdd=1.8,
     vdd_range=(1.62, 1.98),
     extra={
+        "mirror_unit": (2.0, 1.0),      # default W and L of a mirror's unit device, um
         "model_library": "sky130A/libs.tech/combined/sky130.lib.spice",
         "mismatch_section": "tt_mm",   # typical with MC_MM_SWITCH=1, as signoff loads it for samples
         # MIM capacitor

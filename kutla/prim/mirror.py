@@ -2,8 +2,8 @@ import re
 
 from kutla.kits import KitError
 from kutla.prim.cell import new_cell
-from kutla.prim.mos import (BULK, arrange, check_count, check_kind, check_size, draw_row, ordered_ports,
-                            place_in_ring, renumber, size_tag, surround)
+from kutla.prim.mos import (BULK, Island, RowGeometry, arrange, check_count, check_kind, check_size, draw_row,
+                            farthest_from_taps, ordered_ports, place_in_ring, renumber, size_tag, surround)
 
 RINGS = ("none", "p", "n")
 RING_FOR = {"nfet": "p", "pfet": "n"}
@@ -41,8 +41,11 @@ def centroid_sequence(reference, output):
     return half + centre + half[::-1]
 
 
-def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=2.0, l=1.0, dummies=2, name=None):
+def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=None, l=None, dummies=2, name=None):
     check_kind(kind)
+    unit_w, unit_l = kit.extra["mirror_unit"]
+    w = unit_w if w is None else w
+    l = unit_l if l is None else l
     check_size(kit, w, l)
     reference, output = parse_ratio(ratio)
     check_count(units, "--units", 1, 64)
@@ -58,13 +61,29 @@ def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=2.0, l=1.0, du
 
     tag = f"{reference}to{output}"
     cell = new_cell(kit, name or f"mirror_{kind}_w{size_tag(w)}_l{size_tag(l)}_r{tag}_u{units}_d{dummies}_ring{ring}")
-    nets = {"A": ("dref", "dref", "s"), "B": ("dout", "dref", "s")}
-    islands = arrange(sequence, nets)
-    if dummies:
-        nets["D"] = (BULK, BULK, BULK)
-        islands = arrange(["D"] * dummies, nets) + islands + arrange(["D"] * dummies, nets)
+    nets = {"A": ("dref", "dref", "s"), "B": ("dout", "dref", "s"), "D": (BULK, BULK, BULK)}
+    ends = arrange(["D"] * dummies, nets) if dummies else []
+    islands = ends + arrange(sequence, nets) + ends
+    tap_after = ()
+
+    # LATCH-UP
+    # Without a ring only the tap columns tie the bulk. A row too long for the end columns gets
+    # one more at its centre, where the diffusion breaks and the right half is drawn as the
+    # mirror image of the left.
+    geometry = RowGeometry(kit, w, l)
+    reach = kit.nm("latchup_tap_distance")
+    if ring == "none" and farthest_from_taps(kit, geometry, islands) > reach:
+        if len(sequence) % 2:
+            raise KitError(f"--units {units} with --ratio {ratio} makes a row too long for tap columns at its ends "
+                           f"and leaves no centre for a third; draw it with --ring {RING_FOR[kind]}")
+        half = arrange(sequence[:len(sequence) // 2], nets)
+        mirrored = [Island(island.stripes[::-1], island.fingers[::-1]) for island in reversed(half)]
+        islands = ends + half + mirrored + ends
+        tap_after = {len(ends) + len(half) - 1}
+        if farthest_from_taps(kit, geometry, islands, tap_after) > reach:
+            raise KitError(f"--units {units} makes a row too long for three tap columns; draw it with --ring {RING_FOR[kind]}")
     top = ["dref"] + ([BULK] if dummies else [])
-    row = draw_row(cell, kind, w, l, islands, ["s", "dref", "dout", BULK], top, ring=None, taps=True)
+    row = draw_row(cell, kind, w, l, islands, ["s", "dref", "dout", BULK], top, ring=None, taps=True, tap_after=tap_after)
 
     # The tap columns tie the bulk, so the guard ring adds no device and no net.
     if ring != "none":

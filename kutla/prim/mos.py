@@ -119,26 +119,18 @@ class RowGeometry:
         ))
 
 
-def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None, taps=False):
-    """Draw islands of fingers in one row, with stripes taken down to bottom
-    tracks and gates up to top tracks, in second metal; returns the ports.
+def tap_width(kit):
+    return kit.nm("contact_size") + 2 * kit.nm("tap_enclose_contact_one")
 
-    `ring` is p, n, auto (the kind that ties the bulk) or None. With `taps`,
-    a tap column at each end of the row ties the bulk apart from any ring.
-    A net on both a bottom and a top track gets a first-metal jumper at the
-    left end of the row (a diode-connected device)."""
-    kit = cell.kit
-    geo = RowGeometry(kit, w, l)
-    model = kit.model(kind)
-    contact = kit.nm("contact_size")
-    via = kit.nm("via1_size")
-    grid = kit.nm("grid")
 
-    # X POSITIONS
-    stripe_x = []         # per island, left edge of each stripe
-    gate_x = []           # per island, left edge of each gate
+def positions(kit, geo, islands, tap_after=()):
+    """Left edges of every stripe and gate of each island, and of the tap columns
+    at the ends and after the islands in `tap_after`, in dbu."""
+    stripe_x = []
+    gate_x = []
+    columns = [-geo.gap - tap_width(kit)]
     x = 0
-    for island in islands:
+    for index, island in enumerate(islands):
         xs, gs = [], []
         for k in range(len(island.fingers)):
             xs.append(x)
@@ -148,6 +140,48 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
         stripe_x.append(xs)
         gate_x.append(gs)
         x += geo.sd + geo.gap
+        if index in tap_after and index < len(islands) - 1:
+            columns.append(x)
+            x += tap_width(kit) + geo.gap
+    columns.append(x)
+    return stripe_x, gate_x, columns
+
+
+def farthest_from_taps(kit, geo, islands, tap_after=()):
+    """Largest distance in dbu from any diffusion of the row to the nearest tap column."""
+    stripe_x, _, columns = positions(kit, geo, islands, tap_after)
+    width = tap_width(kit)
+    spans = [(x, x + width) for x in columns]
+
+    def distance(x):
+        return min(max(left - x, x - right, 0) for left, right in spans)
+
+    worst = 0
+    for xs in stripe_x:
+        left, right = xs[0], xs[-1] + geo.sd
+        points = [left, right] + [(a[1] + b[0]) // 2 for a, b in zip(spans, spans[1:])
+                                  if left <= (a[1] + b[0]) // 2 <= right]
+        worst = max(worst, *(distance(x) for x in points))
+    return worst
+
+
+def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None, taps=False, tap_after=()):
+    """Draw islands of fingers in one row, with stripes taken down to bottom
+    tracks and gates up to top tracks, in second metal; returns the ports.
+
+    `ring` is p, n, auto (the kind that ties the bulk) or None. With `taps`,
+    a tap column at each end of the row, and after each island in `tap_after`,
+    ties the bulk apart from any ring. A net on both a bottom and a top track
+    gets a first-metal jumper at the left end of the row (a diode-connected device)."""
+    kit = cell.kit
+    geo = RowGeometry(kit, w, l)
+    model = kit.model(kind)
+    contact = kit.nm("contact_size")
+    via = kit.nm("via1_size")
+    grid = kit.nm("grid")
+
+    # X POSITIONS
+    stripe_x, gate_x, columns = positions(kit, geo, islands, tap_after if taps else ())
 
     # TRACK Y POSITIONS
     bottom_top = -600
@@ -213,20 +247,23 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     # IMPLANT
     implant_enclose = kit.nm("implant_enclose_diff")
     over_gate = max(implant_enclose, kit.nm("implant_enclose_gate"))     # gates end at the diffusion's edge
-    implant_rect(cell, implant, x_lo - implant_enclose, -over_gate, x_hi + implant_enclose, geo.w + over_gate)
+    width = tap_width(kit)
+    inner = columns[1:-1] if taps else []
+    edges = [x_lo] + [x for column in inner for x in (column - geo.gap, column + width + geo.gap)] + [x_hi]
+    for left, right in zip(edges[::2], edges[1::2]):
+        implant_rect(cell, implant, left - implant_enclose, -over_gate, right + implant_enclose, geo.w + over_gate)
 
     # TAP COLUMNS
     tap_kind = "p" if kind == "nfet" else "n"
-    tap_width = kit.nm("contact_size") + 2 * kit.nm("tap_enclose_contact_one")
     tap_boxes = []
     if taps:
-        for x0 in (x_lo - geo.gap - tap_width, x_hi + geo.gap):
-            box = rect(cell, "tap", x0, 0, x0 + tap_width, geo.w)
+        for x0 in columns:
+            box = rect(cell, "tap", x0, 0, x0 + width, geo.w)
             tap_boxes.append(box)
             implant_rect(cell, "pplus" if tap_kind == "p" else "nplus", x0 - implant_enclose, -implant_enclose,
-                         x0 + tap_width + implant_enclose, geo.w + implant_enclose)
-            _stripe(cell, geo, x0 + tap_width // 2, bottom_track[BULK])
-        x_lo, x_hi = tap_boxes[0].left, tap_boxes[1].right
+                         x0 + width + implant_enclose, geo.w + implant_enclose)
+            _stripe(cell, geo, x0 + width // 2, bottom_track[BULK])
+        x_lo, x_hi = tap_boxes[0].left, tap_boxes[-1].right
 
     # TRACKS
     ports = []
