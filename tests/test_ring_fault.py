@@ -4,34 +4,38 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "guard_ring_deleted.patch"
-CELL = "mirror_nfet_w2_l1_r1to4_u5_d2_ringp"
-LINE = ["prim", "mirror", "--kit", "sky130", "--ratio", "1:4", "--units", "5", "--ring", "p"]
+KITS = {"sky130": ("sky130", "mirror_nfet_w2_l1_r1to4_u5_d2_ringp"),
+        "sg13g2": ("ihp-sg13g2", "mirror_nfet_w2_l3_r1to4_u5_d2_ringp")}
 SIGNAL_NETS = ("dref", "dout", "s")
 
-CONFIG = f"""kind = "analog"
-kit = "sky130"
+CONFIG = """kind = "analog"
+kit = "{kit}"
 [library]
-cells = ["{CELL}"]
+cells = ["{cell}"]
 layout = "build/cells/{{cell}}.gds"
 schematic = "build/cells/{{cell}}.spice"
 parasitics = "rc"
 """
 
 
-def extract(project, patched):
+def extract(project, patched, kit):
+    signoff_kit, cell = KITS[kit]
+    line = ["prim", "mirror", "--kit", kit, "--ratio", "1:4", "--units", "5", "--ring", "p"]
     shutil.copytree(ROOT / "kutla", project / "kutla")
     if patched:
         subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=project, check=True)
-    subprocess.run([sys.executable, "-m", "kutla.cli", *LINE, "--out", "build/cells"],
+    subprocess.run([sys.executable, "-m", "kutla.cli", *line, "--out", "build/cells"],
                    cwd=project, check=True, capture_output=True)
     (project / "signoff").mkdir()
-    (project / "signoff" / "ring.toml").write_text(CONFIG)
-    result = subprocess.run(["signoff", "extract", "signoff/ring.toml", CELL],
+    (project / "signoff" / "ring.toml").write_text(CONFIG.format(kit=signoff_kit, cell=cell))
+    result = subprocess.run(["signoff", "extract", "signoff/ring.toml", cell],
                             cwd=project, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    return parse(project / "build" / "extracted" / f"{CELL}.spice")
+    return parse(project / "build" / "extracted" / f"{cell}.spice")
 
 
 def parse(path):
@@ -60,9 +64,10 @@ def parse(path):
     return ports, sorted(devices), {key: sorted(values) for key, values in resistors.items()}, capacitance
 
 
-def test_extraction_cannot_see_the_deleted_ring(tmp_path):
-    ringed = extract(tmp_path / "ringed", patched=False)
-    bare = extract(tmp_path / "bare", patched=True)
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_extraction_cannot_see_the_deleted_ring(tmp_path, kit):
+    ringed = extract(tmp_path / "ringed", patched=False, kit=kit)
+    bare = extract(tmp_path / "bare", patched=True, kit=kit)
     ports, devices, resistors, capacitance = ringed
     assert ports == bare[0] == ["dref", "dout", "s", "b"]
     assert devices == bare[1] and len(devices) == 9
