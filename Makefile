@@ -2,7 +2,7 @@ PYTHON ?= python3
 KITS_BUILT = sky130
 CONFIGS = prims-sky130 lf7-sky130 lf7-sg13g2
 
-.PHONY: all setup build signoff pytest test clean
+.PHONY: all setup build signoff klvs pytest test clean
 
 all: setup build signoff
 
@@ -12,12 +12,20 @@ setup:
 build: setup
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
 
+# KLayout LVS of the SG13G2 sweep with the kit's own deck, which signoff does not run.
+# The sweep is drawn here because KITS_BUILT does not hold sg13g2 yet.
+KLVS = $(PYTHON) -m kutla.cli prim sweep --kit sg13g2 >/dev/null && $(PYTHON) -m kutla.klvs --list build/prim/sg13g2/sweep.txt
+
+klvs: setup
+	$(KLVS)
+
 # Every configuration runs even after one fails, so that CI prints all of them.
 signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) -m kutla.pelgrom build/signoff/prims-sky130/report.json || status=1; \
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.ringcheck --list build/prim/$$kit/sweep.txt || status=1; done; \
+	{ $(KLVS); } || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
