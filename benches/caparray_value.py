@@ -10,8 +10,8 @@ from pathlib import Path
 from kutla.kits import KitError
 from kutla.prim.caparray import weights_from_text as parse_weights
 
-# The extracted arrays carry no series resistance. At 1 MHz the series parts of the kit's
-# other MIM model (a few ohms) would not show either, since even 50 pF is 3 kohm there.
+# The extracted arrays carry no wire resistance. At 1 MHz the few ohms or less that a kit's
+# MIM model may put in series would not show either, since even 50 pF is 3 kohm there.
 FREQUENCY = 1e6
 BOTTOM = "bot"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -12,16 +12,23 @@ import pytest
 
 from kutla.kits import KitError, get_kit
 from kutla.prim import caparray
-from kutla.prim.caparray import (DUMMY, TRIM, capacitance, grid_shape, place, unit_from_text,
+from kutla.prim.caparray import (DUMMY, TRIM, capacitance, grid_shape, place, unit_from_text, unit_range,
                                  weights_from_text)
+from kutla.sweep import POINTS
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = get_kit("sky130")
-MODEL = "sky130_fd_pr__cap_mim_m3_1"
+KITS = {name: get_kit(name) for name in ("sky130", "sg13g2")}
+KIT_NAMES = list(KITS)
+MODELS = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}
 
 # sky130_fd_pr__cap_mim_m3_1 at tt, libs.tech/combined/continuous/parameters_cap_nom.spice
 sw_cap_mim_ca = 2e-15     # F/um2
 sw_cap_mim_dw = 1.5e-07   # m
+
+# cap_cmim at cap_typ: cap_carea in libs.tech/ngspice/models/cornerCAP.lib and CJSW of
+# cmim_core in capacitors_mod.lib. cap_cmim divides W and L by 1e-6 before the core.
+cap_carea = 1.5e-15       # F/um2
+CJSW = 40e-18             # F/um
 
 # kutla.prim exports the function under the module's own name
 GENERATOR = importlib.import_module("kutla.prim.caparray")
@@ -39,36 +46,52 @@ def hand_value(w, l):
     return ca * w * l + cp * 2 * (w + l) + ca * dw * dw
 
 
+def hand_value_sg13g2(w, l):
+    """C in fF of one W x L um MIM from the cmim_core model card."""
+    return (cap_carea * w * l + CJSW * 2 * (w + l)) * 1e15
+
+
+HAND = {"sky130": hand_value, "sg13g2": hand_value_sg13g2}
+
+
+@pytest.fixture(params=KIT_NAMES)
+def kit(request):
+    return KITS[request.param]
+
+
 def shapes(cell, role, purpose="drawing"):
-    layer = KIT.layer(role) if purpose == "drawing" else KIT.pin_layers[role][purpose]
+    kit = cell.kit
+    layer = kit.layer(role) if purpose == "drawing" else kit.pin_layers[role][purpose]
     return list(cell.top.shapes(cell.layout.layer(*layer)).each())
 
 
 def region(cell, role):
-    return db.Region(cell.top.shapes(cell.layout.layer(*KIT.layer(role))))
+    return db.Region(cell.top.shapes(cell.layout.layer(*cell.kit.layer(role))))
 
 
 def units_on(cell, port):
     """Capm rectangles whose top plate the drawn metal joins to a port."""
-    m3, m4, via3, capm = (region(cell, role) for role in ("m3", "m4", "via3", "capm"))
-    links = via3 - capm
+    plate, top, capm = (region(cell, role) for role in ("plate", "top", "capm"))
+    links = region(cell, "top_via") - capm
+    contacts = region(cell, "cap_via") & capm
     start = db.Region(port.box)
-    third = m3.interacting(start) if port.role == "m3" else db.Region()
-    fourth = m4.interacting(start) if port.role == "m4" else db.Region()
+    lower = plate.interacting(start) if port.role == "plate" else db.Region()
+    upper = top.interacting(start) if port.role == "top" else db.Region()
     while True:
-        grown_third = (third + m3.interacting(links & fourth)).merged()
-        grown_fourth = (fourth + m4.interacting(links & grown_third)).merged()
-        if grown_third.area() == third.area() and grown_fourth.area() == fourth.area():
+        grown_lower = (lower + plate.interacting(links & upper)).merged()
+        grown_upper = (upper + top.interacting(links & grown_lower)).merged()
+        if grown_lower.area() == lower.area() and grown_upper.area() == upper.area():
             break
-        third, fourth = grown_third, grown_fourth
-    return [polygon.bbox() for polygon in capm.interacting(via3 & capm & fourth).each()]
+        lower, upper = grown_lower, grown_upper
+    return [polygon.bbox() for polygon in capm.interacting(contacts & upper).each()]
 
 
 # HAND CALCULATION
 
 def test_unit_value_against_model_card():
-    cell = caparray(KIT, 50.0, [3, 11, 16], dummy_ring=True)
-    capm = {(round(shape.box.width() * KIT.dbu, 4), round(shape.box.height() * KIT.dbu, 4))
+    kit = KITS["sky130"]
+    cell = caparray(kit, 50.0, [3, 11, 16], dummy_ring=True)
+    capm = {(round(shape.box.width() * kit.dbu, 4), round(shape.box.height() * kit.dbu, 4))
             for shape in shapes(cell, "capm")}
     assert capm == {(4.85, 4.85)}
     expected = 3 * hand_value(4.85, 4.85)
@@ -77,7 +100,8 @@ def test_unit_value_against_model_card():
 
 
 def test_trim_value_against_model_card():
-    cell = caparray(KIT, 50.0, [16.4, 8], dummy_ring=True)
+    kit = KITS["sky130"]
+    cell = caparray(kit, 50.0, [16.4, 8], dummy_ring=True)
     trim = [device for device in cell.devices if device.name.endswith("trim")]
     assert len(trim) == 1
     assert trim[0].w == 4.85 and trim[0].l < 4.85
@@ -91,86 +115,147 @@ def test_kit_parameters_are_the_model_cards():
     found = {name: float(re.search(rf"^\.param\s+{name}\s*=\s*{{([-+.\deE]+)\+corner_factor", text, re.M).group(1))
              for name in ("sw_cap_mim_ca", "sw_cap_mim_dw")}
     assert found == {"sw_cap_mim_ca": sw_cap_mim_ca, "sw_cap_mim_dw": sw_cap_mim_dw}
-    mim = KIT.extra["mim"]
+    mim = KITS["sky130"].extra["mim"]
     assert (mim["ca"], mim["dw"], mim["cp"]) == pytest.approx((sw_cap_mim_ca * 1e15, sw_cap_mim_dw * 1e6, 0.0))
 
 
-def test_unit_is_nearest_on_grid():
-    for request in (2.645, 10.0, 50.0, 123.4, 200.0, 1000.0):
-        cell = caparray(KIT, request, [1])
+def test_sg13g2_unit_value_against_model_card():
+    kit = KITS["sg13g2"]
+    cell = caparray(kit, 50.0, [3, 11, 16], dummy_ring=True)
+    capm = {(round(shape.box.width() * kit.dbu, 4), round(shape.box.height() * kit.dbu, 4))
+            for shape in shapes(cell, "capm")}
+    assert capm == {(5.72, 5.72)}
+    # the perimeter term is 1.8 % of this unit
+    expected = 3 * hand_value_sg13g2(5.72, 5.72)
+    assert cell.values["c1"] == pytest.approx(expected, rel=1e-4)
+    assert f"c1       {expected:.2f} fF" in cell.summary()
+
+
+def test_sg13g2_trim_value_against_model_card():
+    kit = KITS["sg13g2"]
+    cell = caparray(kit, 50.0, [16.4, 8], dummy_ring=True)
+    trim = [device for device in cell.devices if device.name.endswith("trim")]
+    assert len(trim) == 1
+    assert trim[0].w == 5.72 and trim[0].l < 5.72
+    expected = 16 * hand_value_sg13g2(5.72, 5.72) + hand_value_sg13g2(trim[0].w, trim[0].l)
+    assert cell.values["c1"] == pytest.approx(expected, rel=1e-4)
+    assert cell.values["c1"] == pytest.approx(16.4 * hand_value_sg13g2(5.72, 5.72), rel=0.005)
+
+
+def test_sg13g2_kit_parameters_are_the_model_cards():
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    corners = (models / "cornerCAP.lib").read_text()
+    sections = dict(re.findall(r"^\.LIB\s+(\w+)\n(.*?)^\.ENDL", corners, re.M | re.S))
+    area = {name: re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)", sections[name], re.M).group(1)
+            for name in ("cap_typ", "cap_bcs", "cap_wcs")}
+    assert area == {"cap_typ": "1.5E-15", "cap_bcs": "0.9*1.5E-15", "cap_wcs": "1.1*1.5E-15"}
+    assert float(area["cap_typ"]) == cap_carea
+
+    core = (models / "capacitors_mod.lib").read_text()
+    card = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", core, re.M).group(1)
+    values = dict(re.findall(r"(\w+)=(\S+)", card))
+    assert values["CJ"] == "cap_carea"
+    assert float(values["CJSW"]) == CJSW
+    subckt = re.search(r"^\.subckt cap_cmim .*?^\.ends cap_cmim", core, re.M | re.S).group(0)
+    assert re.search(r"^\.param sf=1E-6$", subckt, re.M)
+    assert "cmim_core l=l/sf w=w/sf scale=1" in subckt
+
+    mim = KITS["sg13g2"].extra["mim"]
+    assert (mim["ca"], mim["dw"], mim["cp"]) == pytest.approx((cap_carea * 1e15, 0.0, CJSW * 1e15))
+
+
+def test_unit_is_nearest_on_grid(kit):
+    for request in (unit_range(kit)[0], 10.0, 50.0, 123.4, 200.0, 1000.0):
+        cell = caparray(kit, request, [1])
         side = cell.devices[0].w
-        drawn = capacitance(KIT, side, side)
+        drawn = capacitance(kit, side, side)
         for other in (side - 0.005, side + 0.005):
-            assert abs(drawn - request) <= abs(capacitance(KIT, other, other) - request)
+            assert abs(drawn - request) <= abs(capacitance(kit, other, other) - request)
 
 
-def test_smallest_unit_is_the_minimum_capm():
-    cell = caparray(KIT, "min", [1])
+# The smallest SG13G2 unit is the least MIM that holds the 2 x 2 Vmim contact:
+# 2 x 0.42 um cuts, 0.42 um apart, 0.36 um inside the MIM on each side.
+@pytest.mark.parametrize("name, side", [("sky130", 1.0), ("sg13g2", 1.98)])
+def test_smallest_unit_is_the_least_capm(name, side):
+    cell = caparray(KITS[name], "min", [1])
     assert cell.name == "caparray_umin_w1"
-    assert (cell.devices[0].w, cell.devices[0].l) == (1.0, 1.0)
-    assert cell.values["c1"] == pytest.approx(hand_value(1.0, 1.0), rel=0.005)
+    assert (cell.devices[0].w, cell.devices[0].l) == (side, side)
+    assert cell.values["c1"] == pytest.approx(HAND[name](side, side), rel=1e-4)
 
 
 # REFUSALS
 
-LEAST_UNIT = capacitance(KIT, 1.0, 1.0)
-MOST_UNIT = capacitance(KIT, 30.0, 30.0)
+def refused_cases(name):
+    kit = KITS[name]
+    least, most = unit_range(kit)
+    # the shortest trim of a 50 fF unit: 1 um of 4.85 um on SKY130, 1.98 um of 5.72 um on SG13G2
+    past_trim = {"sky130": 16.229, "sg13g2": 16.351}[name]
+    return [
+        (name, dict(unit=least - 0.001, weights=[1]), "--unit"),
+        (name, dict(unit=most + 0.01, weights=[1]), "--unit"),
+        (name, dict(unit="50f", weights=[1]), "--unit"),
+        (name, dict(unit=float("nan"), weights=[1]), "--unit"),
+        (name, dict(unit=True, weights=[1]), "--unit"),
+        (name, dict(unit=50.0, weights=[0.999]), "--weights"),
+        (name, dict(unit=50.0, weights=[]), "--weights"),
+        (name, dict(unit=50.0, weights=[1] * 17), "--weights"),
+        (name, dict(unit=50.0, weights=[257]), "--weights"),
+        (name, dict(unit=50.0, weights=[255.5, 1]), "--weights"),
+        (name, dict(unit=50.0, weights=[2.5, 3.5]), "--weights"),
+        (name, dict(unit=50.0, weights=[past_trim]), "--weights"),
+        (name, dict(unit=50.0, weights=[3, float("inf")]), "--weights"),
+        (name, dict(unit=50.0, weights="3,11,16"), "--weights"),
+        (name, dict(unit=50.0, weights=[3], dummy_ring="yes"), "--dummy-ring"),
+    ]
 
-REFUSED = [
-    (dict(unit=LEAST_UNIT - 0.001, weights=[1]), "--unit"),
-    (dict(unit=MOST_UNIT + 0.01, weights=[1]), "--unit"),
-    (dict(unit="50f", weights=[1]), "--unit"),
-    (dict(unit=float("nan"), weights=[1]), "--unit"),
-    (dict(unit=True, weights=[1]), "--unit"),
-    (dict(unit=50.0, weights=[0.999]), "--weights"),
-    (dict(unit=50.0, weights=[]), "--weights"),
-    (dict(unit=50.0, weights=[1] * 17), "--weights"),
-    (dict(unit=50.0, weights=[257]), "--weights"),
-    (dict(unit=50.0, weights=[255.5, 1]), "--weights"),
-    (dict(unit=50.0, weights=[2.5, 3.5]), "--weights"),
-    (dict(unit=50.0, weights=[16.229]), "--weights"),
-    (dict(unit=50.0, weights=[3, float("inf")]), "--weights"),
-    (dict(unit=50.0, weights="3,11,16"), "--weights"),
-    (dict(unit=50.0, weights=[3], dummy_ring="yes"), "--dummy-ring"),
-]
+
+REFUSED = [case for name in KIT_NAMES for case in refused_cases(name)]
 
 
-@pytest.mark.parametrize("arguments, option", REFUSED, ids=[str(case[0]) for case in REFUSED])
-def test_refusal_names_option_and_draws_nothing(arguments, option, monkeypatch):
+@pytest.mark.parametrize("name, arguments, option", REFUSED, ids=[f"{case[0]}-{case[1]}" for case in REFUSED])
+def test_refusal_names_option_and_draws_nothing(name, arguments, option, monkeypatch):
     def drawn(*_):
         raise AssertionError("a refused array was drawn")
 
     monkeypatch.setattr(GENERATOR, "new_cell", drawn)
     with pytest.raises(KitError) as error:
-        caparray(KIT, **arguments)
+        caparray(KITS[name], **arguments)
     message = str(error.value)
     assert message.startswith(option)
     assert "\n" not in message
 
 
-ACCEPTED = [
-    dict(unit=LEAST_UNIT, weights=[1]),
-    dict(unit=MOST_UNIT, weights=[1]),
-    dict(unit=50.0, weights=[1]),
-    dict(unit=50.0, weights=[1] * 16),
-    dict(unit=50.0, weights=[256]),
-    dict(unit=50.0, weights=[254.5, 1]),
-    dict(unit=50.0, weights=[16.23]),
-]
+def accepted_cases(name):
+    kit = KITS[name]
+    least, most = unit_range(kit)
+    at_trim = {"sky130": 16.23, "sg13g2": 16.352}[name]
+    return [
+        (name, dict(unit=least, weights=[1])),
+        (name, dict(unit=most, weights=[1])),
+        (name, dict(unit=50.0, weights=[1])),
+        (name, dict(unit=50.0, weights=[1] * 16)),
+        (name, dict(unit=50.0, weights=[256])),
+        (name, dict(unit=50.0, weights=[254.5, 1])),
+        (name, dict(unit=50.0, weights=[at_trim])),
+    ]
 
 
-@pytest.mark.parametrize("arguments", ACCEPTED, ids=[str(case) for case in ACCEPTED])
-def test_limits_are_allowed(arguments):
-    assert caparray(KIT, **arguments).devices
+ACCEPTED = [case for name in KIT_NAMES for case in accepted_cases(name)]
 
 
-def test_trim_refusal_gives_smallest_fraction():
-    with pytest.raises(KitError, match=r"fractions from 0\.230 to 1"):
-        caparray(KIT, 50.0, [16.2])
+@pytest.mark.parametrize("name, arguments", ACCEPTED, ids=[f"{case[0]}-{case[1]}" for case in ACCEPTED])
+def test_limits_are_allowed(name, arguments):
+    assert caparray(KITS[name], **arguments).devices
 
 
-def test_kit_without_mim_is_refused():
-    nokit = dataclasses.replace(KIT, name="nokit", extra={})
+@pytest.mark.parametrize("name, fraction", [("sky130", "0.230"), ("sg13g2", "0.352")])
+def test_trim_refusal_gives_smallest_fraction(name, fraction):
+    with pytest.raises(KitError, match=rf"fractions from {re.escape(fraction)} to 1"):
+        caparray(KITS[name], 50.0, [16.2])
+
+
+def test_kit_without_mim_is_refused(kit):
+    nokit = dataclasses.replace(kit, name="nokit", extra={})
     with pytest.raises(KitError, match="nokit has no MIM"):
         caparray(nokit, "min", [1])
 
@@ -191,13 +276,13 @@ def test_command_line_values():
 
 # PORTS AND DEVICES
 
-def test_port_order_and_labels():
-    cell = caparray(KIT, 50.0, [3, 11, 16], dummy_ring=True)
+def test_port_order_and_labels(kit):
+    cell = caparray(kit, 50.0, [3, 11, 16], dummy_ring=True)
     assert cell.port_names == ["c1", "c2", "c3", "bot"]
     assert list(cell.values) == ["c1", "c2", "c3"]
-    texts = {shape.text.string for role in ("m3", "m4") for shape in shapes(cell, role, "label")}
+    texts = {shape.text.string for role in ("plate", "top") for shape in shapes(cell, role, "label")}
     assert texts == set(cell.port_names)
-    assert {port.role for port in cell.ports} == {"m3", "m4"}
+    assert {port.role for port in cell.ports} == {"plate", "top"}
 
 
 @pytest.mark.parametrize("unit, weights, ring, units, dummies", [
@@ -208,45 +293,66 @@ def test_port_order_and_labels():
     (50.0, [16.4, 8], True, 25, 7 * 7 - 25),
     (50.0, [5, 7, 2], False, 14, 2),
 ])
-def test_device_count(unit, weights, ring, units, dummies):
-    cell = caparray(KIT, unit, weights, dummy_ring=ring)
+def test_device_count(kit, unit, weights, ring, units, dummies):
+    cell = caparray(kit, unit, weights, dummy_ring=ring)
     assert len(cell.devices) == units + dummies
     assert len(shapes(cell, "capm")) == len(cell.devices)
     shorted = [device for device in cell.devices if device.terminals == ("bot", "bot")]
     assert len(shorted) == dummies
-    assert all(device.model == MODEL for device in cell.devices)
+    assert all(device.model == MODELS[kit.name] for device in cell.devices)
     for index, weight in enumerate(weights):
         net = f"c{index + 1}"
         mine = [device for device in cell.devices if device.terminals == (net, "bot")]
         assert len(mine) == math.ceil(weight)
 
 
-def test_netlist_lines():
-    cell = caparray(KIT, 50.0, [16.4, 8], dummy_ring=True)
+def summary_of(cell):
+    nets = sorted({device.terminals for device in cell.devices})
+    return (cell.name, cell.port_names, len(cell.devices),
+            {terminals: sum(device.terminals == terminals for device in cell.devices) for terminals in nets})
+
+
+def test_both_kits_give_the_same_ports_and_devices_at_every_sweep_point():
+    points = [arguments for primitive, arguments in POINTS if primitive is caparray]
+    assert len(points) == 6
+    for arguments in points:
+        sky130, sg13g2 = (caparray(KITS[name], **arguments) for name in KIT_NAMES)
+        assert summary_of(sky130) == summary_of(sg13g2)
+        assert [port.role for port in sky130.ports] == [port.role for port in sg13g2.ports]
+
+
+@pytest.mark.parametrize("name, line", [
+    ("sky130", "XC1_trim c1 bot sky130_fd_pr__cap_mim_m3_1 W=4.85 L=1.85"),
+    ("sg13g2", "XC1_trim c1 bot cap_cmim W=5.72u L=2.255u"),
+])
+def test_netlist_lines(name, line):
+    cell = caparray(KITS[name], 50.0, [16.4, 8], dummy_ring=True)
     lines = cell.spice().splitlines()
     assert lines[1] == ".subckt caparray_u50f_w16p4_8_ring c1 c2 bot"
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == 49
-    assert "XC1_trim c1 bot sky130_fd_pr__cap_mim_m3_1 W=4.85 L=1.85" in devices
+    assert line in devices
     assert all(" m=" not in line.lower() for line in devices)
 
 
-def test_values_written_beside_the_gds(tmp_path):
-    cell = caparray(KIT, 50.0, [3, 11, 16])
+# SG13G2 units are 49.993 fF, the nearest on its 5 nm grid.
+@pytest.mark.parametrize("name, rel", [("sky130", 1e-6), ("sg13g2", 2e-4)])
+def test_values_written_beside_the_gds(tmp_path, name, rel):
+    cell = caparray(KITS[name], 50.0, [3, 11, 16])
     cell.write(tmp_path)
     values = json.loads((tmp_path / f"{cell.name}.values.json").read_text())
-    assert values == pytest.approx({"c1": 150.0, "c2": 550.0, "c3": 800.0}, rel=1e-6)
+    assert values == pytest.approx({"c1": 150.0, "c2": 550.0, "c3": 800.0}, rel=rel)
 
 
-def test_names():
-    assert caparray(KIT, 50.0, [3, 11, 16], dummy_ring=True).name == "caparray_u50f_w3_11_16_ring"
-    assert caparray(KIT, 200.0, [8, 8]).name == "caparray_u200f_w8_8"
-    assert caparray(KIT, 50.0, [16.4, 8], dummy_ring=True).name == "caparray_u50f_w16p4_8_ring"
+def test_names(kit):
+    assert caparray(kit, 50.0, [3, 11, 16], dummy_ring=True).name == "caparray_u50f_w3_11_16_ring"
+    assert caparray(kit, 200.0, [8, 8]).name == "caparray_u200f_w8_8"
+    assert caparray(kit, 50.0, [16.4, 8], dummy_ring=True).name == "caparray_u50f_w16p4_8_ring"
 
 
-def test_every_vertex_on_grid():
-    grid = KIT.nm("grid")
-    cell = caparray(KIT, 123.4, [16.4, 3, 5], dummy_ring=True)
+def test_every_vertex_on_grid(kit):
+    grid = kit.nm("grid")
+    cell = caparray(kit, 123.4, [16.4, 3, 5], dummy_ring=True)
     for index in cell.layout.layer_indexes():
         for shape in cell.top.shapes(index).each():
             if not shape.is_text():
@@ -255,8 +361,8 @@ def test_every_vertex_on_grid():
                 assert box.right % grid == 0 and box.top % grid == 0
 
 
-def test_drawn_wiring_reaches_every_unit():
-    cell = caparray(KIT, 50.0, [16.4, 8, 3], dummy_ring=True)
+def test_drawn_wiring_reaches_every_unit(kit):
+    cell = caparray(kit, 50.0, [16.4, 8, 3], dummy_ring=True)
     by_name = {port.name: port for port in cell.ports}
     for index, weight in enumerate([16.4, 8, 3]):
         assert len(units_on(cell, by_name[f"c{index + 1}"])) == math.ceil(weight)
@@ -306,8 +412,8 @@ def test_dummies_take_the_outer_slots():
     assert nearest_dummy == max(reach.values())
 
 
-def test_drawn_centroid_of_the_user_array():
-    cell = caparray(KIT, 50.0, [3, 11, 16], dummy_ring=True)
+def test_drawn_centroid_of_the_user_array(kit):
+    cell = caparray(kit, 50.0, [3, 11, 16], dummy_ring=True)
     centres = [shape.box.center() for shape in shapes(cell, "capm")]
     xs = sorted({point.x for point in centres})
     ys = sorted({point.y for point in centres})

@@ -14,11 +14,22 @@ LAYERS = {
     "m1": (8, 0),
     "via1": (19, 0),
     "m2": (10, 0),
+    # MIM capacitor
+    # MIM and Vmim are not in the LEF/DEF layer map; their numbers are the kit's layer
+    # properties and Magic's GDS input.
+    "plate": (67, 0),         # Metal5, bottom plate and its tracks
+    "capm": (36, 0),          # MIM
+    "cap_via": (129, 0),      # Vmim
+    "top_via": (125, 0),      # TopVia1
+    "top": (126, 0),          # TopMetal1
 }
 
 PIN_LAYERS = {
     "m1": {"pin": (8, 2), "label": (8, 25)},
     "m2": {"pin": (10, 2), "label": (10, 25)},
+    # MIM capacitor
+    "plate": {"pin": (67, 2), "label": (67, 25)},
+    "top": {"pin": (126, 2), "label": (126, 25)},
 }
 
 # RULES
@@ -71,6 +82,35 @@ RULES = [
     Rule("m2_enclose_via1_one", 0.05, "M2.c1"),
     Rule("m2_min_area", 0.144, "M2.d"),
     Rule("latchup_tap_distance", 20.0, "LU.a, LU.b"),
+    # MIM capacitor
+    # The default deck runs MIM.c and MIM.d only; the other MIM rules come from its full rule set.
+    Rule("capm_width", 1.14, "MIM.a"),
+    Rule("capm_space", 0.6, "MIM.b"),
+    Rule("plate_enclose_capm", 0.6, "MIM.c"),
+    Rule("capm_enclose_cap_via", 0.36, "MIM.d"),
+    # Magic keeps its MIM contact (Vmim grown by MIM.d) 1.117 um from its TopVia1 contact
+    # (TopVia1 grown by TV1.c). With the Vmim at MIM.d from the edge, that is 1.217 um from
+    # the MIM to a TopVia1. The KLayout deck has no such rule.
+    Rule("capm_space_top_via", 1.22, "MIM.c + MIM.d + M5.b (Magic deck)"),
+    # MIM to unrelated Metal5: the plate's enclosure and then the wide-metal spacing.
+    Rule("capm_space_plate", 1.2, "MIM.c + M5.f"),
+    # Vmim is drawn as TopVia1 is: the deck's MIM.h and the LVS deck take either as the MIM contact.
+    Rule("cap_via_size", 0.42, "TV1.a"),
+    Rule("cap_via_space", 0.42, "TV1.b"),
+    Rule("top_via_size", 0.42, "TV1.a"),
+    Rule("top_via_space", 0.42, "TV1.b"),
+    Rule("plate_enclose_top_via", 0.1, "TV1.c"),
+    Rule("plate_enclose_top_via_one", 0.1, "TV1.c"),
+    Rule("plate_width", 0.2, "M5.a"),
+    Rule("plate_space", 0.21, "M5.b"),
+    # M5.f holds next to plates wider than 10 um, which the larger units have.
+    Rule("plate_wide_space", 0.6, "M5.f"),
+    Rule("plate_min_area", 0.144, "M5.d"),
+    Rule("top_enclose_cap_via", 0.42, "TV1.d"),
+    Rule("top_enclose_top_via", 0.42, "TV1.d"),
+    Rule("top_width", 1.64, "TM1.a"),
+    Rule("top_space", 1.64, "TM1.b"),
+    Rule("top_wide_space", 1.64, "TM1.b"),     # TopMetal1 has no wider spacing rule
 ]
 
 KIT = Kit(
@@ -82,6 +122,8 @@ KIT = Kit(
     devices={
         "nfet": "sg13_lv_nmos",
         "pfet": "sg13_lv_pmos",
+        # MIM capacitor
+        "mim": "cap_cmim",
     },
     # The models take any W from 0.15 um (wmin in libs.tech/ngspice/models/sg13g2_moslv_mod.lib).
     # Our rows contact every stripe through straight Activ, which needs Cnt.a + 2 Cnt.c = 0.30 um.
@@ -91,4 +133,12 @@ KIT = Kit(
     vdd_range=(1.08, 1.32),
     # The kit's models take W and L in metres.
     length_unit="u",
+    extra={
+        # MIM capacitor
+        # cap_carea at the typical cap corner (libs.tech/ngspice/models/cornerCAP.lib) and CJSW of
+        # cmim_core (capacitors_mod.lib), in fF/um2 and fF/um. cap_cmim hands W and L to the core
+        # in um, so C = ca W L + cp 2 (W + L). The bcs and wcs corners scale cap_carea by 0.9 and
+        # 1.1 and leave CJSW alone.
+        "mim": {"ca": 1.5, "dw": 0.0, "cp": 0.04},
+    },
 )

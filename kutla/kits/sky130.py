@@ -16,10 +16,11 @@ LAYERS = {
     "via1": (68, 44),
     "m2": (69, 20),
     # MIM capacitor
-    "m3": (70, 20),
-    "via3": (70, 44),
-    "m4": (71, 20),
+    "plate": (70, 20),        # met3, bottom plate and its tracks
     "capm": (89, 44),
+    "cap_via": (70, 44),      # via3 from the capm to met4
+    "top_via": (70, 44),      # via3 from met3 to met4
+    "top": (71, 20),          # met4
 }
 
 PIN_LAYERS = {
@@ -27,8 +28,8 @@ PIN_LAYERS = {
     "m1": {"pin": (68, 16), "label": (68, 5)},
     "m2": {"pin": (69, 16), "label": (69, 5)},
     # MIM capacitor
-    "m3": {"pin": (70, 16), "label": (70, 5)},
-    "m4": {"pin": (71, 16), "label": (71, 5)},
+    "plate": {"pin": (70, 16), "label": (70, 5)},
+    "top": {"pin": (71, 16), "label": (71, 5)},
 }
 
 # RULES
@@ -88,28 +89,32 @@ RULES = [
     Rule("m2_enclose_via1_one", 0.085, "m2.5"),
     Rule("m2_min_area", 0.0676, "m2.6"),
     Rule("latchup_tap_distance", 15.0, "LU.2"),
-    # MIM capacitor, third and fourth metal
+    # MIM capacitor
+    # The bottom plate is met3, the top metal met4, and via3 serves as both cap_via and top_via.
     Rule("capm_width", 1.0, "capm.1"),
     Rule("capm_space", 0.84, "capm.2a"),
-    Rule("m3_enclose_capm", 0.14, "capm.3"),
-    Rule("capm_enclose_via3", 0.14, "capm.4"),
-    Rule("capm_space_via3", 0.14, "capm.5"),
+    Rule("plate_enclose_capm", 0.14, "capm.3"),
+    Rule("capm_enclose_cap_via", 0.14, "capm.4"),
+    Rule("capm_space_top_via", 0.14, "capm.5"),
     # Magic's capm.11 (1.34 um to unrelated metal3) is the binding form of the KLayout
     # deck's capm.2b_a, which asks 1.2 um from the plate grown by 0.14 um.
-    Rule("capm_space_m3", 1.34, "capm.11 (Magic deck), capm.2b_a"),
-    Rule("via3_size", 0.2, "via3.1"),
-    Rule("via3_space", 0.2, "via3.2"),
-    Rule("m3_enclose_via3", 0.06, "via3.4"),
-    Rule("m3_enclose_via3_one", 0.09, "via3.5"),
-    Rule("m3_width", 0.3, "m3.1"),
-    Rule("m3_space", 0.3, "m3.2"),
-    Rule("m3_wide_space", 0.4, "m3.3cd"),
-    Rule("m3_min_area", 0.24, "m3.6"),
-    Rule("m4_enclose_via3", 0.065, "m4.3"),
-    Rule("m4_width", 0.3, "m4.1"),
-    Rule("m4_space", 0.3, "m4.2"),
-    Rule("m4_wide_space", 0.4, "m4.5ab"),
-    Rule("m4_min_area", 0.24, "m4.4a"),
+    Rule("capm_space_plate", 1.34, "capm.11 (Magic deck), capm.2b_a"),
+    Rule("cap_via_size", 0.2, "via3.1"),
+    Rule("cap_via_space", 0.2, "via3.2"),
+    Rule("top_via_size", 0.2, "via3.1"),
+    Rule("top_via_space", 0.2, "via3.2"),
+    Rule("plate_enclose_top_via", 0.06, "via3.4"),
+    Rule("plate_enclose_top_via_one", 0.09, "via3.5"),
+    Rule("plate_width", 0.3, "m3.1"),
+    Rule("plate_space", 0.3, "m3.2"),
+    Rule("plate_wide_space", 0.4, "m3.3cd"),
+    Rule("plate_min_area", 0.24, "m3.6"),
+    Rule("top_enclose_cap_via", 0.065, "m4.3"),
+    Rule("top_enclose_top_via", 0.065, "m4.3"),
+    Rule("top_width", 0.3, "m4.1"),
+    Rule("top_space", 0.3, "m4.2"),
+    Rule("top_wide_space", 0.4, "m4.5ab"),
+    Rule("top_min_area", 0.24, "m4.4a"),
 ]
 
 KIT = Kit(

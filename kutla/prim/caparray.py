@@ -15,7 +15,7 @@ MAX_CAPACITORS = 16
 MAX_SLOTS = 256           # units and trim unit of all capacitors, without the dummy ring
 SPACE = 1.0               # um between top-plate tracks of different capacitors, and between their buses
 BUS = 2.0                 # um, shortest top-plate bus
-RAIL = 1.0                # um, width of the bottom-plate bus and its gap to the top-plate buses
+RAIL = 1.0                # um, width of the bottom-plate bus and least gap from the units to the top-plate buses
 
 
 # DRAWN VALUE
@@ -34,8 +34,18 @@ def capacitance(kit, w, l):
     return ca * (w + dw) * (l + dw) + cp * 2 * (w + l)
 
 
+def contact_span(kit):
+    """Side in dbu of the 2 x 2 cap_via contact of every unit."""
+    return 2 * kit.nm("cap_via_size") + kit.nm("cap_via_space")
+
+
+def least_side(kit):
+    """Shortest capm side in dbu that holds the unit's contact."""
+    return max(kit.nm("capm_width"), contact_span(kit) + 2 * kit.nm("capm_enclose_cap_via"))
+
+
 def unit_range(kit):
-    low = kit.rule("capm_width")
+    low = least_side(kit) * kit.dbu
     return capacitance(kit, low, low), capacitance(kit, MAX_SIDE, MAX_SIDE)
 
 
@@ -43,7 +53,7 @@ def unit_side(kit, unit):
     """Side in dbu of the square unit whose drawn value is nearest the request."""
     grid = kit.nm("grid")
     if unit == "min":
-        return kit.nm("capm_width")
+        return least_side(kit)
     low, high = unit_range(kit)
     if (not isinstance(unit, numbers.Real) or isinstance(unit, bool) or not math.isfinite(unit)
             or not low <= unit <= high):
@@ -52,7 +62,7 @@ def unit_side(kit, unit):
     # ca s^2 + (2 ca dw + 4 cp) s + ca dw^2 - C = 0
     b = 2 * ca * dw + 4 * cp
     side = (-b + math.sqrt(b * b - 4 * ca * (ca * dw * dw - unit))) / (2 * ca)
-    below = max(kit.nm("capm_width"), int(side / kit.dbu) // grid * grid)
+    below = max(least_side(kit), int(side / kit.dbu) // grid * grid)
     candidates = [below, min(below + grid, to_dbu(kit, MAX_SIDE))]
     return min(candidates, key=lambda value: abs(_square(kit, value) - unit))
 
@@ -92,10 +102,12 @@ def check_weights(kit, weights, side):
     index = fractional[0]
     fraction = weights[index] - math.floor(weights[index])
     length = trim_length(kit, side, fraction)
-    if length < kit.nm("capm_width"):
-        least = capacitance(kit, side * kit.dbu, kit.rule("capm_width")) / _square(kit, side)
-        raise KitError(f"--weights fraction {fraction:.3g} of {weights[index]:g} would need a trim unit under the "
-                       f"{kit.rule('capm_width')} um capm width: fractions from {least:.3f} to 1 are allowed at this unit")
+    shortest = least_side(kit)
+    if length < shortest:
+        least = capacitance(kit, side * kit.dbu, shortest * kit.dbu) / _square(kit, side)
+        raise KitError(f"--weights fraction {fraction:.3g} of {weights[index]:g} would need a trim unit shorter than "
+                       f"the least capm side of {round(shortest * kit.dbu, 4):g} um: fractions from {least:.3f} to 1 "
+                       f"are allowed at this unit")
     return index, length
 
 
@@ -195,25 +207,37 @@ class Geometry:
 
     def __init__(self, kit, side, tracks):
         self.side = side
-        self.wire = max(kit.nm("m3_width"), kit.nm("m4_width"),
-                        kit.nm("via3_size") + 2 * kit.nm("m3_enclose_via3_one"))
+        self.track_wire = max(kit.nm("plate_width"), kit.nm("top_via_size") + 2 * kit.nm("plate_enclose_top_via_one"))
+        self.wire = max(self.track_wire, kit.nm("top_width"), kit.nm("top_via_size") + 2 * kit.nm("top_enclose_top_via"))
+
         # Tracks and buses of different capacitors are kept further apart than the rules ask,
         # because their sidewall coupling adds to each capacitor in the extracted netlist.
-        self.space = max(kit.nm("m3_wide_space"), kit.nm("m4_wide_space"), to_dbu(kit, SPACE))
-        self.track_pitch = self.wire + self.space
-        self.clear = kit.nm("capm_space_m3")
-        self.channel = 2 * self.clear + tracks * self.wire + (tracks - 1) * self.space
-        self.pitch_x = side + kit.nm("capm_space")
+        # Buses run side by side along the whole array, so they keep twice the top metal's
+        # wide spacing where that is more than SPACE.
+        wide_space = max(kit.nm("plate_wide_space"), kit.nm("top_wide_space"))
+        self.track_pitch = self.track_wire + max(wide_space, to_dbu(kit, SPACE))
+        self.bus_pitch = self.wire + max(2 * kit.nm("top_wide_space"), to_dbu(kit, SPACE))
+
+        # bottom plate reaches below each unit far enough to hold a dummy's top_via
+        self.plate_around = kit.nm("plate_enclose_capm")
+        self.plate_below = max(self.plate_around, kit.nm("capm_space_top_via") + kit.nm("top_via_size")
+                               + kit.nm("plate_enclose_top_via_one"))
+
+        # The outer tracks keep at least the wide spacing from the plate strips above and
+        # below, so that their coupling is close to that of the inner tracks.
+        self.clear_top = max(kit.nm("capm_space_plate"), self.plate_below + wide_space)
+        self.clear_bottom = max(kit.nm("capm_space_plate"), self.plate_around + wide_space)
+        self.channel = self.clear_top + self.clear_bottom + (tracks - 1) * self.track_pitch + self.track_wire
+
+        self.pad = contact_span(kit) + 2 * kit.nm("top_enclose_cap_via")
+        self.pitch_x = max(side + kit.nm("capm_space"), max(self.pad, self.wire) + kit.nm("top_space"))
         self.pitch_y = side + self.channel
-        # bottom plate reaches below each unit far enough to hold a dummy's via3
-        self.plate_below = kit.nm("capm_space_via3") + kit.nm("via3_size") + kit.nm("m3_enclose_via3_one")
-        self.plate_around = kit.nm("m3_enclose_capm")
 
     def track(self, row_bottom, position):
         """Bottom and top of a track in the channel below a row whose units start at `row_bottom`;
         position 0 is nearest the row."""
-        top = row_bottom - self.clear - position * self.track_pitch
-        return top - self.wire, top
+        top = row_bottom - self.clear_top - position * self.track_pitch
+        return top - self.track_wire, top
 
 
 def _unit(cell, geometry, x, y, length):
@@ -222,27 +246,28 @@ def _unit(cell, geometry, x, y, length):
     grid = kit.nm("grid")
     side = geometry.side
     rect(cell, "capm", x, y, x + side, y + length)
-    # Magic does not take capm as a shield between a fourth-metal pad and the bottom plate,
-    # so it would add the whole pad's overlap to every unit. A 2 x 2 via3 contact keeps that small.
-    size, space = kit.nm("via3_size"), kit.nm("via3_space")
-    span = 2 * size + space
+    # Where extraction does not take the capm as a shield between the top-metal pad and the
+    # bottom plate (Magic on SKY130), it adds the whole pad's overlap to every unit. A 2 x 2
+    # contact keeps that small.
+    size, space = kit.nm("cap_via_size"), kit.nm("cap_via_space")
+    span = contact_span(kit)
     left = (x + (side - span) // 2) // grid * grid
-    bottom = y + kit.nm("capm_enclose_via3")
+    bottom = y + kit.nm("capm_enclose_cap_via")
     for column in range(2):
         for row in range(2):
             x0, y0 = left + column * (size + space), bottom + row * (size + space)
-            rect(cell, "via3", x0, y0, x0 + size, y0 + size)
-    enclose = kit.nm("m4_enclose_via3")
-    return rect(cell, "m4", left - enclose, bottom - enclose, left + span + enclose, bottom + span + enclose)
+            rect(cell, "cap_via", x0, y0, x0 + size, y0 + size)
+    enclose = kit.nm("top_enclose_cap_via")
+    return rect(cell, "top", left - enclose, bottom - enclose, left + span + enclose, bottom + span + enclose)
 
 
-def _via3(cell, x_center, y_center):
+def _top_via(cell, x_center, y_center):
     kit = cell.kit
     grid = kit.nm("grid")
-    size = kit.nm("via3_size")
+    size = kit.nm("top_via_size")
     x0 = (x_center - size // 2) // grid * grid
     y0 = (y_center - size // 2) // grid * grid
-    rect(cell, "via3", x0, y0, x0 + size, y0 + size)
+    return rect(cell, "top_via", x0, y0, x0 + size, y0 + size)
 
 
 def draw(cell, side, counts, placed, rows, columns, trim, ring):
@@ -275,6 +300,7 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
     unit_numbers = [0] * capacitors
     dummy_count = 0
     tracks = {}           # (row, capacitor) -> leftmost stub centre
+    top_edges = []        # right edges of the top metal over the units
     rail = to_dbu(kit, RAIL)
     strip_left = origin(0, first_column)[0] - geometry.plate_around - rail
     strip_right = origin(0, last_column)[0] + side + geometry.plate_around
@@ -285,20 +311,23 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
         center = x + side // 2 // grid * grid
         length = trim[1] if owner == TRIM else side
         pad = _unit(cell, geometry, x, y, length)
+        top_edges.append(max(pad.right, center + half_wire))
         if owner == DUMMY:
-            # top plate tied to the bottom plate through a via3 just below the capm
-            via_top = y - kit.nm("capm_space_via3")
-            via_bottom = via_top - kit.nm("via3_size")
-            _via3(cell, center, (via_top + via_bottom) // 2)
-            rect(cell, "m4", center - half_wire, via_bottom - kit.nm("m4_enclose_via3"), center + half_wire, pad.bottom + half_wire)
+            # top plate tied to the bottom plate through a top_via just below the capm
+            via_top = y - kit.nm("capm_space_top_via")
+            via_bottom = via_top - kit.nm("top_via_size")
+            _top_via(cell, center, (via_top + via_bottom) // 2)
+            rect(cell, "top", center - half_wire, via_bottom - kit.nm("top_enclose_top_via"),
+                 center + half_wire, pad.bottom + half_wire)
             dummy_count += 1
             devices.append(Device(f"D{dummy_count}", model, (BOTTOM, BOTTOM), round(side * kit.dbu, 4), round(side * kit.dbu, 4)))
             continue
         index = trim[0] if owner == TRIM else owner
         net = f"c{index + 1}"
         low, high = geometry.track(y, owners[row].index(index))
-        rect(cell, "m4", center - half_wire, low, center + half_wire, pad.bottom + half_wire)
-        _via3(cell, center, (low + high) // 2)
+        via = _top_via(cell, center, (low + high) // 2)
+        stub_bottom = min(low, via.bottom - kit.nm("top_enclose_top_via"))
+        rect(cell, "top", center - half_wire, stub_bottom, center + half_wire, pad.bottom + half_wire)
         key = (row, index)
         tracks[key] = min(tracks.get(key, center), center)
         if owner == TRIM:
@@ -312,31 +341,32 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
     strip_rows = range(first_row, last_row + 1)
     for row in strip_rows:
         _, y = origin(row, 0)
-        rect(cell, "m3", strip_left, y - geometry.plate_below, strip_right, y + side + geometry.plate_around)
+        rect(cell, "plate", strip_left, y - geometry.plate_below, strip_right, y + side + geometry.plate_around)
     bus_bottom = origin(first_row, 0)[1] - geometry.plate_below
     bus_top = origin(last_row, 0)[1] + side + geometry.plate_around
-    bottom_box = rect(cell, "m3", strip_left, bus_bottom, strip_left + rail, bus_top)
-    label(cell, "m3", bottom_box, BOTTOM)
+    bottom_box = rect(cell, "plate", strip_left, bus_bottom, strip_left + rail, bus_top)
+    label(cell, "plate", bottom_box, BOTTOM)
 
     # TOP PLATE TRACKS AND BUSES
-    first_bus = origin(0, last_column)[0] + side + rail
+    first_bus = max(origin(0, last_column)[0] + side + rail, max(top_edges) + kit.nm("top_space"))
     ports = []
     for index in range(capacitors):
-        left = first_bus + index * geometry.track_pitch
+        left = first_bus + index * geometry.bus_pitch
         spans = []
         for (row, owner), start in tracks.items():
             if owner != index:
                 continue
             low, high = geometry.track(origin(row, 0)[1], owners[row].index(index))
-            rect(cell, "m3", start - half_wire, low, left + geometry.wire, high)
-            _via3(cell, left + half_wire, (low + high) // 2)
-            spans += [low, high]
+            rect(cell, "plate", start - geometry.track_wire // 2, low, left + geometry.wire, high)
+            via = _top_via(cell, left + half_wire, (low + high) // 2)
+            enclose = kit.nm("top_enclose_top_via")
+            spans += [min(low, via.bottom - enclose), max(high, via.top + enclose)]
         bottom, top = min(spans), max(max(spans), min(spans) + to_dbu(kit, BUS))
-        box = rect(cell, "m4", left, bottom, left + geometry.wire, top)
+        box = rect(cell, "top", left, bottom, left + geometry.wire, top)
         net = f"c{index + 1}"
-        label(cell, "m4", box, net)
-        ports.append(Port(net, "m4", box))
-    ports.append(Port(BOTTOM, "m3", bottom_box))
+        label(cell, "top", box, net)
+        ports.append(Port(net, "top", box))
+    ports.append(Port(BOTTOM, "plate", bottom_box))
     return devices, ports
 
 
