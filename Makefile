@@ -1,6 +1,6 @@
 PYTHON ?= python3
-KITS_BUILT = sky130
-CONFIGS = prims-sky130 lf7-sky130 lf7-sg13g2
+KITS_BUILT = sky130 sg13g2
+CONFIGS = prims-sky130 prims-sg13g2 lf7-sky130 lf7-sg13g2
 
 .PHONY: all setup build signoff klvs pytest test clean
 
@@ -13,10 +13,9 @@ build: setup
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
 
 # KLayout LVS of the SG13G2 sweep with the kit's own deck, which signoff does not run.
-# The sweep is drawn here because KITS_BUILT does not hold sg13g2 yet.
-KLVS = $(PYTHON) -m kutla.cli prim sweep --kit sg13g2 >/dev/null && $(PYTHON) -m kutla.klvs --list build/prim/sg13g2/sweep.txt
+KLVS = $(PYTHON) -m kutla.klvs --list build/prim/sg13g2/sweep.txt
 
-klvs: setup
+klvs: build
 	$(KLVS)
 
 # Every configuration runs even after one fails, so that CI prints all of them.

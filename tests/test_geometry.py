@@ -7,12 +7,19 @@ from kutla.prim.mos import arrange, pair_sequence
 from kutla.sweep import cells
 
 KIT = get_kit("sky130")
-SWEEP = cells(KIT)
-MOS = [cell for cell in SWEEP if any("fet" in device.model for device in cell.devices)]
+KITS = ("sky130", "sg13g2")
+SWEEPS = {name: cells(get_kit(name)) for name in KITS}
+SWEEP = [cell for name in KITS for cell in SWEEPS[name]]
+MOS = [cell for cell in SWEEP if any(device.model in (cell.kit.model("nfet"), cell.kit.model("pfet"))
+                                     for device in cell.devices)]
+
+
+def cell_id(cell):
+    return f"{cell.kit.name}-{cell.name}"
 
 
 def region(cell, role):
-    layer = cell.layout.layer(*KIT.layer(role))
+    layer = cell.layout.layer(*cell.kit.layer(role))
     return db.Region(cell.top.begin_shapes_rec(layer))
 
 
@@ -20,20 +27,20 @@ def gates(cell):
     return list((region(cell, "poly") & region(cell, "diff")).merged().each())
 
 
-@pytest.mark.parametrize("cell", MOS, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", MOS, ids=cell_id)
 def test_each_finger_has_the_drawn_w_and_l(cell):
     found = gates(cell)
     assert len(found) == len(cell.devices)
     for gate in found:
         assert gate.is_box()
         box = gate.bbox()
-        sizes = {(round(box.width() * KIT.dbu, 4), round(box.height() * KIT.dbu, 4))}
+        sizes = {(round(box.width() * cell.kit.dbu, 4), round(box.height() * cell.kit.dbu, 4))}
         assert sizes <= {(device.l, device.w) for device in cell.devices}
 
 
-@pytest.mark.parametrize("cell", SWEEP, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", SWEEP, ids=cell_id)
 def test_every_vertex_on_grid(cell):
-    grid = KIT.nm("grid")
+    grid = cell.kit.nm("grid")
     for index in cell.layout.layer_indexes():
         for shape in cell.top.shapes(index).each():
             if shape.is_text():
@@ -45,10 +52,10 @@ def test_every_vertex_on_grid(cell):
                     assert point.x % grid == 0 and point.y % grid == 0
 
 
-@pytest.mark.parametrize("cell", MOS, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", MOS, ids=cell_id)
 def test_pfet_gates_sit_in_nwell_and_nfet_gates_do_not(cell):
     wells = region(cell, "nwell")
-    kinds = {"pfet" if "pfet" in device.model else "nfet" for device in cell.devices}
+    kinds = {"pfet" if device.model == cell.kit.model("pfet") else "nfet" for device in cell.devices}
     assert len(kinds) == 1
     inside = region(cell, "poly") & region(cell, "diff") & wells
     if kinds == {"pfet"}:
@@ -57,27 +64,39 @@ def test_pfet_gates_sit_in_nwell_and_nfet_gates_do_not(cell):
         assert inside.is_empty()
 
 
-def test_every_port_is_labelled_on_metal():
-    cell = pair(KIT, 10, 0.5, 8, "ABBA", 2)
+@pytest.mark.parametrize("kit", KITS)
+def test_every_port_is_labelled_on_metal(kit):
+    cell = pair(get_kit(kit), 10, 0.5, 8, "ABBA", 2)
     texts = set()
     for role in ("m1", "m2"):
-        layer = cell.layout.layer(*KIT.pin_layers[role]["label"])
+        layer = cell.layout.layer(*cell.kit.pin_layers[role]["label"])
         texts |= {shape.text.string for shape in cell.top.shapes(layer).each() if shape.is_text()}
     assert texts == set(cell.port_names)
 
 
-def test_sweep_names_are_unique_and_enough():
-    names = [cell.name for cell in SWEEP]
+@pytest.mark.parametrize("kit", KITS)
+def test_sweep_names_are_unique_and_enough(kit):
+    names = [cell.name for cell in SWEEPS[kit]]
     assert len(names) >= 16
     assert len(set(names)) == len(names)
 
 
-def test_sweep_matches_signoff_configuration():
+@pytest.mark.parametrize("kit", KITS)
+def test_sweep_matches_signoff_configuration(kit):
     import tomllib
     from pathlib import Path
 
-    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "prims-sky130.toml").read_text())
-    assert config["library"]["cells"] == [cell.name for cell in SWEEP]
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / f"prims-{kit}.toml").read_text())
+    assert config["library"]["cells"] == [cell.name for cell in SWEEPS[kit]]
+    assert config["kit"] == get_kit(kit).signoff_name
+
+
+def test_each_sweep_point_has_the_same_ports_and_devices_on_both_kits():
+    for sky130, sg13g2 in zip(SWEEPS["sky130"], SWEEPS["sg13g2"], strict=True):
+        assert sky130.port_names == sg13g2.port_names, sky130.name
+        assert len(sky130.devices) == len(sg13g2.devices), sky130.name
+        for first, second in zip(sky130.devices, sg13g2.devices):
+            assert first.name == second.name and first.terminals == second.terminals, sky130.name
 
 
 # ARRANGEMENT OF FINGERS
@@ -126,10 +145,12 @@ def test_pattern_must_fit_units():
         pair_sequence("", 2)
 
 
-def test_size_limits_just_past_the_kit_minimum():
-    low_w, low_l = KIT.w_range[0], KIT.l_range[0]
-    fet(KIT, "nfet", low_w, low_l, 1)
+@pytest.mark.parametrize("kit", KITS)
+def test_size_limits_just_past_the_kit_minimum(kit):
+    kit = get_kit(kit)
+    low_w, low_l = kit.w_range[0], kit.l_range[0]
+    fet(kit, "nfet", low_w, low_l, 1)
     with pytest.raises(KitError):
-        fet(KIT, "nfet", round(low_w - 0.005, 3), low_l, 1)
+        fet(kit, "nfet", round(low_w - 0.005, 3), low_l, 1)
     with pytest.raises(KitError):
-        fet(KIT, "nfet", low_w, round(low_l - 0.005, 3), 1)
+        fet(kit, "nfet", low_w, round(low_l - 0.005, 3), 1)
