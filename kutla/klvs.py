@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import shutil
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kutla.celllist import InputError, Usage, read_list
 from kutla.kits import get_kit
 
 KIT = get_kit("sg13g2")
@@ -36,29 +36,7 @@ COMPARE_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")     # an error of
 REPORTED = 3            # mismatched devices or nets named in one line
 
 
-class InputError(Exception):
-    pass
-
-
-class Usage(argparse.ArgumentParser):
-    def error(self, message):
-        raise InputError(message)
-
-
 # INPUTS
-
-def read_list(path):
-    try:
-        names = [line.strip() for line in path.read_text().splitlines()]
-    except FileNotFoundError:
-        raise InputError(f"no cell list at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"can't read the cell list {path}: {error}") from None
-    names = [name for name in names if name]
-    if not names:
-        raise InputError(f"the cell list {path} names no cell")
-    return [path.parent / f"{name}.gds" for name in names]
-
 
 def find_deck(option):
     if option is not None:

@@ -1,4 +1,3 @@
-import argparse
 import json
 import math
 import sys
@@ -6,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kutla.celllist import InputError, Usage, read_list
 from kutla.kits import KIT_NAMES, KitError, get_kit
 
 GDS_HEADER = b"\x00\x06\x00\x02"      # HEADER record that opens every GDSII stream
@@ -13,29 +13,7 @@ RING_KINDS = ("p", "n")
 SIDES = ("left", "bottom", "right", "top")
 
 
-class InputError(Exception):
-    pass
-
-
-class Usage(argparse.ArgumentParser):
-    def error(self, message):
-        raise InputError(message)
-
-
 # INPUTS
-
-def read_list(path):
-    try:
-        names = [line.strip() for line in path.read_text().splitlines()]
-    except FileNotFoundError:
-        raise InputError(f"no cell list at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"can't read the cell list {path}: {error}") from None
-    names = [name for name in names if name]
-    if not names:
-        raise InputError(f"the cell list {path} names no cell")
-    return [path.parent / f"{name}.gds" for name in names]
-
 
 def read_layout(path):
     try:
