@@ -22,3 +22,13 @@ def read_list(path):
     if not names:
         raise InputError(f"the cell list {path} names no cell")
     return [path.parent / f"{name}.gds" for name in names]
+
+
+def cell_paths(gds, listing):
+    """The GDS files given one by one and those of a sweep list; at least one."""
+    paths = list(gds)
+    if listing is not None:
+        paths += read_list(listing)
+    if not paths:
+        raise InputError("give GDS files or --list")
+    return paths

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kutla.celllist import InputError, Usage, read_list
+from kutla.celllist import InputError, Usage, cell_paths
 from kutla.kits import get_kit
 
 KIT = get_kit("sg13g2")
@@ -316,11 +316,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=RUN_ROOT, help="folder for the run folders, one per cell")
     try:
         args = parser.parse_args(argv)
-        paths = list(args.gds)
-        if args.listing is not None:
-            paths += read_list(args.listing)
-        if not paths:
-            raise InputError("give GDS files or --list")
+        paths = cell_paths(args.gds, args.listing)
         names = [path.stem for path in paths]
         twice = sorted({name for name in names if names.count(name) > 1})
         if twice:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kutla.celllist import InputError, Usage, read_list
+from kutla.celllist import InputError, Usage, cell_paths
 from kutla.kits import KIT_NAMES, KitError, get_kit
 
 GDS_HEADER = b"\x00\x06\x00\x02"      # HEADER record that opens every GDSII stream
@@ -243,11 +243,7 @@ def main(argv=None):
     parser.add_argument("--list", type=Path, dest="listing", help="file of cell names, one a line, beside their GDS")
     try:
         args = parser.parse_args(argv)
-        paths = list(args.gds)
-        if args.listing is not None:
-            paths += read_list(args.listing)
-        if not paths:
-            raise InputError("give GDS files or --list")
+        paths = cell_paths(args.gds, args.listing)
     except InputError as error:
         print(f"ringcheck: error: {error}", file=sys.stderr)
         return 2
