@@ -12,8 +12,8 @@ import pytest
 
 from kutla.kits import KitError, get_kit
 from kutla.prim import caparray
-from kutla.prim.caparray import (DUMMY, TRIM, capacitance, grid_shape, place, unit_from_text, unit_range,
-                                 weights_from_text)
+from kutla.prim.caparray import (DUMMY, TRIM, capacitance, grid_shape, place, track_order, unit_from_text,
+                                 unit_range, weights_from_text)
 from kutla.sweep import POINTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -398,6 +398,12 @@ def test_trim_is_at_the_edge(counts):
     placed = place(counts, rows, columns, True)
     trims = [slot for slot, owner in placed.items() if owner == TRIM]
     assert trims == [(rows - 1, columns - 1)]
+
+
+@pytest.mark.parametrize("units, order", [({0: 5, 1: 2}, [0, 1]), ({0: 1, 1: 4}, [1, 0]), ({0: 2, 1: 2}, [0, 1]),
+                                          ({2: 3, 0: 1, 1: 3}, [1, 2, 0])])
+def test_capacitor_with_most_units_in_a_row_takes_the_nearest_track(units, order):
+    assert track_order(units) == order
 
 
 def test_dummies_take_the_outer_slots():

@@ -270,15 +270,24 @@ def _top_via(cell, x_center, y_center):
     return rect(cell, "top_via", x0, y0, x0 + size, y0 + size)
 
 
+def track_order(units):
+    """Capacitors of one row, from the track nearest the row outwards: most units first, then
+    port order. Every stub of a capacitor further out crosses the nearer tracks and couples to
+    them, so the capacitor with most stubs goes nearest."""
+    return sorted(units, key=lambda index: (-units[index], index))
+
+
 def draw(cell, side, counts, placed, rows, columns, trim, ring):
     kit = cell.kit
     grid = kit.nm("grid")
     capacitors = len(counts)
-    owners = {}           # row -> capacitors with a unit in it, in port order
+    stubs = {}            # row -> capacitor -> units in the row
     for (row, _), owner in placed.items():
         if owner != DUMMY:
-            owners.setdefault(row, set()).add(trim[0] if owner == TRIM else owner)
-    owners = {row: sorted(found) for row, found in owners.items()}
+            index = trim[0] if owner == TRIM else owner
+            stubs.setdefault(row, {}).setdefault(index, 0)
+            stubs[row][index] += 1
+    owners = {row: track_order(found) for row, found in stubs.items()}
     geometry = Geometry(kit, side, max(len(found) for found in owners.values()))
     model = kit.model("mim")
     half_wire = geometry.wire // 2

@@ -23,7 +23,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 | Configuration | What it judges | Verdict now |
 |---|---|---|
 | `prims-sky130` | the 29 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | PASS |
-| `prims-sg13g2` | the same 29 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | OPEN, one capacitor value row (see below) |
+| `prims-sg13g2` | the same 29 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
 | `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
@@ -85,10 +85,10 @@ Every bench runs on the extracted cells in `signoff run signoff/prims-<kit>.toml
 | `mirror_ratio_mc`, sigma | 1.5 % | 1.04 % | 0.61 % |
 | `caparray_value`, tt | 5 % | 3.84 % | 4.33 % |
 | `caparray_ratio`, worst corner | 0.5 % | 0.36 % | 0.093 % |
-| `caparray_trim_value`, tt | 5 % | 4.04 % | 5.12 %, a listed miss |
-| `caparray_trim_ratio`, worst corner | 1 % | 0.70 % | 0.988 % |
+| `caparray_trim_value`, tt | 5 % | 3.99 % | 4.95 % |
+| `caparray_trim_ratio`, worst corner | 1 % | 0.67 % | 0.80 % |
 
-The capacitor values lie above the printed ones by the extracted wiring. On SG13G2 the 8-unit capacitor of the trim array carries 20.5 fF of it, so `prims-sg13g2` stays open on that one row, which `signoff/pending` lists.
+The capacitor values lie above the printed ones by the extracted wiring. Most of it sits where a unit's top-metal stub crosses the tracks of other capacitors on its way to its own, so in each row the capacitor with most units takes the track nearest the row. On SG13G2 the 8-unit capacitor of the trim array still carries 19.8 fF of wiring, and its value row holds with little margin.
 
 The random part of the pair offset on SKY130 is compared in CI with a Pelgrom hand calculation from the kit's own mismatch parameters (`python3 -m kutla.pelgrom`). There is no such comparison for SG13G2 yet.
 
