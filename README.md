@@ -88,7 +88,7 @@ Every bench runs on the extracted cells in `signoff run signoff/prims-<kit>.toml
 | `caparray_trim_value`, tt | 5 % | 3.99 % | 4.95 % |
 | `caparray_trim_ratio`, worst corner | 1 % | 0.67 % | 0.80 % |
 
-The capacitor values lie above the printed ones by the extracted wiring. Most of it sits where a unit's top-metal stub crosses the tracks of other capacitors on its way to its own, so in each row the capacitor with most units takes the track nearest the row. On SG13G2 the 8-unit capacitor of the trim array still carries 19.8 fF of wiring, and its value row holds with little margin.
+The capacitor values lie above the printed ones by the extracted wiring. Part of it couples where a unit's top-metal stub crosses the tracks of other capacitors on its way to its own, so in each row the capacitor with most units takes the track nearest the row, and the fewest stubs cross. On SG13G2 the 8-unit capacitor of the trim array still carries 19.8 fF of wiring, and its value row holds with little margin.
 
 The random part of the pair offset on SKY130 is compared in CI with a Pelgrom hand calculation from the kit's own mismatch parameters (`python3 -m kutla.pelgrom`). There is no such comparison for SG13G2 yet.
 
