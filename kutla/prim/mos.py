@@ -239,7 +239,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
                                   w=geo.w * kit.dbu, l=geo.l * kit.dbu))
 
     # NITRIDE POLY CUT OVER GATE CONTACTS
-    if "npc" in kit.layers:
+    if kit.has("npc"):
         enclose = kit.nm("npc_enclose_poly_contact")
         yc = geo.gate_contact_y
         rect(cell, "npc", npc_lo - enclose, yc - enclose, npc_hi + enclose, yc + contact + enclose)
