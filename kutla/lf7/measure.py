@@ -1,0 +1,195 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_ROWS = 10
+DC_RATIO = 100          # first frequency at most fc/100
+BAND = (1 / 5, 1.5)     # ripple band, times fc
+MIN_BAND_POINTS = 20
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+class TableError(Exception):
+    pass
+
+
+class Table:
+    def __init__(self, path, frequency, vectors):
+        self.path = path
+        self.frequency = frequency
+        self.vectors = vectors
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise TableError(f"{self.path} has no vector {name} (it has {', '.join(self.vectors)})")
+        return self.vectors[name]
+
+
+# TABLE
+
+def _columns(path, names):
+    """Column indices of each vector. A name given twice in a row is complex (real, imaginary), once is real."""
+    if not names or names[0] != "frequency":
+        raise TableError(f"{path}: the header does not start with frequency")
+    columns, index = {}, 1
+    while index < len(names):
+        name = names[index]
+        width = 2 if index + 1 < len(names) and names[index + 1] == name else 1
+        if name in columns or name == "frequency":
+            raise TableError(f"{path}: the header names {name} other than once or twice in a row")
+        columns[name] = list(range(index, index + width))
+        index += width
+    if not columns:
+        raise TableError(f"{path}: the header names no vector")
+    return columns
+
+
+def read_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TableError(f"no AC table at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"can't read {path}: {error}") from None
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise TableError(f"{path} is empty")
+
+    names = numbered[0][1]
+    columns = _columns(path, names)
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise TableError(f"{path} line {number} has {len(fields)} fields, the header {len(names)}")
+        for field in fields:
+            if not NUMBER.fullmatch(field):
+                raise TableError(f"{path} line {number}: {field!r} is not a number")
+        row = [float(field) for field in fields]
+        if not np.all(np.isfinite(row)):
+            raise TableError(f"{path} line {number} holds a value out of range")
+        if row[0] <= 0:
+            raise TableError(f"{path} line {number}: frequency {fields[0]} is not positive")
+        if rows and row[0] <= rows[-1][0]:
+            raise TableError(f"{path} line {number}: frequency {fields[0]} does not increase")
+        rows.append(row)
+    if len(rows) < MIN_ROWS:
+        raise TableError(f"{path} has {len(rows)} rows, fewer than {MIN_ROWS}")
+
+    data = np.array(rows)
+    vectors = {}
+    for name, (first, *second) in columns.items():
+        vectors[name] = data[:, first] + 1j * (data[:, second[0]] if second else 0)
+    return Table(path, data[:, 0], vectors)
+
+
+# FIGURES
+
+def _gain_db(table, name):
+    magnitude = np.abs(table.vector(name))
+    if np.any(magnitude == 0):
+        frequency = table.frequency[np.argmax(magnitude == 0)]
+        raise TableError(f"{table.path}: {name} is zero at {frequency:g} Hz")
+    return 20 * np.log10(magnitude)
+
+
+def _require_dc(table, fc):
+    if table.frequency[0] > fc / DC_RATIO:
+        raise TableError(f"{table.path} starts at {table.frequency[0]:g} Hz, above fc/{DC_RATIO} "
+                         f"({fc / DC_RATIO:g} Hz), so its first row does not stand for dc")
+
+
+def fc_hz(table, vector="lp"):
+    gain = _gain_db(table, vector)
+    target = gain[0] - 3
+    below = np.flatnonzero(gain <= target)
+    if not below.size:
+        raise TableError(f"{table.path}: {vector} never falls 3 dB below its gain at {table.frequency[0]:g} Hz")
+
+    # first downward crossing
+    index = below[0]
+    span = np.log(table.frequency[index - 1: index + 1])
+    share = (target - gain[index - 1]) / (gain[index] - gain[index - 1])
+    fc = float(np.exp(span[0] + share * (span[1] - span[0])))
+    _require_dc(table, fc)
+    return fc
+
+
+def group_delay(frequency, values):
+    # The phase must move less than pi from row to row, or it unwraps wrongly and the delay there is wrong.
+    phase = np.unwrap(np.angle(values))
+    return -np.gradient(phase, 2 * np.pi * np.asarray(frequency), edge_order=2)
+
+
+def gdr_pct(table, vector="out", fc=None):
+    if fc is None:
+        fc = fc_hz(table, "lp")
+    low, high = BAND[0] * fc, BAND[1] * fc
+    frequency = table.frequency
+    if not frequency[0] < low:
+        raise TableError(f"{table.path} starts at {frequency[0]:g} Hz, not below fc/5 ({low:g} Hz)")
+    if not frequency[-1] > high:
+        raise TableError(f"{table.path} ends at {frequency[-1]:g} Hz, not above 1.5 fc ({high:g} Hz)")
+    inside = (frequency > low) & (frequency < high)
+    if np.count_nonzero(inside) < MIN_BAND_POINTS:
+        raise TableError(f"{table.path} has {np.count_nonzero(inside)} points from fc/5 to 1.5 fc, "
+                         f"fewer than {MIN_BAND_POINTS}")
+
+    delay = group_delay(frequency, table.vector(vector))
+    edges = np.interp([low, high], frequency, delay)
+    band = np.concatenate(([low], frequency[inside], [high]))
+    delay = np.concatenate(([edges[0]], delay[inside], [edges[1]]))
+    mean = np.trapezoid(delay, band) / (high - low)
+    if not mean > 0:
+        raise TableError(f"{table.path}: the mean group delay of {vector} from fc/5 to 1.5 fc is not positive")
+    return float((delay.max() - delay.min()) / mean * 100)
+
+
+def boost_db(table, vector="out", fc=None):
+    if fc is None:
+        fc = fc_hz(table, "lp")
+    _require_dc(table, fc)
+    if fc > table.frequency[-1]:
+        raise TableError(f"{table.path} ends at {table.frequency[-1]:g} Hz, below fc ({fc:g} Hz)")
+    gain = _gain_db(table, vector)
+    at_fc = np.interp(np.log(fc), np.log(table.frequency), gain)
+    return float(at_fc - gain[0])
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.measure",
+                                     description="Print lf7 figures from an ngspice wrdata AC table.")
+    parser.add_argument("kind", choices=("fc", "gd", "boost"),
+                        help="fc of lp; or fc with the group-delay ripple or the boost of out")
+    parser.add_argument("file")
+    parser.add_argument("--name", default="fc_mhz", help="name of the fc figure, kind fc only")
+    args = parser.parse_args(argv)
+    if args.name != "fc_mhz" and args.kind != "fc":
+        parser.error("--name applies to kind fc only")
+    if not FIGURE_NAME.fullmatch(args.name):
+        parser.error(f"{args.name!r} is not a figure name")
+
+    try:
+        table = read_table(args.file)
+        fc = fc_hz(table, "lp")
+        figures = {args.name: fc / 1e6}
+        if args.kind == "gd":
+            figures["gdr_pct"] = gdr_pct(table, "out", fc)
+        elif args.kind == "boost":
+            figures["boost_db"] = boost_db(table, "out", fc)
+    except TableError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,355 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import optimize, signal
+
+from kutla.lf7.measure import TableError, boost_db, fc_hz, gdr_pct, group_delay, main, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+FC = 1e6                # Hz, half-power point of the Bessel lowpass
+START = 1e3             # Hz, first row of a normal table
+PER_DECADE = 200
+TAU = 1 / (2 * math.pi * FC)    # s, mean group delay of the constructed responses
+
+
+# TABLES
+
+def log_grid(start, stop, per_decade=PER_DECADE):
+    return np.geomspace(start, stop, round(math.log10(stop / start) * per_decade) + 1)
+
+
+def write_table(path, frequency, vectors):
+    """Writes the table as ngspice 45 wrdata does with wr_singlescale and wr_vecnames."""
+    names, columns = ["frequency"], [frequency]
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bessel(frequency, order=3):
+    b, a = signal.bessel(order, 1, analog=True, norm="mag")
+    return signal.freqs(b, a, frequency / FC)[1]
+
+
+def three_db_point(start, order=3):
+    """The frequency where the Bessel lowpass is exactly 3 dB below its gain at start."""
+    reference = 20 * np.log10(abs(bessel(np.array([start]), order)[0]))
+    drop = lambda f: 20 * np.log10(abs(bessel(np.array([f]), order)[0])) - reference + 3
+    return optimize.brentq(drop, 0.5 * FC, FC, xtol=1e-9)
+
+
+FC3 = three_db_point(START)
+
+
+def band(fc):
+    low, high = 2 * math.pi * fc / 5, 2 * math.pi * 1.5 * fc
+    return low, high, high - low
+
+
+def sine_delay(frequency, ripple_pct, fc):
+    """Group delay TAU (1 + a sin) over one period across the band, so its ripple is 2a and its mean TAU."""
+    low, _, width = band(fc)
+    omega = 2 * math.pi * frequency
+    amplitude = ripple_pct / 200
+    phase = -TAU * (omega - amplitude * width / (2 * math.pi) * np.cos(2 * math.pi * (omega - low) / width))
+    return np.exp(1j * phase)
+
+
+def sloped_delay(frequency, ripple_pct, fc, falling):
+    """Group delay that changes linearly across the band, so its extremes are the band edges."""
+    low, high, width = band(fc)
+    omega = 2 * math.pi * frequency
+    slope = (ripple_pct / 100) / width * (-1 if falling else 1)
+    phase = -TAU * (omega + slope * (omega - (low + high) / 2) ** 2 / 2)
+    return np.exp(1j * phase)
+
+
+def boosted(frequency, boost, start, fc):
+    """The Bessel lowpass times 1 + (f/fz)^2, with fz set so out rises by boost dB from start to fc."""
+    ratio = 10 ** ((boost + 3) / 20)
+    inverse = (ratio - 1) / (fc ** 2 - ratio * start ** 2)
+    return bessel(frequency) * (1 + inverse * frequency ** 2)
+
+
+def good_table(path, ripple=4.0, boost=3.0):
+    frequency = log_grid(START, 10 * FC)
+    return write_table(path, frequency, {
+        "lp": bessel(frequency),
+        "gain": np.abs(bessel(frequency)),
+        "out": np.abs(boosted(frequency, boost, START, FC3)) * sine_delay(frequency, ripple, FC3),
+    })
+
+
+# FC AND GROUP DELAY
+
+def test_real_and_complex_vectors(tmp_path):
+    table = read_table(good_table(tmp_path / "ac.txt"))
+    assert list(table.vectors) == ["lp", "gain", "out"]
+    assert table.frequency.dtype == float
+    assert np.all(table.vector("gain").imag == 0)
+    assert np.allclose(table.vector("gain").real, np.abs(table.vector("lp")), rtol=1e-7)
+    assert np.any(table.vector("lp").imag != 0)
+
+
+# Measured on 200 points per decade: fc within 0.004 % of the exact 3 dB point for orders 2, 3 and 7.
+@pytest.mark.parametrize("order", [2, 3, 7])
+def test_fc_at_exact_three_db(tmp_path, order):
+    frequency = log_grid(START, 1e9)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"lp": bessel(frequency, order)}))
+    assert fc_hz(table) == pytest.approx(three_db_point(START, order), rel=5e-5)
+
+
+@pytest.mark.xfail(strict=True, reason="fc is read 3.000 dB down, and the half-power point is 3.010 dB down, "
+                                       "which puts the reading 0.16 % below 1 rad/s")
+def test_fc_at_half_power(tmp_path):
+    frequency = log_grid(START, 1e9)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"lp": bessel(frequency)}))
+    assert fc_hz(table) == pytest.approx(FC, rel=5e-4)
+
+
+# Measured on 200 points per decade: at most 0.03 % from the closed form at any point, end points included.
+def test_single_pole_group_delay(tmp_path):
+    pole = 1e6
+    frequency = log_grid(START, 1e9)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"out": 1 / (1 + 1j * frequency / pole)}))
+    omega, omega_pole = 2 * np.pi * table.frequency, 2 * np.pi * pole
+    expected = (1 / omega_pole) / (1 + (omega / omega_pole) ** 2)
+    assert np.max(np.abs(group_delay(table.frequency, table.vector("out")) / expected - 1)) < 1e-3
+
+
+def test_fc_needs_a_crossing(tmp_path):
+    frequency = log_grid(START, 0.5 * FC)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"lp": bessel(frequency)}))
+    with pytest.raises(TableError, match="never falls 3 dB"):
+        fc_hz(table)
+
+
+# DC REFERENCE
+
+@pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
+def test_fc_first_frequency_at_fc_over_100(tmp_path, factor, passes):
+    start = FC3 / 100 * factor
+    frequency = log_grid(start, 1e9)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"lp": bessel(frequency)}))
+    if passes:
+        assert fc_hz(table) == pytest.approx(three_db_point(start), rel=5e-5)
+    else:
+        with pytest.raises(TableError, match="does not stand for dc"):
+            fc_hz(table)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_boost_first_frequency_at_fc_over_100(tmp_path, factor, passes):
+    frequency = log_grid(FC / 100 * factor, 1e9)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"out": bessel(frequency)}))
+    if passes:
+        assert math.isfinite(boost_db(table, fc=FC))
+    else:
+        with pytest.raises(TableError, match="does not stand for dc"):
+            boost_db(table, fc=FC)
+
+
+# RIPPLE BAND
+
+@pytest.mark.parametrize("factor, passes", [(1 + 1e-4, True), (1 - 1e-4, False)])
+def test_table_end_at_one_and_a_half_fc(tmp_path, factor, passes):
+    frequency = log_grid(START, 1.5 * FC * factor)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"out": sloped_delay(frequency, 5, FC, True)}))
+    if passes:
+        assert gdr_pct(table, fc=FC) == pytest.approx(5, abs=1e-3)
+    else:
+        with pytest.raises(TableError, match="not above 1.5 fc"):
+            gdr_pct(table, fc=FC)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 - 1e-4, True), (1 + 1e-4, False)])
+def test_table_start_at_fc_over_5(tmp_path, factor, passes):
+    frequency = log_grid(FC / 5 * factor, 10 * FC)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"out": sloped_delay(frequency, 5, FC, True)}))
+    if passes:
+        assert gdr_pct(table, fc=FC) == pytest.approx(5, abs=1e-3)
+    else:
+        with pytest.raises(TableError, match="not below fc/5"):
+            gdr_pct(table, fc=FC)
+
+
+@pytest.mark.parametrize("count, passes", [(20, True), (19, False)])
+def test_points_inside_band(tmp_path, count, passes):
+    inside = FC / 5 * 7.5 ** ((np.arange(count) + 0.5) / count)
+    frequency = np.concatenate(([0.9 * FC / 5], inside, [1.1 * 1.5 * FC]))
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"out": sloped_delay(frequency, 5, FC, True)}))
+    if passes:
+        assert gdr_pct(table, fc=FC) == pytest.approx(5, abs=1e-3)
+    else:
+        with pytest.raises(TableError, match="19 points"):
+            gdr_pct(table, fc=FC)
+
+
+# SPECIFICATION LIMITS
+
+# Measured on 200 points per decade: the ripple reads within 0.003 points, and the boost within 0.0001 dB.
+@pytest.mark.parametrize("ripple", [4.9, 5.1])
+def test_ripple_near_five_percent(tmp_path, ripple):
+    table = read_table(good_table(tmp_path / "ac.txt", ripple=ripple))
+    assert gdr_pct(table) == pytest.approx(ripple, abs=0.02)
+
+
+@pytest.mark.parametrize("boost", [1.98, 2.02, 3.98, 4.02])
+def test_boost_near_two_and_four_db(tmp_path, boost):
+    table = read_table(good_table(tmp_path / "ac.txt", boost=boost))
+    assert boost_db(table) == pytest.approx(boost, abs=0.005)
+
+
+# The interior points alone read 0.02 points low here, and a plain mean over the points puts it 0.02 to 0.06 points off.
+@pytest.mark.parametrize("falling", [True, False])
+def test_ripple_extremes_at_band_edges(tmp_path, falling):
+    frequency = log_grid(START, 10 * FC)
+    table = read_table(write_table(tmp_path / "ac.txt", frequency, {"out": sloped_delay(frequency, 5, FC, falling)}))
+    delay = group_delay(table.frequency, table.vector("out"))
+    inside = (table.frequency > FC / 5) & (table.frequency < 1.5 * FC)
+    assert (np.argmax(delay[inside]) == 0) == falling
+    assert gdr_pct(table, fc=FC) == pytest.approx(5, abs=1e-4)
+
+
+# BAD TABLES
+
+def good_text(tmp_path):
+    return good_table(tmp_path / "good.txt").read_text().splitlines(keepends=True)
+
+
+def replace_field(lines, row, column, text):
+    fields = lines[row].split()
+    fields[column] = text
+    return lines[:row] + [" ".join(fields) + "\n"] + lines[row + 1:]
+
+
+BAD_TABLES = {
+    "empty": lambda lines: [],
+    "blank": lambda lines: ["\n", "   \n"],
+    "header not frequency": lambda lines: [lines[0].replace("frequency", "freq     ")] + lines[1:],
+    "header name apart": lambda lines: [" frequency lp out lp\n"] + [
+        " ".join(line.split()[:4]) + "\n" for line in lines[1:]],
+    "header name three times": lambda lines: [lines[0].replace("gain", "out ")] + lines[1:],
+    "missing field": lambda lines: lines[:5] + [" ".join(lines[5].split()[:-1]) + "\n"] + lines[6:],
+    "extra field": lambda lines: lines[:5] + [lines[5].rstrip() + " 1.0\n"] + lines[6:],
+    "not a number": lambda lines: replace_field(lines, 7, 2, "1.2x-03"),
+    "nan": lambda lines: replace_field(lines, 7, 1, "nan"),
+    "minus nan": lambda lines: replace_field(lines, 7, 3, "-nan"),
+    "inf": lambda lines: replace_field(lines, 7, 4, "inf"),
+    "overflow": lambda lines: replace_field(lines, 7, 4, "1e999"),
+    "zero frequency": lambda lines: replace_field(lines, 1, 0, "0.00000000e+00"),
+    "repeated frequency": lambda lines: lines[:8] + [lines[7]] + lines[8:],
+    "decreasing frequency": lambda lines: lines[:7] + [lines[8], lines[7]] + lines[9:],
+    "nine rows": lambda lines: lines[:10],
+}
+
+
+def run(capsys, *argv):
+    code = main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def assert_fails(capsys, kind, path):
+    code, out, err = run(capsys, kind, path)
+    assert code == 1
+    assert out == ""
+    assert err.startswith("measure: error: ") and str(path) in err and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("case", BAD_TABLES)
+def test_bad_table(tmp_path, capsys, case):
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(BAD_TABLES[case](good_text(tmp_path))))
+    with pytest.raises(TableError, match=re.escape(str(path))):
+        read_table(path)
+    for kind in ("fc", "gd", "boost"):
+        assert_fails(capsys, kind, path)
+
+
+def test_missing_file(tmp_path, capsys):
+    with pytest.raises(TableError, match="no AC table"):
+        read_table(tmp_path / "ac.txt")
+    for kind in ("fc", "gd", "boost"):
+        assert_fails(capsys, kind, tmp_path / "ac.txt")
+
+
+def test_missing_vector(tmp_path, capsys):
+    frequency = log_grid(START, 10 * FC)
+    path = write_table(tmp_path / "ac.txt", frequency, {"lp": bessel(frequency)})
+    with pytest.raises(TableError, match="no vector out"):
+        read_table(path).vector("out")
+    for kind in ("gd", "boost"):
+        assert_fails(capsys, kind, path)
+    other = write_table(tmp_path / "other.txt", frequency, {"out": bessel(frequency)})
+    assert_fails(capsys, "fc", other)
+
+
+def test_no_figure_when_a_later_one_fails(tmp_path, capsys):
+    frequency = log_grid(START, 1.4 * FC)
+    path = write_table(tmp_path / "ac.txt", frequency, {"lp": bessel(frequency), "out": bessel(frequency)})
+    assert fc_hz(read_table(path)) == pytest.approx(FC3, rel=5e-5)
+    assert_fails(capsys, "gd", path)
+
+
+# COMMAND LINE
+
+def figures(text):
+    lines = text.splitlines()
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines)
+    return dict(line.split(" = ") for line in lines)
+
+
+def test_command_line(tmp_path, capsys):
+    path = good_table(tmp_path / "ac.txt", ripple=4.0, boost=3.0)
+    table = read_table(path)
+    fc = f"{fc_hz(table) / 1e6:.6g}"
+
+    code, out, err = run(capsys, "fc", path)
+    assert (code, err, figures(out)) == (0, "", {"fc_mhz": fc})
+    assert float(fc) == pytest.approx(FC3 / 1e6, rel=5e-5)
+
+    code, out, err = run(capsys, "fc", path, "--name", "fc_low_mhz")
+    assert (code, err, figures(out)) == (0, "", {"fc_low_mhz": fc})
+
+    code, out, err = run(capsys, "gd", path)
+    assert (code, err, list(figures(out))) == (0, "", ["fc_mhz", "gdr_pct"])
+    assert figures(out) == {"fc_mhz": fc, "gdr_pct": f"{gdr_pct(table):.6g}"}
+    assert float(figures(out)["gdr_pct"]) == pytest.approx(4.0, abs=0.02)
+
+    code, out, err = run(capsys, "boost", path)
+    assert (code, err, list(figures(out))) == (0, "", ["fc_mhz", "boost_db"])
+    assert figures(out) == {"fc_mhz": fc, "boost_db": f"{boost_db(table):.6g}"}
+    assert float(figures(out)["boost_db"]) == pytest.approx(3.0, abs=0.005)
+
+
+@pytest.mark.parametrize("argv", [["ripple", "ac.txt"], ["gd", "ac.txt", "--name", "fc_low_mhz"],
+                                  ["fc", "ac.txt", "--name", "fc mhz"]])
+def test_command_line_usage(tmp_path, capsys, argv):
+    good_table(tmp_path / "ac.txt")
+    with pytest.raises(SystemExit) as stop:
+        main([str(tmp_path / arg) if arg == "ac.txt" else arg for arg in argv])
+    assert stop.value.code == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_module_entry(tmp_path):
+    path = good_table(tmp_path / "ac.txt")
+    command = [sys.executable, "-m", "kutla.lf7.measure"]
+    done = subprocess.run([*command, "boost", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and list(figures(done.stdout)) == ["fc_mhz", "boost_db"]
+    done = subprocess.run([*command, "gd", str(tmp_path / "none.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == "" and done.stderr.startswith("measure: error: no AC table")
