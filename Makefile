@@ -2,7 +2,7 @@ PYTHON ?= python3
 KITS_BUILT = sky130 sg13g2
 CONFIGS = prims-sky130 prims-sg13g2 lf7-sky130 lf7-sg13g2
 
-.PHONY: all setup build signoff klvs pytest test clean
+.PHONY: all setup build signoff klvs study pytest test clean
 
 all: setup build signoff
 
@@ -11,6 +11,11 @@ setup:
 
 build: setup
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
+	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli lf7 size --kit $$kit --fc 50M || exit 1; done
+
+# Loss, pole and C7-fault study on the ideal-gm filter, outside CI (about 30 s).
+study: setup
+	$(PYTHON) -m kutla.lf7.study all
 
 # KLayout LVS of the SG13G2 sweep with the kit's own deck, which signoff does not run.
 KLVS = $(PYTHON) -m kutla.klvs --list build/prim/sg13g2/sweep.txt

@@ -23,6 +23,7 @@ ALLOWED = {
     "--unit": "min or a capacitance in fF such as 50f",
     "--weights": "numbers of at least 1 separated by commas, at most one with a fractional part",
     "--out": "a folder",
+    "--fc": "a frequency in Hz with an optional k, M or G, such as 50M, from 1M to 1G",
 }
 
 NUMBER_LIST = re.compile(r"^-\d[\d.eE+-]*(,-?\d[\d.eE+-]*)*$")
@@ -74,6 +75,16 @@ def length(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a number in um") from None
     if value != value or value in (float("inf"), float("-inf")):
         raise argparse.ArgumentTypeError(f"'{text}' is not a number in um")
+    return value
+
+
+def frequency(text):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE][+-]?\d+)?)([kMG]?)(?:Hz)?", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a frequency")
+    value = float(match.group(1)) * {"": 1, "k": 1e3, "M": 1e6, "G": 1e9}[match.group(2)]
+    if not 1e6 <= value <= 1e9:
+        raise argparse.ArgumentTypeError(f"'{text}' is outside 1M to 1G")
     return value
 
 
@@ -131,10 +142,37 @@ def build_parser():
     sub = kinds.add_parser("sweep")
     common(sub)
 
-    for later in ("lf7", "views"):
-        sub = commands.add_parser(later, help="not built yet")
-        sub.add_argument("rest", nargs=argparse.REMAINDER)
+    lf7 = commands.add_parser("lf7", help="the leap-frog filter")
+    steps = lf7.add_subparsers(dest="step", required=True, parser_class=Parser)
+    sub = steps.add_parser("size")
+    common(sub)
+    sub.add_argument("--fc", type=frequency, required=True)
+    # Steps not built yet take any words, so that their lines report that rather than a usage error.
+    for later in ("build", "sim"):
+        sub = steps.add_parser(later, help="not built yet", prefix_chars="+")
+        sub.add_argument("rest", nargs="*")
+
+    sub = commands.add_parser("views", help="not built yet", prefix_chars="+")
+    sub.add_argument("rest", nargs="*")
     return parser
+
+
+def lf7_size(args):
+    from kutla.lf7 import size
+
+    try:
+        result = size.size(get_kit(args.kit).name, args.fc)
+    except size.SizeError as error:
+        print(f"kutla: lf7 size: {error}", file=sys.stderr)
+        return 1
+    print(size.report(result))
+    path = size.write(result, Path(args.out) if args.out else Path("build") / "lf7" / args.kit)
+    print(f"written  {path}")
+    if not result.passed:
+        print("kutla: lf7 size: the solution does not agree with the paper or the netlisted zeros "
+              "are not a real pair at +-1", file=sys.stderr)
+        return 1
+    return 0
 
 
 def draw(args):
@@ -161,8 +199,12 @@ def main(argv=None):
     argv = join_negative_values(list(sys.argv[1:] if argv is None else argv))
     try:
         args = build_parser().parse_args(argv)
+        if args.command == "lf7" and args.step == "size":
+            get_kit(args.kit)
+            return lf7_size(args)
         if args.command != "prim":
-            print(f"kutla: {args.command} is not built yet (listed in signoff/pending)", file=sys.stderr)
+            what = args.command if args.command == "views" else f"{args.command} {args.step}"
+            print(f"kutla: {what} is not built yet (listed in signoff/pending)", file=sys.stderr)
             return 1
         cells = draw(args)
     except (UsageError, KitError) as error:

@@ -1,0 +1,262 @@
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import sympy as sp
+
+from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, check, drivers, summation
+
+# LEAP-FROG FILTER PAPER, SECTION III
+# D(s) in ascending powers of s, and the printed solution, kept as text so that
+# the number of printed digits is known.
+PAPER_D = ("1", "3.176156", "4.676709", "4.255922", "2.554179", "1.095656", "0.291094", "0.055617")
+PAPER_TAU = ("0.19106", "0.47905", "0.64409", "0.74214", "0.84224", "1.00706", "1.49877")
+PAPER_ALPHA = {"alpha5": "0.662536", "alpha7": "0.337464"}
+
+ROOT_TOLERANCE = 0.005          # real zero pair at +-1, design review R1
+RESIDUAL_TOLERANCE = 1e-12      # solved D(s) against the paper's coefficients
+
+s = sp.Symbol("s")
+TAU = sp.symbols("tau1:8", positive=True)
+
+
+class SizeError(Exception):
+    pass
+
+
+def derive(table=TABLE, weights=None):
+    """D(s), N(s) of lp and N(s) of out from the structure table, normalised to D(0) = 1.
+
+    Gains are in unit gm and every capacitor is tau_k. weights maps a node to the
+    weight of its path into out; without it the table's unit-output counts are used.
+    """
+    check(table)
+    voltage = {node: sp.Symbol(f"V_{node}") for node in NODES}
+    equations = []
+    for tau, node in zip(TAU, NODES):
+        current = sum(item.sign * voltage[ota.reads] for ota, item in drivers(table)[node])
+        if node == INPUT_NODE:
+            current += 1
+        equations.append(sp.Eq(tau * s * voltage[node], current))
+    solution = sp.solve(equations, list(voltage.values()), dict=True)
+    if len(solution) != 1:
+        raise SizeError("the node equations of the structure table have no single solution")
+    solution = solution[0]
+
+    if weights is None:
+        weights = summation(table, "out")
+    lp = sum(solution[voltage[node]] * count for node, count in summation(table, "lp").items())
+    out = sum(solution[voltage[node]] * weight for node, weight in weights.items())
+
+    numerator_lp, denominator = sp.fraction(sp.cancel(sp.together(lp)))
+    scale = sp.Poly(denominator, s).coeff_monomial(1)
+    denominator = sp.expand(denominator / scale)
+    numerator_out = sp.cancel(sp.together(out * denominator))
+    if not numerator_out.is_polynomial(s):
+        raise SizeError("out does not share the denominator of lp")
+    return (sp.Poly(denominator, s), sp.Poly(sp.expand(numerator_lp / scale), s),
+            sp.Poly(sp.expand(numerator_out), s))
+
+
+def cauer(coefficients):
+    """Time constants of a lossy-first leap-frog chain from D(s), by continued fraction.
+
+    Odd(D)/Even(D) = tau1 s + 1/(tau2 s + 1/(tau3 s + ...)) for a chain whose first
+    integrator carries the loss.
+    """
+    even = sum(sp.Rational(c) * s**k for k, c in enumerate(coefficients) if k % 2 == 0)
+    odd = sum(sp.Rational(c) * s**k for k, c in enumerate(coefficients) if k % 2 == 1)
+    numerator, denominator = sp.Poly(odd, s), sp.Poly(even, s)
+    taus = []
+    while not denominator.is_zero:
+        quotient, remainder = sp.div(numerator, denominator)
+        if quotient.degree() != 1 or quotient.coeff_monomial(1) != 0 or quotient.coeff_monomial(s) <= 0:
+            raise SizeError("D(s) does not expand as a leap-frog chain with positive time constants")
+        taus.append(quotient.coeff_monomial(s))
+        numerator, denominator = denominator, remainder
+    return taus
+
+
+def match_d(table=TABLE, coefficients=PAPER_D):
+    """Solve the table's D(s) coefficients against the given ones for tau1 .. tau7."""
+    denominator, _, _ = derive(table)
+    target = [sp.Rational(c) for c in coefficients]
+    if denominator.degree() != len(target) - 1:
+        raise SizeError(f"the structure table gives D(s) of order {denominator.degree()}, not {len(target) - 1}")
+    equations = [denominator.coeff_monomial(s**k) - target[k] for k in range(1, len(target))]
+    start = [sp.Float(value, 30) for value in cauer(coefficients)]
+    if len(start) != len(TAU):
+        raise SizeError("D(s) does not give seven time constants")
+    try:
+        solved = sp.nsolve(equations, TAU, start, prec=30, tol=1e-25)
+    except (ValueError, ZeroDivisionError) as error:
+        raise SizeError(f"the table's D(s) can't be matched to the paper's: {error}") from None
+    solved = [float(value) for value in solved]
+    residual = max(abs(float(eq.subs(dict(zip(TAU, solved)))) / float(target[k + 1]))
+                   for k, eq in enumerate(equations))
+    if residual > RESIDUAL_TOLERANCE or min(solved) <= 0:
+        raise SizeError(f"the table's D(s) does not reach the paper's (relative residual {residual:.2e})")
+    return solved
+
+
+def match_n(taus, table=TABLE):
+    """alpha5 and alpha7 from N(s) = s^2 - 1 with out = alpha5 (V5 - V7) - (alpha5 + alpha7) V7."""
+    alpha5, alpha7 = sp.symbols("alpha5 alpha7")
+    _, _, numerator = derive(table, weights={"n5": alpha5, "n7": -(2 * alpha5 + alpha7)})
+    numerator = sp.Poly(numerator.as_expr().subs(dict(zip(TAU, taus))), s)
+    equations = [sp.expand(numerator.coeff_monomial(s**2)) - 1,
+                 sp.expand(numerator.coeff_monomial(1)) + 1,
+                 sp.expand(numerator.coeff_monomial(s))]
+    solution = sp.solve(equations, [alpha5, alpha7], dict=True)
+    if len(solution) != 1:
+        raise SizeError("N(s) of the structure table can't be matched to s^2 - 1")
+    return float(solution[0][alpha5]), float(solution[0][alpha7])
+
+
+def netlisted_zeros(taus, table=TABLE):
+    _, _, numerator = derive(table)
+    coefficients = [float(c) for c in sp.Poly(numerator.as_expr().subs(dict(zip(TAU, taus))), s).all_coeffs()]
+    return [complex(root) for root in sp.Poly(coefficients, s).nroots()]
+
+
+def rounding_bounds(coefficients=PAPER_D):
+    """Worst-case shift of each tau from rounding the paper's D(s) to its printed digits."""
+    bounds = [0.0] * len(TAU)
+    base = [float(t) for t in cauer(coefficients)]
+    for k, text in enumerate(coefficients[1:], start=1):
+        half = 0.5 * 10 ** -decimals(text)
+        step = 1e-4 * half
+        moved = list(coefficients)
+        moved[k] = repr(float(text) + step)
+        shifted = [float(t) for t in cauer(moved)]
+        for index in range(len(TAU)):
+            bounds[index] += abs(shifted[index] - base[index]) / step * half
+    return bounds
+
+
+def decimals(text):
+    return len(text.split(".")[1]) if "." in text else 0
+
+
+@dataclass
+class Row:
+    name: str
+    solved: float
+    paper: str
+    bound: float
+
+    @property
+    def printed(self):
+        return f"{self.solved:.{decimals(self.paper)}f}"
+
+    @property
+    def allowed(self):
+        return 0.5 * 10 ** -decimals(self.paper) + self.bound
+
+    @property
+    def difference(self):
+        return self.solved - float(self.paper)
+
+    @property
+    def agrees(self):
+        return abs(self.difference) <= self.allowed
+
+
+@dataclass
+class Size:
+    kit: str
+    fc: float
+    taus: list
+    alphas: tuple
+    rows: list
+    zeros: list
+    netlisted: dict
+    notes: list = field(default_factory=list)
+
+    @property
+    def weights(self):
+        alpha5, alpha7 = self.alphas
+        return alpha5, -(2 * alpha5 + alpha7)
+
+    @property
+    def zero_error(self):
+        """Largest distance of the netlisted zeros from the real pair at +-1, relative."""
+        if len(self.zeros) != 2:
+            return math.inf
+        positive = max(self.zeros, key=lambda z: z.real)
+        negative = min(self.zeros, key=lambda z: z.real)
+        return max(abs(positive - 1), abs(negative + 1))
+
+    @property
+    def passed(self):
+        return all(row.agrees for row in self.rows) and self.zero_error <= ROOT_TOLERANCE
+
+    def as_json(self):
+        return {
+            "kit": self.kit,
+            "fc_hz": self.fc,
+            "tau": dict(zip((f"tau{k}" for k in range(1, 8)), self.taus)),
+            "tau_s": dict(zip((f"tau{k}" for k in range(1, 8)), (t / (2 * math.pi * self.fc) for t in self.taus))),
+            "alpha5": self.alphas[0],
+            "alpha7": self.alphas[1],
+            "w5": self.weights[0],
+            "w7": self.weights[1],
+            "netlisted_weights": self.netlisted,
+            "netlisted_zeros": [[z.real, z.imag] for z in self.zeros],
+            "paper": [{"name": r.name, "solved": r.solved, "paper": r.paper, "allowed": r.allowed,
+                       "agrees": r.agrees} for r in self.rows],
+            "capacitors": None,
+            "notes": self.notes,
+            "passed": self.passed,
+        }
+
+
+def size(kit, fc, table=TABLE):
+    taus = match_d(table)
+    alphas = match_n(taus, table)
+    bounds = rounding_bounds()
+    rows = [Row(f"tau{k}", tau, paper, bound)
+            for k, (tau, paper, bound) in enumerate(zip(taus, PAPER_TAU, bounds), start=1)]
+
+    # The paper's alphas follow from its tau6 and tau7, so their bound comes from those two.
+    relative = bounds[5] / taus[5] + bounds[6] / taus[6]
+    rows.append(Row("alpha5", alphas[0], PAPER_ALPHA["alpha5"], alphas[0] * relative))
+    rows.append(Row("alpha7", alphas[1], PAPER_ALPHA["alpha7"], alphas[0] * relative))
+
+    result = Size(kit, fc, taus, alphas, rows, netlisted_zeros(taus, table), summation(table, "out"))
+    result.notes.append("capacitors not sized: C_k = tau_k gm / (2 pi fc) - C_par,k needs the unit gm "
+                        "and the load of the extracted unit OTA, which is not built yet")
+    return result
+
+
+def report(result):
+    lines = [f"lf7 size: kit {result.kit}, fc {result.fc / 1e6:g} MHz", "",
+             "Coefficients matched to D(s) and N(s) of the leap-frog filter paper, Section III",
+             f"{'name':8} {'solved':>10} {'printed':>10} {'paper':>10} {'allowed':>10}  agrees"]
+    for row in result.rows:
+        lines.append(f"{row.name:8} {row.solved:10.7f} {row.printed:>10} {row.paper:>10} "
+                     f"{row.allowed:10.1e}  {'yes' if row.agrees else 'NO'}")
+    lines.append("allowed: half a unit of the paper's last digit, plus the shift that rounding its D(s) "
+                 "coefficients can cause")
+    w5, w7 = result.weights
+    lines += ["", f"circuit weights: w5 = {w5:.6f}, w7 = {w7:.6f} (w7/w5 = {w7 / w5:.4f})",
+              "netlisted weights (unit outputs): " + ", ".join(
+                  f"{node} {count:+d}" for node, count in sorted(result.netlisted.items())),
+              "zeros of the netlisted N(s): " + ", ".join(
+                  f"{z.real:+.6f}{z.imag:+.6f}j" for z in sorted(result.zeros, key=lambda z: z.real)),
+              f"distance from the real pair at +-1: {100 * result.zero_error:.3f} % "
+              f"(limit {100 * ROOT_TOLERANCE:g} %)", ""]
+    lines.append(f"time constants at fc = {result.fc / 1e6:g} MHz, tau_k / (2 pi fc):")
+    lines.append("  " + "  ".join(f"tau{k} {t / (2 * math.pi * result.fc) * 1e9:.4f} ns"
+                                  for k, t in enumerate(result.taus, start=1)))
+    lines += ["", *(f"note: {note}" for note in result.notes)]
+    return "\n".join(lines)
+
+
+def write(result, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "size.json"
+    path.write_text(json.dumps(result.as_json(), indent=2) + "\n")
+    return path

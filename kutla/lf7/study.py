@@ -1,0 +1,287 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from kutla.lf7 import ideal, measure, model, reference
+from kutla.lf7.size import match_d, match_n
+
+FC = 50e6
+TUNE_STEPS = 20                 # search steps before a case is given up
+TUNE_TOLERANCE = 1e-5           # fc within this fraction of 50 MHz
+BAND = np.geomspace(0.2, 1.5, 61)
+C7_UNITS = (8, 12, 16, 24, 32)
+LP_FC = 0.9983684           # -3 dB point of 1/D(s), normalised
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    """One ideal-gm filter: time constants, out weights, loss and pole."""
+    taus: tuple
+    w5: float
+    w7: float
+    w6: float = 0.0
+    gain: float = None
+    pole: float = None
+    sides: tuple = ()            # (node, p scale, n scale)
+
+    @classmethod
+    def netlisted(cls, **changes):
+        return cls(tuple(match_d()), 2.0, -5.0, **changes)
+
+    @classmethod
+    def exact(cls, **changes):
+        taus = match_d()
+        alpha5, alpha7 = match_n(taus)
+        return cls(tuple(taus), alpha5, -(2 * alpha5 + alpha7), **changes)
+
+    def weights(self):
+        found = {"n5": self.w5, "n7": self.w7}
+        if self.w6:
+            found["n6"] = self.w6
+        return found
+
+
+@dataclass
+class Result:
+    name: str
+    tune: float
+    fc_untuned: float
+    fc: float
+    gdr_out: float
+    gdr_lp: float
+    boost_out: float
+    runs: int
+    design: Design = field(repr=False, default=None)
+
+
+# NGSPICE RUNS
+
+def simulate(design, tune, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    extra = {"n6": design.w6} if design.w6 else None
+    text = ideal.netlist(FC, taus=design.taus, gain=design.gain, pole=design.pole, extra=extra,
+                         sides={node: (p, n) for node, p, n in design.sides})
+    (folder / "lf7_ideal.sp").write_text(text)
+    (folder / "ac.sp").write_text(ideal.bench(params={"tune": tune, "wn5": design.w5 / 2, "wn7": -design.w7 / 5}))
+    table = folder / "ac.txt"
+    table.unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stdout.lower():
+        raise StudyError(f"ngspice failed in {folder} (see ngspice.log)")
+    return measure.read_table(table)
+
+
+def retune(name, design, folder):
+    """Move the gm scale until fc of lp is 50 MHz, as the code search of a bench would."""
+    tune = 1.0
+    fc_untuned = None
+    for step in range(1, TUNE_STEPS + 1):
+        table = simulate(design, tune, folder)
+        fc = measure.fc_hz(table, "lp")
+        fc_untuned = fc_untuned or fc
+        if abs(fc / FC - 1) <= TUNE_TOLERANCE:
+            return Result(name, tune, fc_untuned, fc, measure.gdr_pct(table, "out", fc),
+                          measure.gdr_pct(table, "lp", fc), measure.boost_db(table, "out", fc), step, design)
+        tune *= FC / fc
+    raise StudyError(f"{name}: fc not within {TUNE_TOLERANCE:g} of 50 MHz after {TUNE_STEPS} runs")
+
+
+# PRE-DISTORTION
+
+def target_response(omega):
+    system = reference.model("out", 1 / (2 * math.pi))
+    _, values = __import__("scipy").signal.freqs(system.num, system.den, worN=omega)
+    return values
+
+
+def _errors(omega, response, target):
+    dc = np.abs(response(np.array([1e-4]))[0])
+    dc_target = np.abs(target(np.array([1e-4]))[0])
+    magnitude = 20 * np.log10(np.abs(response(omega)) / dc) - 20 * np.log10(np.abs(target(omega)) / dc_target)
+    delay = model.group_delay(omega, response)
+    delay_target = model.group_delay(omega, target)
+    return magnitude, (delay - delay_target) / delay_target.mean()
+
+
+def predistort(design, node6=False, against="out", weights_fixed=False):
+    """Time constants and out weights fitted so that the lossy filter meets H(s).
+
+    against="out" fits tau, w5 (w7 = -1 - w5 at dc) and, with node6, a node-6
+    weight to the whole H(s) at out, or tau alone with weights_fixed. against="lp"
+    fits tau alone to 1/D(s), the pre-distortion against D(s) only.
+    """
+    start = np.log(np.array(design.taus))
+
+    def unpack(vector):
+        taus = tuple(np.exp(vector[:7]))
+        if against == "lp" or weights_fixed:
+            return replace(design, taus=taus)
+        w5 = vector[7]
+        w6 = vector[8] if node6 else 0.0
+        return replace(design, taus=taus, w5=w5, w7=-1 - w5, w6=w6)
+
+    def residuals(vector):
+        trial = unpack(vector)
+
+        def response(omega):
+            lp, out = model.solve(omega, trial.taus, trial.weights(), trial.gain, trial.pole)
+            return lp if against == "lp" else out
+
+        if against == "lp":
+            def target(omega):
+                return np.ones_like(omega) / np.polyval(reference.denominator(1 / (2 * math.pi)), 1j * omega)
+        else:
+            target = target_response
+        magnitude, delay = _errors(BAND, response, target)
+        if against == "lp":
+            return np.concatenate([magnitude / 0.05, delay / 0.005])
+
+        # The code search sets fc from lp, so lp must keep its -3 dB point where H(s) has it.
+        lp = model.solve(np.array([1e-4, LP_FC]), trial.taus, trial.weights(), trial.gain, trial.pole)[0]
+        corner = 20 * np.log10(np.abs(lp[1]) / np.abs(lp[0])) + 3
+        return np.concatenate([magnitude / 0.05, delay / 0.005, [corner / 0.001]])
+
+    if against == "lp" or weights_fixed:
+        vector = start
+    else:
+        scale = -1 / (design.w5 + design.w7)
+        vector = np.concatenate([start, [design.w5 * scale], [0.0] if node6 else []])
+    fit = least_squares(residuals, vector, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not fit.success:
+        raise StudyError(f"pre-distortion did not converge: {fit.message}")
+    return unpack(fit.x)
+
+
+# NODE LOSS AS THE PLAN COUNTS IT
+
+def modelled(name, taus, **options):
+    """fc (normalised), ripples and boost of the nodal model without a code search."""
+    frequency = np.geomspace(1e3, 1e9, 2401)
+    lp, out = model.solve(frequency / FC, taus, **options)
+    table = measure.Table(name, frequency, {"lp": lp, "out": out})
+    fc = measure.fc_hz(table, "lp")
+    return (fc / FC, measure.gdr_pct(table, "out", fc), measure.gdr_pct(table, "lp", fc),
+            measure.boost_db(table, "out", fc))
+
+
+def node_loss_table():
+    taus = match_d()
+    alpha5, alpha7 = match_n(taus)
+    weights = {"n5": alpha5, "n7": -(2 * alpha5 + alpha7)}
+    lines = ["| loss | fc / 50 MHz | out ripple (%) | lp ripple (%) | out boost (dB) |", "|---|---|---|---|---|"]
+    cases = [("1/20 on every node", {"loss": np.full(7, 1 / 20)}),
+             ("1/10 on every node", {"loss": np.full(7, 1 / 10)}),
+             ("gain 40 per output", {"gain": 40}),
+             ("gain 20 per output", {"gain": 20})]
+    for name, options in cases:
+        fc, gdr_out, gdr_lp, boost = modelled(name, taus, weights=weights, **options)
+        lines.append(f"| {name} | {fc:.3f} | {gdr_out:.2f} | {gdr_lp:.2f} | {boost:.2f} |")
+    return "\n".join(lines)
+
+
+# STUDY TABLES
+
+LOSS_CASES = (
+    ("ideal", {}),
+    ("gain 40", {"gain": 40}),
+    ("gain 30", {"gain": 30}),
+    ("gain 20", {"gain": 20}),
+    ("pole 100 fc", {"pole": 100}),
+    ("pole 50 fc", {"pole": 50}),
+    ("pole 20 fc", {"pole": 20}),
+)
+
+
+def losses(folder, weights="netlisted"):
+    base = Design.netlisted if weights == "netlisted" else Design.exact
+    return [retune(name, base(**case), Path(folder) / f"{weights}_{name.replace(' ', '_')}")
+            for name, case in LOSS_CASES]
+
+
+def predistorted(folder, method):
+    found = []
+    for name, case in LOSS_CASES[1:]:
+        design = Design.exact(**case)
+        if method == "d_only":
+            design = predistort(design, against="lp")
+        elif method == "tau_counts":
+            design = predistort(Design.netlisted(**case), weights_fixed=True)
+        else:
+            design = predistort(design, node6=(method == "whole_n6"))
+        found.append(retune(name, design, Path(folder) / f"{method}_{name.replace(' ', '_')}"))
+    return found
+
+
+def c7_fault(folder, design, label):
+    found = []
+    for units in C7_UNITS:
+        faulted = replace(design, sides=(("n7", (units - 1) / units, 1.0),))
+        found.append(retune(f"{units} units", faulted, Path(folder) / f"c7_{label}_{units}"))
+    return found
+
+
+def markdown(results, extra=False):
+    lines = ["| case | fc before search (MHz) | gm scale | out ripple (%) | lp ripple (%) | out boost (dB) |"
+             + (" w5 | w7 | w6 |" if extra else ""),
+             "|---|---|---|---|---|---|" + ("---|---|---|" if extra else "")]
+    for result in results:
+        row = (f"| {result.name} | {result.fc_untuned / 1e6:.2f} | {result.tune:.4f} | {result.gdr_out:.2f} "
+               f"| {result.gdr_lp:.2f} | {result.boost_out:.2f} |")
+        if extra:
+            design = result.design
+            row += f" {design.w5:.4f} | {design.w7:.4f} | {design.w6:.4f} |"
+        lines.append(row)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.study",
+                                     description="Loss, pole and C7-fault study on the ideal-gm filter.")
+    parser.add_argument("part", choices=("losses", "nodeloss", "predistort", "c7", "all"))
+    parser.add_argument("--folder", default="build/lf7/study")
+    args = parser.parse_args(argv)
+    try:
+        if args.part in ("losses", "all"):
+            for weights in ("netlisted", "exact"):
+                print(f"## Loss and pole cases, {weights} out weights, no pre-distortion\n")
+                print(markdown(losses(args.folder, weights)) + "\n")
+        if args.part in ("nodeloss", "all"):
+            print("## Nodal model, exact out weights, no code search\n")
+            print(node_loss_table() + "\n")
+        if args.part in ("predistort", "all"):
+            for method, title in (("d_only", "tau against D(s) only"),
+                                  ("tau_counts", "tau against the whole H(s) at out, out weights kept at +2 : -5"),
+                                  ("whole", "tau and out weights against the whole H(s) at out"),
+                                  ("whole_n6", "tau and out weights against the whole H(s) at out, with a node-6 path")):
+                print(f"## Pre-distortion: {title}\n")
+                print(markdown(predistorted(args.folder, method), extra=True) + "\n")
+        if args.part in ("c7", "all"):
+            print("## One unit dropped from one C7 array\n")
+            print("### Ideal filter, netlisted out weights\n")
+            print(markdown(c7_fault(args.folder, Design.netlisted(), "ideal")) + "\n")
+            for gain in (40, 30):
+                design = predistort(Design.exact(gain=gain), node6=True)
+                print(f"### Gain {gain} per output, pre-distorted with a node-6 path\n")
+                print(markdown(c7_fault(args.folder, design, f"gain{gain}")) + "\n")
+    except (StudyError, measure.TableError) as error:
+        print(f"study: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
