@@ -14,8 +14,6 @@ FIXTURE = "tests/cases/lf7_ideal"
 def terminals(node):
     if node == "n1":
         return "inp", "inn"
-    if node in ("lp", "out"):
-        return f"{node}p", f"{node}n"
     return f"{node}p", f"{node}n"
 
 

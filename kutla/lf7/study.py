@@ -7,6 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 from scipy.optimize import least_squares
 
 from kutla.lf7 import ideal, measure, model, reference
@@ -104,7 +105,7 @@ def retune(name, design, folder):
 
 def target_response(omega):
     system = reference.model("out", 1 / (2 * math.pi))
-    _, values = __import__("scipy").signal.freqs(system.num, system.den, worN=omega)
+    _, values = signal.freqs(system.num, system.den, worN=omega)
     return values
 
 
