@@ -1,19 +1,16 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kutla.lf7 import ideal, measure, model, reference
+from kutla.lf7 import ideal, measure, model, reference, study
 from kutla.lf7.size import match_d, match_n
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "cases" / "lf7_ideal" / "lf7_ideal.sp"
-FC = 50e6
-
-# Twenty frequencies from fc/20 to 2 fc, one of them where a subtracted 2 : 1 sum would put its notch.
-FREQUENCIES = np.sort(np.append(np.geomspace(FC / 20, 2 * FC, 19), 0.576 * FC))
+FC = study.FC
+FREQUENCIES = study.FREQUENCIES
 
 
 @pytest.fixture(scope="module")
@@ -27,26 +24,8 @@ def exact_weights(taus):
     return alpha5, -(2 * alpha5 + alpha7)
 
 
-def run(folder, netlist_text, **params):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lf7_ideal.sp").write_text(netlist_text)
-    (folder / "ac.sp").write_text(ideal.bench(params=params))
-    done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return measure.read_table(folder / "ac.txt")
-
-
-def at(table, name, frequency):
-    values = table.vector(name)
-    magnitude = np.interp(np.log(frequency), np.log(table.frequency), 20 * np.log10(np.abs(values)))
-    delay = np.interp(np.log(frequency), np.log(table.frequency), measure.group_delay(table.frequency, values))
-    return magnitude, delay
-
-
-def worst(table, name, system):
-    magnitude, delay = at(table, name, FREQUENCIES)
-    expected_magnitude, expected_delay = reference.response(system, FREQUENCIES)
-    return np.max(np.abs(magnitude - expected_magnitude)), np.max(np.abs(delay / expected_delay - 1))
+def run(folder, text, **params):
+    return study.run_netlist(text, folder, **params)
 
 
 # FIXTURE
@@ -61,7 +40,7 @@ def test_fixture_is_the_generator_output():
 def test_netlisted_weights_match_the_model(tmp_path, taus):
     table = run(tmp_path, FIXTURE.read_text())
     for name, system in (("lp", reference.model("lp", FC)), ("out", reference.model("out", FC, (2, -5), taus))):
-        magnitude, delay = worst(table, name, system)
+        magnitude, delay = study.compare(table, name, system)
         assert magnitude <= 0.01, name
         assert delay <= 0.001, name
 
@@ -69,7 +48,7 @@ def test_netlisted_weights_match_the_model(tmp_path, taus):
 def test_exact_weights_match_h(tmp_path, exact_weights):
     w5, w7 = exact_weights
     table = run(tmp_path, FIXTURE.read_text(), wn5=w5 / 2, wn7=-w7 / 5)
-    magnitude, delay = worst(table, "out", reference.model("out", FC))
+    magnitude, delay = study.compare(table, "out", reference.model("out", FC))
     assert magnitude <= 0.01
     assert delay <= 0.001
 
@@ -107,11 +86,10 @@ def test_boost_by_hand():
 @pytest.mark.parametrize("line", ["g_g3_2 n2p n2n", "g_ga5_1 outn outp"])
 def test_swapped_pair_fails_the_comparison(tmp_path, taus, line):
     text = FIXTURE.read_text()
-    original = next(row for row in text.splitlines() if row.startswith(line.split()[0] + " "))
-    name, first, second, *rest = original.split()
-    text = text.replace(original, " ".join([name, second, first, *rest]))
-    table = run(tmp_path, text)
-    magnitude, _ = worst(table, "out", reference.model("out", FC, (2, -5), taus))
+    crossed = study.crossed(text, line.split()[0])
+    assert line in text and line not in crossed
+    table = run(tmp_path, crossed)
+    magnitude, _ = study.compare(table, "out", reference.model("out", FC, (2, -5), taus))
     assert magnitude > 0.01
 
 
@@ -122,7 +100,7 @@ def test_nodal_model_matches_ngspice(tmp_path, taus, options):
     table = run(tmp_path, ideal.netlist(FC, taus=taus, **options))
     lp, out = model.solve(FREQUENCIES / FC, taus, **options)
     for name, values in (("lp", lp), ("out", out)):
-        magnitude, delay = at(table, name, FREQUENCIES)
+        magnitude, delay = study.at(table, name, FREQUENCIES)
         expected_delay = model.group_delay(FREQUENCIES / FC,
                                            lambda w: model.solve(w, taus, **options)[name == "out"])
         expected_delay = expected_delay / (2 * math.pi * FC)

@@ -57,3 +57,8 @@ def test_ngspice_error_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ideal, "netlist", lambda *args, **kwargs: ".subckt lf7_ideal inp\nq1 a b\n.ends\n")
     with pytest.raises(study.StudyError, match="ngspice failed"):
         study.simulate(study.Design.netlisted(), 1.0, tmp_path)
+
+
+def test_crossing_a_missing_element_fails():
+    with pytest.raises(study.StudyError, match="no element g_g9_1"):
+        study.crossed(ideal.netlist(), "g_g9_1")

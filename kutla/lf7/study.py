@@ -68,14 +68,12 @@ class Result:
 
 # NGSPICE RUNS
 
-def simulate(design, tune, folder):
+def run_netlist(text, folder, **params):
+    """One AC run of a netlist of lf7_ideal in the bench of kutla.lf7.ideal."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    extra = {"n6": design.w6} if design.w6 else None
-    text = ideal.netlist(FC, taus=design.taus, gain=design.gain, pole=design.pole, extra=extra,
-                         sides={node: (p, n) for node, p, n in design.sides})
     (folder / "lf7_ideal.sp").write_text(text)
-    (folder / "ac.sp").write_text(ideal.bench(params={"tune": tune, "wn5": design.w5 / 2, "wn7": -design.w7 / 5}))
+    (folder / "ac.sp").write_text(ideal.bench(params=params))
     table = folder / "ac.txt"
     table.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -84,6 +82,13 @@ def simulate(design, tune, folder):
     if done.returncode != 0 or "error" in done.stdout.lower():
         raise StudyError(f"ngspice failed in {folder} (see ngspice.log)")
     return measure.read_table(table)
+
+
+def simulate(design, tune, folder):
+    extra = {"n6": design.w6} if design.w6 else None
+    text = ideal.netlist(FC, taus=design.taus, gain=design.gain, pole=design.pole, extra=extra,
+                         sides={node: (p, n) for node, p, n in design.sides})
+    return run_netlist(text, folder, tune=tune, wn5=design.w5 / 2, wn7=-design.w7 / 5)
 
 
 def retune(name, design, folder):
@@ -99,6 +104,62 @@ def retune(name, design, folder):
                           measure.gdr_pct(table, "lp", fc), measure.boost_db(table, "out", fc), step, design)
         tune *= FC / fc
     raise StudyError(f"{name}: fc not within {TUNE_TOLERANCE:g} of 50 MHz after {TUNE_STEPS} runs")
+
+
+# AGAINST THE SCIPY MODEL
+
+# Twenty frequencies from fc/20 to 2 fc, one of them where a subtracted 2 : 1 sum would put its notch.
+FREQUENCIES = np.sort(np.append(np.geomspace(FC / 20, 2 * FC, 19), 0.576 * FC))
+
+
+def at(table, name, frequency):
+    """Magnitude in dB and group delay of a table's vector, interpolated in log frequency."""
+    values = table.vector(name)
+    grid = np.log(table.frequency)
+    magnitude = np.interp(np.log(frequency), grid, 20 * np.log10(np.abs(values)))
+    delay = np.interp(np.log(frequency), grid, measure.group_delay(table.frequency, values))
+    return magnitude, delay
+
+
+def compare(table, name, system, frequency=FREQUENCIES):
+    """Worst magnitude error in dB and worst relative group-delay error against a scipy system."""
+    magnitude, delay = at(table, name, frequency)
+    expected_magnitude, expected_delay = reference.response(system, frequency)
+    return np.max(np.abs(magnitude - expected_magnitude)), np.max(np.abs(delay / expected_delay - 1))
+
+
+def crossed(text, element):
+    """The netlist with the two output terminals of one VCCS exchanged."""
+    line = next((row for row in text.splitlines() if row.split()[:1] == [element]), None)
+    if line is None:
+        raise StudyError(f"no element {element} in the netlist")
+    name, first, second, *rest = line.split()
+    return text.replace(line, " ".join([name, second, first, *rest]))
+
+
+def reference_check(folder):
+    taus = match_d()
+    exact = Design.exact()
+    text = ideal.netlist(FC, taus=taus)
+    netlisted = run_netlist(text, Path(folder) / "reference_netlisted")
+    weighted = run_netlist(text, Path(folder) / "reference_exact", wn5=exact.w5 / 2, wn7=-exact.w7 / 5)
+    cases = [("+2 : -5, lp", netlisted, "lp", reference.model("lp", FC)),
+             ("+2 : -5, out", netlisted, "out", reference.model("out", FC, (2, -5), taus)),
+             ("exact weights, out", weighted, "out", reference.model("out", FC))]
+    for element in ("g_g3_2", "g_ga5_1"):
+        table = run_netlist(crossed(text, element), Path(folder) / f"reference_{element}")
+        cases.append((f"+2 : -5, out, {element} crossed", table, "out", reference.model("out", FC, (2, -5), taus)))
+
+    lines = ["| netlist | worst magnitude error (dB) | worst group-delay error (%) |", "|---|---|---|"]
+    for name, table, vector, system in cases:
+        magnitude, delay = compare(table, vector, system)
+        lines.append(f"| {name} | {magnitude:.5f} | {100 * delay:.4f} |")
+    lines += ["", "| weights | fc / 50 MHz | out ripple (%) | lp ripple (%) | out boost (dB) |", "|---|---|---|---|---|"]
+    for name, table in (("+2 : -5", netlisted), ("exact", weighted)):
+        fc = measure.fc_hz(table, "lp")
+        lines.append(f"| {name} | {fc / FC:.5f} | {measure.gdr_pct(table, 'out', fc):.3f} "
+                     f"| {measure.gdr_pct(table, 'lp', fc):.3f} | {measure.boost_db(table, 'out', fc):.3f} |")
+    return "\n".join(lines)
 
 
 # PRE-DISTORTION
@@ -252,10 +313,13 @@ def markdown(results, extra=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.study",
                                      description="Loss, pole and C7-fault study on the ideal-gm filter.")
-    parser.add_argument("part", choices=("losses", "nodeloss", "predistort", "c7", "all"))
+    parser.add_argument("part", choices=("reference", "losses", "nodeloss", "predistort", "c7", "all"))
     parser.add_argument("--folder", default="build/lf7/study")
     args = parser.parse_args(argv)
     try:
+        if args.part in ("reference", "all"):
+            print("## Ideal-gm netlist against the scipy model, 20 frequencies\n")
+            print(reference_check(args.folder) + "\n")
         if args.part in ("losses", "all"):
             for weights in ("netlisted", "exact"):
                 print(f"## Loss and pole cases, {weights} out weights, no pre-distortion\n")
