@@ -18,19 +18,19 @@ The plan was put through a review before any design work. The reviewers had only
      - high
      - The output is formed as α5·(V5 − V7) − (α5 + α7)·V7 and built from +2 : −5 unit outputs (one OTA on n5, three on n7), which makes eleven filter OTAs. ``lf7 size`` prints τ, α and the circuit weights and checks for a real root pair at ±1 within 0.5 %.
      - Ideal-gm netlist generated from the structure table, compared with the scipy model at 20 frequencies including 0.576 fc. A unit test on the roots of the netlisted N(s).
-     - open, covered at build step 4 (``lf7 size``, reference and ideal-gm netlist)
+     - covered at build step 4. ``kutla lf7 size`` derives D(s) and N(s) from the structure table and fails unless the netlisted zeros are a real pair within 0.5 % of ±1 (they are ±0.9969). ``tests/test_lf7_ideal.py`` compares the ideal-gm netlist with the scipy model at 20 frequencies including 0.576 fc, within 0.01 dB and 0.1 %, and shows that a crossed-over feedback or summation pair fails that comparison. ``tests/test_lf7_size.py`` tests the zero check on both sides of its limit.
    * - R2
      - The loss budget had been worked out on ``lp``. On ``out``, loss at nodes 6 and 7 adds an s term to N(s), and a gain of 20 per output gives 5.1 % ripple. With D(s) pre-distorted the ripple is still 2.9 % at a gain of 30 and 4.3 % at 20. Real mirrors with L = 0.5 µm reach a gain of only 5 to 10 per output.
      - high on SG13G2, medium on SKY130
      - The OTA targets a gain of 40 per output. ``lf7 size`` pre-distorts τ and the output weights together against the whole H(s) at ``out``, adds a weighted node-6 path where it is needed, and predicts the ``out`` ripple per corner from the extracted OTA figures.
      - Ideal-gm netlist with VCCS output conductance at gains of 20, 30 and 40, pre-distorted, with the ripple measured at ``out``. The gdr bench at the hot and low-supply corners.
-     - open, covered at build step 6 (filter on SKY130)
+     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.65 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights. The gdr bench at the corners is still open for build step 6.
    * - R3
      - An OTA pole at 20·fc gives 9.8 % ripple and 5.1 dB boost once the code has retuned fc, and the PMOS mirror poles of real devices sit at 10 to 16·fc. The master balances dc gm only, so the loop would settle about 25 % high.
      - high
      - An integrator phase error at fc within ±1° (loss lead against pole lag) is an OTA target. ``lf7 size`` uses the extracted complex gm. The master ratio is calibrated at tt and its spread over corners is reported.
      - Ideal-gm netlist with a VCCS pole at 20, 50 and 100·fc, retuned by the code search. An OTA bench that prints the phase error at fc.
-     - open, covered at build step 5 (unit OTA on SKY130)
+     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.75 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. The OTA bench that prints the phase error at fc is open for build step 5.
    * - R4
      - Dynamic range on ``out`` over the row's band at 125 °C. The output mirror noise alone sets F ≥ 4.4 on SKY130 and F ≥ 7.5 on SG13G2, which gives 46 to 50 dB against the 55 dB of the specification. Reaching 55 dB would take four to eight times the current that the 8 mA row allows.
      - high
@@ -48,7 +48,7 @@ The plan was put through a review before any design work. The reviewers had only
      - high
      - The unit size is set by matching and area and is not changed to help the catch. Each array is whole units plus one trim unit. C_s is cut to about 0.75 pF. ``lf7 size`` predicts the ripple with the fault in place. If ``spec:gdr`` misses it, the miss is listed and our per-node capacitance check (extracted netlist against ``size.json``) catches the fault.
      - The fault run on the ideal-gm netlist with the real unit count. Tests of the capacitance check, including a case just past its tolerance.
-     - open for the filter, covered at build step 6. The trim unit exists: ``caparray`` draws whole units plus at most one fractional trim unit per array in the same style at the array's edge, and the swept array ``caparray_u50f_w16p4_8_ring`` holds its 16.4 : 8 ratio within 0.70 % after extraction at every corner of ``prims-sky130`` (row ``caparray_trim_ratio``).
+     - in part at build step 4. The fault run on the ideal-gm netlist gives 4.67 %, 3.17 %, 2.46 %, 1.77 % and 1.43 % ripple on ``out`` for 8, 12, 16, 24 and 32 units per array, and less on a pre-distorted lossy filter, so ``spec:gdr`` is expected to miss the fault at any of these counts. The run at the real unit count and the capacitance check are open for build step 6. The trim unit exists: ``caparray`` draws whole units plus at most one fractional trim unit per array in the same style at the array's edge, and the swept array ``caparray_u50f_w16p4_8_ring`` holds its 16.4 : 8 ratio within 0.70 % after extraction at every corner of ``prims-sky130`` (row ``caparray_trim_ratio``).
    * - R7
      - ``pair`` had a common source only. The degenerated pairs of the OTA need split sources, so a pair drawn from it would short MR1 and MR2 and the code would no longer move fc.
      - medium

@@ -2,7 +2,7 @@
 
 KUTLA is a Python library of analog layout primitives drawn with `klayout.db`, and of the blocks built from them. The same call draws a cell on SKY130 or SG13G2, and every cell gets its SPICE subcircuit from the same device list as its layout, so the two cannot drift apart. The first block is `lf7`, a tunable seventh-order linear-phase current-mode leap-frog gm-C filter with its own tuning DAC and loop.
 
-Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. What is not built yet is listed in `signoff/pending`.
+Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and no filter transistor is drawn yet. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -14,7 +14,7 @@ Run the tests, which is what CI runs (`.ci/run`):
 
     make test
 
-Both commands install the package and its Python dependencies (`pip install -e ".[test]"`) first. The project also needs these tools on `PATH`, with the kits under `$PDK_ROOT`: `signoff`, Magic, Netgen, KLayout and ngspice. The SG13G2 kit's KLayout LVS deck runs under the interpreter named by `$PYTHON_EXE` (default `python3`), which must have the `klayout` module.
+Both commands install the package and its Python dependencies (`pip install -e ".[test]"`, which brings numpy, scipy, sympy and the `klayout` module) first. The project also needs these tools on `PATH`, with the kits under `$PDK_ROOT`: `signoff`, Magic, Netgen, KLayout and ngspice. The SG13G2 kit's KLayout LVS deck runs under the interpreter named by `$PYTHON_EXE` (default `python3`), which must have the `klayout` module.
 
 ## Sign-off
 
@@ -103,3 +103,15 @@ The planted fault `tests/faults/guard_ring_deleted.patch` removes the ring of th
 The SG13G2 kit ships its own KLayout LVS deck, and signoff runs Magic and Netgen only, so `python3 -m kutla.klvs --list build/prim/sg13g2/sweep.txt` (`make klvs`, and part of `make signoff`) runs the kit's `run_lvs.py` in deep mode on every SG13G2 sweep cell. A cell matches only when the deck exits cleanly, its log holds exactly one verdict and that verdict is a match, and its `.lvsdb` report pairs the cell's circuits as a match. A missing file, a crash, a time-out (300 s per cell) or a log without a verdict fails.
 
 The deck reads devices only as element lines, so each cell's netlist is converted to `M` and `C` lines on a copy in `build/klvs/<cell>/`. The deck also deletes devices whose terminals all sit on one net from the layout side alone, so the copy leaves out shorted dummies, and the result line gives their count. A dummy with any terminal on another net is still compared. All 29 cells match, in about 30 s with 4 workers.
+
+## Filter coefficients
+
+    kutla lf7 size --kit sky130 --fc 50M
+
+This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/structure.py`, the eleven unit OTAs with the node each reads and the signed destination of each output pair), matches them in sympy to the leap-frog filter paper, Section III, and prints τ1 to τ7, α5 and α7 beside the paper's values, the circuit weights w5 and w7, and the zeros of the netlisted N(s). It writes the same to `build/lf7/<kit>/size.json`. It exits 1 when a value lies further from the paper's than its rounding allows, or when the zeros of the +2 : −5 summation are not a real pair within 0.5 % of ±1 (they are ±0.9969). The capacitors are not sized yet, because they need the extracted unit OTA.
+
+`kutla.lf7.reference` holds H(s) = (s² − 1)/D(s) and 1/D(s) as `scipy.signal` transfer functions scaled to fc. `python3 -m kutla.lf7.ideal` writes the ideal-gm netlist `tests/cases/lf7_ideal/lf7_ideal.sp` from the structure table (one VCCS per output pair, ideal capacitors and ideal common-mode loops). It is a test fixture and never part of a signed-off cell.
+
+`python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). fc is read 3.000 dB below the gain at the table's first frequency. On the ideal netlist these give 0.503 % and 3.006 dB.
+
+`make study` (outside CI, about 30 s) runs the loss, pole and C7-fault cases on the ideal netlist, each retuned to 50 MHz, and prints the tables of the design note "lf7: coefficients, reference and the ideal-gm study" in `doc/`.

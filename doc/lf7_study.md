@@ -1,6 +1,6 @@
 # lf7: coefficients, reference and the ideal-gm study
 
-The filter is a chain of seven integrators, n1 to n7, with the loss on n1. Every figure in this note comes from the commands named with it, run at commit 64eff9d. The study tables are the output of `make study` (`python3 -m kutla.lf7.study all`), copied unchanged.
+The filter is a chain of seven integrators, n1 to n7, with the loss on n1. Every figure in this note comes from the command named with it, run at commit 8b8634f. The tables of simulated figures are the output of `make study` (`python3 -m kutla.lf7.study all`), copied with their figures unchanged and some columns merged.
 
 ## Structure
 
@@ -41,15 +41,15 @@ The circuit weights are w5 = 0.662539 and w7 = −1.662539 (w7/w5 = −2.5093). 
 
 `kutla.lf7.reference` gives H(s) = (s² − 1)/D(s) and 1/D(s) as `scipy.signal` transfer functions scaled to fc, with a closed-form group delay. For out it can also take the weights of a netlist.
 
-`tests/cases/lf7_ideal/lf7_ideal.sp` is generated from the structure table by `python3 -m kutla.lf7.ideal`. Every output pair is one VCCS, every node has an ideal capacitor on each side, and each node has an ideal common-mode loop that does not see the differential signal. The out weight per unit output is a parameter, so the same netlist runs with the table's +2 : −5 or with the exact weights. `tests/test_lf7_ideal.py` compares it with the reference in ngspice at 20 frequencies from fc/20 to 2·fc, one of them at 0.576·fc.
+`tests/cases/lf7_ideal/lf7_ideal.sp` is generated from the structure table by `python3 -m kutla.lf7.ideal`. Every output pair is one VCCS, every node has an ideal capacitor on each side, and each node has an ideal common-mode loop that does not see the differential signal. The out weight per unit output is a parameter, so the same netlist runs with the table's +2 : −5 or with the exact weights. `python3 -m kutla.lf7.study reference` compares it with the reference in ngspice at 20 frequencies from fc/20 to 2·fc, one of them at 0.576·fc, and `tests/test_lf7_ideal.py` holds the same comparison to its limits of 0.01 dB and 0.1 %.
 
-| Netlist | Reference | worst magnitude error | worst group-delay error |
+| netlist | reference | worst magnitude error | worst group-delay error |
 |---|---|---|---|
 | +2 : −5, lp | 1/D(s) | 0.00017 dB | 0.0013 % |
 | +2 : −5, out | (2·τ6·τ7·s² − 3)/D(s) | 0.00014 dB | 0.0013 % |
 | exact weights, out | (s² − 1)/D(s) | 0.00014 dB | 0.0013 % |
-
-The limits are 0.01 dB and 0.1 %. With the feedback of g3 into n2 crossed over, the error is 4.5 dB, and with one pair of ga5 crossed over it is 9.6 dB.
+| +2 : −5, out, g3's feedback into n2 crossed over | (2·τ6·τ7·s² − 3)/D(s) | 4.46 dB | 351 % |
+| +2 : −5, out, one pair of ga5 crossed over | (2·τ6·τ7·s² − 3)/D(s) | 9.59 dB | 0.0013 % |
 
 ## Bench measurements
 
@@ -59,7 +59,7 @@ The limits are 0.01 dB and 0.1 %. With the feedback of g3 into n2 crossed over, 
 - The group-delay ripple of out is (max − min)/mean from fc/5 to 1.5·fc, with both band edges interpolated and the mean taken over linear frequency.
 - The boost of out is its gain at fc over its gain at the table's first frequency.
 
-On the ideal netlist with the exact weights fc is 0.99837·fc, the ripple of out and of lp 0.503 %, and the boost 3.006 dB. The +2 : −5 weights give a boost of 3.033 dB and the same ripple. The boost of the exact H(s) at fc = 1, worked by hand from the paper's coefficients, is 3.0105 dB. Note that 3.000 dB is not the half-power point (3.010 dB), which lies 0.16 % higher. The measurement's test for the half-power reading fails and is listed in `signoff/pending`.
+On the ideal netlist with the exact weights fc is 0.99836·fc, the ripple of out and of lp 0.503 %, and the boost 3.006 dB (`python3 -m kutla.lf7.study reference`). The +2 : −5 weights give a boost of 3.033 dB and the same ripple. The boost of the exact H(s) at fc = 1, worked by hand from the paper's coefficients, is 3.0105 dB. Note that 3.000 dB is not the half-power point (3.010 dB), which lies 0.16 % higher. The measurement's test for the half-power reading fails and is listed in `signoff/pending`.
 
 ## Loss and pole study
 
@@ -103,7 +103,7 @@ The nodal model (`kutla/lf7/model.py`), which agrees with ngspice within 0.01 dB
 | pole 50 fc | 1.64 % / 3.64 dB | 2.73 % / 3.04 dB | 1.52 % / 3.03 dB | 0.56 % / 3.01 dB |
 | pole 20 fc | 3.64 % / 4.37 dB | 3.31 % / 3.08 dB | 2.63 % / 3.06 dB | 0.62 % / 3.01 dB |
 
-Each entry is the ripple and boost of out. The lp ripple after the whole-H(s) fits is 1.3 to 5.1 % without the node-6 path and 0.50 to 0.79 % with it (the study output gives every column).
+Each entry is the ripple and boost of out. The lp ripple after the whole-H(s) fits is 1.3 to 5.2 % without the node-6 path and 0.50 to 0.79 % with it (the study output gives every column).
 
 - Loss alone is removed completely by τ, w5, w7 and a node-6 path, because the loss only moves the coefficients of D(s) and adds an s term to N(s).
 - A pole cannot be removed completely, but 20·fc is brought to 0.62 %.
