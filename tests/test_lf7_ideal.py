@@ -63,6 +63,17 @@ def test_measurements_on_the_ideal_netlist(tmp_path, exact_weights):
     assert measure.boost_db(table, "out", fc) == pytest.approx(3.01, abs=0.02)
 
 
+def test_ripple_against_the_closed_form(tmp_path):
+    # Second calculation: the reference's closed-form delay on 20001 points of the band.
+    table = run(tmp_path, FIXTURE.read_text())
+    fc = measure.fc_hz(table, "lp")
+    band = np.linspace(fc / 5, 1.5 * fc, 20001)
+    _, delay = reference.response(reference.model("lp", FC), band)
+    expected = 100 * (delay.max() - delay.min()) / delay.mean()
+    assert measure.gdr_pct(table, "lp", fc) == pytest.approx(expected, abs=0.005)
+    assert measure.gdr_pct(table, "out", fc) == pytest.approx(expected, abs=0.005)
+
+
 def test_netlisted_weights_raise_the_boost(tmp_path):
     table = run(tmp_path, FIXTURE.read_text())
     fc = measure.fc_hz(table, "lp")

@@ -152,7 +152,10 @@ def test_zero_limit(result, zeros, passed):
 
 
 def test_netlisted_zeros(result):
-    assert sorted(z.real for z in result.zeros) == pytest.approx([-0.996899, 0.996899], abs=1e-6)
+    # By hand: 2 tau6 tau7 s^2 - 3 = 0.
+    zero = (3 / (2 * result.taus[5] * result.taus[6])) ** 0.5
+    assert sorted(z.real for z in result.zeros) == pytest.approx([-zero, zero], abs=1e-9)
+    assert zero == pytest.approx(0.996899, abs=1e-6)
     assert result.zero_error == pytest.approx(0.003101, abs=1e-6)
 
 
