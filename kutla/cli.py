@@ -200,7 +200,6 @@ def main(argv=None):
     try:
         args = build_parser().parse_args(argv)
         if args.command == "lf7" and args.step == "size":
-            get_kit(args.kit)
             return lf7_size(args)
         if args.command != "prim":
             what = args.command if args.command == "views" else f"{args.command} {args.step}"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kutla.lf7 import ideal, measure, model, reference, study
-from kutla.lf7.size import match_d, match_n
+from kutla.lf7.size import circuit_weights, match_d, match_n
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "cases" / "lf7_ideal" / "lf7_ideal.sp"
@@ -20,8 +20,7 @@ def taus():
 
 @pytest.fixture(scope="module")
 def exact_weights(taus):
-    alpha5, alpha7 = match_n(taus)
-    return alpha5, -(2 * alpha5 + alpha7)
+    return circuit_weights(match_n(taus))
 
 
 def run(folder, text, **params):
@@ -130,3 +129,13 @@ def test_one_sided_c7_unit_is_half_a_differential_one(tmp_path, taus):
     expected = measure.fc_hz(measure.Table("model", frequency, {"lp": lp, "out": out}), "lp")
     assert fc / expected == pytest.approx(1, abs=0.002)
     assert fc / FC > 1.03
+
+
+@pytest.mark.parametrize("options", [{}, {"gain": 20}, {"gain": 30, "pole": 20}])
+def test_closed_form_delay_of_the_model(taus, options):
+    # Second calculation: the phase slope over a 1e-6 relative step.
+    omega = np.linspace(0.1, 2, 30)
+    lp, out = model.group_delays(omega, taus, **options)
+    for index, delay in enumerate((lp, out)):
+        slope = model.group_delay(omega, lambda w: model.solve(w, taus, **options)[index])
+        assert delay == pytest.approx(slope, rel=1e-7)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kutla.lf7 import ideal, study
-from kutla.lf7.size import match_d, match_n
+from kutla.lf7.size import circuit_weights, match_d, match_n
 
 
 def figures(result):
@@ -36,8 +36,8 @@ def test_c7_row(tmp_path):
 
 def test_node_loss_of_the_plan():
     taus = match_d()
-    alpha5, alpha7 = match_n(taus)
-    weights = {"n5": alpha5, "n7": -(2 * alpha5 + alpha7)}
+    w5, w7 = circuit_weights(match_n(taus))
+    weights = {"n5": w5, "n7": w7}
     fc, gdr_out, gdr_lp, boost = study.modelled("1/20", taus, weights=weights, loss=np.full(7, 1 / 20))
     assert round(fc, 3) == 0.985
     assert round(gdr_lp, 2) == 3.71

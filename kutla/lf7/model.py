@@ -17,30 +17,54 @@ def solve(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, 
     one that gain gives. weights maps a node to its weight into out (the table's
     unit-output counts when None). Returns (lp, out) as complex arrays.
     """
+    (lp, _), (out, _) = _solve(omega, taus, weights, gain, pole, tune, loss, table)
+    return lp, out
+
+
+def group_delays(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE):
+    """Normalised group delay of lp and out, -Re(H'/H) at s = j omega, from dV/ds = -A^-1 (dA/ds) V."""
+    (lp, lp_slope), (out, out_slope) = _solve(omega, taus, weights, gain, pole, tune, loss, table)
+    return -np.real(lp_slope / lp), -np.real(out_slope / out)
+
+
+def _solve(omega, taus, weights, gain, pole, tune, loss, table):
     omega = np.atleast_1d(np.asarray(omega, dtype=float))
     s = 1j * omega
-    gm = tune / (1 + s / pole) if pole else np.full_like(s, tune)
+    if pole:
+        gm = tune / (1 + s / pole)
+        gm_slope = -tune / pole / (1 + s / pole) ** 2
+    else:
+        gm = np.full_like(s, tune)
+        gm_slope = np.zeros_like(s)
     index = {node: k for k, node in enumerate(NODES)}
     size = len(NODES)
 
-    matrix = np.zeros((len(s), size, size), dtype=complex)
-    if loss is None:
-        loss = loads(table) / gain if gain else np.zeros(size)
-    for k, tau in enumerate(taus):
-        matrix[:, k, k] += tau * s + loss[k]
+    # A V = source, with A = diag(tau s + loss) - gm M
+    coupling = np.zeros((size, size))
     for ota in table:
         for item in ota.outputs:
             if item.node in index:
-                matrix[:, index[item.node], index[ota.reads]] -= item.sign * gm
+                coupling[index[item.node], index[ota.reads]] += item.sign
+    if loss is None:
+        loss = loads(table) / gain if gain else np.zeros(size)
+    matrix = (np.diag(loss)[None] + s[:, None, None] * np.diag(taus)[None]
+              - gm[:, None, None] * coupling[None])
+    slope = np.diag(taus)[None] - gm_slope[:, None, None] * coupling[None]
 
     source = np.zeros(size, dtype=complex)
     source[index[INPUT_NODE]] = 1
-    voltage = np.linalg.solve(matrix, np.broadcast_to(source, (len(s), size))[..., None])[..., 0]
+    voltage = np.linalg.solve(matrix, np.broadcast_to(source, (len(s), size))[..., None])
+    voltage_slope = -np.linalg.solve(matrix, slope @ voltage)[..., 0]
+    voltage = voltage[..., 0]
 
-    lp = sum(count * gm * voltage[:, index[node]] for node, count in summation(table, "lp").items())
+    def output(weights):
+        value = sum(w * gm * voltage[:, index[node]] for node, w in weights.items() if node != SPARE)
+        value_slope = sum(w * (gm_slope * voltage[:, index[node]] + gm * voltage_slope[:, index[node]])
+                          for node, w in weights.items() if node != SPARE)
+        return value, value_slope
+
     weights = summation(table, "out") if weights is None else weights
-    out = sum(weight * gm * voltage[:, index[node]] for node, weight in weights.items() if node != SPARE)
-    return lp, out
+    return output(summation(table, "lp")), output(weights)
 
 
 def group_delay(omega, values_at):

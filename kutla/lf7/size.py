@@ -114,6 +114,12 @@ def match_n(taus, table=TABLE):
     return float(solution[0][alpha5]), float(solution[0][alpha7])
 
 
+def circuit_weights(alphas):
+    """w5 and w7 of out = alpha5 (V5 - V7) - (alpha5 + alpha7) V7."""
+    alpha5, alpha7 = alphas
+    return alpha5, -(2 * alpha5 + alpha7)
+
+
 def netlisted_zeros(taus, table=TABLE):
     _, _, numerator = derive(table)
     coefficients = [float(c) for c in sp.Poly(numerator.as_expr().subs(dict(zip(TAU, taus))), s).all_coeffs()]
@@ -176,8 +182,7 @@ class Size:
 
     @property
     def weights(self):
-        alpha5, alpha7 = self.alphas
-        return alpha5, -(2 * alpha5 + alpha7)
+        return circuit_weights(self.alphas)
 
     @property
     def zero_error(self):

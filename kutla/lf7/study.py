@@ -7,18 +7,16 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from kutla.lf7 import ideal, measure, model, reference
-from kutla.lf7.size import match_d, match_n
+from kutla.lf7.size import circuit_weights, match_d, match_n
 
 FC = 50e6
 TUNE_STEPS = 20                 # search steps before a case is given up
 TUNE_TOLERANCE = 1e-5           # fc within this fraction of 50 MHz
 BAND = np.geomspace(0.2, 1.5, 61)
 C7_UNITS = (8, 12, 16, 24, 32)
-LP_FC = 0.9983684           # -3 dB point of 1/D(s), normalised
 
 
 class StudyError(Exception):
@@ -43,8 +41,7 @@ class Design:
     @classmethod
     def exact(cls, **changes):
         taus = match_d()
-        alpha5, alpha7 = match_n(taus)
-        return cls(tuple(taus), alpha5, -(2 * alpha5 + alpha7), **changes)
+        return cls(tuple(taus), *circuit_weights(match_n(taus)), **changes)
 
     def weights(self):
         found = {"n5": self.w5, "n7": self.w7}
@@ -164,19 +161,10 @@ def reference_check(folder):
 
 # PRE-DISTORTION
 
-def target_response(omega):
-    system = reference.model("out", 1 / (2 * math.pi))
-    _, values = signal.freqs(system.num, system.den, worN=omega)
-    return values
-
-
-def _errors(omega, response, target):
-    dc = np.abs(response(np.array([1e-4]))[0])
-    dc_target = np.abs(target(np.array([1e-4]))[0])
-    magnitude = 20 * np.log10(np.abs(response(omega)) / dc) - 20 * np.log10(np.abs(target(omega)) / dc_target)
-    delay = model.group_delay(omega, response)
-    delay_target = model.group_delay(omega, target)
-    return magnitude, (delay - delay_target) / delay_target.mean()
+def lp_corner():
+    """-3 dB point of 1/D(s), normalised."""
+    system = reference.model("lp", 1 / (2 * math.pi))
+    return brentq(lambda omega: reference.response(system, [omega / (2 * math.pi)])[0][0] + 3, 0.5, 2)
 
 
 def predistort(design, node6=False, against="out", weights_fixed=False):
@@ -184,9 +172,16 @@ def predistort(design, node6=False, against="out", weights_fixed=False):
 
     against="out" fits tau, w5 (w7 = -1 - w5 at dc) and, with node6, a node-6
     weight to the whole H(s) at out, or tau alone with weights_fixed. against="lp"
-    fits tau alone to 1/D(s), the pre-distortion against D(s) only.
+    fits tau alone to 1/D(s), the pre-distortion against D(s) only. The fit is
+    to magnitude and group delay from fc/5 to 1.5 fc, both in closed form.
     """
-    start = np.log(np.array(design.taus))
+    target = reference.model(against, 1 / (2 * math.pi))
+    magnitude_target, delay_target = reference.response(target, np.concatenate([[1e-4], BAND]) / (2 * math.pi))
+    magnitude_target = magnitude_target[1:] - magnitude_target[0]
+    delay_target = delay_target[1:]
+    corner_at = lp_corner()
+    points = np.concatenate([[1e-4, corner_at], BAND])
+    chosen = 0 if against == "lp" else 1
 
     def unpack(vector):
         taus = tuple(np.exp(vector[:7]))
@@ -198,30 +193,25 @@ def predistort(design, node6=False, against="out", weights_fixed=False):
 
     def residuals(vector):
         trial = unpack(vector)
+        options = dict(weights=trial.weights(), gain=trial.gain, pole=trial.pole)
+        values = model.solve(points, trial.taus, **options)
+        delays = model.group_delays(BAND, trial.taus, **options)
+        gain_db = 20 * np.log10(np.abs(values[chosen]))
+        magnitude = gain_db[2:] - gain_db[0] - magnitude_target
+        delay = (delays[chosen] - delay_target) / delay_target.mean()
+        found = [magnitude / 0.05, delay / 0.005]
 
-        def response(omega):
-            lp, out = model.solve(omega, trial.taus, trial.weights(), trial.gain, trial.pole)
-            return lp if against == "lp" else out
-
-        if against == "lp":
-            def target(omega):
-                return np.ones_like(omega) / np.polyval(reference.denominator(1 / (2 * math.pi)), 1j * omega)
-        else:
-            target = target_response
-        magnitude, delay = _errors(BAND, response, target)
-        if against == "lp":
-            return np.concatenate([magnitude / 0.05, delay / 0.005])
-
-        # The code search sets fc from lp, so lp must keep its -3 dB point where H(s) has it.
-        lp = model.solve(np.array([1e-4, LP_FC]), trial.taus, trial.weights(), trial.gain, trial.pole)[0]
-        corner = 20 * np.log10(np.abs(lp[1]) / np.abs(lp[0])) + 3
-        return np.concatenate([magnitude / 0.05, delay / 0.005, [corner / 0.001]])
+        # The code search sets fc from lp, so lp must keep its -3 dB point where 1/D(s) has it.
+        if against == "out":
+            lp_db = 20 * np.log10(np.abs(values[0][:2]))
+            found.append([(lp_db[1] - lp_db[0] + 3) / 0.001])
+        return np.concatenate(found)
 
     if against == "lp" or weights_fixed:
-        vector = start
+        vector = np.log(np.array(design.taus))
     else:
         scale = -1 / (design.w5 + design.w7)
-        vector = np.concatenate([start, [design.w5 * scale], [0.0] if node6 else []])
+        vector = np.concatenate([np.log(design.taus), [design.w5 * scale], [0.0] if node6 else []])
     fit = least_squares(residuals, vector, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not fit.success:
         raise StudyError(f"pre-distortion did not converge: {fit.message}")
@@ -242,8 +232,8 @@ def modelled(name, taus, **options):
 
 def node_loss_table():
     taus = match_d()
-    alpha5, alpha7 = match_n(taus)
-    weights = {"n5": alpha5, "n7": -(2 * alpha5 + alpha7)}
+    w5, w7 = circuit_weights(match_n(taus))
+    weights = {"n5": w5, "n7": w7}
     lines = ["| loss | fc / 50 MHz | out ripple (%) | lp ripple (%) | out boost (dB) |", "|---|---|---|---|---|"]
     cases = [("1/20 on every node", {"loss": np.full(7, 1 / 20)}),
              ("1/10 on every node", {"loss": np.full(7, 1 / 10)}),
