@@ -24,7 +24,7 @@ The plan was put through a review before any design work. The reviewers had only
      - high on SG13G2, medium on SKY130
      - The OTA targets a gain of 40 per output. ``lf7 size`` pre-distorts τ and the output weights together against the whole H(s) at ``out``, adds a weighted node-6 path where it is needed, and predicts the ``out`` ripple per corner from the extracted OTA figures.
      - Ideal-gm netlist with VCCS output conductance at gains of 20, 30 and 40, pre-distorted, with the ripple measured at ``out``. The gdr bench at the hot and low-supply corners.
-     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.65 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights. The gdr bench at the corners is still open for build step 6.
+     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.68 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights. The gdr bench at the corners is still open for build step 6.
    * - R3
      - An OTA pole at 20·fc gives 9.8 % ripple and 5.1 dB boost once the code has retuned fc, and the PMOS mirror poles of real devices sit at 10 to 16·fc. The master balances dc gm only, so the loop would settle about 25 % high.
      - high

@@ -1,6 +1,6 @@
 # lf7: coefficients, reference and the ideal-gm study
 
-The filter is a chain of seven integrators, n1 to n7, with the loss on n1. Every figure in this note comes from the command named with it, run at commit 8b8634f. The tables of simulated figures are the output of `make study` (`python3 -m kutla.lf7.study all`), copied with their figures unchanged and some columns merged.
+The filter is a chain of seven integrators, n1 to n7, with the loss on n1. Every figure in this note comes from the command named with it, run at commit 3c4ce9f. The tables of simulated figures are the output of `make study` (`python3 -m kutla.lf7.study all`), copied with their figures unchanged and some columns merged.
 
 ## Structure
 
@@ -92,22 +92,22 @@ The first two rows are the plan's "gm·r = 20" and "gm·r = 10" rows (fc 0.985 a
 
 ### With pre-distortion
 
-The nodal model (`kutla/lf7/model.py`), which agrees with ngspice within 0.01 dB and 0.1 % on three lossy cases in `tests/test_lf7_ideal.py`, is fitted by least squares to the magnitude and group delay of the whole H(s) from fc/5 to 1.5·fc, with the −3 dB point of lp held where 1/D(s) has it. The fitted filter then goes through the same ngspice run, search and measurements.
+The nodal model (`kutla/lf7/model.py`), which agrees with ngspice within 0.01 dB and 0.1 % on three lossy cases in `tests/test_lf7_ideal.py`, is fitted by least squares to the magnitude and group delay of the whole H(s) from fc/5 to 1.5·fc, with its group delay in closed form (−Re(H′/H) from the derivative of the node equations), with the −3 dB point of lp held where 1/D(s) has it. The fitted filter then goes through the same ngspice run, search and measurements.
 
 | case | τ against D(s) only | τ only, +2 : −5 kept | τ and w5, w7 | τ, w5, w7 and a node-6 path |
 |---|---|---|---|---|
-| gain 40 | 2.15 % / 2.85 dB | 1.65 % / 3.04 dB | 1.74 % / 3.04 dB | 0.50 % / 3.01 dB |
-| gain 30 | 2.78 % / 2.80 dB | 1.98 % / 3.04 dB | 2.07 % / 3.04 dB | 0.50 % / 3.01 dB |
-| gain 20 | 4.00 % / 2.70 dB | 3.02 % / 3.06 dB | 2.95 % / 3.06 dB | 0.50 % / 3.01 dB |
-| pole 100 fc | 0.94 % / 3.34 dB | 2.16 % / 3.02 dB | 1.04 % / 3.02 dB | 0.53 % / 3.01 dB |
-| pole 50 fc | 1.64 % / 3.64 dB | 2.73 % / 3.04 dB | 1.52 % / 3.03 dB | 0.56 % / 3.01 dB |
-| pole 20 fc | 3.64 % / 4.37 dB | 3.31 % / 3.08 dB | 2.63 % / 3.06 dB | 0.62 % / 3.01 dB |
+| gain 40 | 2.15 % / 2.85 dB | 1.68 % / 3.04 dB | 1.77 % / 3.04 dB | 0.50 % / 3.01 dB |
+| gain 30 | 2.78 % / 2.80 dB | 2.16 % / 3.05 dB | 2.20 % / 3.04 dB | 0.50 % / 3.01 dB |
+| gain 20 | 4.00 % / 2.70 dB | 3.05 % / 3.06 dB | 3.06 % / 3.06 dB | 0.50 % / 3.01 dB |
+| pole 100 fc | 0.94 % / 3.34 dB | 2.17 % / 3.02 dB | 1.03 % / 3.02 dB | 0.54 % / 3.01 dB |
+| pole 50 fc | 1.64 % / 3.64 dB | 2.73 % / 3.04 dB | 1.56 % / 3.03 dB | 0.56 % / 3.01 dB |
+| pole 20 fc | 3.56 % / 4.37 dB | 3.31 % / 3.08 dB | 2.74 % / 3.05 dB | 0.62 % / 3.01 dB |
 
-Each entry is the ripple and boost of out. The lp ripple after the whole-H(s) fits is 1.3 to 5.2 % without the node-6 path and 0.50 to 0.79 % with it (the study output gives every column).
+Each entry is the ripple and boost of out. The lp ripple after the whole-H(s) fits is 1.3 to 5.3 % without the node-6 path and 0.50 to 0.79 % with it (the study output gives every column).
 
 - Loss alone is removed completely by τ, w5, w7 and a node-6 path, because the loss only moves the coefficients of D(s) and adds an s term to N(s).
 - A pole cannot be removed completely, but 20·fc is brought to 0.62 %.
-- The fitted weights are continuous. At a gain of 40 they are w5 : w6 : w7 = 0.6892 : −0.0458 : −1.6892, which is 2 : −0.133 : −4.902 in unit outputs. Whole unit outputs cannot give that, so the node-6 path needs scaled output branches. With +2 : −5 kept and only τ fitted, a gain of 40 leaves 1.65 %.
+- The fitted weights are continuous. At a gain of 40 they are w5 : w6 : w7 = 0.6892 : −0.0458 : −1.6892, which is 2 : −0.133 : −4.902 in unit outputs. Whole unit outputs cannot give that, so the node-6 path needs scaled output branches. With +2 : −5 kept and only τ fitted, a gain of 40 leaves 1.68 %.
 
 The fit minimises the error in the whole response and not the ripple, so a column can show a higher ripple than a simpler fit (pole 100 fc, τ only).
 
@@ -117,7 +117,7 @@ One unit is removed from one side's C7 array, and the filter is searched back to
 
 | units per array | ideal, +2 : −5 | gain 40, node-6 fit | gain 30, node-6 fit | fc before search (MHz), ideal |
 |---|---|---|---|---|
-| 8 | 4.67 % | 4.28 % | 4.12 % | 54.30 |
+| 8 | 4.67 % | 4.28 % | 4.13 % | 54.30 |
 | 12 | 3.17 % | 2.92 % | 2.82 % | 52.76 |
 | 16 | 2.46 % | 2.26 % | 2.19 % | 52.02 |
 | 24 | 1.77 % | 1.64 % | 1.60 % | 51.30 |
