@@ -11,6 +11,7 @@ BAND = (1 / 5, 1.5)     # ripple band, times fc
 MIN_BAND_POINTS = 20
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
+SCALES = {"frequency": "AC", "time": "transient"}   # first column, and the analysis that writes it
 
 
 class TableError(Exception):
@@ -18,10 +19,19 @@ class TableError(Exception):
 
 
 class Table:
-    def __init__(self, path, frequency, vectors):
+    def __init__(self, path, axis, vectors, scale="frequency"):
         self.path = path
-        self.frequency = frequency
+        self.axis = axis
+        self.scale = scale
         self.vectors = vectors
+
+    @property
+    def frequency(self):
+        return self.axis
+
+    @property
+    def time(self):
+        return self.axis
 
     def vector(self, name):
         if name not in self.vectors:
@@ -31,15 +41,15 @@ class Table:
 
 # TABLE
 
-def _columns(path, names):
+def _columns(path, names, scale="frequency"):
     """Column indices of each vector. A name given twice in a row is complex (real, imaginary), once is real."""
-    if not names or names[0] != "frequency":
-        raise TableError(f"{path}: the header does not start with frequency")
+    if not names or names[0] != scale:
+        raise TableError(f"{path}: the header does not start with {scale}")
     columns, index = {}, 1
     while index < len(names):
         name = names[index]
         width = 2 if index + 1 < len(names) and names[index + 1] == name else 1
-        if name in columns or name == "frequency":
+        if name in columns or name == scale:
             raise TableError(f"{path}: the header names {name} other than once or twice in a row")
         columns[name] = list(range(index, index + width))
         index += width
@@ -48,12 +58,15 @@ def _columns(path, names):
     return columns
 
 
-def read_table(path):
+def read_table(path, scale="frequency"):
+    """A table over frequency (positive) or over time (from zero up), increasing in either case."""
+    if scale not in SCALES:
+        raise ValueError(f"scale is one of {', '.join(SCALES)}, not {scale!r}")
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
-        raise TableError(f"no AC table at {path}") from None
+        raise TableError(f"no {SCALES[scale]} table at {path}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise TableError(f"can't read {path}: {error}") from None
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
@@ -61,7 +74,7 @@ def read_table(path):
         raise TableError(f"{path} is empty")
 
     names = numbered[0][1]
-    columns = _columns(path, names)
+    columns = _columns(path, names, scale)
     rows = []
     for number, fields in numbered[1:]:
         if len(fields) != len(names):
@@ -72,10 +85,12 @@ def read_table(path):
         row = [float(field) for field in fields]
         if not np.all(np.isfinite(row)):
             raise TableError(f"{path} line {number} holds a value out of range")
-        if row[0] <= 0:
+        if scale == "frequency" and row[0] <= 0:
             raise TableError(f"{path} line {number}: frequency {fields[0]} is not positive")
+        if row[0] < 0:
+            raise TableError(f"{path} line {number}: {scale} {fields[0]} is negative")
         if rows and row[0] <= rows[-1][0]:
-            raise TableError(f"{path} line {number}: frequency {fields[0]} does not increase")
+            raise TableError(f"{path} line {number}: {scale} {fields[0]} does not increase")
         rows.append(row)
     if len(rows) < MIN_ROWS:
         raise TableError(f"{path} has {len(rows)} rows, fewer than {MIN_ROWS}")
@@ -84,7 +99,7 @@ def read_table(path):
     vectors = {}
     for name, (first, *second) in columns.items():
         vectors[name] = data[:, first] + 1j * (data[:, second[0]] if second else 0)
-    return Table(path, data[:, 0], vectors)
+    return Table(path, data[:, 0], vectors, scale)
 
 
 # FIGURES
