@@ -114,4 +114,17 @@ This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/st
 
 `python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). fc is read 3.000 dB below the gain at the table's first frequency. On the ideal netlist these give 0.503 % and 3.006 dB.
 
+`python3 -m kutla.lf7.otameasure KIND FILE` is the post script of the unit OTA benches. It reads a `wrdata` table, or the ngspice log for `least`, and prints:
+
+| Kind | File | Options | Figures |
+|---|---|---|---|
+| `thd` | `time` and real `out` (differential output current) | `--frequency`, `--harmonics` (9) | `thd_pct`, `h2_pct`, `h3_pct`, `fund_ua` (peak) |
+| `noise` | `frequency` and real `onoise` (A/√Hz) | `--temp` (°C), `--gm` (S), `--spot` (10e6), `--band` (1e5,5e7) | `f_spot`, `f_band`, `inoise_band_na` |
+| `phase` | `frequency` and complex `h`, the integrator's v(node)/v(in) | `--frequency` | `phase_err_deg`, `fu_mhz` |
+| `least` | log lines `name = number` | `--prefix` | the prefix without trailing `_`, then `_min` |
+
+The harmonics are read from the FFT bins of the last whole periods of the tone. The table must hold at least 4 periods at 32 samples or more per period, and those periods must span a whole number of steps, because a window that does not leaks the fundamental into the harmonics. The deck therefore writes the transient on a `linearize` grid, and every time must lie on that grid within 1e-6 of the end time.
+
+The noise factor is onoise² over 4kT·gm, read at the spot frequency and as the band average of onoise² (trapezoid rule over linear frequency). The band must hold at least 10 rows. The phase error is the phase of h plus 90°, positive for a lead (loss) and negative for a lag (poles), and `fu_mhz` is where |h| first falls through 1.
+
 `make study` (outside CI, about 30 s) runs the loss, pole and C7-fault cases on the ideal netlist, each retuned to 50 MHz, and prints the tables of the design note "lf7: coefficients, reference and the ideal-gm study" in `doc/`.
