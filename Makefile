@@ -2,16 +2,20 @@ PYTHON ?= python3
 KITS_BUILT = sky130 sg13g2
 CONFIGS = prims-sky130 prims-sg13g2 lf7-sky130 lf7-sg13g2
 
-.PHONY: all setup build signoff klvs study pytest test clean
+.PHONY: all setup build schematics signoff klvs study pytest test clean
 
 all: setup build signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-build: setup
+build: setup schematics
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli lf7 size --kit $$kit --fc 50M || exit 1; done
+
+# xschem netlists of the drawn schematics, checked for their .subckt line because xschem can exit 0 on errors.
+schematics: setup
+	$(PYTHON) -m kutla.lf7.otanet cells/lf7_ota.sch --out build/cells
 
 # Loss, pole and C7-fault study on the ideal-gm filter, outside CI (about 30 s).
 study: setup

@@ -2,7 +2,7 @@
 
 KUTLA is a Python library of analog layout primitives drawn with `klayout.db`, and of the blocks built from them. The same call draws a cell on SKY130 or SG13G2, and every cell gets its SPICE subcircuit from the same device list as its layout, so the two cannot drift apart. The first block is `lf7`, a tunable seventh-order linear-phase current-mode leap-frog gm-C filter with its own tuning DAC and loop.
 
-Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and no filter transistor is drawn yet. What is not built yet is listed in `signoff/pending`.
+Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so does the schematic of its unit OTA. No filter transistor is laid out yet. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -14,7 +14,7 @@ Run the tests, which is what CI runs (`.ci/run`):
 
     make test
 
-Both commands install the package and its Python dependencies (`pip install -e ".[test]"`, which brings numpy, scipy, sympy and the `klayout` module) first. The project also needs these tools on `PATH`, with the kits under `$PDK_ROOT`: `signoff`, Magic, Netgen, KLayout and ngspice. The SG13G2 kit's KLayout LVS deck runs under the interpreter named by `$PYTHON_EXE` (default `python3`), which must have the `klayout` module.
+Both commands install the package and its Python dependencies (`pip install -e ".[test]"`, which brings numpy, scipy, sympy and the `klayout` module) first. The project also needs these tools on `PATH`, with the kits under `$PDK_ROOT`: `signoff`, Magic, Netgen, KLayout, ngspice and xschem. The SG13G2 kit's KLayout LVS deck runs under the interpreter named by `$PYTHON_EXE` (default `python3`), which must have the `klayout` module.
 
 ## Sign-off
 
@@ -115,3 +115,22 @@ This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/st
 `python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). fc is read 3.000 dB below the gain at the table's first frequency. On the ideal netlist these give 0.503 % and 3.006 dB.
 
 `make study` (outside CI, about 30 s) runs the loss, pole and C7-fault cases on the ideal netlist, each retuned to 50 MHz, and prints the tables of the design note "lf7: coefficients, reference and the ideal-gm study" in `doc/`.
+
+## Unit OTA schematic
+
+The unit OTA `lf7_ota` is drawn in xschem as `cells/lf7_ota.sch`, from the SKY130 kit's own `nfet_01v8` and `pfet_01v8` symbols. Every terminal is connected by a net label, and the 60 devices are grouped on the sheet under the headings of their device list: bias, fold sources, input pairs, degeneration and level shift, control current, signal mirrors, output sources and the two common-mode loops. `cells/lf7_ota.sym` is its symbol for the filter schematic.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `inp`, `inn` | in | gates of the two input pairs |
+| `o1` to `o4` | out | output currents, `o1` and `o2` mirrored from the `inp` side (`dp`), `o3` and `o4` from the `inn` side (`dn`) |
+| `ictl` | in | control current, into the diode `mc` |
+| `ibias` | in | bias current, into the diode `mb` |
+| `vcm` | in | common-mode reference of both loops |
+
+Loop A holds the common mode of `o1` and `o4`, and loop B that of `o2` and `o3`.
+
+`make build` netlists the schematic with `python3 -m kutla.lf7.otanet cells/lf7_ota.sch --out build/cells`, which writes `build/cells/lf7_ota.spice` as `.subckt lf7_ota vdd vss inp inn o1 o2 o3 o4 ictl ibias vcm`. It runs xschem in batch with `cells/xschemrc`, which sources the kit's own xschemrc, adds `cells/` to the symbol path and makes the top level a subcircuit. xschem can exit 0 after a missing symbol, so the step fails when xschem's log reports an error or a missing symbol, or when the netlist has no `.subckt lf7_ota` line. The kit symbol writes W and L in um and the multiplier twice (`mult=18 m=18`).
+
+`tests/test_ota_schematic.py` netlists the schematic the same way and compares every device with the device list `tests/cases/lf7_ota/lf7_ota_ref.spice`: its drain, gate, source and bulk nets, model, W, L, m and nf.
