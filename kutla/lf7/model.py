@@ -8,16 +8,17 @@ def loads(table=TABLE):
     return np.array([len(drivers(table)[node]) for node in NODES], dtype=float)
 
 
-def solve(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE):
+def solve(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE, source=INPUT_NODE):
     """lp and out of the filter's nodal equations at normalised frequencies omega (fc = 1).
 
     Differential node equations with unit gm scaled by tune, capacitors tau_k,
     an output conductance 1/gain for every output pair on a node, and an OTA
     pole at pole times fc. loss, a conductance per node in unit gm, replaces the
     one that gain gives. weights maps a node to its weight into out (the table's
-    unit-output counts when None). Returns (lp, out) as complex arrays.
+    unit-output counts when None). A unit current enters the node named by
+    source, n1 for the filter's input. Returns (lp, out) as complex arrays.
     """
-    (lp, _), (out, _) = _solve(omega, taus, weights, gain, pole, tune, loss, table)
+    (lp, _), (out, _) = _solve(omega, taus, weights, gain, pole, tune, loss, table, source)
     return lp, out
 
 
@@ -27,7 +28,7 @@ def group_delays(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss
     return -np.real(lp_slope / lp), -np.real(out_slope / out)
 
 
-def _solve(omega, taus, weights, gain, pole, tune, loss, table):
+def _solve(omega, taus, weights, gain, pole, tune, loss, table, source=INPUT_NODE):
     omega = np.atleast_1d(np.asarray(omega, dtype=float))
     s = 1j * omega
     if pole:
@@ -51,9 +52,11 @@ def _solve(omega, taus, weights, gain, pole, tune, loss, table):
               - gm[:, None, None] * coupling[None])
     slope = np.diag(taus)[None] - gm_slope[:, None, None] * coupling[None]
 
-    source = np.zeros(size, dtype=complex)
-    source[index[INPUT_NODE]] = 1
-    voltage = np.linalg.solve(matrix, np.broadcast_to(source, (len(s), size))[..., None])
+    if source not in index:
+        raise ValueError(f"model: no filter node {source!r} for the source")
+    current = np.zeros(size, dtype=complex)
+    current[index[source]] = 1
+    voltage = np.linalg.solve(matrix, np.broadcast_to(current, (len(s), size))[..., None])
     voltage_slope = -np.linalg.solve(matrix, slope @ voltage)[..., 0]
     voltage = voltage[..., 0]
 

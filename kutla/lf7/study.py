@@ -88,19 +88,28 @@ def simulate(design, tune, folder):
     return run_netlist(text, folder, tune=tune, wn5=design.w5 / 2, wn7=-design.w7 / 5)
 
 
-def retune(name, design, folder):
-    """Move the gm scale until fc of lp is 50 MHz, as the code search of a bench would."""
+def search(name, run):
+    """Move the gm scale until fc of lp is 50 MHz, as the code search of a bench would.
+
+    run(tune) gives a table over frequency in Hz. Returns the gm scale, fc before
+    the search, the last table, its fc and the number of runs.
+    """
     tune = 1.0
     fc_untuned = None
     for step in range(1, TUNE_STEPS + 1):
-        table = simulate(design, tune, folder)
+        table = run(tune)
         fc = measure.fc_hz(table, "lp")
         fc_untuned = fc_untuned or fc
         if abs(fc / FC - 1) <= TUNE_TOLERANCE:
-            return Result(name, tune, fc_untuned, fc, measure.gdr_pct(table, "out", fc),
-                          measure.gdr_pct(table, "lp", fc), measure.boost_db(table, "out", fc), step, design)
+            return tune, fc_untuned, table, fc, step
         tune *= FC / fc
     raise StudyError(f"{name}: fc not within {TUNE_TOLERANCE:g} of 50 MHz after {TUNE_STEPS} runs")
+
+
+def retune(name, design, folder):
+    tune, fc_untuned, table, fc, runs = search(name, lambda tune: simulate(design, tune, folder))
+    return Result(name, tune, fc_untuned, fc, measure.gdr_pct(table, "out", fc),
+                  measure.gdr_pct(table, "lp", fc), measure.boost_db(table, "out", fc), runs, design)
 
 
 # AGAINST THE SCIPY MODEL
@@ -220,11 +229,16 @@ def predistort(design, node6=False, against="out", weights_fixed=False):
 
 # NODE LOSS AS THE PLAN COUNTS IT
 
-def modelled(name, taus, **options):
-    """fc (normalised), ripples and boost of the nodal model without a code search."""
+def model_table(name, taus, **options):
+    """lp and out of the nodal model as a table over frequency in Hz, with fc = 1 at 50 MHz."""
     frequency = np.geomspace(1e3, 1e9, 2401)
     lp, out = model.solve(frequency / FC, taus, **options)
-    table = measure.Table(name, frequency, {"lp": lp, "out": out})
+    return measure.Table(name, frequency, {"lp": lp, "out": out})
+
+
+def modelled(name, taus, **options):
+    """fc (normalised), ripples and boost of the nodal model without a code search."""
+    table = model_table(name, taus, **options)
     fc = measure.fc_hz(table, "lp")
     return (fc / FC, measure.gdr_pct(table, "out", fc), measure.gdr_pct(table, "lp", fc),
             measure.boost_db(table, "out", fc))

@@ -127,4 +127,17 @@ The harmonics are read from the FFT bins of the last whole periods of the tone. 
 
 The noise factor is onoise² over 4kT·gm, read at the spot frequency and as the band average of onoise² (trapezoid rule over linear frequency). The band must hold at least 10 rows. The phase error is the phase of h plus 90°, positive for a lead (loss) and negative for a lag (poles), and `fu_mhz` is where |h| first falls through 1.
 
+`python3 -m kutla.lf7.predict FIGURES.csv` predicts the ripple, boost and dynamic range of `out` at each corner from the unit OTA's measured figures, so that the OTA can be judged against the filter's rows before the filter is built. The file has a header row and one row per corner, and it must have a `tt` row.
+
+| Column | Meaning |
+|---|---|
+| `corner` | corner name, given once |
+| `gm_us` | gm at the 50 MHz tuning, µS |
+| `gain` | least dc gain of one output (gm·r_out) |
+| `phase_err_deg` | phase error at 50 MHz of an integrator whose unity gain lies there, positive for a lead |
+| `f_band` | noise factor per differential output, averaged over 100 kHz to 50 MHz |
+| `temp_c` | temperature of the corner, °C |
+
+The phase error of each corner is turned into one OTA pole of the nodal model, the pole that gives a single node with two outputs at the corner's gain the measured error. A lead beyond that of the loss alone leaves no pole, and the row's note says so. The time constants are pre-distorted once, for the `tt` row, against H(s) at `out` with +2 : −5 kept, and every corner is then searched to fc = 50 MHz on the gm scale. The noise is white at F·4kT·gm from every output pair (two on each node but n7, and seven straight onto `out`) and is integrated from 100 kHz to fc. The signal is the THD row's tone at fc/10 with a differential input peak of 90 µA. The command prints one row per corner and the worst corner of each row against its limit. It exits 0 whether the limits are met or not, and 1 on a bad file.
+
 `make study` (outside CI, about 30 s) runs the loss, pole and C7-fault cases on the ideal netlist, each retuned to 50 MHz, and prints the tables of the design note "lf7: coefficients, reference and the ideal-gm study" in `doc/`.
