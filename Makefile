@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KITS_BUILT = sky130 sg13g2
-CONFIGS = prims-sky130 prims-sg13g2 lf7-sky130 lf7-sg13g2
+CONFIGS = prims-sky130 prims-sg13g2 ota-sky130 lf7-sky130 lf7-sg13g2
 
 .PHONY: all setup build schematics signoff klvs study pytest test clean
 

@@ -260,7 +260,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2120 200 0 0 {name=mfp
 L=1
 W=2
 nf=1
-mult=23
+mult=26
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -278,7 +278,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2380 200 0 0 {name=mfn
 L=1
 W=2
 nf=1
-mult=23
+mult=26
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -366,7 +366,7 @@ C {devices/lab_pin.sym} 1200 790 0 1 {name=l59 lab=sb}
 C {devices/lab_pin.sym} 1270 760 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 760 0 0 {name=mr1
 L=1
-W=1.3
+W=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 1620 790 0 1 {name=l63 lab=sb}
 C {devices/lab_pin.sym} 1690 760 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 760 0 0 {name=mr2
 L=1
-W=1.3
+W=1.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -602,7 +602,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3320 1240 0 0 {name=mo1
 L=0.35
 W=2.5
 nf=1
-mult=4
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -620,7 +620,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3580 1240 0 0 {name=mo2
 L=0.35
 W=2.5
 nf=1
-mult=4
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -638,7 +638,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3840 1240 0 0 {name=mo3
 L=0.35
 W=2.5
 nf=1
-mult=4
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -656,7 +656,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4100 1240 0 0 {name=mo4
 L=0.35
 W=2.5
 nf=1
-mult=4
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -962,7 +962,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 1680 0 0 {name=tra1
 L=1
 W=1
 nf=1
-mult=6
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -980,7 +980,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1960 1680 0 0 {name=tra2
 L=1
 W=1
 nf=1
-mult=6
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1142,7 +1142,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3650 1680 0 0 {name=trb1
 L=1
 W=1
 nf=1
-mult=6
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1160,7 +1160,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3910 1680 0 0 {name=trb2
 L=1
 W=1
 nf=1
-mult=6
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -145,6 +145,27 @@ def test_noise_white(tmp_path):
     assert figures["inoise_band_na"] == pytest.approx(math.sqrt(2 * THERMAL * (5e7 - 1e5)) * 1e9, rel=1e-7)
 
 
+
+# The noise bench writes its gm as a constant column beside the density.
+def test_noise_gm_from_table(tmp_path):
+    frequency = log_grid(1e4, 1e9)
+    density = np.sqrt(2.0 * THERMAL) * np.ones_like(frequency)
+    path = write_table(tmp_path / "noise.txt", "frequency", frequency, {"onoise": density, "gm": GM * np.ones_like(frequency)})
+    assert noise_factor(read_table(path), TEMP)["f_spot"] == pytest.approx(2.0, rel=1e-7)
+    assert main(["noise", str(path), "--temp", str(TEMP)]) == 0
+
+
+@pytest.mark.parametrize("column", [None, "varies"])
+def test_noise_gm_column_bad(tmp_path, column):
+    frequency = log_grid(1e4, 1e9)
+    vectors = {"onoise": np.sqrt(THERMAL) * np.ones_like(frequency)}
+    if column:
+        vectors["gm"] = GM * np.linspace(1, 1.01, frequency.size)
+    path = write_table(tmp_path / "noise.txt", "frequency", frequency, vectors)
+    with pytest.raises(TableError, match="gm"):
+        noise_factor(read_table(path), TEMP)
+    assert main(["noise", str(path), "--temp", str(TEMP)]) == 1
+
 # The trapezoid is exact for a density squared that rises linearly, so only the edges can put it off.
 def test_noise_band_average(tmp_path):
     frequency = log_grid(1e4, 1e9)

@@ -84,7 +84,17 @@ def thd_pct(table, frequency, harmonics=9):
 
 # NOISE
 
-def noise_factor(table, temp, gm, spot=10e6, band=(1e5, 5e7)):
+def table_gm(table):
+    """The bench's gm, written beside the noise as a constant column gm."""
+    column = _real(table, "gm")
+    if not np.all(column == column[0]):
+        raise TableError(f"{table.path}: the gm column is not constant")
+    return float(column[0])
+
+
+def noise_factor(table, temp, gm=None, spot=10e6, band=(1e5, 5e7)):
+    if gm is None:
+        gm = table_gm(table)
     if not (math.isfinite(gm) and gm > 0):
         raise TableError(f"gm {gm:g} S is not positive")
     if not (math.isfinite(temp) and temp > -ZERO_CELSIUS):
@@ -206,7 +216,7 @@ def main(argv=None):
     noise = kinds.add_parser("noise", help="noise factor from a wrdata table of onoise")
     noise.add_argument("file")
     noise.add_argument("--temp", type=float, required=True, help="degC")
-    noise.add_argument("--gm", type=float, required=True, help="S")
+    noise.add_argument("--gm", type=float, help="S; by default the table's gm column")
     noise.add_argument("--spot", type=float, default=10e6, help="Hz")
     noise.add_argument("--band", type=_band, default=(1e5, 5e7), help="low,high in Hz")
 

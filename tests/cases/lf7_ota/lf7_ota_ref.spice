@@ -11,16 +11,16 @@ xmpo pbo pbo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 xmpc vcas pbf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 xmnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4
 * FOLD SOURCES
-xmfp dp pbf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=23
-xmfn dn pbf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=23
+xmfp dp pbf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=26
+xmfn dn pbf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=26
 * INPUT PAIRS
 xm1 dp inp sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 xm3 dp inp sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 xm2 dn inn sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 xm4 dn inn sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 * DEGENERATION AND LEVEL SHIFT
-xmr1 sa g1 sb vss sky130_fd_pr__nfet_01v8 w=1.3 l=1
-xmr2 sa g2 sb vss sky130_fd_pr__nfet_01v8 w=1.3 l=1
+xmr1 sa g1 sb vss sky130_fd_pr__nfet_01v8 w=1.75 l=1
+xmr2 sa g2 sb vss sky130_fd_pr__nfet_01v8 w=1.75 l=1
 xmq1 g1 g1 sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 xmq2 g2 g2 sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 * CONTROL CURRENT
@@ -34,10 +34,10 @@ xmc2 g2 pc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 * SIGNAL MIRRORS
 xmdp dp dp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=2
 xmdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=2
-xmo1 c1 dp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=4
-xmo2 c2 dp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=4
-xmo3 c3 dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=4
-xmo4 c4 dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=4
+xmo1 c1 dp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=3
+xmo2 c2 dp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=3
+xmo3 c3 dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=3
+xmo4 c4 dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 m=3
 xmk1 o1 vcas c1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 m=2
 xmk2 o2 vcas c2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 m=2
 xmk3 o3 vcas c3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 m=2
@@ -56,8 +56,8 @@ xssa2 vdd o4 ta2 vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xsra2 ya vcm ta2 vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xsfa ya pbf vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1
 xsda ya ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-xtra1 c1 ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6
-xtra2 c4 ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6
+xtra1 c1 ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
+xtra2 c4 ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
 xstb1 tb1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2
 xstb2 tb2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2
 xssb1 vdd o2 tb1 vss sky130_fd_pr__nfet_01v8 w=4 l=1
@@ -66,6 +66,6 @@ xssb2 vdd o3 tb2 vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xsrb2 yb vcm tb2 vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xsfb yb pbf vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1
 xsdb yb yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-xtrb1 c2 yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6
-xtrb2 c3 yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6
+xtrb1 c2 yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
+xtrb2 c3 yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
 .ends
