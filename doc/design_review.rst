@@ -30,19 +30,19 @@ The plan was put through a review before any design work. The reviewers had only
      - high
      - An integrator phase error at fc within ±1° (loss lead against pole lag) is an OTA target. ``lf7 size`` uses the extracted complex gm. The master ratio is calibrated at tt and its spread over corners is reported.
      - Ideal-gm netlist with a VCCS pole at 20, 50 and 100·fc, retuned by the code search. An OTA bench that prints the phase error at fc.
-     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.75 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. The OTA bench that prints the phase error at fc is open for build step 5.
+     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.75 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. At build step 5 the OTA testbench ``lf7_ota_tb-ac`` prints the phase error of a loaded integrator tuned to unity at 50 MHz. In the ``ota-sky130`` run on the schematic it lies from −1.28° to +0.78° over the nine corners and misses ±1° at ``ss_hot_low`` and ``ff_hot_high`` (design note "lf7: unit OTA on SKY130").
    * - R4
      - Dynamic range on ``out`` over the row's band at 125 °C. The output mirror noise alone sets F ≥ 4.4 on SKY130 and F ≥ 7.5 on SG13G2, which gives 46 to 50 dB against the 55 dB of the specification. Reaching 55 dB would take four to eight times the current that the 8 mA row allows.
      - high
      - The row is unchanged and stays binding. The OTA noise factor is measured and the attempts to lower it are recorded (degenerated mirrors, higher overdrive, current moved to the input pairs). The master is powered down once the loop settles. After three recorded attempts the row may be marked out of reach with its best figure.
      - OTA output-noise bench at ss, −40 °C and −10 % supply, compared with the hand bound 1 + 4γ(gm_p + gm_n)/gm. The noise bench on ``out`` at the slow, hot, high-capacitor corner.
-     - open, covered at build step 6 (filter on SKY130)
+     - in part at build step 5. ``lf7_ota_tb-noise`` measures F per differential output at every corner of ``ota-sky130``: 64 to 141 on the schematic. At ``ss_cold_low`` the thermal part (44) is within 1.4 times the hand figure from the operating point (32), and flicker noise of the signal mirrors and folds makes up 57 % of the total. Three recorded attempts are in the design note "lf7: unit OTA on SKY130". The noise bench on ``out`` is open for build step 6.
    * - R5
      - On SKY130 the ``pfet_01v8`` threshold magnitude is about 1.1 V at ss and −40 °C. A PMOS diode load then needs 1.73 V from a 1.62 V supply, and PMOS input pairs leave the node common mode near 0.2 V. SG13G2 fits with 70 mV to spare.
      - high
      - The input polarity and the output stage are chosen per kit from a headroom table at ``ss_cold_low``. On SKY130 no diode-connected PMOS is placed in the signal path. NMOS signal mirrors, PMOS fixed sources under the CMFB, or a folded input are used instead.
      - OTA operating-point table with Vds − Vdsat of every device at all nine corners. The OTA THD bench at ``ss_cold_low`` with the full input swing.
-     - open, covered at build step 5 (unit OTA on SKY130)
+     - in part at build step 5. NMOS input pairs and a class-A fold into NMOS mirrors leave no diode-connected PMOS in the signal path. ``lf7_ota_tb-op`` prints Vds − Vdsat of every saturated device at all nine corners, quiescent and at both peaks of the THD row's swing. It meets 50 mV at ``ff_cold_low`` and ``ff_cold_high`` only, and the worst device is the control-current source at the hot corners (−96 mV at ``ss_hot_low``). The THD bench runs at every corner with the full swing.
    * - R6
      - The planted C7 fault. With grounded arrays one unit is 1/(2N) of the differential τ7, which is 1.6 to 2.8 % for 18 to 32 units. That gives 1.8 to 2.4 % ripple on the ideal filter, and on a loss-pre-distorted design the fault can even lower the ripple. The master's C_s of 1.5 pF was larger than C7.
      - high
@@ -67,7 +67,7 @@ Build steps are those of the numbered list in the architecture notes, section Bu
 Second review
 -------------
 
-A second review of the fixed plan found four more cases by reading it. Nothing was simulated for these rows, and their figures are hand calculations from the plan's own numbers. None of the four parts is built yet.
+A second review of the fixed plan found four more cases by reading it. Nothing was simulated for these rows, and their figures are hand calculations from the plan's own numbers. The unit OTA of build step 5 carries the fixes of C1 and C4.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ A second review of the fixed plan found four more cases by reading it. Nothing w
      - high
      - Each output pair gets its own common-mode loop, which senses the node that the pair drives.
      - Mismatch run at ``ss_cold_low`` that checks the common mode of every node.
-     - not built yet; rule carried into the part's design and listed in signoff/pending as ``kutla:ota_cmfb_per_pair``
+     - in part at build step 5. ``lf7_ota`` has one loop per output pair, each driving trim sinks at its own pair's cascode sources. ``lf7_ota_tb-cm`` drives one node from two OTAs with both loops in parallel and runs 16 mismatch seeds at ``ss_cold_low``. The trim range does not cover the mismatch: the node common mode moves by 46 to 1023 mV from the common-mode voltage against the 50 mV row. Listed as the rows ``ota-sky130:spec:cm_p`` and ``cm_n``.
    * - C2
      - Offset in the master OTA reads as a gm error. With v_r = 100 mV, a 2 % mismatch in one 75 µA output branch is 1.5 µA, or 5 mV at the input for 0.30 mS. The balance then sets gm 5 % wrong, and fc settles near the edges of the 47.5 to 52.5 MHz window before the code step of about 3 % is added. The ``fc_loop`` bench runs with matched devices only.
      - medium
@@ -102,4 +102,50 @@ A second review of the fixed plan found four more cases by reading it. Nothing w
      - high
      - The peak is defined once, as a current per side, following the THD measurement in the leap-frog filter paper, Section IV. The OTA output branches are sized for it, and the THD bench prints and checks the ``inp`` and ``inn`` currents separately. The per-side definition is to be fixed when the THD bench is written (build step 6).
      - THD bench, which prints and checks both input currents, and the noise bench at the same input level.
-     - not built yet; rule carried into the part's design and listed in signoff/pending as ``kutla:thd_input_per_side``
+     - in part at build step 5. The OTA THD bench drives I_t/gm peak differentially, which makes each output swing by I_t/2 as in the filter at the per-side input. The filter's THD bench with per-terminal currents is open for build step 6 (``kutla:thd_input_per_side``).
+
+Review of the changes
+---------------------
+
+The fixes for C1 to C4 were reviewed once more by one reviewer with the requirements and the plan only. The five cases below were found with ngspice operating points of single kit transistors, a numpy model of the leap-frog state equations, a bias wake-up transient and a timing proxy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The OTA budget left out the SKY130 fold sources, which feed both the input drains and the mirror inputs. With one mirror input per drain and branches at I_t = 90 µA an OTA draws 0.75 to 0.82 mA, and the block 8.7 to 9.5 mA against 8 mA.
+     - high
+     - Fold sources counted in the OTA's supply, one mirror input per side, output branches set from the THD row's swing, OTA at most 0.62 mA at full code.
+     - OTA supply row at full code in ``ota-<kit>``, and the ``idd`` row of the specification.
+     - in part at build step 5. ``lf7_ota`` has one mirror input per side and a mirror gain of 1.5. ``lf7_ota_tb-idd`` at the highest control current gives 0.585 to 0.631 mA over the nine corners and misses 0.62 mA at ``ss_hot_high`` and ``ff_hot_high``. The block's ``idd`` row is open for build step 6.
+   * - S2
+     - SG13G2 at ``ss_cold_low`` with the THD row's node swing needs 1.15 to 1.19 V against 1.08 V.
+     - high
+     - SG13G2 runs at gm of at least 0.41 mS, and the headroom table adds twice the per-side swing.
+     - Headroom table with the swing, and the OTA THD bench at ``ss_cold_low`` on SG13G2.
+     - open for build step 9 (unit OTA on SG13G2)
+   * - S3
+     - Sixteen seeds of the whole-loop transient per kit on the extracted ``lf7_core`` take 13 to 15 CPU hours.
+     - high
+     - Loop rows measured in two steps per corner and seed: the search transient on ``lf7_tune``, then an ac run of ``lf7_core`` at the locked code.
+     - The measured time of the loop benches in the CI budget.
+     - open for build step 8
+   * - S4
+     - With branches that carry the THD row's swing, and the mirror input and fold noise times the square of the mirror gain, F is 12 to 44 and the dynamic range on ``out`` at 125 °C is 38 to 47 dB.
+     - medium
+     - Three recorded attempts: degenerated current sources, the largest overdrive, and the mirror arrangement and gain chosen for least noise. The row stays binding.
+     - OTA noise bench with F against the hand figure, and the noise bench on ``out``.
+     - in part at build step 5. F on the schematic is 64 to 141, above the review's range, because flicker noise of the small signal mirrors adds about as much again as the thermal part. The predicted dynamic range on ``out`` is 37.7 to 38.6 dB (design note "lf7: unit OTA on SKY130").
+   * - S5
+     - The master wakes at the start of each search and its bias settles in about 0.45 µs, so the MSB trial reads gm up to 36 % low and the two orders of ``rst_n`` and ``tune_en`` give different codes.
+     - medium
+     - A fixed wake-up count of at least 0.5 µs after the search is released, and ``tune_en`` synchronised to ``clk_ref``.
+     - Loop bench with ``tune_en`` after ``rst_n`` at a corner whose code lies below 16, and the Icarus testbench in both orders.
+     - open for build step 8
