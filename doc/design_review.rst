@@ -107,7 +107,7 @@ A second review of the fixed plan found four more cases by reading it. Nothing w
 Review of the changes
 ---------------------
 
-The fixes for C1 to C4 were reviewed once more by one reviewer with the requirements and the plan only. The five cases below were found with ngspice operating points of single kit transistors, a numpy model of the leap-frog state equations, a bias wake-up transient and a timing proxy.
+The fixes for C1 to C4 went through one more review, with the requirements and the plan only. The design review of the plan, section Review of the changes, records how each of the five cases below was worked. The Status column says what this project has run for each.
 
 .. list-table::
    :header-rows: 1
