@@ -193,6 +193,92 @@ def least(path, prefix):
     return {f"{stem}_min": min(figures.values())}
 
 
+# SATURATION MARGIN
+
+SHOW_FIELDS = ("vds", "vdsat", "vgs", "w", "m")
+SHORTED_V = 1e-3            # |vds| and |vgs| of a shorted dummy, V
+TRIODE_VDS = 10e-3          # quiescent |vds| under which a conducting device is taken as triode, V
+TRIODE_VGS = 0.3            # least |vgs| of such a device, V
+TRIODE_TOLERANCE = 0.01     # relative, on the total width of the triode devices
+
+
+def read_show(path, prefix):
+    """Instance figures of every MOS whose name starts with `prefix`, from ngspice's `show m : ...`."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TableError(f"no device table at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"can't read {path}: {error}") from None
+
+    devices = {}
+    names = None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("BSIM") or fields[0] == "model":
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+            for name in names:
+                if name in devices:
+                    raise TableError(f"{path} line {number}: device {name} appears twice")
+                devices[name] = {}
+            continue
+        if names is None:
+            raise TableError(f"{path} line {number}: a figure row before any device row")
+        key, values = fields[0], fields[1:]
+        if len(values) != len(names):
+            raise TableError(f"{path} line {number}: {len(values)} values of {key} for {len(names)} devices")
+        for name, field in zip(names, values):
+            if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
+                raise TableError(f"{path} line {number}: {key} of {name} is {field!r}, not a number")
+            devices[name][key] = float(field)
+
+    chosen = {}
+    for name, figures in devices.items():
+        if not name.startswith(prefix):
+            continue
+        missing = [key for key in SHOW_FIELDS if key not in figures]
+        if missing:
+            raise TableError(f"{path}: device {name} has no {', '.join(missing)}")
+        chosen[name[len(prefix):].split(".")[0]] = figures
+    if not chosen:
+        raise TableError(f"{path} holds no device under {prefix}")
+    return chosen
+
+
+def saturation(quiet_path, peak_paths, triode_width, prefix="m.xdut."):
+    """Least |vds| - |vdsat| in mV over the quiescent point and the peaks.
+
+    Shorted dummies, and the triode devices (conducting with almost no |vds| at the
+    quiescent point), are left out; the triode devices' total width, in um, must
+    equal `triode_width`, so that nothing else is left out unnoticed.
+    """
+    quiet = read_show(quiet_path, prefix)
+    points = [quiet] + [read_show(path, prefix) for path in peak_paths]
+    for path, point in zip(peak_paths, points[1:]):
+        if set(point) != set(quiet):
+            odd = sorted(set(point) ^ set(quiet))
+            raise TableError(f"{path}: devices differ from the quiescent point's ({', '.join(odd[:4])})")
+
+    judged, width = [], 0.0
+    for name, figures in quiet.items():
+        vds, vgs = abs(figures["vds"]), abs(figures["vgs"])
+        if vds < SHORTED_V and vgs < SHORTED_V:
+            continue
+        if vds < TRIODE_VDS and vgs >= TRIODE_VGS:
+            width += figures["w"] * figures["m"] * 1e6
+            continue
+        judged.append(name)
+    if abs(width - triode_width) > TRIODE_TOLERANCE * triode_width:
+        raise TableError(f"{quiet_path}: the triode devices are {width:.4g} um wide in total, not {triode_width:g} um")
+    if not judged:
+        raise TableError(f"{quiet_path}: no device is left to judge")
+    margins = [(abs(point[name]["vds"]) - abs(point[name]["vdsat"])) * 1e3 for point in points for name in judged]
+    return {"sat_min": min(margins), "sat_devices": len(judged), "triode_w_um": width}
+
+
 # COMMAND LINE
 
 def _band(text):
@@ -224,6 +310,12 @@ def main(argv=None):
     phase.add_argument("file")
     phase.add_argument("--frequency", type=float, required=True, help="Hz")
 
+    sat = kinds.add_parser("saturation", help="least saturation margin from ngspice device tables")
+    sat.add_argument("quiet", help="show table at the quiescent point")
+    sat.add_argument("peaks", nargs="+", help="show tables at the swing peaks")
+    sat.add_argument("--triode-width", type=float, required=True, help="total width of the triode devices, um")
+    sat.add_argument("--prefix", default="m.xdut.")
+
     group = kinds.add_parser("least", help="least of the figures in a run log whose names start with a prefix")
     group.add_argument("file")
     group.add_argument("--prefix", required=True)
@@ -236,6 +328,8 @@ def main(argv=None):
             figures = noise_factor(read_table(args.file), args.temp, args.gm, args.spot, args.band)
         elif args.kind == "phase":
             figures = phase_error(read_table(args.file), args.frequency)
+        elif args.kind == "saturation":
+            figures = saturation(args.quiet, args.peaks, args.triode_width, args.prefix)
         else:
             figures = least(args.file, args.prefix)
     except TableError as error:

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import sympy as sp
 
+from kutla.lf7 import otaports
 from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, check, drivers, summation
 
 # LEAP-FROG FILTER PAPER, SECTION III
@@ -19,6 +20,9 @@ RESIDUAL_TOLERANCE = 1e-12      # solved D(s) against the paper's coefficients
 
 s = sp.Symbol("s")
 TAU = sp.symbols("tau1:8", positive=True)
+
+
+OTA_KITS = ("sky130",)     # kits whose unit OTA is built and has a port record
 
 
 class SizeError(Exception):
@@ -179,6 +183,7 @@ class Size:
     zeros: list
     netlisted: dict
     notes: list = field(default_factory=list)
+    ota_load: dict = None       # the unit OTA's port record, where the kit has one
 
     @property
     def weights(self):
@@ -212,6 +217,8 @@ class Size:
             "paper": [{"name": r.name, "solved": r.solved, "paper": r.paper, "allowed": r.allowed,
                        "agrees": r.agrees} for r in self.rows],
             "capacitors": None,
+            "ota_ports_ff": self.ota_load["corners"] if self.ota_load else None,
+            "ota_ports_netlist": self.ota_load["netlist"] if self.ota_load else None,
             "notes": self.notes,
             "passed": self.passed,
         }
@@ -230,9 +237,23 @@ def size(kit, fc, table=TABLE):
     rows.append(Row("alpha7", alphas[1], PAPER_ALPHA["alpha7"], alphas[0] * relative))
 
     result = Size(kit, fc, taus, alphas, rows, netlisted_zeros(taus, table), summation(table, "out"))
+    result.ota_load = ota_load(kit)
+    if result.ota_load is None:
+        result.notes.append(f"no unit OTA on {kit} yet, so no port capacitances")
     result.notes.append("capacitors not sized: C_k = tau_k gm / (2 pi fc) - C_par,k needs the unit gm "
                         "and the load of the extracted unit OTA, which is not built yet")
     return result
+
+
+def ota_load(kit):
+    """The port record of the kit's unit OTA; a kit whose OTA is built must have one."""
+    path = otaports.data_path(kit)
+    if kit not in OTA_KITS:
+        return None
+    try:
+        return otaports.read_record(path)
+    except otaports.PortError as error:
+        raise SizeError(str(error)) from None
 
 
 def report(result):
@@ -255,6 +276,14 @@ def report(result):
     lines.append(f"time constants at fc = {result.fc / 1e6:g} MHz, tau_k / (2 pi fc):")
     lines.append("  " + "  ".join(f"tau{k} {t / (2 * math.pi * result.fc) * 1e9:.4f} ns"
                                   for k, t in enumerate(result.taus, start=1)))
+    if result.ota_load:
+        corners = result.ota_load["corners"]
+        lines += ["", f"unit OTA port capacitance, fF, {result.ota_load['netlist']} netlist, differential drive at 50 MHz:",
+                  f"  {'port':6} {'least':>8} {'tt':>8} {'greatest':>8}"]
+        for port in otaports.PORTS:
+            values = [corner[port] for corner in corners.values()]
+            typical = corners.get("tt", {}).get(port, math.nan)
+            lines.append(f"  {port:6} {min(values):8.2f} {typical:8.2f} {max(values):8.2f}")
     lines += ["", *(f"note: {note}" for note in result.notes)]
     return "\n".join(lines)
 

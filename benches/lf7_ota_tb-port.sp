@@ -1,0 +1,58 @@
+* lf7_ota_tb-port: capacitance at each signal port, for the filter's capacitor sizing
+
+* Inputs and outputs sit at the common-mode voltage, held by sources, at the control
+* current tuned for 50 MHz. The inputs, then each output pair, are driven differentially
+* with 0.5 V of ac on each terminal, as a filter node drives them, so that the
+* common-mode loops stay still. A terminal's capacitance is the imaginary part of the
+* current into it over 2 pi f times its own voltage, at 50 MHz.
+.param ictl=12u vcmv=1.1
+
+.include $ROOT/benches/lf7_ota_tune.cir
+
+xdut vdd 0 inp inn o1 o2 o3 o4 ictl ibias vcm lf7_ota
+vinp inp vcm dc 0 ac 0
+vinn inn vcm dc 0 ac 0
+vo1 o1 vcm dc 0 ac 0
+vo2 o2 vcm dc 0 ac 0
+vo3 o3 vcm dc 0 ac 0
+vo4 o4 vcm dc 0 ac 0
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vvcm vcm 0 {vcmv}
+ib vdd ibias 10u
+ic vdd ictl {ictl}
+
+.control
+.include $ROOT/benches/lf7_ota_tune.ctl
+* Each figure is printed in its own plot, because a vector of one plot is not seen from the next.
+alter @vinn[acphase] = 180
+alter @vo4[acphase] = 180
+alter @vo3[acphase] = 180
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+ac lin 1 50e6 50e6
+let c_inp_ff = -imag(i(vinp)) / (0.5 * 314.159265e6) * 1e15
+let c_inn_ff = -imag(i(vinn) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
+print c_inp_ff c_inn_ff
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vo1[acmag] = 0.5
+alter @vo4[acmag] = 0.5
+ac lin 1 50e6 50e6
+let c_o1_ff = -imag(i(vo1)) / (0.5 * 314.159265e6) * 1e15
+let c_o4_ff = -imag(i(vo4) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
+print c_o1_ff c_o4_ff
+alter @vo1[acmag] = 0
+alter @vo4[acmag] = 0
+alter @vo2[acmag] = 0.5
+alter @vo3[acmag] = 0.5
+ac lin 1 50e6 50e6
+let c_o2_ff = -imag(i(vo2)) / (0.5 * 314.159265e6) * 1e15
+let c_o3_ff = -imag(i(vo3) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
+print c_o2_ff c_o3_ff
+let ictl_ua = $tuned
+print ictl_ua
+.endc
+
+.end

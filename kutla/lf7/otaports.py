@@ -1,0 +1,128 @@
+import argparse
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from kutla.lf7.measure import NUMBER
+
+PORTS = ("inp", "inn", "o1", "o2", "o3", "o4")
+FIGURE = re.compile(r"^\s*c_(\w+)_ff\s*=\s*(\S+)\s*$")
+DATA = Path(__file__).resolve().parent / "data"
+
+
+class PortError(ValueError):
+    pass
+
+
+def data_path(kit):
+    return DATA / f"lf7_ota_{kit}_ports.json"
+
+
+def read_log(path):
+    """The six port capacitances, fF, that one run of lf7_ota_tb-port printed."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise PortError(f"no run log at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PortError(f"can't read {path}: {error}") from None
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        port, field = match.groups()
+        if port not in PORTS:
+            raise PortError(f"{path} line {number}: no port {port}")
+        if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
+            raise PortError(f"{path} line {number}: c_{port}_ff = {field!r} is not a number")
+        if port in figures:
+            raise PortError(f"{path} line {number}: c_{port}_ff printed twice")
+        value = float(field)
+        if value <= 0:
+            raise PortError(f"{path} line {number}: c_{port}_ff = {value:g} is not a capacitance")
+        figures[port] = value
+    missing = [port for port in PORTS if port not in figures]
+    if missing:
+        raise PortError(f"{path} has no figure for {', '.join(missing)}")
+    return {port: figures[port] for port in PORTS}
+
+
+def corners_of(config):
+    try:
+        text = Path(config).read_text()
+    except FileNotFoundError:
+        raise PortError(f"no configuration at {config}") from None
+    try:
+        names = [corner["name"] for corner in tomllib.loads(text).get("corner", [])]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise PortError(f"can't read the corners of {config}: {error}") from None
+    if not names:
+        raise PortError(f"{config} names no corner")
+    return names
+
+
+def collect(folder, corners, suffix=""):
+    """Port capacitances at every corner, from the bench's run folders `<corner><suffix>/run.log`."""
+    return {corner: read_log(Path(folder) / f"{corner}{suffix}" / "run.log") for corner in corners}
+
+
+def record(kit, config, netlist, values):
+    return {
+        "note": f"Written by python3 -m kutla.lf7.otaports from the lf7_ota_tb-port runs of {config}; not edited by hand.",
+        "cell": "lf7_ota",
+        "kit": kit,
+        "netlist": netlist,
+        "unit": "fF",
+        "frequency_hz": 50e6,
+        "corners": values,
+    }
+
+
+def read_record(path):
+    """Port capacitances by corner from a committed record, checked."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise PortError(f"no port record at {path}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise PortError(f"can't read the port record {path}: {error}") from None
+    corners = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(corners, dict) or not corners:
+        raise PortError(f"the port record {path} holds no corners")
+    for corner, values in corners.items():
+        if not isinstance(values, dict) or set(values) != set(PORTS):
+            raise PortError(f"the port record {path} does not hold the six ports at {corner}")
+        for port, value in values.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise PortError(f"the port record {path} has {port} = {value!r} at {corner}")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.otaports",
+                                     description="Write the unit OTA's port capacitances for kutla lf7 size.")
+    parser.add_argument("folder", type=Path, help="the port bench's runs, one folder a corner")
+    parser.add_argument("--config", type=Path, required=True, help="the signoff configuration that ran them")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--netlist", required=True, choices=("extracted", "schematic"))
+    parser.add_argument("--suffix", default="", help="after the corner in each folder's name")
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        values = collect(args.folder, corners_of(args.config), args.suffix)
+    except PortError as error:
+        print(f"otaports: error: {error}", file=sys.stderr)
+        return 1
+    out = args.out or data_path(args.kit)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record(args.kit, args.config.as_posix(), args.netlist, values), indent=2) + "\n")
+    print(f"written  {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

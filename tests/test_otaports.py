@@ -1,0 +1,145 @@
+import json
+
+import pytest
+
+from kutla.lf7 import otaports, size
+from kutla.lf7.otaports import PORTS, PortError, collect, corners_of, main, read_log, read_record
+
+VALUES = {"inp": 13.3, "inn": 13.4, "o1": 33.2, "o2": 33.5, "o3": 33.6, "o4": 33.1}
+
+
+def write_log(folder, values=VALUES, extra=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["Circuit: lf7_ota_tb-port", "ictl_ua = 12.5"]
+    lines += [f"c_{port}_ff = {value}" for port, value in values.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+    return folder / "run.log"
+
+
+def write_config(path, corners=("tt", "ss_cold_low")):
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "tt"\n' for name in corners))
+    return path
+
+
+def test_read_log(tmp_path):
+    assert read_log(write_log(tmp_path)) == VALUES
+
+
+def test_ports_are_not_swapped(tmp_path):
+    values = read_log(write_log(tmp_path))
+    assert values["o1"] == 33.2 and values["o4"] == 33.1
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("c_o1_ff = 40\n", "printed twice"),
+    ("c_o5_ff = 40\n", "no port o5"),
+])
+def test_bad_extra_line(tmp_path, extra, message):
+    with pytest.raises(PortError, match=message):
+        read_log(write_log(tmp_path, extra=extra))
+
+
+def test_missing_port(tmp_path):
+    values = {port: value for port, value in VALUES.items() if port != "inn"}
+    with pytest.raises(PortError, match="no figure for inn"):
+        read_log(write_log(tmp_path, values))
+
+
+@pytest.mark.parametrize("field", ["nan", "abc", "1.2.3"])
+def test_garbled_figure(tmp_path, field):
+    with pytest.raises(PortError, match="not a number"):
+        read_log(write_log(tmp_path, dict(VALUES, o2=field)))
+
+
+@pytest.mark.parametrize("value", [0, -27.9])
+def test_capacitance_must_be_positive(tmp_path, value):
+    # A negative reading is what a single-ended drive gives when the common-mode loop answers.
+    with pytest.raises(PortError, match="not a capacitance"):
+        read_log(write_log(tmp_path, dict(VALUES, o3=value)))
+
+
+def test_missing_log(tmp_path):
+    with pytest.raises(PortError, match="no run log"):
+        read_log(tmp_path / "run.log")
+
+
+def test_collect_every_corner(tmp_path):
+    write_log(tmp_path / "tt")
+    write_log(tmp_path / "ss_cold_low", dict(VALUES, inp=12.9))
+    values = collect(tmp_path, ["tt", "ss_cold_low"])
+    assert values["ss_cold_low"]["inp"] == 12.9 and values["tt"]["inp"] == 13.3
+
+
+def test_collect_missing_corner(tmp_path):
+    write_log(tmp_path / "tt")
+    with pytest.raises(PortError, match="ss_cold_low"):
+        collect(tmp_path, ["tt", "ss_cold_low"])
+
+
+def test_corners_of(tmp_path):
+    assert corners_of(write_config(tmp_path / "c.toml")) == ["tt", "ss_cold_low"]
+    (tmp_path / "bad.toml").write_text("[[corner]\n")
+    with pytest.raises(PortError):
+        corners_of(tmp_path / "bad.toml")
+    (tmp_path / "none.toml").write_text('kind = "analog"\n')
+    with pytest.raises(PortError, match="names no corner"):
+        corners_of(tmp_path / "none.toml")
+
+
+def test_command_line_writes_a_record_that_reads_back(tmp_path):
+    write_log(tmp_path / "runs" / "tt")
+    write_log(tmp_path / "runs" / "ss_cold_low")
+    out = tmp_path / "record.json"
+    assert main([str(tmp_path / "runs"), "--config", str(write_config(tmp_path / "c.toml")),
+                 "--kit", "sky130", "--netlist", "extracted", "--out", str(out)]) == 0
+    record = read_record(out)
+    assert record["netlist"] == "extracted" and set(record["corners"]) == {"tt", "ss_cold_low"}
+    assert "Written by python3 -m kutla.lf7.otaports" in record["note"]
+
+
+def test_command_line_fails_on_a_missing_corner(tmp_path, capsys):
+    write_log(tmp_path / "runs" / "tt")
+    assert main([str(tmp_path / "runs"), "--config", str(write_config(tmp_path / "c.toml")),
+                 "--kit", "sky130", "--netlist", "extracted", "--out", str(tmp_path / "r.json")]) == 1
+    assert not (tmp_path / "r.json").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("corners"), "holds no corners"),
+    (lambda data: data["corners"]["tt"].pop("o4"), "six ports"),
+    (lambda data: data["corners"]["tt"].update(o4=-1.0), "o4 = -1.0"),
+    (lambda data: data["corners"]["tt"].update(inp="13"), "inp = '13'"),
+])
+def test_garbled_record(tmp_path, change, message):
+    data = otaports.record("sky130", "c.toml", "extracted", {"tt": dict(VALUES)})
+    change(data)
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PortError, match=message):
+        read_record(path)
+
+
+def test_record_not_json(tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text("{")
+    with pytest.raises(PortError, match="can't read"):
+        read_record(path)
+
+
+def test_committed_record_reads_and_lf7_size_prints_it():
+    record = read_record(otaports.data_path("sky130"))
+    assert set(record["corners"]) >= {"tt", "ss_cold_low", "ff_hot_high"}
+    result = size.size("sky130", 50e6)
+    assert result.ota_load["corners"] == record["corners"]
+    assert "unit OTA port capacitance" in size.report(result)
+    assert all(port in size.report(result) for port in PORTS)
+
+
+def test_lf7_size_fails_without_the_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(otaports, "DATA", tmp_path)
+    with pytest.raises(size.SizeError, match="no port record"):
+        size.size("sky130", 50e6)
+
+
+def test_kit_without_ota_has_no_record():
+    assert size.size("sg13g2", 50e6).ota_load is None
