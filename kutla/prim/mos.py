@@ -4,7 +4,7 @@ import klayout.db as db
 
 from kutla.kits import KitError
 from kutla.prim.cell import Device, Group, Port, new_cell
-from kutla.prim.draw import cuts, label, rect, snap_up, to_dbu, on_grid
+from kutla.prim.draw import cut_positions, label, rect, snap_up, to_dbu, on_grid
 from kutla.prim.guardring import draw_ring
 
 KINDS = ("nfet", "pfet")
@@ -44,27 +44,54 @@ def arrange(sequence, nets):
 
     `nets` maps a device label to (drain, gate, source). Neighbouring gates share
     a stripe when its net is a drain or source of both, otherwise the diffusion
-    is broken there.
+    is broken there. Of the arrangements with fewest islands, the one with fewest
+    drain stripes is taken, so that sources end the islands where the finger
+    count allows and the drains, which carry the signal, keep the smaller junction.
     """
-    islands = []
-    current = None
+    if not sequence:
+        return []
+    drains = {nets[device][0] for device in sequence} - {nets[device][2] for device in sequence}
+
+    def weight(net):
+        return 1 if net in drains else 0
+
+    # BEST ARRANGEMENT BY RIGHT-HAND STRIPE
+    # Each step maps the net of a finger's right stripe to (cost, previous right net, left net, new island).
+    steps = []
     for index, device in enumerate(sequence):
+        drain, _, source = nets[device]
+        sides = [(source, drain)] if drain == source else [(source, drain), (drain, source)]
+        step = {}
+        for left, right in sides:
+            if index == 0:
+                options = [((1, weight(left) + weight(right)), None, True)]
+            else:
+                options = []
+                for previous, (cost, *_) in steps[-1].items():
+                    if previous == left:
+                        options.append(((cost[0], cost[1] + weight(right)), previous, False))
+                    options.append(((cost[0] + 1, cost[1] + weight(left) + weight(right)), previous, True))
+            for cost, previous, new in options:
+                if right not in step or cost < step[right][0]:
+                    step[right] = (cost, previous, left, new)
+        steps.append(step)
+
+    # WALK BACK
+    right = min(steps[-1], key=lambda net: (steps[-1][net][0], weight(net)))
+    chosen = []
+    for step in reversed(steps):
+        _, previous, left, new = step[right]
+        chosen.append((left, right, new))
+        right = previous
+    chosen.reverse()
+
+    islands = []
+    for device, (left, right, new) in zip(sequence, chosen):
         drain, gate, source = nets[device]
-        if current is not None and current.stripes[-1] not in (drain, source):
-            current = None
-        if current is None:
-            following = sequence[index + 1] if index + 1 < len(sequence) else None
-            first = source
-            if following is not None:
-                next_drain, _, next_source = nets[following]
-                if source in (next_drain, next_source):
-                    first = drain
-            current = Island(stripes=[first], fingers=[])
-            islands.append(current)
-        left = current.stripes[-1]
-        right = drain if left == source else source
-        current.fingers.append(Finger(device, drain, gate, source))
-        current.stripes.append(right)
+        if new:
+            islands.append(Island(stripes=[left], fingers=[]))
+        islands[-1].fingers.append(Finger(device, drain, gate, source))
+        islands[-1].stripes.append(right)
     return islands
 
 
@@ -99,7 +126,8 @@ class RowGeometry:
         self.l = to_dbu(kit, l)
         contact = kit.nm("contact_size")
         metal = kit.contact_metal
-        self.head = max(self.l, contact + 2 * kit.nm("poly_enclose_contact"))
+        self.overhang = snap_up(kit, max(0, contact + 2 * kit.nm("poly_enclose_contact") - self.l) / 2)
+        self.head = self.l + 2 * self.overhang
         self.sd = snap_up(kit, max(
             contact + 2 * kit.nm("contact_space_gate"),
             kit.nm("diff_extend_gate"),
@@ -113,56 +141,135 @@ class RowGeometry:
         self.track_pitch = self.track + max(kit.nm("m2_space"), kit.nm("via1_space")) + 100
         self.gap = self.well_gap(kit)
         # gate contact above the diffusion, clear of the source/drain straps
-        self.gate_contact_y = self.w + snap_up(kit, max(
+        self.contact_gap = snap_up(kit, max(
             kit.nm("poly_contact_space_pdiff"),
             2 * kit.nm(f"{metal}_enclose_contact_one") + kit.nm(f"{metal}_space") + 20,
         ))
+        self.gate_contact_y = self.w + self.contact_gap
+
+        # GATE BARS BELOW THE DIFFUSION
+        # One bar of contact metal per gate net joins the lower contacts of its gates. Where the
+        # contacts land on first metal, the source and drain straps cross the bars in second metal.
+        self.bar_enclose = kit.nm(f"{metal}_enclose_contact_one")
+        self.bar_pitch = snap_up(kit, contact + 2 * self.bar_enclose + kit.nm(f"{metal}_space") + 20)
+        self.bridged = metal == "m1"
+        self.vertical_pitch = snap_up(kit, self.strap + kit.nm("m1_space") + 40)
 
 
 def tap_width(kit):
     return kit.nm("contact_size") + 2 * kit.nm("tap_enclose_contact_one")
 
 
-def positions(kit, geo, islands, tap_after=()):
-    """Left edges of every stripe and gate of each island, and of the tap columns
-    at the ends and after the islands in `tap_after`, in dbu."""
+def segments_of(islands, tap_after=()):
+    """Islands grouped between tap columns: a column follows each island index in `tap_after`."""
+    segments = [[]]
+    for index, island in enumerate(islands):
+        segments[-1].append(island)
+        if index in tap_after and index < len(islands) - 1:
+            segments.append([])
+    return segments
+
+
+def positions(kit, geo, segments, ends=True):
+    """Left edges of every stripe and gate of each island, and of the tap columns between
+    the segments and, with `ends`, at both ends of the row, in dbu."""
     stripe_x = []
     gate_x = []
-    columns = [-geo.gap - tap_width(kit)]
+    columns = [-geo.gap - tap_width(kit)] if ends else []
     x = 0
-    for index, island in enumerate(islands):
-        xs, gs = [], []
-        for k in range(len(island.fingers)):
-            xs.append(x)
-            gs.append(x + geo.sd)
-            x += geo.pitch
-        xs.append(x)
-        stripe_x.append(xs)
-        gate_x.append(gs)
-        x += geo.sd + geo.gap
-        if index in tap_after and index < len(islands) - 1:
+    for number, segment in enumerate(segments):
+        if number:
             columns.append(x)
             x += tap_width(kit) + geo.gap
-    columns.append(x)
+        for island in segment:
+            xs, gs = [], []
+            for k in range(len(island.fingers)):
+                xs.append(x)
+                gs.append(x + geo.sd)
+                x += geo.pitch
+            xs.append(x)
+            stripe_x.append(xs)
+            gate_x.append(gs)
+            x += geo.sd + geo.gap
+    if ends:
+        columns.append(x)
     return stripe_x, gate_x, columns
+
+
+FAR = 10 ** 12
+
+
+def farthest_by_segment(kit, geo, segments, ends, inner=None):
+    """Largest distance in dbu from any diffusion of each segment to the nearest tap: a tap
+    column or, with `inner` (the opening of a ring), the ring."""
+    stripe_x, _, columns = positions(kit, geo, segments, ends)
+    width = tap_width(kit)
+    taps = [(x, x + width) for x in columns]
+    vertical = FAR
+    if inner is not None:
+        taps += [(-FAR, inner.left), (inner.right, FAR)]
+        middle = min(max((inner.bottom + inner.top) // 2, 0), geo.w)
+        vertical = min(middle - inner.bottom, inner.top - middle)
+    taps.sort()
+    if not taps:
+        return [FAR] * len(segments)
+
+    def distance(x):
+        return min(max(left - x, x - right, 0) for left, right in taps)
+
+    middles = [(a[1] + b[0]) // 2 for a, b in zip(taps, taps[1:])]
+    worst = []
+    index = 0
+    for segment in segments:
+        far = 0
+        for _ in segment:
+            xs = stripe_x[index]
+            index += 1
+            left, right = xs[0], xs[-1] + geo.sd
+            points = [left, right] + [x for x in middles if left <= x <= right]
+            far = max(far, *(distance(x) for x in points))
+        worst.append(min(far, vertical))
+    return worst
 
 
 def farthest_from_taps(kit, geo, islands, tap_after=()):
     """Largest distance in dbu from any diffusion of the row to the nearest tap column."""
-    stripe_x, _, columns = positions(kit, geo, islands, tap_after)
-    width = tap_width(kit)
-    spans = [(x, x + width) for x in columns]
+    return max(farthest_by_segment(kit, geo, segments_of(islands, tap_after), ends=True))
 
-    def distance(x):
-        return min(max(left - x, x - right, 0) for left, right in spans)
 
-    worst = 0
-    for xs in stripe_x:
-        left, right = xs[0], xs[-1] + geo.sd
-        points = [left, right] + [(a[1] + b[0]) // 2 for a, b in zip(spans, spans[1:])
-                                  if left <= (a[1] + b[0]) // 2 <= right]
-        worst = max(worst, *(distance(x) for x in points))
-    return worst
+def stripe_cost(islands):
+    """Islands and drain stripes of an arrangement, the figures that `arrange` keeps least."""
+    fingers = [finger for island in islands for finger in island.fingers]
+    drains = {finger.drain for finger in fingers} - {finger.source for finger in fingers}
+    return len(islands), sum(net in drains for island in islands for net in island.stripes)
+
+
+def split_segment(segment):
+    """Two segments with a tap column between them, broken near the middle where the
+    arrangement of the halves costs least."""
+    fingers = [finger for island in segment for finger in island.fingers]
+    count = len(fingers)
+    if count < 2:
+        raise KitError("a single finger lies beyond the latch-up distance of every tap; "
+                       "reduce --w or draw the device in more fingers")
+    nets = {finger.device: (finger.drain, finger.gate, finger.source) for finger in fingers}
+    sequence = [finger.device for finger in fingers]
+    best = None
+    for cut in sorted(range(1, count), key=lambda k: abs(2 * k - count))[:3]:
+        halves = arrange(sequence[:cut], nets), arrange(sequence[cut:], nets)
+        islands, drains = (sum(values) for values in zip(*(stripe_cost(half) for half in halves)))
+        rank = (islands, drains, abs(2 * cut - count))
+        if best is None or rank < best[0]:
+            best = (rank, halves)
+    return list(best[1])
+
+
+def head_cuts(kit, geo, gate_x):
+    """Left edges of the contacts across a gate head, as many as its length holds."""
+    enclose = kit.nm("poly_enclose_contact")
+    left = gate_x - geo.overhang + enclose
+    right = gate_x + geo.l + geo.overhang - enclose
+    return cut_positions(left, right, kit.nm("contact_size"), kit.nm("contact_space"), kit.nm("grid"))
 
 
 def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None, taps=False, tap_after=()):
@@ -172,19 +279,67 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     `ring` is p, n, auto (the kind that ties the bulk) or None. With `taps`,
     a tap column at each end of the row, and after each island in `tap_after`,
     ties the bulk apart from any ring. A net on both a bottom and a top track
-    gets a first-metal jumper at the left end of the row (a diode-connected device)."""
+    gets a first-metal jumper at the left end of the row (a diode-connected device).
+
+    Every gate is contacted at both ends: above the diffusion, strapped up to its
+    top track, and below it, on a bar of its net that is tied to the same track at
+    both ends of the row. Where some diffusion would lie further than the kit's
+    latch-up distance from the ring or the tap columns, the row is broken and a
+    tap column is placed in the break, until none does. The cell must be empty."""
     kit = cell.kit
     geo = RowGeometry(kit, w, l)
+    if ring == "auto":
+        ring = "p" if kind == "nfet" else "n"
+    reach = kit.nm("latchup_tap_distance")
+    segments = segments_of(islands, tap_after if taps else ())
+
+    # LATCH-UP
+    # The ring's place follows from everything drawn, so the row is drawn, measured and,
+    # where it falls short, broken once more and drawn again.
+    while True:
+        cell.top.clear_shapes()
+        row = _draw(cell, kind, geo, segments, bottom_nets, top_nets, ring, taps)
+        if ring is None and not taps:
+            break
+        inner = ring_opening(cell, row, opening) if ring is not None else None
+        worst = farthest_by_segment(kit, geo, segments, taps, inner)
+        if max(worst) <= reach:
+            break
+        index = worst.index(max(worst))
+        segments[index:index + 1] = split_segment(segments[index])
+
+    if ring is None:
+        return row
+    place_in_ring(cell, ring, row)
+    surround(cell, ring, row, opening)
+    return row
+
+
+def _draw(cell, kind, geo, segments, bottom_nets, top_nets, ring, taps):
+    kit = cell.kit
     model = kit.model(kind)
     contact = kit.nm("contact_size")
     via = kit.nm("via1_size")
     grid = kit.nm("grid")
+    local = kit.has("local")
+    islands = [island for segment in segments for island in segment]
 
     # X POSITIONS
-    stripe_x, gate_x, columns = positions(kit, geo, islands, tap_after if taps else ())
+    stripe_x, gate_x, columns = positions(kit, geo, segments, taps)
+    if columns and BULK not in bottom_nets:
+        bottom_nets = list(bottom_nets) + [BULK]
 
-    # TRACK Y POSITIONS
-    bottom_top = -600
+    # Y POSITIONS
+    gate_nets = [net for net in top_nets if any(finger.gate == net for island in islands for finger in island.fingers)]
+    bar_y = {net: -geo.contact_gap - contact - k * geo.bar_pitch for k, net in enumerate(gate_nets)}
+    lowest = min(bar_y.values()) - geo.bar_enclose
+    bridge = None
+    if geo.bridged:
+        m1_one = kit.nm("m1_enclose_via1_one")
+        lower = lowest - kit.nm("m1_space") - m1_one - via
+        bridge = (m1_one, lower)
+        lowest = lower - max(m1_one, kit.nm("m2_enclose_via1_one"))
+    bottom_top = min(-600, lowest - 300)
     bottom_track = {net: (bottom_top - geo.track - k * geo.track_pitch, bottom_top - k * geo.track_pitch)
                     for k, net in enumerate(bottom_nets)}
     top_bottom = geo.gate_contact_y + contact + 600
@@ -192,14 +347,14 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
                  for k, net in enumerate(top_nets)}
 
     implant = "nplus" if kind == "nfet" else "pplus"
-    local = kit.has("local")
-    m1_enclose_one = kit.nm("m1_enclose_local_via_one" if local else "m1_enclose_contact_one")
+    poly_one = kit.nm("poly_enclose_contact_one")
     via_enclose_one = kit.nm("m1_enclose_via1_one")
     x_lo, x_hi = None, None
-    npc_lo, npc_hi = None, None
+    cut_lo, cut_hi = None, None
     devices = []
     gate_boxes = []
     counts = {}
+    yc = geo.gate_contact_y
 
     for island, xs, gs in zip(islands, stripe_x, gate_x):
         left, right = xs[0], xs[-1] + geo.sd
@@ -209,28 +364,21 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
 
         # SOURCE AND DRAIN STRIPES
         for net, sx in zip(island.stripes, xs):
-            _stripe(cell, geo, sx + geo.sd // 2, bottom_track[net])
+            _stripe(cell, geo, sx + geo.sd // 2, bottom_track[net], bridge)
 
         # GATES
         for finger, gx in zip(island.fingers, gs):
             center = gx + geo.l // 2 // grid * grid
-            yc = geo.gate_contact_y
-            head_half = geo.head // 2
-            rect(cell, "poly", gx, -kit.nm("poly_extend_gate") - 20, gx + geo.l, yc - kit.nm("poly_enclose_contact_one"))
-            rect(cell, "poly", center - head_half, yc - kit.nm("poly_enclose_contact_one"),
-                 center - head_half + geo.head, yc + contact + kit.nm("poly_enclose_contact_one"))
-            half = contact // 2
-            rect(cell, "contact", center - half, yc, center + half, yc + contact)
-            if local:
-                li_enclose = kit.nm("local_enclose_contact_one")
-                rect(cell, "local", center - half, yc - li_enclose - 20, center + half, yc + contact + li_enclose + 20)
-                rect(cell, "local_via", center - half, yc, center + half, yc + kit.nm("local_via_size"))
-            track_lo, track_hi = top_track[finger.gate]
-            strap_half = geo.strap // 2
-            cut = _via(cell, center, (track_lo + track_hi) // 2, via)
-            rect(cell, "m1", center - strap_half, yc - m1_enclose_one, center + strap_half, cut.top + via_enclose_one)
-            npc_lo = center - half if npc_lo is None else min(npc_lo, center - half)
-            npc_hi = center + half if npc_hi is None else max(npc_hi, center + half)
+            cuts = head_cuts(kit, geo, gx)
+            yb = bar_y[finger.gate]
+            rect(cell, "poly", gx, yb, gx + geo.l, yc + contact)
+            for y in (yb, yc):
+                rect(cell, "poly", gx - geo.overhang, y - poly_one, gx + geo.l + geo.overhang, y + contact + poly_one)
+                for x in cuts:
+                    rect(cell, "contact", x, y, x + contact, y + contact)
+            _gate_strap(cell, geo, center, cuts, top_track[finger.gate])
+            cut_lo = cuts[0] if cut_lo is None else min(cut_lo, cuts[0])
+            cut_hi = cuts[-1] + contact if cut_hi is None else max(cut_hi, cuts[-1] + contact)
 
             gate_boxes.append(db.Box(gx, 0, gx + geo.l, geo.w))
             counts[finger.device] = counts.get(finger.device, 0) + 1
@@ -241,14 +389,15 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     # NITRIDE POLY CUT OVER GATE CONTACTS
     if kit.has("npc"):
         enclose = kit.nm("npc_enclose_poly_contact")
-        yc = geo.gate_contact_y
-        rect(cell, "npc", npc_lo - enclose, yc - enclose, npc_hi + enclose, yc + contact + enclose)
+        rect(cell, "npc", cut_lo - enclose, yc - enclose, cut_hi + enclose, yc + contact + enclose)
+        rect(cell, "npc", cut_lo - enclose, min(bar_y.values()) - enclose, cut_hi + enclose,
+             max(bar_y.values()) + contact + enclose)
 
     # IMPLANT
     implant_enclose = kit.nm("implant_enclose_diff")
     over_gate = max(implant_enclose, kit.nm("implant_enclose_gate"))     # gates end at the diffusion's edge
     width = tap_width(kit)
-    inner = columns[1:-1] if taps else []
+    inner = columns[1:-1] if taps else columns
     edges = [x_lo] + [x for column in inner for x in (column - geo.gap, column + width + geo.gap)] + [x_hi]
     for left, right in zip(edges[::2], edges[1::2]):
         implant_rect(cell, implant, left - implant_enclose, -over_gate, right + implant_enclose, geo.w + over_gate)
@@ -256,49 +405,96 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     # TAP COLUMNS
     tap_kind = "p" if kind == "nfet" else "n"
     tap_boxes = []
+    for x0 in columns:
+        box = rect(cell, "tap", x0, 0, x0 + width, geo.w)
+        tap_boxes.append(box)
+        implant_rect(cell, "pplus" if tap_kind == "p" else "nplus", x0 - implant_enclose, -implant_enclose,
+                     x0 + width + implant_enclose, geo.w + implant_enclose)
+        _stripe(cell, geo, x0 + width // 2, bottom_track[BULK], bridge)
     if taps:
-        for x0 in columns:
-            box = rect(cell, "tap", x0, 0, x0 + width, geo.w)
-            tap_boxes.append(box)
-            implant_rect(cell, "pplus" if tap_kind == "p" else "nplus", x0 - implant_enclose, -implant_enclose,
-                         x0 + width + implant_enclose, geo.w + implant_enclose)
-            _stripe(cell, geo, x0 + width // 2, bottom_track[BULK])
         x_lo, x_hi = tap_boxes[0].left, tap_boxes[-1].right
+
+    # VERTICALS AT THE ROW ENDS
+    # Each gate bar is tied to its top track at both ends, the nearest bar on the innermost
+    # vertical, so that no vertical crosses a bar; jumpers lie outside the ties.
+    jumped = [net for net in top_nets if net in bottom_nets and (net != BULK or ring is None)]
+    first = geo.strap + kit.nm("m1_space") + 20
+    left_ties = {net: x_lo - first - k * geo.vertical_pitch for k, net in enumerate(gate_nets)}
+    right_ties = {net: x_hi + first + k * geo.vertical_pitch for k, net in enumerate(gate_nets)}
+    jumper_x = {net: x_lo - first - (len(gate_nets) + len(jumped) - 1 - index) * geo.vertical_pitch
+                for index, net in enumerate(jumped)}
+    verticals = list(left_ties.values()) + list(right_ties.values()) + list(jumper_x.values())
+    end = via // 2 + kit.nm("m2_enclose_via1_one")
+    track_left, track_right = min(verticals) - end, max(verticals) + end
+
+    # GATE BARS
+    for net in gate_nets:
+        yb = bar_y[net]
+        left, right = left_ties[net], right_ties[net]
+        half = geo.strap // 2
+        track_lo, track_hi = top_track[net]
+        if local:
+            # bar in local interconnect, local vias up to first metal at the ties
+            local_via = kit.nm("local_via_size")
+            margin = local_via // 2 + kit.nm("local_enclose_contact_one")
+            rect(cell, "local", left - margin, yb - geo.bar_enclose, right + margin, yb + contact + geo.bar_enclose)
+            bottom = yb - kit.nm("m1_enclose_local_via_one")
+            for x in (left, right):
+                rect(cell, "local_via", x - local_via // 2, yb, x - local_via // 2 + local_via, yb + local_via)
+        else:
+            rect(cell, "m1", left - half, yb - geo.bar_enclose, right + half, yb + contact + geo.bar_enclose)
+            bottom = yb - geo.bar_enclose
+        for x in (left, right):
+            cut = _via(cell, x, (track_lo + track_hi) // 2, via)
+            rect(cell, "m1", x - half, bottom, x + half, cut.top + via_enclose_one)
 
     # TRACKS
     ports = []
-    jumped = [net for net in top_nets if net in bottom_nets and (net != BULK or ring is None)]
-    jumper_x = x_lo - 100 - geo.track_pitch * len(jumped)
-    track_left, track_right = x_lo - 100, x_hi + 100
     for nets, tracks in ((bottom_nets, bottom_track), (top_nets, top_track)):
         for net in nets:
             lo, hi = tracks[net]
-            left = jumper_x - via // 2 - kit.nm("m2_enclose_via1_one") if net in jumped else track_left
-            box = rect(cell, "m2", left, lo, track_right, hi)
+            box = rect(cell, "m2", track_left, lo, track_right, hi)
             if net != BULK or taps or ring is None:
                 ports.append(Port(net, "m2", box))
                 label(cell, "m2", box, net)
 
     # JUMPERS
-    for index, net in enumerate(jumped):
-        x = jumper_x + index * geo.track_pitch
+    for net, x in jumper_x.items():
         low, high = bottom_track[net], top_track[net]
         half = geo.strap // 2
         lower = _via(cell, x, (low[0] + low[1]) // 2, via)
         upper = _via(cell, x, (high[0] + high[1]) // 2, via)
         rect(cell, "m1", x - half, lower.bottom - via_enclose_one, x + half, upper.top + via_enclose_one)
 
-    row = Row(devices, ports, gate_boxes, tap_boxes, bottom_track, top_track)
-    if ring is None:
-        if kind == "pfet":
-            enclose = max(kit.nm("nwell_enclose_pdiff"), kit.nm("nwell_enclose_ntap"))
-            rect(cell, "nwell", x_lo - enclose, -enclose, x_hi + enclose, geo.w + enclose)
-        return row
-    if ring == "auto":
-        ring = "p" if kind == "nfet" else "n"
-    place_in_ring(cell, ring, row)
-    surround(cell, ring, row, opening)
-    return row
+    if ring is None and kind == "pfet":
+        enclose = max(kit.nm("nwell_enclose_pdiff"), kit.nm("nwell_enclose_ntap"))
+        rect(cell, "nwell", x_lo - enclose, -enclose, x_hi + enclose, geo.w + enclose)
+    return Row(devices, ports, gate_boxes, tap_boxes, bottom_track, top_track)
+
+
+def _gate_strap(cell, geo, center, cuts, track):
+    """Metal over the upper contacts of a gate and a first-metal strap up to its top track."""
+    kit = cell.kit
+    contact = kit.nm("contact_size")
+    yc = geo.gate_contact_y
+    half = geo.strap // 2
+    track_lo, track_hi = track
+    cut = _via(cell, center, (track_lo + track_hi) // 2, kit.nm("via1_size"))
+    top = cut.top + kit.nm("m1_enclose_via1_one")
+    if kit.has("local"):
+        li_enclose = kit.nm("local_enclose_contact_one")
+        rect(cell, "local", cuts[0], yc - li_enclose - 20, cuts[-1] + contact, yc + contact + li_enclose + 20)
+        local_via = kit.nm("local_via_size")
+        vias = cut_positions(cuts[0], cuts[-1] + contact, local_via, kit.nm("local_via_space"), kit.nm("grid"))
+        for x in vias:
+            rect(cell, "local_via", x, yc, x + local_via, yc + local_via)
+        side, end = kit.nm("m1_enclose_local_via"), kit.nm("m1_enclose_local_via_one")
+        rect(cell, "m1", vias[0] - side, yc - end, vias[-1] + local_via + side, yc + local_via + end)
+        rect(cell, "m1", center - half, yc - end, center + half, top)
+    else:
+        end = kit.nm("m1_enclose_contact_one")
+        rect(cell, "m1", cuts[0] - end, yc - end, cuts[-1] + contact + end, yc + contact + end)
+        rect(cell, "m1", center - half, yc - end, center + half, top)
 
 
 def place_in_ring(cell, ring, row):
@@ -308,8 +504,8 @@ def place_in_ring(cell, ring, row):
         device.group = cell.name
 
 
-def surround(cell, ring, row, opening=None):
-    """Closed ring around everything drawn so far."""
+def ring_opening(cell, row, opening=None):
+    """The opening of the ring that `surround` draws around everything drawn so far."""
     kit = cell.kit
     grid = kit.nm("grid")
     implant_enclose = kit.nm("implant_enclose_diff")
@@ -328,8 +524,14 @@ def surround(cell, ring, row, opening=None):
         clear = 2 * implant_enclose + kit.nm("implant_space")
         inner += db.Box(row.taps[0].left, row.taps[0].bottom, row.taps[-1].right, row.taps[-1].top).enlarged(clear, clear)
     step = 2 * grid      # keeps the ring's centre line on grid
-    inner = db.Box(inner.left // step * step, inner.bottom // step * step,
-                   -(-inner.right // step) * step, -(-inner.top // step) * step)
+    return db.Box(inner.left // step * step, inner.bottom // step * step,
+                  -(-inner.right // step) * step, -(-inner.top // step) * step)
+
+
+def surround(cell, ring, row, opening=None):
+    """Closed ring around everything drawn so far."""
+    kit = cell.kit
+    inner = ring_opening(cell, row, opening)
     ring_info, ring_port = draw_ring(cell, ring, inner, BULK, group=cell.name)
     if not any(port.name == BULK for port in row.ports):
         row.ports.append(ring_port)
@@ -344,8 +546,10 @@ def surround(cell, ring, row, opening=None):
                 _via(cell, x, (lo + hi) // 2, kit.nm("via1_size"))
 
 
-def _stripe(cell, geo, center, track):
-    """Contacted source, drain or tap stripe strapped down to its bottom track."""
+def _stripe(cell, geo, center, track, bridge=None):
+    """Contacted source, drain or tap stripe strapped down to its bottom track; `bridge`
+    holds the bottoms of the via1 pair that takes the strap over the gate bars in
+    second metal."""
     kit = cell.kit
     contact = kit.nm("contact_size")
     enclose_one = kit.nm("diff_enclose_contact_one")
@@ -366,8 +570,24 @@ def _stripe(cell, geo, center, track):
              center + half, max(ys[-1].top + li_enclose, vias[-1].top))
     track_lo, track_hi = track
     strap_half = geo.strap // 2
-    cut = _via(cell, center, (track_lo + track_hi) // 2, kit.nm("via1_size"))
-    rect(cell, "m1", center - strap_half, cut.bottom - kit.nm("m1_enclose_via1_one"), center + strap_half, geo.w)
+    via = kit.nm("via1_size")
+    m1_one = kit.nm("m1_enclose_via1_one")
+    cut = _via(cell, center, (track_lo + track_hi) // 2, via)
+    if bridge is None:
+        rect(cell, "m1", center - strap_half, cut.bottom - m1_one, center + strap_half, geo.w)
+        return
+    upper, lower = bridge
+    x0 = cut.left
+    m2_side, m2_end = kit.nm("m2_enclose_via1"), kit.nm("m2_enclose_via1_one")
+    rect(cell, "via1", x0, upper, x0 + via, upper + via)
+    rect(cell, "via1", x0, lower, x0 + via, lower + via)
+    # On a narrow device the strap above the bridge is short, so it is widened to its least area.
+    top = max(geo.w, upper + via + m1_one)
+    area = kit.rule("m1_min_area") / kit.dbu ** 2
+    half = max(strap_half, snap_up(kit, area / (top - upper + m1_one) / 2))
+    rect(cell, "m1", center - half, upper - m1_one, center + half, top)
+    rect(cell, "m2", x0 - m2_side, lower - m2_end, x0 + via + m2_side, upper + via + m2_end)
+    rect(cell, "m1", center - strap_half, cut.bottom - m1_one, center + strap_half, lower + via + m1_one)
 
 
 def implant_rect(cell, role, x0, y0, x1, y1):
