@@ -26,6 +26,11 @@ POINTS = [
     (mirror, dict(kind="pfet", ratio="1:1", units=4, ring="n")),
     (mirror, dict(kind="pfet", ratio="1:4", units=10, ring="none")),
     (mirror, dict(kind="pfet", ratio="5:6", units=11, ring="n")),
+    # Latch-up: the same row in its ring just within the kit's distance to a tap and one grid
+    # step longer in L, where a tap column must break it. The widths put the middle of the row
+    # beyond the distance from the ring's top and bottom sides.
+    (fet, dict(kind="nfet", w={"sky130": 30, "sg13g2": 40}, l={"sky130": 1.44, "sg13g2": 1.98}, fingers=16)),
+    (fet, dict(kind="nfet", w={"sky130": 30, "sg13g2": 40}, l={"sky130": 1.445, "sg13g2": 1.985}, fingers=16)),
     (caparray, dict(unit="min", weights=[1])),
     (caparray, dict(unit=50.0, weights=[3, 11, 16])),
     (caparray, dict(unit=50.0, weights=[3, 11, 16], dummy_ring=True)),
@@ -36,7 +41,7 @@ POINTS = [
 
 
 def resolve(kit, arguments):
-    values = dict(arguments)
+    values = {name: value[kit.name] if isinstance(value, dict) else value for name, value in arguments.items()}
     if values.get("w") == "min":
         values["w"] = kit.w_range[0]
     if values.get("l") == "min":

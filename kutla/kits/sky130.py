@@ -89,7 +89,9 @@ RULES = [
     Rule("m2_enclose_via1", 0.055, "m2.4"),
     Rule("m2_enclose_via1_one", 0.085, "m2.5"),
     Rule("m2_min_area", 0.0676, "m2.6"),
-    Rule("latchup_tap_distance", 15.0, "LU.2"),
+    # LU.2 asks 15 um from N-diffusion to a P-tap. The Magic deck grows the tap contacts by
+    # 17 steps of 0.84 um and one of 0.635 um, so its reach is 14.915 um from a tap contact.
+    Rule("latchup_tap_distance", 14.915, "LU.2 (Magic deck)"),
     # MIM capacitor
     # The bottom plate is met3, the top metal met4, and via3 serves as both cap_via and top_via.
     Rule("capm_width", 1.0, "capm.1"),

@@ -83,7 +83,8 @@ def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=None, l=None, 
         if farthest_from_taps(kit, geometry, islands, tap_after) > reach:
             raise KitError(f"--units {units} makes a row too long for three tap columns; draw it with --ring {RING_FOR[kind]}")
     top = ["dref"] + ([BULK] if dummies else [])
-    row = draw_row(cell, kind, w, l, islands, ["s", "dref", "dout", BULK], top, ring=None, taps=True, tap_after=tap_after)
+    row = draw_row(cell, kind, w, l, islands, ["s", "dref", "dout", BULK], top, ring=None, taps=True, tap_after=tap_after,
+                   enclosed=ring != "none")
 
     # The tap columns tie the bulk, so the guard ring adds no device and no net.
     if ring != "none":

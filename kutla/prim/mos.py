@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -200,13 +201,15 @@ FAR = 10 ** 12
 
 
 def farthest_by_segment(kit, geo, segments, ends, inner=None):
-    """Largest distance in dbu from any diffusion of each segment to the nearest tap: a tap
-    column or, with `inner` (the opening of a ring), the ring."""
+    """Largest distance in dbu from any diffusion of each segment to the contacts of the
+    nearest tap: a tap column or, with `inner` (the opening of a ring), the ring. The
+    distance is taken to the contacts because the kit's latch-up check grows those."""
     stripe_x, _, columns = positions(kit, geo, segments, ends)
-    width = tap_width(kit)
-    taps = [(x, x + width) for x in columns]
+    enclose = kit.nm("tap_enclose_contact_one")
+    taps = [(x + enclose, x + tap_width(kit) - enclose) for x in columns]
     vertical = FAR
     if inner is not None:
+        inner = inner.enlarged(enclose, enclose)
         taps += [(-FAR, inner.left), (inner.right, FAR)]
         middle = min(max((inner.bottom + inner.top) // 2, 0), geo.w)
         vertical = min(middle - inner.bottom, inner.top - middle)
@@ -233,7 +236,7 @@ def farthest_by_segment(kit, geo, segments, ends, inner=None):
 
 
 def farthest_from_taps(kit, geo, islands, tap_after=()):
-    """Largest distance in dbu from any diffusion of the row to the nearest tap column."""
+    """Largest distance in dbu from any diffusion of the row to the contacts of the nearest tap column."""
     return max(farthest_by_segment(kit, geo, segments_of(islands, tap_after), ends=True))
 
 
@@ -244,24 +247,32 @@ def stripe_cost(islands):
     return len(islands), sum(net in drains for island in islands for net in island.stripes)
 
 
-def split_segment(segment):
-    """Two segments with a tap column between them, broken near the middle where the
-    arrangement of the halves costs least."""
+def split_segment(segment, parts):
+    """The segment broken into `parts` segments of near equal finger count, with the breaks
+    moved by at most one finger where the halves' arrangements cost less."""
+
     fingers = [finger for island in segment for finger in island.fingers]
     count = len(fingers)
-    if count < 2:
-        raise KitError("a single finger lies beyond the latch-up distance of every tap; "
-                       "reduce --w or draw the device in more fingers")
     nets = {finger.device: (finger.drain, finger.gate, finger.source) for finger in fingers}
     sequence = [finger.device for finger in fingers]
+    targets = [round(k * count / parts) for k in range(1, parts)]
+    choices = [(target - 1, target, target + 1) for target in targets] if parts <= 6 else [(target,) for target in targets]
     best = None
-    for cut in sorted(range(1, count), key=lambda k: abs(2 * k - count))[:3]:
-        halves = arrange(sequence[:cut], nets), arrange(sequence[cut:], nets)
-        islands, drains = (sum(values) for values in zip(*(stripe_cost(half) for half in halves)))
-        rank = (islands, drains, abs(2 * cut - count))
+    for cuts in itertools.product(*choices):
+        bounds = [0, *cuts, count]
+        if any(low >= high for low, high in zip(bounds, bounds[1:])):
+            continue
+        pieces = [arrange(sequence[low:high], nets) for low, high in zip(bounds, bounds[1:])]
+        islands, drains = (sum(values) for values in zip(*(stripe_cost(piece) for piece in pieces)))
+        rank = (islands, drains, sum(abs(cut - target) for cut, target in zip(cuts, targets)))
         if best is None or rank < best[0]:
-            best = (rank, halves)
-    return list(best[1])
+            best = (rank, pieces)
+    return best[1] if best else None
+
+
+def row_length(kit, geo, segments, ends):
+    stripe_x, _, columns = positions(kit, geo, segments, ends)
+    return max([xs[-1] + geo.sd for xs in stripe_x] + [x + tap_width(kit) for x in columns])
 
 
 def head_cuts(kit, geo, gate_x):
@@ -272,13 +283,15 @@ def head_cuts(kit, geo, gate_x):
     return cut_positions(left, right, kit.nm("contact_size"), kit.nm("contact_space"), kit.nm("grid"))
 
 
-def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None, taps=False, tap_after=()):
+def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", opening=None, taps=False, tap_after=(),
+             enclosed=False):
     """Draw islands of fingers in one row, with stripes taken down to bottom
     tracks and gates up to top tracks, in second metal; returns the ports.
 
     `ring` is p, n, auto (the kind that ties the bulk) or None. With `taps`,
     a tap column at each end of the row, and after each island in `tap_after`,
-    ties the bulk apart from any ring. A net on both a bottom and a top track
+    ties the bulk apart from any ring; `enclosed` says that the caller draws a ring
+    around the row afterwards. A net on both a bottom and a top track
     gets a first-metal jumper at the left end of the row (a diode-connected device).
 
     Every gate is contacted at both ends: above the diffusion, strapped up to its
@@ -301,12 +314,26 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
         row = _draw(cell, kind, geo, segments, bottom_nets, top_nets, ring, taps)
         if ring is None and not taps:
             break
-        inner = ring_opening(cell, row, opening) if ring is not None else None
+        inner = ring_opening(cell, row, opening) if ring is not None or enclosed else None
         worst = farthest_by_segment(kit, geo, segments, taps, inner)
         if max(worst) <= reach:
             break
+
+        # fewest parts of the worst segment that keep it within reach, the ring moved out with the row
         index = worst.index(max(worst))
-        segments[index:index + 1] = split_segment(segments[index])
+        length = row_length(kit, geo, segments, taps)
+        count = sum(len(island.fingers) for island in segments[index])
+        for parts in range(2, count + 1):
+            trial = segments[:index] + split_segment(segments[index], parts) + segments[index + 1:]
+            grown = None
+            if inner is not None:
+                grown = db.Box(inner.left, inner.bottom, inner.right + row_length(kit, geo, trial, taps) - length, inner.top)
+            if max(farthest_by_segment(kit, geo, trial, taps, grown)[index:index + parts]) <= reach:
+                break
+        else:
+            raise KitError("a single finger lies beyond the latch-up distance of every tap; "
+                           "draw the device in more, narrower fingers")
+        segments = trial
 
     if ring is None:
         return row

@@ -46,7 +46,15 @@ This writes `build/prim/sky130/pair_nfet_w10_l0p5_u8_abba_d2_common.gds`, `.spic
 | `kutla prim caparray --kit K --unit U --weights W1,W2,... [--dummy-ring]` | unit MIM capacitors in a common-centroid grid, one capacitor for each weight, with an optional ring of shorted dummy units | `c1 .. cN bot` |
 | `kutla prim sweep --kit K` | every sweep cell | |
 
-Every cell is drawn in a closed tap ring that ties its bulk (`b`), a p+ ring in the substrate around NMOS and an n+ ring in an n-well around PMOS. Sources and drains are strapped in first metal down to second-metal tracks below the row, and gates are contacted above the diffusion and taken up to tracks above it. A pattern such as `ABBA` is repeated to fill `--units`. With common sources, neighbouring fingers of A and B share a source stripe, and the diffusion is broken only where they cannot. With split sources, it is broken at every A/B boundary.
+Every cell is drawn in a closed tap ring that ties its bulk (`b`), a p+ ring in the substrate around NMOS and an n+ ring in an n-well around PMOS. Sources and drains are strapped in first metal down to second-metal tracks below the row, and gates are taken up to tracks above it. A pattern such as `ABBA` is repeated to fill `--units`. With common sources, neighbouring fingers of A and B share a source stripe, and the diffusion is broken only where they cannot. With split sources, it is broken at every A/B boundary.
+
+The rows are drawn for a signal path at 50 MHz:
+- Sources take the outer stripes of each island where the finger count allows, so that the drain has the smaller junction. A device of an even finger count has its drains inside (S D S D S), and one of an odd count ends in one of each. Of the arrangements with the fewest diffusion breaks, the one with the fewest drain stripes is drawn.
+- In a common-source pair, two fingers can share a drain only when they belong to one device, so `AABB` puts its sources outside while `ABBA` and `ABAB` keep drains at the island ends. A mirror's common-centroid row is drawn the same way, and where an A and a B finger meet, the island ends in a drain.
+- Every gate is contacted at both ends, with as many contacts across its head as its length holds (six at L = 2 um on both kits). Above the diffusion, each gate is strapped to its track. Below it, the lower contacts of all gates of one net sit on a bar of that net (local interconnect on SKY130, first metal on SG13G2), which is tied to the net's top track at both ends of the row. On SG13G2 the source and drain straps cross the bars on short second-metal bridges.
+- No diffusion lies further than the kit's latch-up distance from the contacts of a tap (the ring or a tap column). A row that would is broken into the fewest parts of near equal finger count that keep it within that distance, with a tap column in each break, tied to the bulk track. Because the distance is measured from the tap contacts, as the kits' checks grow them, the limit only binds for wide devices whose middle also lies beyond it from the ring's top and bottom sides.
+
+The ports stay on the same second-metal tracks and keep their names. The tracks below the row now lie under the gate bars.
 
 A mirror's units lie in one row, mirror-symmetric about its centre, so both devices share a centroid. At most one of the two unit counts may be odd (5:6 with 11 units is allowed, 1:1 with 2 units is not). Tap columns at both ends of the row tie the bulk, and `--ring` adds a guard ring around the whole row (`p` around NMOS, `n` around PMOS). The ring therefore adds no device and no net, and extraction cannot tell whether it is there. Without a ring, a row in which some diffusion would lie further from the end columns than the kit's latch-up distance is split at its centre. A third tap column is placed there, and the right half is drawn as the mirror image of the left. A row with an odd number of units has no such centre and is refused with a hint to use `--ring`.
 
@@ -64,9 +72,11 @@ The same call draws the same cell on both kits, with the same ports and the same
 | contacts | to local interconnect, then to first metal | straight to first metal |
 | n implant | drawn (nsdm) | none, N+ Activ is Activ without pSD |
 | mirror unit (default `--w`, `--l`) | 2 and 1 um | 2 and 3 um |
-| latch-up distance to a tap | 15 um (LU.2) | 20 um (LU.a, LU.b) |
+| latch-up distance to a tap contact | 14.915 um (LU.2 as the Magic deck grows it) | 20 um (LU.a, LU.b) |
 | MIM capacitor | `sky130_fd_pr__cap_mim_m3_1`, met3 to met4 | `cap_cmim`, Metal5 to TopMetal1 |
 | MIM value | ca·(W + dw)·(L + dw), ca = 2 fF/um², dw = 0.15 um | ca·W·L + cp·2(W + L), ca = 1.5 fF/um², cp = 0.04 fF/um |
+
+LU.2 asks 15 um, but the Magic deck grows the tap contacts in 17 steps of 0.84 um and one of 0.635 um, so a row measured at 15 um from the tap edge fails it. The sweep holds the same ringed 16-finger device just within the distance and one grid step longer in L, where a tap column is placed (`fet_nfet_w30_l1p44_f16` and `_l1p445_` on SKY130, `fet_nfet_w40_l1p98_f16` and `_l1p985_` on SG13G2).
 
 The SG13G2 models take any W from 0.15 um, but our rows contact every stripe through straight diffusion, which needs 0.3 um (Cnt.a and twice Cnt.c). The longer mirror unit on SG13G2 is there because of the output conductance of `sg13_lv_nmos`. At L = 1 um the user's 5:6 mirror missed the 3 % ratio limit by a wide margin (9.5 % at ff_hot_high in the `prims-sg13g2` run of commit 013a34b), and at L = 3 um it meets it.
 
@@ -80,14 +90,16 @@ Every bench runs on the extracted cells in `signoff run signoff/prims-<kit>.toml
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| `pair_offset`, worst corner | 0.5 % | 0.0015 % | 0.009 % |
+| `pair_offset`, worst corner | 0.5 % | 0.0016 % | 0.018 % |
 | `pair_offset_mc`, sigma | 2 % | 1.49 % | 1.54 % |
-| `mirror_ratio`, worst corner | 3 % | 1.98 % (ff_hot_high) | 2.25 % (ff_hot_high) |
-| `mirror_ratio_mc`, sigma | 1.5 % | 1.04 % | 0.61 % |
+| `mirror_ratio`, worst corner | 3 % | 1.93 % (ff_hot_high) | 2.29 % (ff_hot_high) |
+| `mirror_ratio_mc`, sigma | 1.5 % | 1.57 % (fails) | 0.46 % |
 | `caparray_value`, tt | 5 % | 3.84 % | 4.33 % |
 | `caparray_ratio`, worst corner | 0.5 % | 0.36 % | 0.093 % |
 | `caparray_trim_value`, tt | 5 % | 3.99 % | 4.95 % |
 | `caparray_trim_ratio`, worst corner | 1 % | 0.67 % | 0.80 % |
+
+The 16-sample sigma of `mirror_ratio_mc` depends on which extracted device each fixed seed lands on, and Magic numbers the devices by the layout. With 100 samples at tt (`signoff sim signoff/prims-sky130.toml mirror --corner tt --samples 100`) the SKY130 5:6 mirror gives 1.53 % with the rows of this commit and 1.58 % with the rows before it (1.04 % from 16 samples). The row therefore misses its limit with the 2 by 1 um unit either way.
 
 The capacitor values lie above the printed ones by the extracted wiring. Part of it couples where a unit's top-metal stub crosses the tracks of other capacitors on its way to its own, so in each row the capacitor with most units takes the track nearest the row, and the fewest stubs cross. On SG13G2 the 8-unit capacitor of the trim array still carries 19.8 fF of wiring, and its value row holds with little margin.
 
