@@ -297,7 +297,7 @@ def draw_row(cell, kind, w, l, islands, bottom_nets, top_nets, ring="auto", open
     Every gate is contacted at both ends: above the diffusion, strapped up to its
     top track, and below it, on a bar of its net that is tied to the same track at
     both ends of the row. Where some diffusion would lie further than the kit's
-    latch-up distance from the ring or the tap columns, the row is broken and a
+    latch-up distance from the contacts of the ring or the tap columns, the row is broken and a
     tap column is placed in the break, until none does. The cell must be empty."""
     kit = cell.kit
     geo = RowGeometry(kit, w, l)
