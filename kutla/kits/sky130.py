@@ -15,6 +15,8 @@ LAYERS = {
     "m1": (68, 20),
     "via1": (68, 44),
     "m2": (69, 20),
+    "via2": (69, 44),
+    "m3": (70, 20),           # met3, the same layer as the MIM's plate
     # MIM capacitor
     "plate": (70, 20),        # met3, bottom plate and its tracks
     "capm": (89, 44),
@@ -27,6 +29,7 @@ PIN_LAYERS = {
     "local": {"pin": (67, 16), "label": (67, 5)},
     "m1": {"pin": (68, 16), "label": (68, 5)},
     "m2": {"pin": (69, 16), "label": (69, 5)},
+    "m3": {"pin": (70, 16), "label": (70, 5)},
     # MIM capacitor
     "plate": {"pin": (70, 16), "label": (70, 5)},
     "top": {"pin": (71, 16), "label": (71, 5)},
@@ -89,6 +92,15 @@ RULES = [
     Rule("m2_enclose_via1", 0.055, "m2.4"),
     Rule("m2_enclose_via1_one", 0.085, "m2.5"),
     Rule("m2_min_area", 0.0676, "m2.6"),
+    Rule("via2_size", 0.2, "via2.1a"),
+    Rule("via2_space", 0.2, "via2.2"),
+    Rule("m2_enclose_via2", 0.04, "via2.4"),
+    Rule("m2_enclose_via2_one", 0.085, "via2.4a, via2.5"),
+    Rule("m3_width", 0.3, "m3.1"),
+    Rule("m3_space", 0.3, "m3.2"),
+    Rule("m3_wide_space", 0.4, "m3.3cd"),
+    Rule("m3_enclose_via2", 0.065, "m3.4"),
+    Rule("m3_min_area", 0.24, "m3.6"),
     Rule("latchup_tap_distance", 15.0, "LU.2"),
     # MIM capacitor
     # The bottom plate is met3, the top metal met4, and via3 serves as both cap_via and top_via.

@@ -41,12 +41,52 @@ def centroid_sequence(reference, output):
     return half + centre + half[::-1]
 
 
-def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=None, l=None, dummies=2, name=None):
+def parse_ratios(ratio, count):
+    """A ratio of one reference and several outputs, such as 2:3:3."""
+    parts = ratio.split(":") if isinstance(ratio, str) else []
+    if len(parts) != count or not all(re.fullmatch(r"[1-9][0-9]?", part) for part in parts):
+        raise KitError(f"--ratio must be {count} whole numbers from 1 to 99 as REF:OUT1:OUT2..., "
+                       f"such as {':'.join(['2'] + ['3'] * (count - 1))}, not '{ratio}'")
+    return [int(part) for part in parts]
+
+
+def centroid_sequence_many(counts):
+    """One row of units of several devices (A first, then B, C, E, ...), mirror-symmetric
+    about its centre. As centroid_sequence, for any number of devices."""
+    letters = device_letters(len(counts))
+    odd = [letter for letter, count in zip(letters, counts) if count % 2]
+    if len(odd) > 1:
+        shown = ", ".join(f"{letter} {count}" for letter, count in zip(letters, counts))
+        raise KitError(f"--units gives {shown} units, of which {len(odd)} are odd and cannot share "
+                       "a centre in one row; at most one count may be odd")
+    halves = [count // 2 for count in counts]
+    placed = [0] * len(counts)
+    half = []
+    for _ in range(sum(halves)):
+        # the device furthest behind its even share goes next
+        index = min((k for k in range(len(counts)) if placed[k] < halves[k]),
+                    key=lambda k: ((placed[k] + 0.5) / halves[k], k))
+        half.append(letters[index])
+        placed[index] += 1
+    return half + odd + half[::-1]
+
+
+OUTPUT_LETTERS = "BCEFGHJK"     # D names the dummies
+
+
+def device_letters(count):
+    return ["A"] + list(OUTPUT_LETTERS[:count - 1])
+
+
+def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=None, l=None, dummies=2, name=None, outputs=1):
     check_kind(kind)
     unit_w, unit_l = kit.extra["mirror_unit"]
     w = unit_w if w is None else w
     l = unit_l if l is None else l
     check_size(kit, w, l)
+    check_count(outputs, "outputs", 1, len(OUTPUT_LETTERS))
+    if outputs > 1:
+        return _bank(kit, kind, ratio, units, ring, w, l, dummies, name, outputs)
     reference, output = parse_ratio(ratio)
     check_count(units, "--units", 1, 64)
     if units % (reference + output):
@@ -91,4 +131,34 @@ def mirror(kit, kind="nfet", ratio="1:1", units=4, ring="none", w=None, l=None, 
         surround(cell, ring, row)
     cell.devices = renumber(row.devices)
     cell.ports = ordered_ports(row.ports, ["dref", "dout", "s", BULK])
+    return cell
+
+
+def _bank(kit, kind, ratio, units, ring, w, l, dummies, name, outputs):
+    """One diode reference and several outputs in one common-centroid row, with ports
+    dref, dout1 to doutN, s and b."""
+    counts = parse_ratios(ratio, outputs + 1)
+    check_count(units, "--units", 1, 64)
+    if units % sum(counts):
+        raise KitError(f"--units must be a multiple of {sum(counts)} for --ratio {ratio}, not {units}")
+    check_count(dummies, "--dummies", 0, 8)
+    if ring != RING_FOR[kind]:
+        raise KitError(f"--ring must be {RING_FOR[kind]} for an {kind} mirror with several outputs, not '{ring}'")
+    scale = units // sum(counts)
+    sequence = centroid_sequence_many([count * scale for count in counts])
+
+    tag = "to".join(str(count) for count in counts)
+    cell = new_cell(kit, name or f"mirror_{kind}_w{size_tag(w)}_l{size_tag(l)}_r{tag}_u{units}_d{dummies}_ring{ring}")
+    outputs_named = [f"dout{k}" for k in range(1, outputs + 1)]
+    letters = device_letters(outputs + 1)
+    nets = {"A": ("dref", "dref", "s"), "D": (BULK, BULK, BULK)}
+    nets.update({letter: (net, "dref", "s") for letter, net in zip(letters[1:], outputs_named)})
+    ends = arrange(["D"] * dummies, nets) if dummies else []
+    islands = ends + arrange(sequence, nets) + ends
+    top = ["dref"] + ([BULK] if dummies else [])
+    row = draw_row(cell, kind, w, l, islands, ["s", "dref"] + outputs_named + [BULK], top, ring=None, taps=True)
+    place_in_ring(cell, ring, row)
+    surround(cell, ring, row)
+    cell.devices = renumber(row.devices)
+    cell.ports = ordered_ports(row.ports, ["dref"] + outputs_named + ["s", BULK])
     return cell
