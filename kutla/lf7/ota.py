@@ -243,7 +243,6 @@ def ring_tracks(top, part):
     for ring in part.cell.rings:
         inner = ring.inner
         centre = inner.bottom - ring.width // 2
-        centre -= centre % 10
         box = db.Box(inner.left - ring.width, centre - height // 2, inner.right + ring.width, centre + height // 2)
         box = box.transformed(part.trans)
         rect(top, "m2", box.left, box.bottom, box.right, box.top)
@@ -256,8 +255,7 @@ def ring_tracks(top, part):
 
 
 def centre_y(box):
-    value = (box.bottom + box.top) // 2
-    return value - value % 10
+    return (box.bottom + box.top) // 2
 
 
 def part_tracks(top, part):
