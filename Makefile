@@ -12,6 +12,7 @@ setup:
 build: setup schematics
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli lf7 size --kit $$kit --fc 50M || exit 1; done
+	$(PYTHON) -m kutla.cli lf7 ota --kit sky130
 
 # xschem netlists of the drawn schematics, checked for their .subckt line because xschem can exit 0 on errors.
 schematics: setup
@@ -33,6 +34,7 @@ signoff: build
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) -m kutla.pelgrom build/signoff/prims-sky130/report.json || status=1; \
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.ringcheck --list build/prim/$$kit/sweep.txt || status=1; done; \
+	$(PYTHON) -m kutla.ringcheck build/lf7/sky130/lf7_ota.gds || status=1; \
 	{ $(KLVS); } || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

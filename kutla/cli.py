@@ -147,6 +147,8 @@ def build_parser():
     sub = steps.add_parser("size")
     common(sub)
     sub.add_argument("--fc", type=frequency, required=True)
+    sub = steps.add_parser("ota", help="the unit OTA's layout and netlist")
+    common(sub)
     # Steps not built yet take any words, so that their lines report that rather than a usage error.
     for later in ("build", "sim"):
         sub = steps.add_parser(later, help="not built yet", prefix_chars="+")
@@ -172,6 +174,16 @@ def lf7_size(args):
         print("kutla: lf7 size: the solution does not agree with the paper or the netlisted zeros "
               "are not a real pair at +-1", file=sys.stderr)
         return 1
+    return 0
+
+
+def lf7_ota(args):
+    from kutla.lf7.ota import ota
+
+    cell = ota(get_kit(args.kit))
+    gds, spice = cell.write(Path(args.out) if args.out else Path("build") / "lf7" / args.kit)
+    print(cell.summary())
+    print(f"written  {gds} {spice} {gds.with_suffix('.rings.json')}")
     return 0
 
 
@@ -201,6 +213,8 @@ def main(argv=None):
         args = build_parser().parse_args(argv)
         if args.command == "lf7" and args.step == "size":
             return lf7_size(args)
+        if args.command == "lf7" and args.step == "ota":
+            return lf7_ota(args)
         if args.command != "prim":
             what = args.command if args.command == "views" else f"{args.command} {args.step}"
             print(f"kutla: {what} is not built yet (listed in signoff/pending)", file=sys.stderr)

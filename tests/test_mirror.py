@@ -5,7 +5,7 @@ import pytest
 
 from kutla.kits import KitError, get_kit
 from kutla.prim import mirror
-from kutla.prim.mirror import centroid_sequence, parse_ratio
+from kutla.prim.mirror import centroid_sequence, centroid_sequence_many, device_letters, parse_ratio
 
 KITS = [get_kit("sky130"), get_kit("sg13g2")]
 
@@ -150,3 +150,70 @@ def test_odd_row_too_long_for_end_taps_is_refused():
     with pytest.raises(KitError, match="--ring n"):
         mirror(KITS[1], "pfet", "5:6", 11 * 3, "none")
     assert mirror(KITS[1], "pfet", "5:6", 11 * 3, "n").groups
+
+
+# SEVERAL OUTPUTS
+
+@pytest.mark.parametrize("counts", [[4, 6, 6], [1, 4, 4], [8, 2, 2, 2], [2, 2, 2], [4, 2, 2], [6, 3, 2]])
+def test_every_device_of_a_bank_shares_the_row_centre(counts):
+    sequence = centroid_sequence_many(counts)
+    letters = device_letters(len(counts))
+    assert [sequence.count(letter) for letter in letters] == counts
+    assert sequence == sequence[::-1]
+    centre = (len(sequence) - 1) / 2
+    for letter in letters:
+        assert statistics.mean(k for k, device in enumerate(sequence) if device == letter) == centre
+
+
+def test_bank_with_two_odd_counts_is_refused():
+    with pytest.raises(KitError, match="2 are odd"):
+        centroid_sequence_many([2, 3, 3])
+
+
+def test_bank_letters_leave_d_to_the_dummies():
+    assert device_letters(5) == ["A", "B", "C", "E", "F"]
+
+
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_bank_ports_and_terminals(kit):
+    cell = mirror(kit, "nfet", "2:3:3", 16, "p", w=1.25, l=0.35, outputs=2)
+    assert cell.port_names == ["dref", "dout1", "dout2", "s", "b"]
+    drains = {"A": "dref", "B": "dout1", "C": "dout2", "D": "b"}
+    counts = {}
+    for device in cell.devices:
+        letter = device.name.rstrip("0123456789")
+        counts[letter] = counts.get(letter, 0) + 1
+        drain, gate, source, bulk = device.terminals
+        assert drain == drains[letter]
+        assert (gate, source) == (("b", "b") if letter == "D" else ("dref", "s"))
+    assert counts == {"A": 4, "B": 6, "C": 6, "D": 4}
+    assert [group.ring for group in cell.groups] == ["p"]
+
+
+@pytest.mark.parametrize("ratio, units, ring, message", [
+    ("2:3", 16, "p", "3 whole numbers"),
+    ("2:3:3:3", 16, "p", "3 whole numbers"),
+    ("2:0:3", 10, "p", "3 whole numbers"),
+    ("2:3:3", 12, "p", "multiple of 8"),
+    ("2:3:3", 8, "p", "at most one count may be odd"),
+    ("2:3:3", 16, "none", "--ring must be p"),
+    ("2:3:3", 16, "n", "--ring must be p"),
+])
+def test_bad_bank_is_refused(ratio, units, ring, message):
+    with pytest.raises(KitError, match=message):
+        mirror(KITS[0], "nfet", ratio, units, ring, outputs=2)
+
+
+@pytest.mark.parametrize("outputs", [0, 9, 1.5])
+def test_output_count_out_of_range_is_refused(outputs):
+    with pytest.raises(KitError, match="outputs"):
+        mirror(KITS[0], "nfet", "1:1:1", 6, "p", outputs=outputs)
+
+
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_one_output_draws_as_before(kit):
+    plain = mirror(kit, "pfet", "5:6", 11, "n")
+    explicit = mirror(kit, "pfet", "5:6", 11, "n", outputs=1)
+    assert plain.name == explicit.name
+    assert plain.top.bbox() == explicit.top.bbox()
+    assert plain.spice() == explicit.spice()

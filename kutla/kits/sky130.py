@@ -17,6 +17,8 @@ LAYERS = {
     "m2": (69, 20),
     "via2": (69, 44),
     "m3": (70, 20),           # met3, the same layer as the MIM's plate
+    "via3": (70, 44),
+    "m4": (71, 20),           # met4, the same layer as the MIM's top
     # MIM capacitor
     "plate": (70, 20),        # met3, bottom plate and its tracks
     "capm": (89, 44),
@@ -101,6 +103,14 @@ RULES = [
     Rule("m3_wide_space", 0.4, "m3.3cd"),
     Rule("m3_enclose_via2", 0.065, "m3.4"),
     Rule("m3_min_area", 0.24, "m3.6"),
+    Rule("via3_size", 0.2, "via3.1"),
+    Rule("via3_space", 0.2, "via3.2"),
+    Rule("m3_enclose_via3", 0.06, "via3.4"),
+    Rule("m3_enclose_via3_one", 0.09, "via3.5"),
+    Rule("m4_width", 0.3, "m4.1"),
+    Rule("m4_space", 0.3, "m4.2"),
+    Rule("m4_enclose_via3", 0.065, "m4.3"),
+    Rule("m4_min_area", 0.24, "m4.4a"),
     Rule("latchup_tap_distance", 15.0, "LU.2"),
     # MIM capacitor
     # The bottom plate is met3, the top metal met4, and via3 serves as both cap_via and top_via.

@@ -32,23 +32,13 @@ class Block:
 
 
 # DEVICE GROUPS
-# Placed bottom to top, NMOS first. Finger widths differ from the schematic where a
+# Placed bottom to top in this order, which keeps the spines of the signal nets short. Finger widths differ from the schematic where a
 # common-centroid row needs even unit counts, and every total W is the schematic's.
 GROUPS = (
-    Block("cmpair_a", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
-          dict(da="vdd", db="ya", ga="o1", gb="vcm", s="ta1"), sided=True, devices="ssa1 sra1 | ssa2 sra2"),
-    Block("cmpair_b", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
-          dict(da="vdd", db="yb", ga="o2", gb="vcm", s="tb1"), sided=True, devices="ssb1 srb1 | ssb2 srb2"),
-    Block("cmtail", "pair", "nfet", 0.8, 2, dict(units=1, pattern="AB", dummies=2, sources="common"),
-          dict(da="ta1", db="tb1", ga="ibias", gb="ibias", s="vss"), sided=True, devices="sta1 stb1 | sta2 stb2"),
-    Block("bias", "mirror", "nfet", 1, 2, dict(ratio="2:1:1", units=8, outputs=2),
-          dict(dref="ibias", dout1="pbf", dout2="pbo", s="vss"), devices="mb mbf mbo"),
-    Block("cascode_bias", "fet", "nfet", 0.5, 4, dict(fingers=1),
-          dict(d="vcas", g="vcas", s="vss"), devices="mnc"),
-    Block("control", "mirror", "nfet", 0.5, 2, dict(ratio="4:1:1:1", units=14, outputs=3),
-          dict(dref="ictl", dout1="sa", dout2="sb", dout3="pc", s="vss"), devices="mc mca mcb mcp"),
-    Block("tail", "pair", "nfet", 6, 2, dict(units=6, pattern="ABBA", dummies=2, sources="common"),
-          dict(da="sa", db="sb", ga="ibias", gb="ibias", s="vss"), devices="mta mtb"),
+    Block("fold", "pair", "pfet", 5.2, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
+          dict(da="dp", db="dn", ga="pbf", gb="pbf", s="vdd"), devices="mfp mfn"),
+    Block("control_source", "mirror", "pfet", 2, 2, dict(ratio="1:1:1", units=6, outputs=2),
+          dict(dref="pc", dout1="g1", dout2="g2", s="vdd"), devices="mcd mc1 mc2"),
     Block("follower", "fet", "nfet", 0.5, 1, dict(fingers=1),
           dict(d="g1", g="g1", s="sa"), sided=True, devices="mq1 | mq2"),
     Block("input_a", "pair", "nfet", 4, 0.15, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
@@ -57,16 +47,28 @@ GROUPS = (
           dict(sa="sa", sb="sb", g="g1"), sided=True, devices="mr1 | mr2"),
     Block("input_b", "pair", "nfet", 4, 0.15, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
           dict(da="dp", db="dn", ga="inp", gb="inn", sa="sa", sb="sb"), devices="m3 m4"),
+    Block("control", "mirror", "nfet", 0.5, 2, dict(ratio="4:1:1:1", units=14, outputs=3),
+          dict(dref="ictl", dout1="sa", dout2="sb", dout3="pc", s="vss"), devices="mc mca mcb mcp"),
+    Block("tail", "pair", "nfet", 6, 2, dict(units=6, pattern="ABBA", dummies=2, sources="common"),
+          dict(da="sa", db="sb", ga="ibias", gb="ibias", s="vss"), devices="mta mtb"),
+    Block("bias", "mirror", "nfet", 1, 2, dict(ratio="2:1:1", units=8, outputs=2),
+          dict(dref="ibias", dout1="pbf", dout2="pbo", s="vss"), devices="mb mbf mbo"),
+    Block("cascode_bias", "fet", "nfet", 0.5, 4, dict(fingers=1),
+          dict(d="vcas", g="vcas", s="vss"), devices="mnc"),
     Block("mirror", "mirror", "nfet", 1.25, 0.35, dict(ratio="2:3:3", units=16, outputs=2),
           dict(dref="dp", dout1="c1", dout2="c2", s="vss"), sided=True, devices="mdp mo1 mo2 | mdn mo4 mo3"),
-    Block("cascode", "pair", "nfet", 5, 0.35, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
-          dict(da="o1", db="o2", ga="vcas", gb="vcas", sa="c1", sb="c2"), sided=True, devices="mk1 mk2 | mk4 mk3"),
-    Block("trim_a", "mirror", "nfet", 1, 1, dict(ratio="1:4:4", units=9, outputs=2),
-          dict(dref="ya", dout1="c1", dout2="c4", s="vss"), devices="sda tra1 tra2"),
     Block("trim_b", "mirror", "nfet", 1, 1, dict(ratio="1:4:4", units=9, outputs=2),
           dict(dref="yb", dout1="c2", dout2="c3", s="vss"), devices="sdb trb1 trb2"),
-    Block("fold", "pair", "pfet", 5.2, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
-          dict(da="dp", db="dn", ga="pbf", gb="pbf", s="vdd"), devices="mfp mfn"),
+    Block("trim_a", "mirror", "nfet", 1, 1, dict(ratio="1:4:4", units=9, outputs=2),
+          dict(dref="ya", dout1="c1", dout2="c4", s="vss"), devices="sda tra1 tra2"),
+    Block("cascode", "pair", "nfet", 5, 0.35, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
+          dict(da="o1", db="o2", ga="vcas", gb="vcas", sa="c1", sb="c2"), sided=True, devices="mk1 mk2 | mk4 mk3"),
+    Block("cmpair_b", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
+          dict(da="vdd", db="yb", ga="o2", gb="vcm", s="tb1"), sided=True, devices="ssb1 srb1 | ssb2 srb2"),
+    Block("cmtail", "pair", "nfet", 0.8, 2, dict(units=1, pattern="AB", dummies=2, sources="common"),
+          dict(da="ta1", db="tb1", ga="ibias", gb="ibias", s="vss"), sided=True, devices="sta1 stb1 | sta2 stb2"),
+    Block("cmpair_a", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
+          dict(da="vdd", db="ya", ga="o1", gb="vcm", s="ta1"), sided=True, devices="ssa1 sra1 | ssa2 sra2"),
     Block("source_a", "pair", "pfet", 2.6, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
           dict(da="o1", db="o4", ga="pbo", gb="pbo", s="vdd"), devices="mp1 mp4"),
     Block("source_b", "pair", "pfet", 2.6, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
@@ -77,13 +79,11 @@ GROUPS = (
           dict(dref="pbf", dout="vcas", s="vdd"), devices="mpf mpc"),
     Block("source_bias", "fet", "pfet", 2, 1, dict(fingers=1),
           dict(d="pbo", g="pbo", s="vdd"), devices="mpo"),
-    Block("control_source", "mirror", "pfet", 2, 2, dict(ratio="1:1:1", units=6, outputs=2),
-          dict(dref="pc", dout1="g1", dout2="g2", s="vdd"), devices="mcd mc1 mc2"),
 )
 
 # PLACEMENT AND ROUTING, um
 BAND_GAP = 1.0            # between the rings of neighbouring bands, and of the two sides of a band
-WELL_GAP = 2.5            # between the last NMOS band and the first PMOS band
+WELL_GAP = 2.5            # between an NMOS band and a PMOS band
 CHANNEL_GAP = 1.5         # between the widest band and the first spine
 SPINE_WIDTH = 0.4
 SUPPLY_WIDTH = 2.0        # vdd and vss spines and joins
@@ -150,9 +150,6 @@ def check_table(groups):
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise KitError(f"the OTA table repeats the block {', '.join(repeated)}")
-    kinds = [block.kind for block in groups]
-    if "pfet" in kinds and "nfet" in kinds[kinds.index("pfet"):]:
-        raise KitError("the OTA table must list every NMOS block before the first PMOS block")
     used = {net for block in groups for net in block.nets.values()} | set(BULK.values())
     used |= {MIRROR.get(net, net) for block in groups if block.sided for net in block.nets.values()}
     missing = [port for port in PORTS if port not in used]
@@ -171,7 +168,7 @@ def place_bands(kit, groups):
     y = 0
     previous = None
     for block in groups:
-        if previous == "nfet" and block.kind == "pfet":
+        if previous is not None and previous != block.kind:
             y += round(WELL_GAP / dbu) - gap
         previous = block.kind
         cell = build_primitive(kit, block, f"{NAME}_{block.name}")
@@ -212,14 +209,18 @@ def copy_shapes(top, part):
 
 
 def draw_nwell(top, placed):
-    """One n-well over every PMOS band, so that the wells of neighbouring rings merge."""
-    boxes = [part.box for part in placed if part.block.kind == "pfet"]
-    if not boxes:
-        return
-    box = boxes[0]
-    for other in boxes[1:]:
-        box += other
-    rect(top, "nwell", box.left, box.bottom, box.right, box.top)
+    """One n-well over each run of PMOS bands, so that the wells of neighbouring rings merge."""
+    runs = []
+    previous = None
+    for part in placed:
+        if part.block.kind == "pfet":
+            if previous != "pfet":
+                runs.append(part.box)
+            else:
+                runs[-1] += part.box
+        previous = part.block.kind
+    for box in runs:
+        rect(top, "nwell", box.left, box.bottom, box.right, box.top)
 
 
 # TRACKS
@@ -349,22 +350,43 @@ def route_track(top, track, spines):
             rect(top, "m2", track.box.right, track.box.bottom, high, track.box.top)
 
 
-def join_spines(top, spines, joined, bottom):
-    """A second-metal strap below the bands between the two spines of a net that no
-    centre track joins already."""
+def join_spines(top, spines, joined):
+    """A fourth-metal strap across the bands between the two spines of a net that no
+    centre track joins already, at the height of one of its own via2 rows."""
     kit = top.kit
-    y = bottom
+    width = max(kit.nm("m4_width"), kit.nm("via3_size") + 2 * kit.nm("m4_enclose_via3"))
+    width += width % 10
+    pitch = width + kit.nm("m4_space") + 100
+    taken = []
     for net in sorted({spine.net for spine in spines.values()}):
         if net in joined or (net, "l") not in spines or (net, "r") not in spines:
             continue
-        width = spines[(net, "l")].width if net in SUPPLIES else kit.nm("via2_size") + 2 * kit.nm("m2_enclose_via2")
-        y -= width // 2 + 400
-        y -= y % 10
         left, right = spines[(net, "l")], spines[(net, "r")]
+        heights = sorted(left.vias)
+        middle = heights[len(heights) // 2]
+        free = [y for y in sorted(set(heights), key=lambda y: abs(y - middle))
+                if all(abs(y - other) >= pitch for other in taken)]
+        if not free:
+            raise KitError(f"no height is free for the strap that joins the two spines of {net}")
+        y = free[0]
+        taken.append(y)
+        rect(top, "m4", left.x - left.width // 2, y - width // 2, right.x + right.width // 2, y - width // 2 + width)
         for spine in (left, right):
-            via2_row(top, spine, y)
-        rect(top, "m2", left.x - left.width // 2, y - width // 2, right.x + right.width // 2, y - width // 2 + width)
-        y -= width - width // 2
+            via3_row(top, spine, y)
+
+
+def via3_row(top, spine, y):
+    kit = top.kit
+    via = kit.nm("via3_size")
+    space = kit.nm("via3_space")
+    inside = spine.width - 2 * kit.nm("m3_enclose_via3_one")
+    count = max(1, (inside - via) // (via + space) + 1)
+    used = count * via + (count - 1) * space
+    left = spine.x - used // 2
+    left -= left % 10
+    for k in range(count):
+        x = left + k * (via + space)
+        rect(top, "via3", x, y - via // 2, x + via, y - via // 2 + via)
 
 
 def draw_spines(top, spines):
@@ -406,8 +428,7 @@ def ota(kit, groups=GROUPS):
             route_track(top, track, spines)
             if part.side == "c" and len(track.sides) == 2:
                 joined.add(track.net)
-    bottom = min(part.box.bottom for part in placed) - round(BAND_GAP / kit.dbu)
-    join_spines(top, spines, joined, bottom)
+    join_spines(top, spines, joined)
     boxes = draw_spines(top, spines)
 
     # PORTS
@@ -430,3 +451,53 @@ def ota(kit, groups=GROUPS):
             top.rings.append(Ring(ring.kind, BULK[part.block.kind], ring.inner.transformed(part.trans),
                                   ring.width, part.tag))
     return top
+
+
+# SCHEMATIC COMPARISON
+
+def connection_classes(devices):
+    """Total W of each connection class (model, gate, bulk, L and the unordered pair of
+    drain and source), so that parallel devices count as one. A shorted device, whose
+    drain, gate and source are one net, is left out, as LVS drops it."""
+    classes = {}
+    for model, drain, gate, source, bulk, w, l in devices:
+        if drain == gate == source:
+            continue
+        key = (model, gate, bulk, round(l, 4), tuple(sorted((drain, source))))
+        classes[key] = classes.get(key, 0.0) + w
+    return classes
+
+
+def layout_devices(cell):
+    return [(device.model, *device.terminals, device.w, device.l) for device in cell.devices]
+
+
+def schematic_devices(text):
+    from kutla.lf7.otanet import read_subckt
+
+    subckt = read_subckt(text)
+    return subckt.ports, [(device.model, *device.nets, device.w * device.m, device.l)
+                          for device in subckt.devices.values()]
+
+
+def differences(cell, schematic_text, tolerance=0.01):
+    """What the generator's cell draws otherwise than the schematic: ports, and device
+    connections with their total W within a relative tolerance."""
+    ports, devices = schematic_devices(schematic_text)
+    found = []
+    if tuple(cell.port_names) != tuple(ports):
+        found.append(f"ports {' '.join(cell.port_names)}, schematic {' '.join(ports)}")
+    drawn, wanted = connection_classes(layout_devices(cell)), connection_classes(devices)
+
+    def name(key):
+        model, gate, bulk, l, (one, other) = key
+        return f"{model} {one}/{other} gate {gate} bulk {bulk} L={l:g}"
+
+    for key in sorted(wanted.keys() - drawn.keys()):
+        found.append(f"{name(key)}: W={wanted[key]:g} in the schematic, not drawn")
+    for key in sorted(drawn.keys() - wanted.keys()):
+        found.append(f"{name(key)}: W={drawn[key]:g} drawn, not in the schematic")
+    for key in sorted(drawn.keys() & wanted.keys()):
+        if abs(drawn[key] - wanted[key]) > tolerance * wanted[key]:
+            found.append(f"{name(key)}: W={drawn[key]:g} drawn, {wanted[key]:g} in the schematic")
+    return found
