@@ -10,7 +10,7 @@ import pytest
 from kutla.kits import KitError, get_kit
 from kutla.lf7.ota import (GROUPS, MIRROR, NAME, PORTS, connection_classes, differences, layout_devices, ota,
                            schematic_devices)
-from kutla.lf7.otanet import SCHEMATIC, netlist
+from kutla.lf7.otanet import SCHEMATIC, netlist, read_devices
 from kutla.ringcheck import check_cell
 
 KIT = get_kit("sky130")
@@ -237,3 +237,8 @@ def test_user_line_on_other_kit_writes_nothing(tmp_path):
     assert result.returncode == 2
     assert "not built yet" in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_every_schematic_device_is_named_by_one_block(reference):
+    named = [name for block in GROUPS for name in block.devices.replace("|", " ").split()]
+    assert sorted(named) == sorted(name.removeprefix("x") for name in read_devices(reference))

@@ -6,7 +6,6 @@ from kutla.kits import KitError
 from kutla.prim import degeneration, fet, mirror, pair
 from kutla.prim.cell import Device, Group, Port, Ring, new_cell
 from kutla.prim.draw import label, rect
-from kutla.prim.guardring import ring_width
 
 NAME = "lf7_ota"
 PORTS = ("vdd", "vss", "inp", "inn", "o1", "o2", "o3", "o4", "ictl", "ibias", "vcm")
@@ -28,7 +27,7 @@ class Block:
     options: dict         # the primitive's own arguments
     nets: dict            # primitive port -> OTA net; the p side's for a sided block
     sided: bool = False   # drawn once per side, the n side as the mirror image
-    devices: str = ""     # schematic devices that the block draws
+    devices: str = ""     # schematic devices that it draws, the n side's after a bar
 
 
 # DEVICE GROUPS

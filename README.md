@@ -24,7 +24,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 |---|---|---|
 | `prims-sky130` | the 29 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | PASS |
 | `prims-sg13g2` | the same 29 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
-| `ota-sky130` | the unit OTA's own corner rows on its xschem schematic: unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, and F as a stretch row | OPEN, no layout yet and several rows missed (design note "lf7: unit OTA on SKY130") |
+| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and extraction of its layout, and its own corner rows: unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, and F as a stretch row | OPEN, several rows missed (design note "lf7: unit OTA on SKY130") |
 | `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
@@ -161,3 +161,13 @@ Loop A holds the common mode of `o1` and `o4`, and loop B that of `o2` and `o3`.
 `make build` netlists the schematic with `python3 -m kutla.lf7.otanet cells/lf7_ota.sch --out build/cells`, which writes `build/cells/lf7_ota.spice` as `.subckt lf7_ota vdd vss inp inn o1 o2 o3 o4 ictl ibias vcm`. It runs xschem in batch with `cells/xschemrc`, which sources the kit's own xschemrc, adds `cells/` to the symbol path and makes the top level a subcircuit. xschem can exit 0 after a missing symbol, so the step fails when xschem's log reports an error or a missing symbol, or when the netlist has no `.subckt lf7_ota` line. The kit symbol writes W and L in um and the multiplier twice (`mult=18 m=18`).
 
 `tests/test_ota_schematic.py` netlists the schematic the same way and compares every device with the device list `tests/cases/lf7_ota/lf7_ota_ref.spice`: its drain, gate, source and bulk nets, model, W, L, m and nf.
+
+## Unit OTA layout
+
+    kutla lf7 ota --kit sky130
+
+draws `lf7_ota` from the block table in `kutla/lf7/ota.py` and writes `build/lf7/sky130/lf7_ota.gds`, `.spice` and `.rings.json`, with the summary (cell, size, devices, ports). `make build` runs it. Each row of the table is one primitive (`pair`, `degeneration`, `mirror` or `fet`) with its W, L, counts and the OTA net on each of its ports, and is placed in its own guard ring. SG13G2 has no OTA yet, and the command stops with exit status 2 there.
+
+The layout is not compared with the table but with the xschem netlist, by `signoff`'s LVS, so a wrong net in the table shows as a mismatch. `tests/test_lf7_ota.py` makes the same comparison in Python: it merges parallel devices of the generator's list and of the schematic into connection classes (model, gate, bulk, L and the drain and source pair) and compares their total W within 1 %.
+
+`mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.

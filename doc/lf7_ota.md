@@ -1,6 +1,6 @@
 # lf7: unit OTA on SKY130
 
-The unit OTA `lf7_ota` is drawn in xschem (`cells/lf7_ota.sch`, symbol `cells/lf7_ota.sym`) from the kit's `nfet_01v8` and `pfet_01v8` only, and `make build` netlists it to `build/cells/lf7_ota.spice`. It is judged on that netlist by `signoff run signoff/ota-sky130.toml` over the nine corners of the lf7 specification. There is no layout yet, so every row is met or missed on the schematic only, and the configuration ends in SIGNOFF OPEN. Every figure below comes from the `ota-sky130` run of commit 187a7cc unless another run is named.
+The unit OTA `lf7_ota` is drawn in xschem (`cells/lf7_ota.sch`, symbol `cells/lf7_ota.sym`) from the kit's `nfet_01v8` and `pfet_01v8` only, and `make build` netlists it to `build/cells/lf7_ota.spice`. It is judged by `signoff run signoff/ota-sky130.toml` over the nine corners of the lf7 specification. The corner, noise and prediction figures below were taken on the schematic netlist before the layout existed, and come from the `ota-sky130` run of commit 187a7cc unless another run is named. The layout is described at the end.
 
 ## Circuit
 
@@ -177,3 +177,53 @@ dr     >= 55 dB      37.68  ff_hot_low    missed
 ```
 
 The ripple misses 5 % at the hot, low-supply corners, where the phase error corresponds to an OTA pole near 14·fc, and the dynamic range is 17 dB short of 55 dB. Both rows of the specification stay open for the filter issue.
+
+## Layout
+
+`kutla lf7 ota --kit sky130` draws the layout from the block table in `kutla/lf7/ota.py`. Each block is one primitive in its own guard ring (p rings around NMOS, n rings around PMOS) and takes one band of the cell. The bands are stacked about a vertical axis:
+- a centre block is one common-centroid row on the axis, with both sides' devices in it (the input pairs, tails, folds, output sources, bias mirrors and trim mirrors);
+- a sided block is drawn for the p side left of the axis and as its mirror image right of it, with the nets exchanged (`dp` and `dn`, `o1` and `o4`, `o2` and `o3`, `c1` and `c4`, `c2` and `c3`, `sa` and `sb`, `g1` and `g2`, and the loops' tail nodes);
+- the two input pairs are two rows, m1 with m2 and m3 with m4, each ABBA with split sources, and the band between them holds mr1 and mr2.
+
+Every port of a primitive is a second-metal track across its row. Each track runs in met2 to a vertical met3 spine of its net in a channel beside the bands, the p side's nets in the left channel and the n side's at mirrored places in the right one, and meets it with via2. A shared net has a spine in both channels, joined by the track of a centre row or, where no centre row holds the net (`vcm`), by a met4 strap. The bulk of each ring reaches its supply through a met2 track over the ring's bottom side. `vdd` and `vss` have 2 µm spines and the other nets 0.4 µm, and every port is labelled on its spine. The order of the bands keeps the spines of the signal nets short. It came from a one-off search over orders outside the repository, with the input rows and the degeneration held together.
+
+Some devices are drawn with other finger widths than the schematic's, so that every common-centroid row has even unit counts. The total W of each device and every L are the schematic's:
+
+| Devices | Schematic | Drawn |
+|---|---|---|
+| mta, mtb | W = 2, m = 18 | 6 fingers of 6 µm each, ABBA |
+| mb, mbf, mbo | W = 2, m = 2, 1, 1 | 4, 2 and 2 units of 1 µm |
+| mc, mca, mcb, mcp | W = 1, m = 4, 1, 1, 1 | 8, 2, 2 and 2 units of 0.5 µm |
+| mdp, mo1, mo2 | W = 2.5, m = 2, 3, 3 | 4, 6 and 6 units of 1.25 µm |
+| mfp, mfn | W = 2, m = 26 | 10 fingers of 5.2 µm each |
+| mp1 to mp4 | W = 2, m = 13 | 10 fingers of 2.6 µm each |
+| m1 to m4 | W = 8 | 2 fingers of 4 µm each |
+| ssa1, sra1, ssa2, sra2, ssb1, srb1, ssb2, srb2 | W = 4 | 2 fingers of 2 µm each |
+| mpf, mpc | W = 2 | 2 units of 1 µm each |
+| mcd, mc1, mc2 | W = 4 | 2 units of 2 µm each |
+| sfa, sfb | W = 1.6 | 2 fingers of 0.8 µm each |
+
+The signoff run of drc, lvs and pex on this layout gives:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no error |
+| LVS against `build/cells/lf7_ota.spice` | match |
+| size | 93.7 × 211.3 µm, 19,807 µm² |
+| wiring capacitance, Magic R and C | 1,424 fF, of which `vss` 836 and `vdd` 595 |
+| ring check (`python3 -m kutla.ringcheck`) | 29 groups, each in its closed ring |
+
+Wiring capacitance of the signal nets, to ground and to other nets, summed per net from the extracted netlist (fF):
+
+| Net | p side | n side |
+|---|---|---|
+| `inp`, `inn` | 11.9 | 12.6 |
+| `dp`, `dn` | 64.7 | 61.8 |
+| `sa`, `sb` | 83.9 | 83.9 |
+| `g1`, `g2` | 26.7 | 26.6 |
+| `c1`, `c4` | 35.1 | 35.0 |
+| `c2`, `c3` | 34.6 | 34.5 |
+| `o1`, `o4` | 42.2 | 40.7 |
+| `o2`, `o3` | 41.2 | 39.8 |
+
+The cell is tall and narrow, because every band is one row and each channel holds 22 spines. Twelve OTAs of this size take about 238,000 µm², which leaves little of the 300,000 µm² area row for the capacitors.
