@@ -15,6 +15,10 @@ LAYERS = {
     "m1": (68, 20),
     "via1": (68, 44),
     "m2": (69, 20),
+    "via2": (69, 44),
+    "m3": (70, 20),           # met3, the same layer as the MIM's plate
+    "via3": (70, 44),
+    "m4": (71, 20),           # met4, the same layer as the MIM's top
     # MIM capacitor
     "plate": (70, 20),        # met3, bottom plate and its tracks
     "capm": (89, 44),
@@ -27,6 +31,7 @@ PIN_LAYERS = {
     "local": {"pin": (67, 16), "label": (67, 5)},
     "m1": {"pin": (68, 16), "label": (68, 5)},
     "m2": {"pin": (69, 16), "label": (69, 5)},
+    "m3": {"pin": (70, 16), "label": (70, 5)},
     # MIM capacitor
     "plate": {"pin": (70, 16), "label": (70, 5)},
     "top": {"pin": (71, 16), "label": (71, 5)},
@@ -89,6 +94,23 @@ RULES = [
     Rule("m2_enclose_via1", 0.055, "m2.4"),
     Rule("m2_enclose_via1_one", 0.085, "m2.5"),
     Rule("m2_min_area", 0.0676, "m2.6"),
+    Rule("via2_size", 0.2, "via2.1a"),
+    Rule("via2_space", 0.2, "via2.2"),
+    Rule("m2_enclose_via2", 0.04, "via2.4"),
+    Rule("m2_enclose_via2_one", 0.085, "via2.4a, via2.5"),
+    Rule("m3_width", 0.3, "m3.1"),
+    Rule("m3_space", 0.3, "m3.2"),
+    Rule("m3_wide_space", 0.4, "m3.3cd"),
+    Rule("m3_enclose_via2", 0.065, "m3.4"),
+    Rule("m3_min_area", 0.24, "m3.6"),
+    Rule("via3_size", 0.2, "via3.1"),
+    Rule("via3_space", 0.2, "via3.2"),
+    Rule("m3_enclose_via3", 0.06, "via3.4"),
+    Rule("m3_enclose_via3_one", 0.09, "via3.5"),
+    Rule("m4_width", 0.3, "m4.1"),
+    Rule("m4_space", 0.3, "m4.2"),
+    Rule("m4_enclose_via3", 0.065, "m4.3"),
+    Rule("m4_min_area", 0.24, "m4.4a"),
     # LU.2 asks 15 um from N-diffusion to a P-tap. The Magic deck grows the tap contacts by
     # 17 steps of 0.84 um and one of 0.635 um, so its reach is 14.915 um from a tap contact.
     Rule("latchup_tap_distance", 14.915, "LU.2 (Magic deck)"),
