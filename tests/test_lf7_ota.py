@@ -9,7 +9,7 @@ import pytest
 
 from kutla.kits import KitError, get_kit
 from kutla.lf7.ota import (GROUPS, MIRROR, NAME, PORTS, connection_classes, differences, layout_devices, ota,
-                           schematic_devices)
+                           scaling_differences, schematic_devices)
 from kutla.lf7.otanet import SCHEMATIC, netlist, read_devices
 from kutla.ringcheck import check_cell
 
@@ -17,6 +17,7 @@ KIT = get_kit("sky130")
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "lf7_ota" / "lf7_ota_ref.spice"
 USER_LINE = "kutla lf7 ota --kit sky130"
+GARBLED = ".subckt lf7_ota vdd\nxm1 a b c sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"     # three nets, no bulk
 
 
 @pytest.fixture(scope="module")
@@ -88,6 +89,42 @@ def test_wrong_width_in_the_table_is_caught(schematic):
     assert any("gate g1" in line and "L=1" in line and "W=0.9 drawn, 1.75 in the schematic" in line for line in found)
 
 
+# FINGER WIDTHS OF MIRRORS
+
+def resized(**blocks):
+    return tuple(dataclasses.replace(block, **blocks[block.name]) if block.name in blocks else block for block in GROUPS)
+
+
+def test_mirror_families_keep_one_finger_scale(cell, schematic):
+    assert scaling_differences(cell, schematic) == []
+
+
+@pytest.mark.parametrize("w, units, pattern, factor", [(2.6, 10, "ABBA", "1.3"), (1, 26, "ABBA", "0.5")])
+def test_output_sources_scaled_apart_from_their_diode_are_caught(schematic, w, units, pattern, factor):
+    options = dict(units=units, pattern=pattern, dummies=2, sources="common")
+    planted = ota(KIT, groups=resized(source_a=dict(w=w, options=options), source_b=dict(w=w, options=options)))
+    assert differences(planted, schematic) == []
+    found = scaling_differences(planted, schematic)
+    assert len(found) == 1
+    assert found[0].startswith("sky130_fd_pr__pfet_01v8 gate pbo L=1: fingers drawn at")
+    assert f"{factor} for o1/vdd, o2/vdd, o3/vdd, o4/vdd" in found[0]
+    assert "1 for pbo/vdd" in found[0]
+
+
+def test_one_device_drawn_with_two_finger_widths_is_caught(schematic):
+    options = dict(units=10, pattern="ABBA", dummies=2, sources="common")
+    planted = ota(KIT, groups=resized(fold_b=dict(w=2.6, options=options)))
+    assert differences(planted, schematic) == []
+    assert sorted(scaling_differences(planted, schematic)) == [
+        f"sky130_fd_pr__pfet_01v8 {drain}/vdd gate pbf L=1: fingers of 2, 2.6 drawn for W=2 in the schematic"
+        for drain in ("dn", "dp")]
+
+
+def test_scaling_check_fails_on_garbled_schematic(cell):
+    with pytest.raises(ValueError):
+        scaling_differences(cell, GARBLED)
+
+
 # COMPARISON LIMITS
 
 def test_width_just_past_the_tolerance_is_reported(cell, reference):
@@ -114,7 +151,7 @@ def test_port_order_difference_is_reported(cell, reference):
     assert len(found) == 1 and found[0].startswith("ports ")
 
 
-@pytest.mark.parametrize("text", ["", "* nothing\n", ".subckt lf7_ota vdd\nxm1 a b c sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"])
+@pytest.mark.parametrize("text", ["", "* nothing\n", GARBLED])
 def test_garbled_schematic_fails(cell, text):
     with pytest.raises(ValueError):
         differences(cell, text)
@@ -172,15 +209,15 @@ def test_ring_check_fails_without_a_ring(cell, tmp_path):
     layout.read(str(gds))
     top = layout.top_cell()
     tap = db.Region(top.shapes(layout.layer(*KIT.layer("tap"))))
-    ring = next(item for item in cell.rings if item.group == "tail")
-    # cut the tail's ring open on its left side
+    ring = next(item for item in cell.rings if item.group == "tail_a")
+    # cut the ring of one tail row open on its left side
     cut = db.Box(ring.inner.left - ring.width, ring.inner.center().y - 200, ring.inner.left, ring.inner.center().y + 200)
     top.shapes(layout.layer(*KIT.layer("tap"))).clear()
     top.shapes(layout.layer(*KIT.layer("tap"))).insert(tap - db.Region(cut))
     layout.write(str(gds))
     lines = check_cell(gds)
     failed = [text for state, text in lines if state == "fail"]
-    assert len(failed) == 1 and " tail: " in failed[0]
+    assert len(failed) == 1 and " tail_a: " in failed[0]
 
 
 def test_sides_are_mirror_images(cell):
@@ -213,8 +250,8 @@ def test_table_without_a_port_is_refused():
 
 
 def test_repeated_block_is_refused():
-    with pytest.raises(KitError, match="repeats the block tail"):
-        ota(KIT, groups=GROUPS + tuple(block for block in GROUPS if block.name == "tail"))
+    with pytest.raises(KitError, match="repeats the block tail_a"):
+        ota(KIT, groups=GROUPS + tuple(block for block in GROUPS if block.name == "tail_a"))
 
 
 # COMMAND LINE
@@ -239,6 +276,7 @@ def test_user_line_on_other_kit_writes_nothing(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
-def test_every_schematic_device_is_named_by_one_block(reference):
+def test_every_schematic_device_is_named_by_a_block(reference):
     named = [name for block in GROUPS for name in block.devices.replace("|", " ").split()]
-    assert sorted(named) == sorted(name.removeprefix("x") for name in read_devices(reference))
+    assert all(block.devices for block in GROUPS)
+    assert set(named) == {name.removeprefix("x") for name in read_devices(reference)}

@@ -31,10 +31,20 @@ class Block:
 
 
 # DEVICE GROUPS
-# Placed bottom to top in this order, which keeps the spines of the signal nets short. Finger widths differ from the schematic where a
-# common-centroid row needs even unit counts, and every total W is the schematic's.
+# Placed bottom to top in this order, which keeps the spines of the signal nets short.
+# Every total W and every L is the schematic's. Finger widths differ from it only where a
+# common-centroid row needs even unit counts, and then by one factor for every device that
+# shares the gate, because the models are binned in W and a mirror drawn with two finger
+# widths would not keep its ratio.
+
+# A and B each an odd number of times, each row the image of the other side's with A and B exchanged
+ODD_9 = "ABBA" * 2 + "AB" + "BAAB" * 2
+ODD_13 = "ABBA" * 3 + "AB" + "BAAB" * 3
+
 GROUPS = (
-    Block("fold", "pair", "pfet", 5.2, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
+    Block("fold_a", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
+          dict(da="dp", db="dn", ga="pbf", gb="pbf", s="vdd"), devices="mfp mfn"),
+    Block("fold_b", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
           dict(da="dp", db="dn", ga="pbf", gb="pbf", s="vdd"), devices="mfp mfn"),
     Block("control_source", "mirror", "pfet", 2, 2, dict(ratio="1:1:1", units=6, outputs=2),
           dict(dref="pc", dout1="g1", dout2="g2", s="vdd"), devices="mcd mc1 mc2"),
@@ -48,10 +58,14 @@ GROUPS = (
           dict(da="dp", db="dn", ga="inp", gb="inn", sa="sa", sb="sb"), devices="m3 m4"),
     Block("control", "mirror", "nfet", 0.5, 2, dict(ratio="4:1:1:1", units=14, outputs=3),
           dict(dref="ictl", dout1="sa", dout2="sb", dout3="pc", s="vss"), devices="mc mca mcb mcp"),
-    Block("tail", "pair", "nfet", 6, 2, dict(units=6, pattern="ABBA", dummies=2, sources="common"),
+    Block("tail_a", "pair", "nfet", 2, 2, dict(units=9, pattern=ODD_9, dummies=2, sources="common"),
           dict(da="sa", db="sb", ga="ibias", gb="ibias", s="vss"), devices="mta mtb"),
-    Block("bias", "mirror", "nfet", 1, 2, dict(ratio="2:1:1", units=8, outputs=2),
-          dict(dref="ibias", dout1="pbf", dout2="pbo", s="vss"), devices="mb mbf mbo"),
+    Block("tail_b", "pair", "nfet", 2, 2, dict(units=9, pattern=ODD_9, dummies=2, sources="common"),
+          dict(da="sa", db="sb", ga="ibias", gb="ibias", s="vss"), devices="mta mtb"),
+    Block("bias", "pair", "nfet", 2, 2, dict(units=1, pattern="AB", dummies=2, sources="common"),
+          dict(da="pbf", db="pbo", ga="ibias", gb="ibias", s="vss"), devices="mbf mbo"),
+    Block("bias_diode", "fet", "nfet", 2, 2, dict(fingers=2),
+          dict(d="ibias", g="ibias", s="vss"), devices="mb"),
     Block("cascode_bias", "fet", "nfet", 0.5, 4, dict(fingers=1),
           dict(d="vcas", g="vcas", s="vss"), devices="mnc"),
     Block("mirror", "mirror", "nfet", 1.25, 0.35, dict(ratio="2:3:3", units=16, outputs=2),
@@ -68,14 +82,14 @@ GROUPS = (
           dict(da="ta1", db="tb1", ga="ibias", gb="ibias", s="vss"), sided=True, devices="sta1 stb1 | sta2 stb2"),
     Block("cmpair_a", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
           dict(da="vdd", db="ya", ga="o1", gb="vcm", s="ta1"), sided=True, devices="ssa1 sra1 | ssa2 sra2"),
-    Block("source_a", "pair", "pfet", 2.6, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
+    Block("source_a", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
           dict(da="o1", db="o4", ga="pbo", gb="pbo", s="vdd"), devices="mp1 mp4"),
-    Block("source_b", "pair", "pfet", 2.6, 1, dict(units=10, pattern="ABBA", dummies=2, sources="common"),
+    Block("source_b", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
           dict(da="o2", db="o3", ga="pbo", gb="pbo", s="vdd"), devices="mp2 mp3"),
-    Block("cm_source", "pair", "pfet", 0.8, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
+    Block("cm_source", "pair", "pfet", 1.6, 1, dict(units=1, pattern="AB", dummies=2, sources="common"),
           dict(da="ya", db="yb", ga="pbf", gb="pbf", s="vdd"), devices="sfa sfb"),
-    Block("fold_bias", "mirror", "pfet", 1, 1, dict(ratio="1:1", units=4),
-          dict(dref="pbf", dout="vcas", s="vdd"), devices="mpf mpc"),
+    Block("fold_bias", "pair", "pfet", 2, 1, dict(units=1, pattern="AB", dummies=2, sources="common"),
+          dict(da="pbf", db="vcas", ga="pbf", gb="pbf", s="vdd"), devices="mpf mpc"),
     Block("source_bias", "fet", "pfet", 2, 1, dict(fingers=1),
           dict(d="pbo", g="pbo", s="vdd"), devices="mpo"),
 )
@@ -499,4 +513,37 @@ def differences(cell, schematic_text, tolerance=0.01):
     for key in sorted(drawn.keys() & wanted.keys()):
         if abs(drawn[key] - wanted[key]) > tolerance * wanted[key]:
             found.append(f"{name(key)}: W={drawn[key]:g} drawn, {wanted[key]:g} in the schematic")
+    return found
+
+
+def scaling_differences(cell, schematic_text):
+    """Devices that share a gate and L (a mirror and its outputs) but whose fingers are
+    drawn at different fractions of the schematic's W. The models are binned in W, so
+    such a mirror would not keep the schematic's ratio although every total W agrees."""
+    def key(model, drain, gate, source, bulk, l):
+        return (model, gate, bulk, round(l, 4), tuple(sorted((drain, source))))
+
+    drawn, wanted = {}, {}
+    for model, drain, gate, source, bulk, w, l in layout_devices(cell):
+        if not drain == gate == source:
+            drawn.setdefault(key(model, drain, gate, source, bulk, l), set()).add(round(w, 4))
+    from kutla.lf7.otanet import read_subckt
+    for device in read_subckt(schematic_text).devices.values():
+        wanted.setdefault(key(device.model, *device.nets, device.l), set()).add(round(device.w, 4))
+
+    found = []
+    families = {}
+    for name in sorted(drawn.keys() & wanted.keys()):
+        model, gate, bulk, l, (one, other) = name
+        label = f"{model} {one}/{other} gate {gate} L={l:g}"
+        if len(drawn[name]) > 1 or len(wanted[name]) > 1:
+            found.append(f"{label}: fingers of {', '.join(f'{w:g}' for w in sorted(drawn[name]))} drawn for "
+                         f"W={', '.join(f'{w:g}' for w in sorted(wanted[name]))} in the schematic")
+            continue
+        factor = round(next(iter(drawn[name])) / next(iter(wanted[name])), 4)
+        families.setdefault((model, gate, l), {}).setdefault(factor, []).append(f"{one}/{other}")
+    for (model, gate, l), factors in sorted(families.items()):
+        if len(factors) > 1:
+            shown = "; ".join(f"{factor:g} for {', '.join(pairs)}" for factor, pairs in sorted(factors.items()))
+            found.append(f"{model} gate {gate} L={l:g}: fingers drawn at {shown} of the schematic's W")
     return found

@@ -187,21 +187,17 @@ The ripple misses 5 % at the hot, low-supply corners, where the phase error corr
 
 Every port of a primitive is a second-metal track across its row. Each track runs in met2 to a vertical met3 spine of its net in a channel beside the bands, the p side's nets in the left channel and the n side's at mirrored places in the right one, and meets it with via2. A shared net has a spine in both channels, joined by the track of a centre row or, where no centre row holds the net (`vcm`), by a met4 strap. The bulk of each ring reaches its supply through a met2 track over the ring's bottom side. `vdd` and `vss` have 2 µm spines and the other nets 0.4 µm, and every port is labelled on its spine. The order of the bands keeps the spines of the signal nets short. It came from a one-off search over orders outside the repository, with the input rows and the degeneration held together.
 
-Some devices are drawn with other finger widths than the schematic's, so that every common-centroid row has even unit counts. The total W of each device and every L are the schematic's:
+Some devices are drawn with other finger widths than the schematic's, so that every common-centroid row has even unit counts. The total W of each device and every L are the schematic's. The models are binned in W, so a mirror whose diode and outputs were drawn with different finger widths would not keep the schematic's ratio. A first layout drew the folds at 5.2 µm, the tails at 6 µm and the output sources at 2.6 µm against diodes of 1 and 2 µm. It passed LVS, but its extracted operating point at tt had `o1` and `o4` at 1.76 V and drew 0.36 mA. Every device that shares a gate and L with others is therefore drawn at one fraction of its schematic W, and `scaling_differences` in the generator's module checks this against the schematic:
 
 | Devices | Schematic | Drawn |
 |---|---|---|
-| mta, mtb | W = 2, m = 18 | 6 fingers of 6 µm each, ABBA |
-| mb, mbf, mbo | W = 2, m = 2, 1, 1 | 4, 2 and 2 units of 1 µm |
-| mc, mca, mcb, mcp | W = 1, m = 4, 1, 1, 1 | 8, 2, 2 and 2 units of 0.5 µm |
-| mdp, mo1, mo2 | W = 2.5, m = 2, 3, 3 | 4, 6 and 6 units of 1.25 µm |
-| mfp, mfn | W = 2, m = 26 | 10 fingers of 5.2 µm each |
-| mp1 to mp4 | W = 2, m = 13 | 10 fingers of 2.6 µm each |
 | m1 to m4 | W = 8 | 2 fingers of 4 µm each |
 | ssa1, sra1, ssa2, sra2, ssb1, srb1, ssb2, srb2 | W = 4 | 2 fingers of 2 µm each |
-| mpf, mpc | W = 2 | 2 units of 1 µm each |
+| mc, mca, mcb, mcp | W = 1, m = 4, 1, 1, 1 | 8, 2, 2 and 2 units of 0.5 µm |
+| mdp, mo1, mo2 (and the n side) | W = 2.5, m = 2, 3, 3 | 4, 6 and 6 units of 1.25 µm |
 | mcd, mc1, mc2 | W = 4 | 2 units of 2 µm each |
-| sfa, sfb | W = 1.6 | 2 fingers of 0.8 µm each |
+
+Every other device keeps its schematic finger. The tails and the folds each take two rows, and each row holds 9 (tails) or 13 (folds, output sources) fingers of both sides in a pattern that is its own image with the two sides exchanged.
 
 The signoff run of drc, lvs and pex on this layout gives:
 
@@ -209,21 +205,23 @@ The signoff run of drc, lvs and pex on this layout gives:
 |---|---|
 | DRC, KLayout deck and Magic full rules | no error |
 | LVS against `build/cells/lf7_ota.spice` | match |
-| size | 93.7 × 211.3 µm, 19,807 µm² |
-| wiring capacitance, Magic R and C | 1,424 fF, of which `vss` 836 and `vdd` 595 |
-| ring check (`python3 -m kutla.ringcheck`) | 29 groups, each in its closed ring |
+| size | 97.4 × 233.1 µm, 22,711 µm² |
+| wiring capacitance, Magic R and C | 1,678 fF, of which `vss` 1,012 and `vdd` 747 counted with their coupling |
+| ring check (`python3 -m kutla.ringcheck`) | 32 groups, each in its closed ring |
 
 Wiring capacitance of the signal nets, to ground and to other nets, summed per net from the extracted netlist (fF):
 
 | Net | p side | n side |
 |---|---|---|
-| `inp`, `inn` | 11.9 | 12.6 |
-| `dp`, `dn` | 64.7 | 61.8 |
-| `sa`, `sb` | 83.9 | 83.9 |
-| `g1`, `g2` | 26.7 | 26.6 |
-| `c1`, `c4` | 35.1 | 35.0 |
-| `c2`, `c3` | 34.6 | 34.5 |
-| `o1`, `o4` | 42.2 | 40.7 |
-| `o2`, `o3` | 41.2 | 39.8 |
+| `inp`, `inn` | 12.2 | 12.9 |
+| `dp`, `dn` | 81.0 | 80.1 |
+| `sa`, `sb` | 103.4 | 106.2 |
+| `g1`, `g2` | 27.5 | 27.4 |
+| `c1`, `c4` | 35.8 | 35.7 |
+| `c2`, `c3` | 35.4 | 35.3 |
+| `o1`, `o4` | 44.1 | 43.8 |
+| `o2`, `o3` | 43.1 | 42.8 |
 
-The cell is tall and narrow, because every band is one row and each channel holds 22 spines. Twelve OTAs of this size take about 238,000 µm², which leaves little of the 300,000 µm² area row for the capacitors.
+An operating point of the extracted netlist at tt, run once with ngspice outside the repository on the `gm` bench's circuit at the lowest control current, gives `o4` at 1.048 V and a supply current of 0.548 mA, against 1.060 V and 0.553 mA on the schematic. That one operating point takes about 1.5 minutes. Magic's resistance extraction splits `vss` and `vdd` into about 21,000 nodes at the contacts of the rings and taps, which is most of the netlist, so a whole `signoff run` of this configuration takes hours. A whole run on the first layout was still in the `gm` bench after 30 minutes, and no whole run has been made on this one.
+
+The cell is tall and narrow, because every band is one row and each channel holds 22 spines. Twelve OTAs of this size take about 273,000 µm², which leaves little of the 300,000 µm² area row for the capacitors.
