@@ -168,6 +168,6 @@ Loop A holds the common mode of `o1` and `o4`, and loop B that of `o2` and `o3`.
 
 draws `lf7_ota` from the block table in `kutla/lf7/ota.py` and writes `build/lf7/sky130/lf7_ota.gds`, `.spice` and `.rings.json`, with the summary (cell, size, devices, ports). `make build` runs it. Each row of the table is one primitive (`pair`, `degeneration`, `mirror` or `fet`) with its W, L, counts and the OTA net on each of its ports, and is placed in its own guard ring. SG13G2 has no OTA yet, and the command stops with exit status 2 there.
 
-The layout is not compared with the table but with the xschem netlist, by `signoff`'s LVS, so a wrong net in the table shows as a mismatch. `tests/test_lf7_ota.py` makes the same comparison in Python: it merges parallel devices of the generator's list and of the schematic into connection classes (model, gate, bulk, L and the drain and source pair) and compares their total W within 1 %.
+The layout is not compared with the table but with the xschem netlist, by `signoff`'s LVS, so a wrong net in the table shows as a mismatch. `tests/test_lf7_ota.py` makes the same comparison in Python: it merges parallel devices of the generator's list and of the schematic into connection classes (model, gate, bulk, L and the drain and source pair) and compares their total W within 1 %. It also checks that the devices sharing a gate and L (a mirror's diode and outputs) are drawn at one fraction of their schematic W, because the models are binned in W and a mirror drawn with two finger widths loses its ratio while LVS still matches.
 
 `mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.
