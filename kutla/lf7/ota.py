@@ -37,7 +37,7 @@ class Block:
 # shares the gate, because the models are binned in W and a mirror drawn with two finger
 # widths would not keep its ratio.
 
-# A and B each an odd number of times, each row the image of the other side's with A and B exchanged
+# A and B an odd number of times each; the mirror image of either is the pattern with A and B exchanged
 ODD_9 = "ABBA" * 2 + "AB" + "BAAB" * 2
 ODD_13 = "ABBA" * 3 + "AB" + "BAAB" * 3
 
@@ -99,7 +99,7 @@ BAND_GAP = 1.0            # between the rings of neighbouring bands, and of the 
 WELL_GAP = 2.5            # between an NMOS band and a PMOS band
 CHANNEL_GAP = 1.5         # between the widest band and the first spine
 SPINE_WIDTH = 0.4
-SUPPLY_WIDTH = 2.0        # vdd and vss spines and joins
+SUPPLY_WIDTH = 2.0        # vdd and vss spines
 SPINE_SPACE = 0.4         # m3.3cd's value, so that no spine needs to know its neighbour's width
 SUPPLIES = ("vss", "vdd")
 RING_VIA_PITCH = 1.0
@@ -126,7 +126,7 @@ class Placed:
 class Track:
     net: str
     box: db.Box           # m2, top-cell dbu
-    sides: tuple          # channels it may run to: l, r or both
+    sides: tuple          # channels it runs to, l, r or both
 
 
 @dataclass
