@@ -24,7 +24,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 |---|---|---|
 | `prims-sky130` | the 29 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | PASS |
 | `prims-sg13g2` | the same 29 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
-| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and extraction of its layout, and its own corner rows: unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, and F as a stretch row | OPEN, several rows missed (design note "lf7: unit OTA on SKY130") |
+| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and extraction of its layout, and its own corner rows: unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, and F as a stretch row | drc, lvs and pex PASS on the layout; the corner rows OPEN on the schematic, several missed, and not yet run on the extracted layout (design note "lf7: unit OTA on SKY130") |
 | `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
