@@ -5,6 +5,7 @@
 * input of a third (xnext). The control current of every OTA is set so that this
 * integrator's unity frequency is 50 MHz, as the code search of the filter does, and
 * the phase error is read there.
+.option klu
 .param ictl=12u vcmv=1.1
 
 xdut vdd 0 tinp tinn t1 o2 o3 t4 ictl ibias vcm lf7_ota
@@ -56,10 +57,11 @@ ep tinp vcm dd 0 0.5
 en tinn vcm dd 0 -0.5
 
 .control
+set tune_sources = ( ic ic2 ic3 )
 .include $ROOT/benches/lf7_ota_tune.ctl
 
 * INTEGRATOR RESPONSE
-ac dec 200 1e6 1e9
+ac dec 50 10e6 100e6
 let h = v(t1) - v(t4)
 set wr_singlescale
 set wr_vecnames

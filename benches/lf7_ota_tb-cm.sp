@@ -5,6 +5,7 @@
 * node itself and feeds it back crossed, so that the node's differential dc is held
 * as the loss of n1 holds it. Both pairs' common-mode loops hold the node together.
 * Each side carries a 22 um MIM.
+.option klu
 .param ictl=12u vcmv=1.1
 
 .include $ROOT/benches/lf7_ota_tune.cir
@@ -29,6 +30,7 @@ ic vdd ictl {ictl}
 ic2 vdd ictl2 {ictl}
 
 .control
+set tune_sources = ict
 .include $ROOT/benches/lf7_ota_tune.ctl
 op
 let cm_p_v = v(np)

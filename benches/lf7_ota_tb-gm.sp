@@ -3,6 +3,7 @@
 * The capacitor is the kit's MIM on each side of output pair 1, 22 um square (about
 * 0.98 pF at typical). The unity frequency is gm over that capacitance, so it moves with
 * the MIM corner as the filter's fc does. Pair 2 is held at the common-mode voltage.
+.option klu
 .param ilow=5u ihigh=40u ictl=5u vcmv=1.1
 
 xdut vdd 0 inp inn o1 o2 o3 o4 ictl ibias vcm lf7_ota
@@ -19,8 +20,15 @@ ic vdd ictl {ictl}
 
 * BALANCED INPUT
 vd dd 0 0 ac 1
-ep inp vcm dd 0 0.5
-en inn vcm dd 0 -0.5
+ep inp vcm value={0.5 * (v(dd) - v(servo))}
+en inn vcm value={-0.5 * (v(dd) - v(servo))}
+
+* DC SERVO
+* As in the tuning integrator, the output difference is fed back through a pole near
+* 0.2 mHz, so that an offset of the drawn OTA does not drive the outputs to a rail.
+esense sense 0 o1 o4 1
+rservo sense servo 1e9
+cservo servo 0 1
 
 .control
 ac dec 100 1e6 1e9

@@ -1,5 +1,6 @@
 * lf7_ota_tb-idd: supply current of lf7_ota at the highest control current
 
+.option klu
 .param vcmv=1.1
 
 xdut vdd 0 vcm vcm o1 o2 o3 o4 ictl ibias vcm lf7_ota

@@ -27,6 +27,7 @@ ep inp vcm dd 0 0.5
 en inn vcm dd 0 -0.5
 
 .control
+set tune_sources = ict
 .include $ROOT/benches/lf7_ota_tune.ctl
 
 * GM AT THE TUNED CONTROL CURRENT

@@ -5,6 +5,7 @@
 * sits I_t/(4 gm) from the common-mode voltage in the direction that the signal drives
 * it, which is the per-side swing of the node that the output feeds. The post script
 * leaves out the degeneration devices, which work in triode, and shorted dummies.
+.option klu
 .param ictl=12u vcmv=1.1 itail=90u
 
 .include $ROOT/benches/lf7_ota_tune.cir
@@ -28,6 +29,7 @@ ep inp vcm dd 0 0.5
 en inn vcm dd 0 -0.5
 
 .control
+set tune_sources = ict
 .include $ROOT/benches/lf7_ota_tune.ctl
 
 * GM AT THE TUNED CONTROL CURRENT

@@ -5,6 +5,7 @@
 * with 0.5 V of ac on each terminal, as a filter node drives them, so that the
 * common-mode loops stay still. A terminal's capacitance is the imaginary part of the
 * current into it over 2 pi f times its own voltage, at 50 MHz.
+.option klu
 .param ictl=12u vcmv=1.1
 
 .include $ROOT/benches/lf7_ota_tune.cir
@@ -24,6 +25,7 @@ ib vdd ibias 10u
 ic vdd ictl {ictl}
 
 .control
+set tune_sources = ict
 .include $ROOT/benches/lf7_ota_tune.ctl
 * Each figure is printed in its own plot, because a vector of one plot is not seen from the next.
 alter @vinn[acphase] = 180

@@ -3,6 +3,7 @@
 * The tail current of one input pair is the design value itail (90 uA, nine times the
 * 10 uA bias current). gm is read on xdut at the tuned control current, so the input
 * peak makes each output swing by I_t/2 as it does in the filter at the THD row's input.
+.option klu
 .param ictl=12u vcmv=1.1 itail=90u amplitude=0.3
 
 .include $ROOT/benches/lf7_ota_tune.cir
@@ -26,6 +27,7 @@ ep inp vcm tone 0 0.5
 en inn vcm tone 0 -0.5
 
 .control
+set tune_sources = ict
 .include $ROOT/benches/lf7_ota_tune.ctl
 
 * GM AT THE TUNED CONTROL CURRENT
@@ -39,7 +41,7 @@ set gm = $&gm_us
 * TONE
 alterparam amplitude = $peak
 reset
-tran 0.5n 2.4u 0.4u
+tran 1n 1.2u 0.4u
 linearize
 let out = i(vo1) - i(vo4)
 set wr_singlescale

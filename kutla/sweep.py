@@ -29,8 +29,8 @@ POINTS = [
     # Latch-up: the same row in its ring just within the kit's distance to a tap and one grid
     # step longer in L, where a tap column must break it. The widths put the middle of the row
     # beyond the distance from the ring's top and bottom sides.
-    (fet, dict(kind="nfet", w={"sky130": 30, "sg13g2": 40}, l={"sky130": 1.44, "sg13g2": 1.98}, fingers=16)),
-    (fet, dict(kind="nfet", w={"sky130": 30, "sg13g2": 40}, l={"sky130": 1.445, "sg13g2": 1.985}, fingers=16)),
+    (fet, dict(kind="nfet", w={"sky130": 30, "sg13g2": 40}, l={"sky130": 1.065, "sg13g2": 1.605}, fingers=16)),
+    (fet, dict(kind="nfet", w={"sky130": 30, "sg13g2": 40}, l={"sky130": 1.07, "sg13g2": 1.61}, fingers=16)),
     (caparray, dict(unit="min", weights=[1])),
     (caparray, dict(unit=50.0, weights=[3, 11, 16])),
     (caparray, dict(unit=50.0, weights=[3, 11, 16], dummy_ring=True)),

@@ -8,6 +8,7 @@ from kutla.kits.base import Rule
 from kutla.prim import fet, mirror, pair
 from kutla.prim.cell import new_cell
 from kutla.prim.draw import to_dbu
+from kutla.prim.guardring import CONTACT_PITCH
 from kutla.prim.mos import FAR, arrange, draw_row, pair_sequence
 from kutla.sweep import cells
 
@@ -355,8 +356,8 @@ def test_every_sweep_row_keeps_its_diffusion_within_the_latchup_distance(cell):
     assert farthest_from_a_tap(cell, step=50) <= cell.kit.rule("latchup_tap_distance")
 
 
-LATCHUP = {"sky130": ("fet_nfet_w30_l1p44_f16", "fet_nfet_w30_l1p445_f16"),
-           "sg13g2": ("fet_nfet_w40_l1p98_f16", "fet_nfet_w40_l1p985_f16")}
+LATCHUP = {"sky130": ("fet_nfet_w30_l1p065_f16", "fet_nfet_w30_l1p07_f16"),
+           "sg13g2": ("fet_nfet_w40_l1p605_f16", "fet_nfet_w40_l1p61_f16")}
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -365,7 +366,10 @@ def test_row_just_past_the_distance_gets_a_tap_column(kit):
     under, past = (by_name[name] for name in LATCHUP[kit])
     reach = get_kit(kit).rule("latchup_tap_distance")
     assert tap_columns(under) == []
-    assert reach - 0.1 < farthest_from_a_tap(under) <= reach
+    # The rows bound a ring's reach from half a contact pitch beyond its contact line, so the
+    # row without a column lies up to that much inside the distance.
+    half_pitch = CONTACT_PITCH / 2
+    assert reach - half_pitch - 0.1 < farthest_from_a_tap(under) <= reach
 
     # One grid step longer, the middle of the row would lie past the distance, so the row is
     # broken at its middle, eight fingers with sources at both ends on either side.

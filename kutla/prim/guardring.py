@@ -6,6 +6,12 @@ from kutla.prim.draw import cut_positions, label, polygon, rect
 
 RING_KINDS = ("p", "n")
 
+# A ring is contacted every 6 um rather than at the minimum pitch. The resistance
+# extraction makes a node of every contact, and at the minimum pitch the rings of the
+# unit OTA gave its supplies about 100 000 resistors, which ngspice could not simulate
+# in the time that CI has.
+CONTACT_PITCH = 6.0     # um
+
 
 def ring_width(kit):
     return kit.nm("contact_size") + 2 * kit.nm("tap_enclose_contact_one")
@@ -53,14 +59,16 @@ def draw_ring(cell, kind, inner, net, group, fill_well=True):
 
     # CONTACTS, LOCAL INTERCONNECT, FIRST METAL
     size, space = kit.nm("contact_size"), kit.nm("contact_space")
-    _side_cuts(cell, "contact", inner, width, kit.nm("tap_enclose_contact_one"), size, space)
+    pitch = round(CONTACT_PITCH / kit.dbu)
+    _side_cuts(cell, "contact", inner, width, kit.nm("tap_enclose_contact_one"), size, max(space, pitch - size))
     strap = kit.nm("contact_size") + 2 * kit.nm(f"{kit.contact_metal}_enclose_contact_one")
     trim = (width - strap) // 2
     strap_inner = inner.enlarged(trim, trim)
     if kit.has("local"):
         polygon(cell, "local", _frame(strap_inner, strap))
         via = kit.nm("local_via_size")
-        _side_cuts(cell, "local_via", inner, width, trim + kit.nm("m1_enclose_local_via_one"), via, kit.nm("local_via_space"))
+        _side_cuts(cell, "local_via", inner, width, trim + kit.nm("m1_enclose_local_via_one"), via,
+                   max(kit.nm("local_via_space"), pitch - via))
     polygon(cell, "m1", _frame(strap_inner, strap))
 
     # PORT

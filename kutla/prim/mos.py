@@ -6,7 +6,7 @@ import klayout.db as db
 from kutla.kits import KitError
 from kutla.prim.cell import Device, Group, Port, new_cell
 from kutla.prim.draw import cut_positions, label, rect, snap_up, to_dbu, on_grid
-from kutla.prim.guardring import draw_ring
+from kutla.prim.guardring import CONTACT_PITCH, draw_ring
 
 KINDS = ("nfet", "pfet")
 BULK = "b"
@@ -209,7 +209,10 @@ def farthest_by_segment(kit, geo, segments, ends, inner=None):
     taps = [(x + enclose, x + tap_width(kit) - enclose) for x in columns]
     vertical = FAR
     if inner is not None:
-        inner = inner.enlarged(enclose, enclose)
+        # A ring is contacted every CONTACT_PITCH, so its contact line is taken half a pitch
+        # further out, which bounds the distance to the nearest contact from above.
+        half = round(CONTACT_PITCH / kit.dbu) // 2
+        inner = inner.enlarged(enclose + half, enclose + half)
         taps += [(-FAR, inner.left), (inner.right, FAR)]
         middle = min(max((inner.bottom + inner.top) // 2, 0), geo.w)
         vertical = min(middle - inner.bottom, inner.top - middle)

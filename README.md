@@ -76,7 +76,7 @@ The same call draws the same cell on both kits, with the same ports and the same
 | MIM capacitor | `sky130_fd_pr__cap_mim_m3_1`, met3 to met4 | `cap_cmim`, Metal5 to TopMetal1 |
 | MIM value | ca·(W + dw)·(L + dw), ca = 2 fF/um², dw = 0.15 um | ca·W·L + cp·2(W + L), ca = 1.5 fF/um², cp = 0.04 fF/um |
 
-LU.2 asks 15 um, but the Magic deck grows the tap contacts in 17 steps of 0.84 um and one of 0.635 um, so a row measured at 15 um from the tap edge fails it. The sweep holds the same ringed 16-finger device just within the distance and one grid step longer in L, where a tap column is placed (`fet_nfet_w30_l1p44_f16` and `_l1p445_` on SKY130, `fet_nfet_w40_l1p98_f16` and `_l1p985_` on SG13G2).
+LU.2 asks 15 um, but the Magic deck grows the tap contacts in 17 steps of 0.84 um and one of 0.635 um, so a row measured at 15 um from the tap edge fails it. A guard ring is contacted every 6 um, not at the minimum pitch, because the resistance extraction makes a node of every contact, and the unit OTA's rings at the minimum pitch gave its supplies about 100 000 resistors. The rows therefore take a ring's contact line half a pitch further out than its inner edge. The sweep holds the same ringed 16-finger device just within that distance and one grid step longer in L, where a tap column is placed (`fet_nfet_w30_l1p065_f16` and `_l1p07_` on SKY130, `fet_nfet_w40_l1p605_f16` and `_l1p61_` on SG13G2).
 
 The SG13G2 models take any W from 0.15 um, but our rows contact every stripe through straight diffusion, which needs 0.3 um (Cnt.a and twice Cnt.c). The longer mirror unit on SG13G2 is there because of the output conductance of `sg13_lv_nmos`. At L = 1 um the user's 5:6 mirror missed the 3 % ratio limit by a wide margin (9.5 % at ff_hot_high in the `prims-sg13g2` run of commit 013a34b), and at L = 3 um it meets it.
 
