@@ -24,17 +24,19 @@ def _frame(inner, width):
     return shape
 
 
-def _side_cuts(cell, role, inner, width, inset, size, space):
-    """Square cuts along the four sides of a frame, corners on the bottom and top rows."""
+def _side_cuts(cell, role, inner, width, inset, size, space, pitch):
+    """Square cuts along the four sides of a frame, at most `pitch` apart on each side. The
+    corners are left out, so that every side keeps a cut of its own however short it is."""
     grid = cell.kit.nm("grid")
+    spread = max(space, pitch - size)
     left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
     offset = (width - size) // 2 // grid * grid
     for y in (bottom - width + offset, top + offset):
-        for x in cut_positions(left - width + inset, right + width - inset, size, space, grid):
+        for x in cut_positions(left + inset, right - inset, size, spread, grid):
             rect(cell, role, x, y, x + size, y + size)
     clear = space - (width - inset - offset - size) + 10
     for x in (left - width + offset, right + offset):
-        for y in cut_positions(bottom + max(clear, 0), top - max(clear, 0), size, space, grid):
+        for y in cut_positions(bottom + max(clear, 0), top - max(clear, 0), size, spread, grid):
             rect(cell, role, x, y, x + size, y + size)
 
 
@@ -60,7 +62,7 @@ def draw_ring(cell, kind, inner, net, group, fill_well=True):
     # CONTACTS, LOCAL INTERCONNECT, FIRST METAL
     size, space = kit.nm("contact_size"), kit.nm("contact_space")
     pitch = round(CONTACT_PITCH / kit.dbu)
-    _side_cuts(cell, "contact", inner, width, kit.nm("tap_enclose_contact_one"), size, max(space, pitch - size))
+    _side_cuts(cell, "contact", inner, width, kit.nm("tap_enclose_contact_one"), size, space, pitch)
     strap = kit.nm("contact_size") + 2 * kit.nm(f"{kit.contact_metal}_enclose_contact_one")
     trim = (width - strap) // 2
     strap_inner = inner.enlarged(trim, trim)
@@ -68,7 +70,7 @@ def draw_ring(cell, kind, inner, net, group, fill_well=True):
         polygon(cell, "local", _frame(strap_inner, strap))
         via = kit.nm("local_via_size")
         _side_cuts(cell, "local_via", inner, width, trim + kit.nm("m1_enclose_local_via_one"), via,
-                   max(kit.nm("local_via_space"), pitch - via))
+                   kit.nm("local_via_space"), pitch)
     polygon(cell, "m1", _frame(strap_inner, strap))
 
     # PORT
