@@ -22,9 +22,9 @@ The machine's `signoff` command is the project's sign-off. The project configure
 
 | Configuration | What it judges | Verdict now |
 |---|---|---|
-| `prims-sky130` | the 29 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | PASS |
-| `prims-sg13g2` | the same 29 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
-| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and extraction of its layout, and its own corner rows: unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, and F as a stretch row | drc, lvs and pex PASS on the layout; the corner rows OPEN on the schematic, several missed, and not yet run on the extracted layout (design note "lf7: unit OTA on SKY130") |
+| `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
+| `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
+| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault | OPEN: drc, lvs, pex and the fault pass, and several rows are missed (design note "lf7: unit OTA on SKY130") |
 | `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
@@ -183,3 +183,5 @@ draws `lf7_ota` from the block table in `kutla/lf7/ota.py` and writes `build/lf7
 The layout is not compared with the table but with the xschem netlist, by `signoff`'s LVS, so a wrong net in the table shows as a mismatch. `tests/test_lf7_ota.py` makes the same comparison in Python: it merges parallel devices of the generator's list and of the schematic into connection classes (model, gate, bulk, L and the drain and source pair) and compares their total W within 1 %. It also checks that the devices sharing a gate and L (a mirror's diode and outputs) are drawn at one fraction of their schematic W, because the models are binned in W and a mirror drawn with two finger widths loses its ratio while LVS still matches.
 
 `mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.
+
+`signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json`, which `kutla lf7 size` reads and prints; the record in the repository comes from `signoff sim signoff/ota-sky130.toml port` on the extracted netlist.

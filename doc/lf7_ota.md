@@ -1,6 +1,6 @@
 # lf7: unit OTA on SKY130
 
-The unit OTA `lf7_ota` is drawn in xschem (`cells/lf7_ota.sch`, symbol `cells/lf7_ota.sym`) from the kit's `nfet_01v8` and `pfet_01v8` only, and `make build` netlists it to `build/cells/lf7_ota.spice`. It is judged by `signoff run signoff/ota-sky130.toml` over the nine corners of the lf7 specification. The corner, noise and prediction figures below were taken on the schematic netlist before the layout existed, and come from the `ota-sky130` run of commit 187a7cc unless another run is named. The layout is described at the end.
+The unit OTA `lf7_ota` is drawn in xschem (`cells/lf7_ota.sch`, symbol `cells/lf7_ota.sym`) from the kit's `nfet_01v8` and `pfet_01v8` only, and `make build` netlists it to `build/cells/lf7_ota.spice`. `kutla lf7 ota --kit sky130` draws its layout, and `signoff run signoff/ota-sky130.toml` judges the layout with DRC, LVS against the schematic and extraction, and every row on the C-extracted netlist over the nine corners of the lf7 specification. The sections up to "Predicted filter figures" describe the circuit and give the schematic figures of the `ota-sky130` run of commit 187a7cc. The layout and its extracted figures follow them.
 
 ## Circuit
 
@@ -199,29 +199,102 @@ Some devices are drawn with other finger widths than the schematic's, so that ev
 
 Every other device keeps its schematic finger. The tails and the folds each take two rows, and each row holds 9 (tails) or 13 (folds, output sources) fingers of both sides in a pattern that is its own image with the two sides exchanged.
 
-The signoff run of drc, lvs and pex on this layout gives:
+Every ring is contacted every 6 µm instead of at the minimum pitch, and the corners carry no contact, so every side keeps at least one. Magic's resistance extraction makes a node of every contact, and at the minimum pitch the rings alone gave the OTA's supplies about 100 000 resistors. The rows bound a ring's latch-up reach from a contact line half a pitch beyond the ring's contacts, which can only overstate the distance.
+
+The whole `ota-sky130` run of commit 5caa840 gives:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no error |
 | LVS against `build/cells/lf7_ota.spice` | match |
-| size | 97.4 × 233.1 µm, 22,711 µm² |
-| wiring capacitance, Magic R and C | 1,678 fF, of which `vss` 1,012 and `vdd` 747 counted with their coupling |
+| size | 100.1 × 258.8 µm, 25,908 µm² |
+| wiring capacitance (Magic C extraction) | 2,079 fF, most of it on `vss` and `vdd` |
 | ring check (`python3 -m kutla.ringcheck`) | 32 groups, each in its closed ring |
+| ring fault (one tail row's ring left out by `tests/faults/guard_ring_deleted_ota.patch`) | caught by the ring check |
+| whole run, nine corners and 16 seeds | 176 s |
 
-Wiring capacitance of the signal nets, to ground and to other nets, summed per net from the extracted netlist (fF):
+Twelve OTAs of this size take about 311,000 µm², more than the 300,000 µm² of the area row before any capacitor. The cell is tall because every band is one row and each channel holds 22 spines.
 
-| Net | p side | n side |
-|---|---|---|
-| `inp`, `inn` | 12.2 | 12.9 |
-| `dp`, `dn` | 81.0 | 80.1 |
-| `sa`, `sb` | 103.4 | 106.2 |
-| `g1`, `g2` | 27.5 | 27.4 |
-| `c1`, `c4` | 35.8 | 35.7 |
-| `c2`, `c3` | 35.4 | 35.3 |
-| `o1`, `o4` | 44.1 | 43.8 |
-| `o2`, `o3` | 43.1 | 42.8 |
+## Extracted figures
 
-An operating point of the extracted netlist at tt, run once with ngspice outside the repository on the `gm` bench's circuit at the lowest control current, gives `o4` at 1.048 V and a supply current of 0.548 mA, against 1.060 V and 0.553 mA on the schematic. That one operating point takes about 1.5 minutes. Magic's resistance extraction splits `vss` and `vdd` into about 21,000 nodes at the contacts of the rings and taps, which is most of the netlist, so a whole `signoff run` of this configuration takes hours. A whole run on the first layout was still in the `gm` bench after 30 minutes, and no whole run has been made on this one.
+The rows are judged on the netlist of Magic's C extraction. The R and C netlist has about 11,000 resistors, most of them in the supplies' rings, taps and dummies, and one corner of the THD transient on it did not finish within signoff's 30-minute limit, so it cannot run in CI. This stays listed as `kutla:ota_rc_extraction`. The R and C figures below come from one `signoff run` of commit 44f9f3d outside CI, which was stopped after the `gm` and `ac` benches, and one `signoff sim` of its noise bench at tt.
 
-The cell is tall and narrow, because every band is one row and each channel holds 22 spines. Twelve OTAs of this size take about 273,000 µm², which leaves little of the 300,000 µm² area row for the capacitors.
+From the `ota-sky130` run of commit 5caa840, C-extracted netlist:
+
+| Row | Target | tt | ss_cold_low | ss_cold_high | ss_hot_low | ss_hot_high | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fu_low | ≤ 45.45 MHz | 32.4 | 35.0 | 36.5 | 25.8 | 25.8 | 38.6 | 40.0 | 27.1 | 27.8 |
+| fu_high | ≥ 55 MHz | 77.1 | 77.8 | 84.3 | 54.5 | 54.9 | 93.0 | 99.8 | 61.7 | 67.6 |
+| gain | ≥ 40 | 65.4 | 54.3 | 93.6 | 43.8 | 95.7 | 42.8 | 71.8 | 36.2 | 69.2 |
+| phase | ±1° | 0.289 | 0.552 | 0.781 | −2.55 | 1.49 | 2.64 | 2.65 | −0.770 | −0.556 |
+| thd | ≤ 0.3 % | 0.426 | 0.571 | 0.623 | 0.689 | 0.472 | 1.25 | 1.91 | 0.780 | 0.388 |
+| idd | ≤ 0.62 mA | 0.613 | 0.585 | 0.615 | 0.602 | 0.627 | 0.592 | 0.620 | 0.608 | 0.631 |
+| saturation | ≥ 50 mV | 7.68 | 7.91 | 14.7 | −154 | −157 | 80.2 | 82.0 | −34.4 | −23.7 |
+| noise | ≤ 2 (stretch) | 91.2 | 97.2 | 109 | 61.0 | 62.5 | 121 | 136 | 75.6 | 81.9 |
+
+`cm_p` and `cm_n` miss in 16 and 15 of the 16 seeds, worst 1016 and 1014 mV (see "Common mode").
+
+Change from the schematic to the extracted layout, with the same benches at the same commit (`signoff sim --schematic` on each bench):
+
+| Figure | Netlist | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_low |
+|---|---|---|---|---|---|---|
+| fu_high (MHz), gm at the highest control current | schematic | 78.4 | 80.0 | 55.8 | 107 | 63.1 |
+| | C | 77.1 | 77.8 | 54.5 | 99.8 | 61.7 |
+| | R and C | 74.9 | 75.2 | 53.3 | 96.2 | 60.2 |
+| gain | schematic | 59.8 | 50.1 | 40.5 | 65.1 | 32.3 |
+| | C | 65.4 | 54.3 | 43.8 | 71.8 | 36.2 |
+| | R and C | 61.6 | 51.4 | 41.2 | 65.0 | 34.9 |
+| phase error (°) | schematic | −0.546 | 0.079 | −1.28 | 0.369 | −0.604 |
+| | C | 0.289 | 0.552 | −2.55 | 2.65 | −0.770 |
+| | R and C | −0.452 | −0.160 | −3.01 | 1.88 | −1.56 |
+| F | schematic | 94.3 | 101 | 63.7 | 141 | 78.9 |
+| | C | 91.2 | 97.2 | 61.0 | 136 | 75.6 |
+| | R and C | 88.3 | | | | |
+
+The wiring costs 2 to 7 % of gm with C alone and 4 to 10 % with R and C. The phase error moves by up to 2.3° and changes sign between the C and the R and C netlists at two corners, so wire resistance matters at 50 MHz and the C-only figures are not the last word on the phase row. At `ss_hot_low` the R and C netlist does not reach 50 MHz within the control range (48.1 MHz at 40 µA in the `ac` bench, whose integrator carries the extracted load of two more OTAs).
+
+The port capacitances that `kutla lf7 size` reads (`kutla/lf7/data/lf7_ota_sky130_ports.json`, written by `python3 -m kutla.lf7.otaports` from the `port` bench on the C-extracted netlist, differential drive at 50 MHz) are, in fF:
+
+| Port | least | tt | greatest | schematic, tt |
+|---|---|---|---|---|
+| `inp` | 41.7 | 42.2 | 43.0 | 13.3 |
+| `inn` | 45.8 | 46.2 | 46.9 | 13.3 |
+| `o1` | 82.8 | 84.5 | 86.7 | 33.2 |
+| `o2` | 78.1 | 79.6 | 81.5 | 33.2 |
+| `o3` | 77.9 | 79.3 | 81.2 | 33.2 |
+| `o4` | 82.4 | 84.1 | 86.3 | 33.2 |
+
+The spines and tracks add 30 fF at each input and about 50 fF at each output. n1 carries one input and two output terminals per side, about 210 fF, while τ1 asks for 180 fF in all at 0.30 mS, so `lf7 size` cannot place C1 on this layout (`kutla:ota_port_load`). The layout has to shrink its signal spines, or the unit gm has to rise, before build step 6.
+
+The benches were changed so that they run on an extracted netlist:
+- the saturation bench reads ngspice's device table (`show`) instead of instance probes, and leaves out shorted dummies and the triode devices, whose total width must be the degeneration's 3.5 µm. On the schematic at `ss_hot_low` it gives −95.579 mV, the figure of the probe version;
+- the tuning search is a secant search with four steps after the two ends of the control range, which alters only the tuning integrator's sources and parses the netlist once more at the end. It gives the bisection's control current within 0.03 % at every corner tried;
+- the `gm` bench has the same dc servo as the tuning integrator, because the extracted OTA's offset would otherwise drive its outputs to a rail;
+- the benches use ngspice's KLU solver, except the noise bench, whose analysis does not run with it;
+- the `port` bench's method was checked against a stand-in OTA of known capacitors (`tests/test_ota_port_bench.py`), and a single-ended drive was rejected because the common-mode loops then answer and give −28 fF at an output.
+
+## Common mode
+
+The rows `cm_p` and `cm_n` fail by a latch, not by the trim range alone. With the outputs held at `vcm` (a one-off bench outside the repository, 16 seeds at `ss_cold_low` on the schematic), the common-mode current that a pair's loop must take out has a sigma of 14 µA per pair, while the trims can move it by about ±16 µA per pair with a loop gain of 111 µS. The error is a difference of large currents from separate references: the fold sources (260 µA through one PMOS diode and its NMOS feed) and the output sources (260 µA through another), each multiplied by the mirror gain. A hand sum of the mismatch of the reference devices and the mirrors gives about 14 µA. Once the node has fallen by about 110 mV the tails of the OTA that reads it leave saturation, its folds pour their whole current into the mirror diodes, and the node latches low.
+
+Three attempts were run on netlist variants with the same cm bench, outside the repository:
+
+| Attempt | Change | sigma of the pair's error, 16 seeds | cm bench |
+|---|---|---|---|
+| 1, replica sources | output sources mirrored from a PMOS diode fed by copies of both mirror diodes, so that the reference errors cancel | 7.5 µA, mean −8 µA | 3 of 16 seeds still latch; about 30 µA more supply by hand |
+| 2, half-current replica | as 1 with feeds of half a unit | 10 µA, and the mean moves from −19.5 to +14.3 µA over the corners | seeds still latch |
+| 3, stronger trims | as 1 with trims of 8 times their diode at 0.5 µm | 10 µA | the trims' own mismatch grows with their gain |
+
+With the reference errors removed, the 50 mV row still needs a loop gain near 450 µS per pair, which at the smallest node (0.18 pF a side, two loops) puts the crossing of one loop near 200 MHz, beyond the poles of the trim path. A push-pull output, which the plan describes, cancels the reference errors in the same way and removes the latch's drive, but half of its signal passes a PMOS mirror whose pole, by hand, costs about 3.6° of phase at L = 0.5 µm. The row stays open as `kutla:ota_node_latch`.
+
+## Crossings
+
+`signoff run signoff/ota-sky130-crossings.toml` runs the `gm` and `op` benches at the two crossings of the specification's ranges that the nine corners leave out, on the C-extracted netlist (run of commit 5caa840, outside CI):
+
+| Corner | fu_low (MHz) | fu_high (MHz) | saturation (mV) |
+|---|---|---|---|
+| tt | 32.4 | 77.1 | 7.68 |
+| ss, −40 °C, 1.62 V, low capacitors | 44.4 | 97.2 | 4.68 |
+| ff, 125 °C, 1.62 V, high capacitors | 21.4 | 49.3 | −173 |
+
+At the fast, hot, low-supply corner with high capacitors the highest control current reaches 49.3 MHz, so the code range does not reach 50 MHz there. That needs a wider control range or more gm at the top of it, and it is listed as `kutla:ota_crossing_tuning`. On the schematic the same runs gave 45.6 MHz for fu_low at the slow crossing, just past 45.45 MHz.
