@@ -54,7 +54,7 @@ The plan was put through a review before any design work. The reviewers had only
      - medium
      - ``pair(sources="split")`` breaks the diffusion at each A/B boundary, and a ``degeneration`` primitive is added. Both are in the primitive sweep.
      - Split-source and degeneration points in the primitive sweep, DRC and LVS on both kits. LVS of ``lf7_ota``.
-     - covered at build step 1: split-source and degeneration points in the SKY130 primitive sweep, DRC and LVS through signoff
+     - covered at build steps 1 and 5: split-source and degeneration points in the SKY130 primitive sweep, DRC and LVS through signoff; the two split-source input rows of ``lf7_ota`` with mr1 and mr2 between them match the xschem schematic in the LVS of the ``ota-sky130`` run of commit 5caa840
    * - R8
      - Python's argparse rejects the user's line ``--temp -40,27,125`` because it reads the value as an option.
      - medium
@@ -84,7 +84,7 @@ A second review of the fixed plan found four more cases by reading it. Nothing w
      - high
      - Each output pair gets its own common-mode loop, which senses the node that the pair drives.
      - Mismatch run at ``ss_cold_low`` that checks the common mode of every node.
-     - in part at build step 5. ``lf7_ota`` has one loop per output pair, each driving trim sinks at its own pair's cascode sources. ``lf7_ota_tb-cm`` drives one node from two OTAs with both loops in parallel and runs 16 mismatch seeds at ``ss_cold_low``. The trim range does not cover the mismatch: the node common mode moves by 46 to 1023 mV from the common-mode voltage against the 50 mV row. Listed as the rows ``ota-sky130:spec:cm_p`` and ``cm_n``.
+     - in part at build step 5. ``lf7_ota`` has one loop per output pair, each driving trim sinks at its own pair's cascode sources. ``lf7_ota_tb-cm`` drives one node from two OTAs with both loops in parallel and runs 16 mismatch seeds at ``ss_cold_low``. The trim range does not cover the mismatch: the node common mode moves by 46 to 1023 mV from the common-mode voltage against the 50 mV row, and by 27 to 1016 mV on the C-extracted layout in the ``ota-sky130`` run of commit 5caa840. The error is a difference of large currents from separate references, and three recorded attempts in the design note "lf7: unit OTA on SKY130" leave seeds latched. Listed as the rows ``ota-sky130:spec:cm_p`` and ``cm_n`` and ``kutla:ota_node_latch``.
    * - C2
      - Offset in the master OTA reads as a gm error. With v_r = 100 mV, a 2 % mismatch in one 75 µA output branch is 1.5 µA, or 5 mV at the input for 0.30 mS. The balance then sets gm 5 % wrong, and fc settles near the edges of the 47.5 to 52.5 MHz window before the code step of about 3 % is added. The ``fc_loop`` bench runs with matched devices only.
      - medium
