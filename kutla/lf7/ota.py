@@ -332,19 +332,27 @@ def lay_spines(kit, placed, tracks_by_part):
     return spines
 
 
-def via2_row(top, spine, y):
-    """Via2 across a spine at height y, with the second-metal pad that holds them."""
+def cut_row(top, role, spine, y, enclose):
+    """As many cuts of a via role as fit across a spine at height y; returns their left edge and span."""
     kit = top.kit
-    via = kit.nm("via2_size")
-    space = kit.nm("via2_space")
-    inside = spine.width - 2 * kit.nm("m3_enclose_via2")
+    via = kit.nm(f"{role}_size")
+    space = kit.nm(f"{role}_space")
+    inside = spine.width - 2 * enclose
     count = max(1, (inside - via) // (via + space) + 1)
     used = count * via + (count - 1) * space
     left = spine.x - used // 2
     left -= left % 10
     for k in range(count):
         x = left + k * (via + space)
-        rect(top, "via2", x, y - via // 2, x + via, y - via // 2 + via)
+        rect(top, role, x, y - via // 2, x + via, y - via // 2 + via)
+    return left, used
+
+
+def via2_row(top, spine, y):
+    """Via2 across a spine at height y, with the second-metal pad that holds them."""
+    kit = top.kit
+    via = kit.nm("via2_size")
+    left, used = cut_row(top, "via2", spine, y, kit.nm("m3_enclose_via2"))
     enclose_one = kit.nm("m2_enclose_via2_one")
     enclose = kit.nm("m2_enclose_via2")
     rect(top, "m2", left - enclose_one, y - via // 2 - enclose, left + used + enclose_one, y - via // 2 + via + enclose)
@@ -389,17 +397,7 @@ def join_spines(top, spines, joined):
 
 
 def via3_row(top, spine, y):
-    kit = top.kit
-    via = kit.nm("via3_size")
-    space = kit.nm("via3_space")
-    inside = spine.width - 2 * kit.nm("m3_enclose_via3_one")
-    count = max(1, (inside - via) // (via + space) + 1)
-    used = count * via + (count - 1) * space
-    left = spine.x - used // 2
-    left -= left % 10
-    for k in range(count):
-        x = left + k * (via + space)
-        rect(top, "via3", x, y - via // 2, x + via, y - via // 2 + via)
+    cut_row(top, "via3", spine, y, top.kit.nm("m3_enclose_via3_one"))
 
 
 def draw_spines(top, spines):
