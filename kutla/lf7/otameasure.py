@@ -156,6 +156,15 @@ def phase_error(table, frequency):
     return {"phase_err_deg": float(error), "fu_mhz": float(unity / 1e6)}
 
 
+def _lines(path, what):
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TableError(f"no {what} at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"can't read {path}: {error}") from None
+
+
 # LEAST OF A GROUP
 
 def least(path, prefix):
@@ -163,12 +172,7 @@ def least(path, prefix):
     if not FIGURE_NAME.fullmatch(stem):
         raise TableError(f"the prefix {prefix!r} gives no figure name")
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise TableError(f"no run log at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TableError(f"can't read {path}: {error}") from None
+    lines = _lines(path, "run log")
     if not any(line.strip() for line in lines):
         raise TableError(f"{path} is empty")
 
@@ -205,12 +209,7 @@ TRIODE_TOLERANCE = 0.01     # relative, on the total width of the triode devices
 def read_show(path, prefix):
     """Instance figures of every MOS whose name starts with `prefix`, from ngspice's `show m : ...`."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise TableError(f"no device table at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TableError(f"can't read {path}: {error}") from None
+    lines = _lines(path, "device table")
 
     devices = {}
     names = None
