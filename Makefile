@@ -15,8 +15,10 @@ build: setup schematics
 	$(PYTHON) -m kutla.cli lf7 ota --kit sky130
 
 # xschem netlists of the drawn schematics, checked for their .subckt line because xschem can exit 0 on errors.
+# The filter's netlist is also compared with the structure table.
 schematics: setup
 	$(PYTHON) -m kutla.lf7.otanet cells/lf7_ota.sch --out build/cells
+	$(PYTHON) -m kutla.lf7.schematic cells/lf7.sch --out build/cells
 
 # Loss, pole and C7-fault study on the ideal-gm filter, outside CI (about 30 s).
 study: setup

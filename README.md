@@ -2,7 +2,7 @@
 
 KUTLA is a Python library of analog layout primitives drawn with `klayout.db`, and of the blocks built from them. The same call draws a cell on SKY130 or SG13G2, and every cell gets its SPICE subcircuit from the same device list as its layout, so the two cannot drift apart. The first block is `lf7`, a tunable seventh-order linear-phase current-mode leap-frog gm-C filter with its own tuning DAC and loop.
 
-Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so does the schematic of its unit OTA. No filter transistor is laid out yet. What is not built yet is listed in `signoff/pending`.
+Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so do the xschem schematics of its unit OTA and of the filter alone (`cells/lf7.sch`). `make schematics` netlists both and compares the filter's netlist with the structure table (`python3 -m kutla.lf7.schematic`), pair by pair and sign by sign. No filter transistor is laid out yet. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
