@@ -1,10 +1,12 @@
-* lf7_ota_tb-port: capacitance at each signal port, for the filter's capacitor sizing
+* lf7_ota_tb-port: port admittances at 50 MHz, for the filter's capacitor sizing
 
 * Inputs and outputs sit at the common-mode voltage, held by sources, at the control
 * current tuned for 50 MHz. The inputs, then each output pair, are driven differentially
 * with 0.5 V of ac on each terminal, as a filter node drives them, so that the
 * common-mode loops stay still. A terminal's capacitance is the imaginary part of the
-* current into it over 2 pi f times its own voltage, at 50 MHz.
+* current into it over 2 pi f times its own voltage, and its conductance the real part
+* over its voltage. Each pair's transconductance is the current out of its first
+* terminal less that out of its second, over the differential input of 1 V.
 .option klu
 .param ictl=12u vcmv=1.1
 
@@ -37,6 +39,11 @@ ac lin 1 50e6 50e6
 let c_inp_ff = -imag(i(vinp)) / (0.5 * 314.159265e6) * 1e15
 let c_inn_ff = -imag(i(vinn) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
 print c_inp_ff c_inn_ff
+let gm1_re_us = real(i(vo1) - i(vo4)) * 1e6
+let gm1_im_us = imag(i(vo1) - i(vo4)) * 1e6
+let gm2_re_us = real(i(vo2) - i(vo3)) * 1e6
+let gm2_im_us = imag(i(vo2) - i(vo3)) * 1e6
+print gm1_re_us gm1_im_us gm2_re_us gm2_im_us
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vo1[acmag] = 0.5
@@ -45,6 +52,9 @@ ac lin 1 50e6 50e6
 let c_o1_ff = -imag(i(vo1)) / (0.5 * 314.159265e6) * 1e15
 let c_o4_ff = -imag(i(vo4) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
 print c_o1_ff c_o4_ff
+let g_o1_us = -real(i(vo1)) / 0.5 * 1e6
+let g_o4_us = -real(i(vo4) * exp(-j(pi))) / 0.5 * 1e6
+print g_o1_us g_o4_us
 alter @vo1[acmag] = 0
 alter @vo4[acmag] = 0
 alter @vo2[acmag] = 0.5
@@ -53,6 +63,9 @@ ac lin 1 50e6 50e6
 let c_o2_ff = -imag(i(vo2)) / (0.5 * 314.159265e6) * 1e15
 let c_o3_ff = -imag(i(vo3) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
 print c_o2_ff c_o3_ff
+let g_o2_us = -real(i(vo2)) / 0.5 * 1e6
+let g_o3_us = -real(i(vo3) * exp(-j(pi))) / 0.5 * 1e6
+print g_o2_us g_o3_us
 let ictl_ua = $tuned
 print ictl_ua
 .endc

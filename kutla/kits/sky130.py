@@ -171,5 +171,7 @@ KIT = Kit(
         # simulates (libs.tech/combined/continuous/models_capacitors.spice) takes
         # C = ca (W + dw) (L + dw), so its perimeter term is ca dw (W + L) and cp stays 0.
         "mim": {"ca": 2.0, "dw": 0.15, "cp": 0.0},
+        # the same at the high and low cap corners (parameters_cap_high.spice, parameters_cap_low.spice)
+        "mim_corners": {"high": {"ca": 2.23, "dw": 0.245}, "low": {"ca": 1.78, "dw": 0.055}},
     },
 )

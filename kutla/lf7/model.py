@@ -8,30 +8,37 @@ def loads(table=TABLE):
     return np.array([len(drivers(table)[node]) for node in NODES], dtype=float)
 
 
-def solve(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE, source=INPUT_NODE):
+def solve(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE, source=INPUT_NODE,
+          lead=None):
     """lp and out of the filter's nodal equations at normalised frequencies omega (fc = 1).
 
     Differential node equations with unit gm scaled by tune, capacitors tau_k,
     an output conductance 1/gain for every output pair on a node, and an OTA
-    pole at pole times fc. loss, a conductance per node in unit gm, replaces the
-    one that gain gives. weights maps a node to its weight into out (the table's
+    pole at pole times fc. lead, in radians at fc, gives gm the linear phase
+    exp(lead s) instead of a pole. loss, a conductance per node in unit gm,
+    replaces the one that gain gives. weights maps a node to its weight into out (the table's
     unit-output counts when None). A unit current enters the node named by
     source, n1 for the filter's input. Returns (lp, out) as complex arrays.
     """
-    (lp, _), (out, _) = _solve(omega, taus, weights, gain, pole, tune, loss, table, source)
+    (lp, _), (out, _) = _solve(omega, taus, weights, gain, pole, tune, loss, table, source, lead)
     return lp, out
 
 
-def group_delays(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE):
+def group_delays(omega, taus, weights=None, gain=None, pole=None, tune=1.0, loss=None, table=TABLE, lead=None):
     """Normalised group delay of lp and out, -Re(H'/H) at s = j omega, from dV/ds = -A^-1 (dA/ds) V."""
-    (lp, lp_slope), (out, out_slope) = _solve(omega, taus, weights, gain, pole, tune, loss, table)
+    (lp, lp_slope), (out, out_slope) = _solve(omega, taus, weights, gain, pole, tune, loss, table, INPUT_NODE, lead)
     return -np.real(lp_slope / lp), -np.real(out_slope / out)
 
 
-def _solve(omega, taus, weights, gain, pole, tune, loss, table, source=INPUT_NODE):
+def _solve(omega, taus, weights, gain, pole, tune, loss, table, source=INPUT_NODE, lead=None):
     omega = np.atleast_1d(np.asarray(omega, dtype=float))
     s = 1j * omega
-    if pole:
+    if pole and lead:
+        raise ValueError("model: an OTA has a pole or a lead, not both")
+    if lead:
+        gm = tune * np.exp(lead * s)
+        gm_slope = lead * gm
+    elif pole:
         gm = tune / (1 + s / pole)
         gm_slope = -tune / pole / (1 + s / pole) ** 2
     else:

@@ -10,6 +10,8 @@ from kutla.lf7.measure import NUMBER
 
 PORTS = ("inp", "inn", "o1", "o2", "o3", "o4")
 FIGURE = re.compile(r"^\s*c_(\w+)_ff\s*=\s*(\S+)\s*$")
+ADMITTANCES = ("gm1_re", "gm1_im", "gm2_re", "gm2_im", "g_o1", "g_o2", "g_o3", "g_o4")
+ADMITTANCE = re.compile(r"^\s*(gm[12]_(?:re|im)|g_o\d)_us\s*=\s*(\S+)\s*$")
 DATA = Path(__file__).resolve().parent / "data"
 
 
@@ -17,8 +19,8 @@ class PortError(ValueError):
     pass
 
 
-def data_path(kit):
-    return DATA / f"lf7_ota_{kit}_ports.json"
+def data_path(kit, netlist="extracted"):
+    return DATA / (f"lf7_ota_{kit}_ports.json" if netlist == "extracted" else f"lf7_ota_{kit}_ports_{netlist}.json")
 
 
 def read_log(path):
@@ -51,6 +53,52 @@ def read_log(path):
     return {port: figures[port] for port in PORTS}
 
 
+def read_admittance(path):
+    """Each pair's transconductance (complex) and each output terminal's conductance, uS, from one run."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise PortError(f"no run log at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PortError(f"can't read {path}: {error}") from None
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        match = ADMITTANCE.match(line)
+        if not match:
+            continue
+        name, field = match.groups()
+        if name not in ADMITTANCES:
+            raise PortError(f"{path} line {number}: no figure {name}_us")
+        if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
+            raise PortError(f"{path} line {number}: {name}_us = {field!r} is not a number")
+        if name in figures:
+            raise PortError(f"{path} line {number}: {name}_us printed twice")
+        figures[name] = float(field)
+    missing = [name for name in ADMITTANCES if name not in figures]
+    if missing:
+        raise PortError(f"{path} has no figure for {', '.join(name + '_us' for name in missing)}")
+    found = {"gm1": [figures["gm1_re"], figures["gm1_im"]], "gm2": [figures["gm2_re"], figures["gm2_im"]]}
+    found.update({name: figures[name] for name in ADMITTANCES[4:]})
+    _check_admittance(path, "the run", found)
+    return found
+
+
+def _check_admittance(path, where, values):
+    if not isinstance(values, dict) or set(values) != {"gm1", "gm2", "g_o1", "g_o2", "g_o3", "g_o4"}:
+        raise PortError(f"{path} does not hold both transconductances and four conductances at {where}")
+    for pair in ("gm1", "gm2"):
+        value = values[pair]
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(part, (int, float)) and math.isfinite(part) for part in value)):
+            raise PortError(f"{path} has {pair} = {value!r} at {where}")
+        if value[0] <= 0:
+            raise PortError(f"{path} has {pair} = {value!r} at {where}: its real part is not positive")
+    for name in ("g_o1", "g_o2", "g_o3", "g_o4"):
+        value = values[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise PortError(f"{path} has {name} = {value!r} at {where}, not a conductance")
+
+
 def corners_of(config):
     try:
         text = Path(config).read_text()
@@ -70,8 +118,12 @@ def collect(folder, corners, suffix=""):
     return {corner: read_log(Path(folder) / f"{corner}{suffix}" / "run.log") for corner in corners}
 
 
-def record(kit, config, netlist, values):
-    return {
+def collect_admittance(folder, corners, suffix=""):
+    return {corner: read_admittance(Path(folder) / f"{corner}{suffix}" / "run.log") for corner in corners}
+
+
+def record(kit, config, netlist, values, admittance=None):
+    found = {
         "note": f"Written by python3 -m kutla.lf7.otaports from the lf7_ota_tb-port runs of {config}; not edited by hand.",
         "cell": "lf7_ota",
         "kit": kit,
@@ -80,6 +132,10 @@ def record(kit, config, netlist, values):
         "frequency_hz": 50e6,
         "corners": values,
     }
+    if admittance is not None:
+        found["admittance_unit"] = "uS; a pair's transconductance as [real, imaginary]"
+        found["admittance"] = admittance
+    return found
 
 
 def read_record(path):
@@ -99,6 +155,12 @@ def read_record(path):
         for port, value in values.items():
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise PortError(f"the port record {path} has {port} = {value!r} at {corner}")
+    admittance = data.get("admittance")
+    if admittance is not None:
+        if not isinstance(admittance, dict) or set(admittance) != set(corners):
+            raise PortError(f"the port record {path} does not hold admittances at the corners of its capacitances")
+        for corner, values in admittance.items():
+            _check_admittance(path, corner, values)
     return data
 
 
@@ -113,13 +175,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
     try:
-        values = collect(args.folder, corners_of(args.config), args.suffix)
+        corners = corners_of(args.config)
+        values = collect(args.folder, corners, args.suffix)
+        admittance = collect_admittance(args.folder, corners, args.suffix)
     except PortError as error:
         print(f"otaports: error: {error}", file=sys.stderr)
         return 1
-    out = args.out or data_path(args.kit)
+    out = args.out or data_path(args.kit, args.netlist)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(record(args.kit, args.config.as_posix(), args.netlist, values), indent=2) + "\n")
+    out.write_text(json.dumps(record(args.kit, args.config.as_posix(), args.netlist, values, admittance), indent=2) + "\n")
     print(f"written  {out}")
     return 0
 
