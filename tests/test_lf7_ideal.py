@@ -56,10 +56,10 @@ def test_measurements_on_the_ideal_netlist(tmp_path, exact_weights):
     w5, w7 = exact_weights
     table = run(tmp_path, FIXTURE.read_text(), wn5=w5 / 2, wn7=-w7 / 5)
     fc = measure.fc_hz(table, "lp")
-    assert fc / FC == pytest.approx(0.99837, abs=2e-5)
+    assert fc / FC == pytest.approx(1.00002, abs=2e-5)
     assert measure.gdr_pct(table, "out", fc) == pytest.approx(0.50, abs=0.05)
     assert measure.gdr_pct(table, "lp", fc) == pytest.approx(0.50, abs=0.05)
-    assert measure.boost_db(table, "out", fc) == pytest.approx(3.01, abs=0.02)
+    assert measure.boost_db(table, "out", fc) == pytest.approx(3.0105, abs=0.001)
 
 
 def test_ripple_against_the_closed_form(tmp_path):
@@ -76,7 +76,7 @@ def test_ripple_against_the_closed_form(tmp_path):
 def test_netlisted_weights_raise_the_boost(tmp_path):
     table = run(tmp_path, FIXTURE.read_text())
     fc = measure.fc_hz(table, "lp")
-    assert measure.boost_db(table, "out", fc) == pytest.approx(3.033, abs=0.005)
+    assert measure.boost_db(table, "out", fc) == pytest.approx(3.038, abs=0.005)
 
 
 def test_boost_by_hand():

@@ -40,7 +40,7 @@ def test_ideal_corner_gives_the_study_figures(taus):
     tune, fc, gdr, boost = predict.response("ideal", taus, 1e9, None)
     assert abs(fc / FC - 1) <= study.TUNE_TOLERANCE
     assert gdr == pytest.approx(0.50, abs=0.05)
-    assert boost == pytest.approx(3.03, abs=0.02)
+    assert boost == pytest.approx(3.04, abs=0.02)
 
 
 # NOISE AND DYNAMIC RANGE

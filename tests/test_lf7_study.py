@@ -12,9 +12,9 @@ def figures(result):
 # ROWS OF THE STUDY NOTE
 
 @pytest.mark.parametrize("name, case, expected", [
-    ("ideal", {}, (0.50, 0.50, 3.03)),
-    ("gain 40", {"gain": 40}, (5.26, 4.16, 2.79)),
-    ("pole 20 fc", {"pole": 20}, (9.75, 11.43, 5.17)),
+    ("ideal", {}, (0.50, 0.50, 3.04)),
+    ("gain 40", {"gain": 40}, (5.26, 4.17, 2.79)),
+    ("pole 20 fc", {"pole": 20}, (9.81, 11.48, 5.17)),
 ])
 def test_loss_rows(tmp_path, name, case, expected):
     result = study.retune(name, study.Design.netlisted(**case), tmp_path)
@@ -31,7 +31,7 @@ def test_node6_predistortion_restores_the_ideal_response(tmp_path):
 
 def test_c7_row(tmp_path):
     design = study.Design.netlisted(sides=(("n7", 15 / 16, 1.0),))
-    assert figures(study.retune("16 units", design, tmp_path)) == (2.46, 2.46, 3.25)
+    assert figures(study.retune("16 units", design, tmp_path)) == (2.46, 2.46, 3.26)
 
 
 def test_node_loss_of_the_plan():
@@ -39,10 +39,10 @@ def test_node_loss_of_the_plan():
     w5, w7 = circuit_weights(match_n(taus))
     weights = {"n5": w5, "n7": w7}
     fc, gdr_out, gdr_lp, boost = study.modelled("1/20", taus, weights=weights, loss=np.full(7, 1 / 20))
-    assert round(fc, 3) == 0.985
+    assert round(fc, 3) == 0.987
     assert round(gdr_lp, 2) == 3.71
     assert round(gdr_out, 2) == 5.10
-    assert round(boost, 2) == 2.90
+    assert round(boost, 2) == 2.91
 
 
 # FAILURES

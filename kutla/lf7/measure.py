@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ MIN_ROWS = 10
 DC_RATIO = 100          # first frequency at most fc/100
 BAND = (1 / 5, 1.5)     # ripple band, times fc
 MIN_BAND_POINTS = 20
+HALF_POWER_DB = 10 * math.log10(2)     # fc level below the first row's gain, 3.0103 dB
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
 SCALES = {"frequency": "AC", "time": "transient"}   # first column, and the analysis that writes it
@@ -120,10 +122,11 @@ def _require_dc(table, fc):
 
 def fc_hz(table, vector="lp"):
     gain = _gain_db(table, vector)
-    target = gain[0] - 3
+    target = gain[0] - HALF_POWER_DB
     below = np.flatnonzero(gain <= target)
     if not below.size:
-        raise TableError(f"{table.path}: {vector} never falls 3 dB below its gain at {table.frequency[0]:g} Hz")
+        raise TableError(f"{table.path}: {vector} never falls {HALF_POWER_DB:.4f} dB below its gain "
+                         f"at {table.frequency[0]:g} Hz")
 
     # first downward crossing
     index = below[0]

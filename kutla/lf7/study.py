@@ -171,9 +171,10 @@ def reference_check(folder):
 # PRE-DISTORTION
 
 def lp_corner():
-    """-3 dB point of 1/D(s), normalised."""
+    """Half-power point of 1/D(s), normalised."""
     system = reference.model("lp", 1 / (2 * math.pi))
-    return brentq(lambda omega: reference.response(system, [omega / (2 * math.pi)])[0][0] + 3, 0.5, 2)
+    level = lambda omega: reference.response(system, [omega / (2 * math.pi)])[0][0] + measure.HALF_POWER_DB
+    return brentq(level, 0.5, 2)
 
 
 def predistort(design, node6=False, against="out", weights_fixed=False):
@@ -210,10 +211,10 @@ def predistort(design, node6=False, against="out", weights_fixed=False):
         delay = (delays[chosen] - delay_target) / delay_target.mean()
         found = [magnitude / 0.05, delay / 0.005]
 
-        # The code search sets fc from lp, so lp must keep its -3 dB point where 1/D(s) has it.
+        # The code search sets fc from lp, so lp must keep its half-power point where 1/D(s) has it.
         if against == "out":
             lp_db = 20 * np.log10(np.abs(values[0][:2]))
-            found.append([(lp_db[1] - lp_db[0] + 3) / 0.001])
+            found.append([(lp_db[1] - lp_db[0] + measure.HALF_POWER_DB) / 0.001])
         return np.concatenate(found)
 
     if against == "lp" or weights_fixed:
