@@ -12,9 +12,9 @@ FC = 50e6
 
 def test_scaled_to_fc():
     system = reference.model("lp", FC)
-    magnitude, _ = reference.response(system, [1.0, 0.99837 * FC])
+    magnitude, _ = reference.response(system, [1.0, FC])
     assert magnitude[0] == pytest.approx(0, abs=1e-9)
-    assert magnitude[1] == pytest.approx(-3, abs=0.001)
+    assert magnitude[1] == pytest.approx(-10 * math.log10(2), abs=0.001)
 
 
 def test_zeros_of_out():
