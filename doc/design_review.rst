@@ -24,13 +24,13 @@ The plan was put through a review before any design work. The reviewers had only
      - high on SG13G2, medium on SKY130
      - The OTA targets a gain of 40 per output. ``lf7 size`` pre-distorts τ and the output weights together against the whole H(s) at ``out``, adds a weighted node-6 path where it is needed, and predicts the ``out`` ripple per corner from the extracted OTA figures.
      - Ideal-gm netlist with VCCS output conductance at gains of 20, 30 and 40, pre-distorted, with the ripple measured at ``out``. The gdr bench at the hot and low-supply corners.
-     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.68 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights. The gdr bench at the corners is still open for build step 6.
+     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.69 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights (``make study`` at commit 460ed6b). The gdr bench at the corners is still open for build step 6.
    * - R3
      - An OTA pole at 20·fc gives 9.8 % ripple and 5.1 dB boost once the code has retuned fc, and the PMOS mirror poles of real devices sit at 10 to 16·fc. The master balances dc gm only, so the loop would settle about 25 % high.
      - high
      - An integrator phase error at fc within ±1° (loss lead against pole lag) is an OTA target. ``lf7 size`` uses the extracted complex gm. The master ratio is calibrated at tt and its spread over corners is reported.
      - Ideal-gm netlist with a VCCS pole at 20, 50 and 100·fc, retuned by the code search. An OTA bench that prints the phase error at fc.
-     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.75 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. At build step 5 the OTA testbench ``lf7_ota_tb-ac`` prints the phase error of a loaded integrator tuned to unity at 50 MHz. In the ``ota-sky130`` run on the schematic it lies from −1.28° to +0.78° over the nine corners and misses ±1° at ``ss_hot_low`` and ``ff_hot_high`` (design note "lf7: unit OTA on SKY130").
+     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.81 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost, ``make study`` at commit 460ed6b), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. At build step 5 the OTA testbench ``lf7_ota_tb-ac`` prints the phase error of a loaded integrator tuned to unity at 50 MHz. In the ``ota-sky130`` run on the schematic it lies from −1.28° to +0.78° over the nine corners and misses ±1° at ``ss_hot_low`` and ``ff_hot_high`` (design note "lf7: unit OTA on SKY130").
    * - R4
      - Dynamic range on ``out`` over the row's band at 125 °C. The output mirror noise alone sets F ≥ 4.4 on SKY130 and F ≥ 7.5 on SG13G2, which gives 46 to 50 dB against the 55 dB of the specification. Reaching 55 dB would take four to eight times the current that the 8 mA row allows.
      - high

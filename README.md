@@ -125,7 +125,7 @@ This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/st
 
 `kutla.lf7.reference` holds H(s) = (s² − 1)/D(s) and 1/D(s) as `scipy.signal` transfer functions scaled to fc. `python3 -m kutla.lf7.ideal` writes the ideal-gm netlist `tests/cases/lf7_ideal/lf7_ideal.sp` from the structure table (one VCCS per output pair, ideal capacitors and ideal common-mode loops). It is a test fixture and never part of a signed-off cell.
 
-`python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). fc is read 3.000 dB below the gain at the table's first frequency. On the ideal netlist these give 0.503 % and 3.006 dB.
+`python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). fc is the half-power point of `lp`, read 10·log10(2) = 3.0103 dB below its gain at the table's first frequency. On the ideal netlist with the exact weights these give fc = 1.00002 times the design value, 0.503 % and 3.011 dB (`python3 -m kutla.lf7.study reference` at commit 460ed6b).
 
 `python3 -m kutla.lf7.otameasure KIND FILE` is the post script of the unit OTA benches. It reads a `wrdata` table, or the ngspice log for `least`, and prints:
 

@@ -1,6 +1,6 @@
 # lf7: coefficients, reference and the ideal-gm study
 
-The filter is a chain of seven integrators, n1 to n7, with the loss on n1. Every figure in this note comes from the command named with it, run at commit 3c4ce9f. The tables of simulated figures are the output of `make study` (`python3 -m kutla.lf7.study all`), copied with their figures unchanged and some columns merged.
+The filter is a chain of seven integrators, n1 to n7, with the loss on n1. Every figure in this note comes from the command named with it. The coefficients and the comparison with the reference were run at commit 3c4ce9f. Every figure that depends on fc (the bench measurements, the loss and pole study, the pre-distortion and the C7 fault) was run at commit 460ed6b, where fc became the half-power point. The tables of simulated figures are the output of `make study` (`python3 -m kutla.lf7.study all`), copied with their figures unchanged and some columns merged.
 
 ## Structure
 
@@ -55,11 +55,11 @@ The circuit weights are w5 = 0.662539 and w7 = −1.662539 (w7/w5 = −2.5093). 
 
 `kutla.lf7.measure` reads the AC table that a bench writes with `wrdata` and prints figures for signoff. It is the post script that the gd and boost benches will use.
 
-- fc is the first frequency where lp falls 3.000 dB below its value at the table's first frequency, which must lie at or below fc/100.
+- fc is the half-power point, the first frequency where lp falls 10·log10(2) = 3.0103 dB below its value at the table's first frequency, which must lie at or below fc/100.
 - The group-delay ripple of out is (max − min)/mean from fc/5 to 1.5·fc, with both band edges interpolated and the mean taken over linear frequency.
 - The boost of out is its gain at fc over its gain at the table's first frequency.
 
-On the ideal netlist with the exact weights fc is 0.99836·fc, the ripple of out and of lp 0.503 %, and the boost 3.006 dB (`python3 -m kutla.lf7.study reference`). The +2 : −5 weights give a boost of 3.033 dB and the same ripple. The boost of the exact H(s) at fc = 1, worked by hand from the paper's coefficients, is 3.0105 dB. Note that 3.000 dB is not the half-power point (3.010 dB), which lies 0.16 % higher. The measurement's test for the half-power reading fails and is listed in `signoff/pending`.
+On the ideal netlist with the exact weights fc is 1.00002·fc, the ripple of out and of lp 0.503 %, and the boost 3.011 dB (`python3 -m kutla.lf7.study reference`). The +2 : −5 weights give a boost of 3.038 dB and the same ripple. The boost of the exact H(s) at fc = 1, worked by hand from the paper's coefficients, is 3.0105 dB, and `tests/test_lf7_ideal.py` holds the ngspice reading to it within 0.001 dB. A reading at 3.000 dB would put fc 0.16 % lower (0.99836·fc at commit 3c4ce9f).
 
 ## Loss and pole study
 
@@ -69,45 +69,45 @@ Each case is retuned to fc = 50 MHz by a search on the gm scale of every OTA, th
 
 | case, +2 : −5 weights | fc before search (MHz) | gm scale | out ripple (%) | lp ripple (%) | out boost (dB) |
 |---|---|---|---|---|---|
-| ideal | 49.92 | 1.0016 | 0.50 | 0.50 | 3.03 |
-| gain 40 | 48.43 | 1.0315 | 5.26 | 4.16 | 2.79 |
-| gain 30 | 47.98 | 1.0407 | 6.52 | 5.05 | 2.72 |
-| gain 20 | 47.12 | 1.0580 | 8.57 | 6.33 | 2.60 |
-| pole 100 fc | 52.29 | 0.9581 | 1.77 | 2.23 | 3.43 |
-| pole 50 fc | 55.04 | 0.9166 | 3.23 | 4.09 | 3.84 |
-| pole 20 fc | 67.08 | 0.8030 | 9.75 | 11.43 | 5.17 |
+| ideal | 50.00 | 1.0000 | 0.50 | 0.50 | 3.04 |
+| gain 40 | 48.51 | 1.0298 | 5.26 | 4.17 | 2.79 |
+| gain 30 | 48.06 | 1.0390 | 6.53 | 5.05 | 2.72 |
+| gain 20 | 47.20 | 1.0563 | 8.58 | 6.34 | 2.60 |
+| pole 100 fc | 52.38 | 0.9566 | 1.77 | 2.22 | 3.43 |
+| pole 50 fc | 55.13 | 0.9152 | 3.23 | 4.09 | 3.84 |
+| pole 20 fc | 67.19 | 0.8020 | 9.81 | 11.48 | 5.17 |
 
-The exact weights give the same ripple within 0.01 points and a boost 0.03 dB lower. The pole cases reproduce the design review's figures for R3 (9.8 % and 5.1 dB at 20·fc, 1.8 % at 100·fc).
+The exact weights give the same ripple within 0.01 points and a boost 0.02 to 0.03 dB lower. The pole cases reproduce the design review's figures for R3 (9.8 % and 5.1 dB at 20·fc, 1.8 % at 100·fc).
 
 The loss cases do not reproduce R2 as it is worded. The nodal model, with exact weights and no search, gives these figures:
 
 | loss | fc / 50 MHz | out ripple (%) | lp ripple (%) | out boost (dB) |
 |---|---|---|---|---|
-| 1/20 on every node | 0.985 | 5.10 | 3.71 | 2.90 |
-| 1/10 on every node | 0.973 | 8.27 | 5.32 | 2.84 |
-| gain 40 per output | 0.969 | 5.38 | 4.26 | 2.76 |
-| gain 20 per output | 0.942 | 8.88 | 6.51 | 2.55 |
+| 1/20 on every node | 0.987 | 5.10 | 3.71 | 2.91 |
+| 1/10 on every node | 0.975 | 8.27 | 5.32 | 2.85 |
+| gain 40 per output | 0.970 | 5.38 | 4.26 | 2.76 |
+| gain 20 per output | 0.944 | 8.89 | 6.51 | 2.56 |
 
-The first two rows are the plan's "gm·r = 20" and "gm·r = 10" rows (fc 0.985 and 0.973, lp ripple 3.7 % and 5.3 %), and the first is the review's 5.1 % on out. These are therefore a loss of 1/20 per node, which is a gain of 40 per output when two outputs load each node. At the OTA target of 40 per output, out has 5.3 % ripple before pre-distortion, not 5.1 % at 20.
+The first two rows are the plan's "gm·r = 20" and "gm·r = 10" rows (lp ripple 3.7 % and 5.3 %), and the first is the review's 5.1 % on out. These are therefore a loss of 1/20 per node, which is a gain of 40 per output when two outputs load each node. At the OTA target of 40 per output, out has 5.3 % ripple before pre-distortion, not 5.1 % at 20. The plan's fc of 0.985 and 0.973 for these rows is the 3.000 dB reading, and the half-power point gives 0.987 and 0.975.
 
 ### With pre-distortion
 
-The nodal model (`kutla/lf7/model.py`), which agrees with ngspice within 0.01 dB and 0.1 % on three lossy cases in `tests/test_lf7_ideal.py`, is fitted by least squares to the magnitude and group delay of the whole H(s) from fc/5 to 1.5·fc, with its group delay in closed form (−Re(H′/H) from the derivative of the node equations), with the −3 dB point of lp held where 1/D(s) has it. The fitted filter then goes through the same ngspice run, search and measurements.
+The nodal model (`kutla/lf7/model.py`), which agrees with ngspice within 0.01 dB and 0.1 % on three lossy cases in `tests/test_lf7_ideal.py`, is fitted by least squares to the magnitude and group delay of the whole H(s) from fc/5 to 1.5·fc, with its group delay in closed form (−Re(H′/H) from the derivative of the node equations), with the half-power point of lp held where 1/D(s) has it. The fitted filter then goes through the same ngspice run, search and measurements.
 
 | case | τ against D(s) only | τ only, +2 : −5 kept | τ and w5, w7 | τ, w5, w7 and a node-6 path |
 |---|---|---|---|---|
-| gain 40 | 2.15 % / 2.85 dB | 1.68 % / 3.04 dB | 1.77 % / 3.04 dB | 0.50 % / 3.01 dB |
-| gain 30 | 2.78 % / 2.80 dB | 2.16 % / 3.05 dB | 2.20 % / 3.04 dB | 0.50 % / 3.01 dB |
-| gain 20 | 4.00 % / 2.70 dB | 3.05 % / 3.06 dB | 3.06 % / 3.06 dB | 0.50 % / 3.01 dB |
-| pole 100 fc | 0.94 % / 3.34 dB | 2.17 % / 3.02 dB | 1.03 % / 3.02 dB | 0.54 % / 3.01 dB |
-| pole 50 fc | 1.64 % / 3.64 dB | 2.73 % / 3.04 dB | 1.56 % / 3.03 dB | 0.56 % / 3.01 dB |
-| pole 20 fc | 3.56 % / 4.37 dB | 3.31 % / 3.08 dB | 2.74 % / 3.05 dB | 0.62 % / 3.01 dB |
+| gain 40 | 2.15 % / 2.85 dB | 1.69 % / 3.04 dB | 1.78 % / 3.04 dB | 0.50 % / 3.01 dB |
+| gain 30 | 2.78 % / 2.80 dB | 2.18 % / 3.05 dB | 2.22 % / 3.05 dB | 0.50 % / 3.01 dB |
+| gain 20 | 4.01 % / 2.70 dB | 3.07 % / 3.06 dB | 3.09 % / 3.06 dB | 0.50 % / 3.01 dB |
+| pole 100 fc | 0.94 % / 3.34 dB | 2.26 % / 3.03 dB | 1.03 % / 3.02 dB | 0.53 % / 3.01 dB |
+| pole 50 fc | 1.64 % / 3.64 dB | 2.72 % / 3.04 dB | 1.57 % / 3.03 dB | 0.56 % / 3.01 dB |
+| pole 20 fc | 3.57 % / 4.38 dB | 3.31 % / 3.08 dB | 2.76 % / 3.06 dB | 0.62 % / 3.01 dB |
 
 Each entry is the ripple and boost of out. The lp ripple after the whole-H(s) fits is 1.3 to 5.3 % without the node-6 path and 0.50 to 0.79 % with it (the study output gives every column).
 
 - Loss alone is removed completely by τ, w5, w7 and a node-6 path, because the loss only moves the coefficients of D(s) and adds an s term to N(s).
 - A pole cannot be removed completely, but 20·fc is brought to 0.62 %.
-- The fitted weights are continuous. At a gain of 40 they are w5 : w6 : w7 = 0.6892 : −0.0458 : −1.6892, which is 2 : −0.133 : −4.902 in unit outputs. Whole unit outputs cannot give that, so the node-6 path needs scaled output branches. With +2 : −5 kept and only τ fitted, a gain of 40 leaves 1.68 %.
+- The fitted weights are continuous. At a gain of 40 they are w5 : w6 : w7 = 0.6892 : −0.0458 : −1.6892, which is 2 : −0.133 : −4.902 in unit outputs. Whole unit outputs cannot give that, so the node-6 path needs scaled output branches. With +2 : −5 kept and only τ fitted, a gain of 40 leaves 1.69 %.
 
 The fit minimises the error in the whole response and not the ripple, so a column can show a higher ripple than a simpler fit (pole 100 fc, τ only).
 
@@ -117,10 +117,10 @@ One unit is removed from one side's C7 array, and the filter is searched back to
 
 | units per array | ideal, +2 : −5 | gain 40, node-6 fit | gain 30, node-6 fit | fc before search (MHz), ideal |
 |---|---|---|---|---|
-| 8 | 4.67 % | 4.28 % | 4.13 % | 54.30 |
-| 12 | 3.17 % | 2.92 % | 2.82 % | 52.76 |
-| 16 | 2.46 % | 2.26 % | 2.19 % | 52.02 |
-| 24 | 1.77 % | 1.64 % | 1.60 % | 51.30 |
-| 32 | 1.43 % | 1.34 % | 1.31 % | 50.95 |
+| 8 | 4.67 % | 4.28 % | 4.12 % | 54.39 |
+| 12 | 3.17 % | 2.91 % | 2.81 % | 52.84 |
+| 16 | 2.46 % | 2.26 % | 2.19 % | 52.10 |
+| 24 | 1.77 % | 1.64 % | 1.59 % | 51.38 |
+| 32 | 1.43 % | 1.34 % | 1.30 % | 51.03 |
 
 The ripple of out stays below the specification's 5 % at every count, and lower on the pre-distorted lossy filter than on the ideal one. The search hides the fc shift. The `spec:gdr` row will therefore not catch this fault at any unit count from 8 to 32, and the per-node capacitance check has to (design review R6). `tests/test_lf7_ideal.py` checks that a unit taken from one side acts as half a unit taken from the differential τ7. The fc of the ngspice run lies within 0.2 % of the model's with τ7 reduced by 1/(2N).
