@@ -21,7 +21,8 @@ ALLOWED = {
     "--width": "an opening width in um from 2 to 200",
     "--height": "an opening height in um from 2 to 200",
     "--unit": "min or a capacitance in fF such as 50f",
-    "--weights": "numbers of at least 1 separated by commas, at most one with a fractional part",
+    "--weights": "numbers of at least 1 separated by commas, each fractional part drawn as one trim unit, "
+                 "at most 256 units and trim units in all",
     "--out": "a folder",
     "--fc": "a frequency in Hz with an optional k, M or G, such as 50M, from 1M to 1G",
 }

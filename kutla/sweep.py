@@ -39,6 +39,12 @@ POINTS = [
     (caparray, dict(unit=50.0, weights=[16.4, 8], dummy_ring=True)),
 ]
 
+# SKY130 ONLY
+# Two equal capacitors with a trim unit each, as every node of lf7 has them.
+SKY130_POINTS = [
+    (caparray, dict(unit=25.0, weights=[12.4, 12.4], dummy_ring=True)),
+]
+
 
 def resolve(kit, arguments):
     values = {name: value[kit.name] if isinstance(value, dict) else value for name, value in arguments.items()}
@@ -50,4 +56,5 @@ def resolve(kit, arguments):
 
 
 def cells(kit):
-    return [primitive(kit, **resolve(kit, arguments)) for primitive, arguments in POINTS]
+    points = POINTS + (SKY130_POINTS if kit.name == "sky130" else [])
+    return [primitive(kit, **resolve(kit, arguments)) for primitive, arguments in points]

@@ -12,9 +12,9 @@ import pytest
 
 from kutla.kits import KitError, get_kit
 from kutla.prim import caparray
-from kutla.prim.caparray import (DUMMY, TRIM, capacitance, grid_shape, place, track_order, unit_from_text,
-                                 unit_range, weights_from_text)
-from kutla.sweep import POINTS
+from kutla.prim.caparray import (DUMMY, MAX_SLOTS, TRIM, capacitance, grid_shape, place, track_order, trim_order,
+                                 trim_slots, unit_from_text, unit_range, unit_side, weights_from_text)
+from kutla.sweep import POINTS, SKY130_POINTS
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = {name: get_kit(name) for name in ("sky130", "sg13g2")}
@@ -109,6 +109,79 @@ def test_trim_value_against_model_card():
     assert cell.values["c1"] == pytest.approx(16.4 * hand_value(4.85, 4.85), rel=0.005)
 
 
+def grid_step_value(kit, side_um):
+    """Value in fF of one grid step of trim length on a unit of the given side."""
+    grid = kit.rule("grid")
+    return capacitance(kit, side_um, grid) - capacitance(kit, side_um, 0.0)
+
+
+@pytest.mark.parametrize("unit, weights", [
+    (25.0, [12.6, 12.6]), (25.0, [4.5, 4.5]), (25.0, [34.6, 34.6]), (50.0, [16.4, 8.7]), (50.0, [8.7, 16.4]),
+    (50.0, [5.7, 3.45, 9.9]), (123.4, [16.4, 3, 5.3]),
+])
+def test_each_capacitor_is_its_weight_within_the_trim_grid(kit, unit, weights):
+    cell = caparray(kit, unit, weights, dummy_ring=True)
+    side = unit_side(kit, unit) * kit.dbu
+    one = capacitance(kit, side, side)
+    step = grid_step_value(kit, side)
+    for index, weight in enumerate(weights):
+        error = abs(cell.values[f"c{index + 1}"] - weight * one)
+        assert error <= step / 2 + 1e-9, (index, error, step)
+        trims = [device for device in cell.devices if device.name == f"C{index + 1}_trim"]
+        assert len(trims) == (weight != math.floor(weight))
+
+
+# The least trim of a 25 fF unit is 0.325 of it on SKY130 and 0.498 on SG13G2.
+def test_equal_weights_draw_equal_sides(kit):
+    cell = caparray(kit, 25.0, [12.6, 12.6], dummy_ring=True)
+    assert cell.values["c1"] == pytest.approx(cell.values["c2"], rel=1e-12)
+    trims = sorted((device for device in cell.devices if device.name.endswith("_trim")), key=lambda device: device.name)
+    assert [device.name for device in trims] == ["C1_trim", "C2_trim"]
+    assert (trims[0].w, trims[0].l) == (trims[1].w, trims[1].l)
+
+
+def test_drawn_trims_of_equal_weights_mirror_about_the_centre(kit):
+    cell = caparray(kit, 25.0, [12.6, 12.6], dummy_ring=True)
+    boxes = [shape.box for shape in shapes(cell, "capm")]
+    side = max(box.height() for box in boxes)
+    short = [box for box in boxes if box.height() < side]
+    assert len(short) == 2
+    by_name = {port.name: port for port in cell.ports}
+    first, second = ([box for box in units_on(cell, by_name[net]) if box.height() < side] for net in ("c1", "c2"))
+    assert len(first) == 1 and len(second) == 1
+    first, second = first[0], second[0]
+    outline = db.Region(boxes).bbox()
+    # the slots of the two trims (each drawn from its slot's lower edge) mirror about the centre
+    assert first.width() == second.width() and first.height() == second.height()
+    assert first.left + second.right == outline.left + outline.right
+    assert (first.bottom + side) + second.bottom == outline.bottom + outline.top
+
+
+def test_two_trims_in_the_netlist():
+    cell = caparray(KITS["sky130"], 25.0, [12.4, 12.4], dummy_ring=True)
+    lines = cell.spice().splitlines()
+    assert lines[1] == ".subckt caparray_u25f_w12p4_12p4_ring c1 c2 bot"
+    assert "XC1_trim c1 bot sky130_fd_pr__cap_mim_m3_1 W=3.385 L=1.265" in lines
+    assert "XC2_trim c2 bot sky130_fd_pr__cap_mim_m3_1 W=3.385 L=1.265" in lines
+
+
+def test_command_line_text_gives_the_slot_count():
+    from kutla.cli import ALLOWED
+    assert f"at most {MAX_SLOTS} units and trim units" in ALLOWED["--weights"]
+
+
+def test_command_line_refuses_garbled_weights(tmp_path):
+    import subprocess
+    import sys
+    command = [sys.executable, "-m", "kutla.cli", "prim", "caparray", "--kit", "sky130", "--unit", "25f",
+               "--weights", "12.4;12.4", "--dummy-ring"]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert result.returncode == 2
+    assert "--weights must be numbers separated by commas" in result.stderr
+    assert not any(tmp_path.rglob("*.gds"))
+
+
 def test_kit_parameters_are_the_model_cards():
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
     text = path.read_text()
@@ -190,6 +263,7 @@ def refused_cases(name):
     least, most = unit_range(kit)
     # the shortest trim of a 50 fF unit: 1 um of 4.85 um on SKY130, 1.98 um of 5.72 um on SG13G2
     past_trim = {"sky130": 16.229, "sg13g2": 16.351}[name]
+    at_trim = {"sky130": 16.23, "sg13g2": 16.352}[name]
     return [
         (name, dict(unit=least - 0.001, weights=[1]), "--unit"),
         (name, dict(unit=most + 0.01, weights=[1]), "--unit"),
@@ -201,8 +275,11 @@ def refused_cases(name):
         (name, dict(unit=50.0, weights=[1] * 17), "--weights"),
         (name, dict(unit=50.0, weights=[257]), "--weights"),
         (name, dict(unit=50.0, weights=[255.5, 1]), "--weights"),
-        (name, dict(unit=50.0, weights=[2.5, 3.5]), "--weights"),
+        (name, dict(unit=50.0, weights=[253.5, 1.5, 1]), "--weights"),
         (name, dict(unit=50.0, weights=[past_trim]), "--weights"),
+        (name, dict(unit=50.0, weights=[at_trim, past_trim - 8]), "--weights"),
+        (name, dict(unit=50.0, weights=[past_trim, at_trim - 8]), "--weights"),
+        (name, dict(unit=50.0, weights=[12.4, float("nan")]), "--weights"),
         (name, dict(unit=50.0, weights=[3, float("inf")]), "--weights"),
         (name, dict(unit=50.0, weights="3,11,16"), "--weights"),
         (name, dict(unit=50.0, weights=[3], dummy_ring="yes"), "--dummy-ring"),
@@ -237,6 +314,10 @@ def accepted_cases(name):
         (name, dict(unit=50.0, weights=[256])),
         (name, dict(unit=50.0, weights=[254.5, 1])),
         (name, dict(unit=50.0, weights=[at_trim])),
+        (name, dict(unit=50.0, weights=[at_trim, at_trim - 8])),
+        (name, dict(unit=50.0, weights=[2.5, 3.5])),
+        (name, dict(unit=50.0, weights=[253.5, 1.5])),
+        (name, dict(unit=50.0, weights=[1.5] * 16)),
     ]
 
 
@@ -269,7 +350,8 @@ def test_command_line_values():
     for text in ("50p", "fifty", "-5f", ""):
         with pytest.raises(KitError, match="^--unit"):
             unit_from_text(text)
-    for text in ("3,,16", "3;11", ""):
+    assert weights_from_text("12.4,12.4") == [12.4, 12.4]
+    for text in ("3,,16", "3;11", "", "12.4.4,12.4", "12.4,", "12,4;12,4"):
         with pytest.raises(KitError, match="^--weights"):
             weights_from_text(text)
 
@@ -292,6 +374,8 @@ def test_port_order_and_labels(kit):
     (200.0, [8, 8], True, 16, 6 * 6 - 16),
     (50.0, [16.4, 8], True, 25, 7 * 7 - 25),
     (50.0, [5, 7, 2], False, 14, 2),
+    (25.0, [12.6, 12.6], True, 26, 7 * 8 - 26),
+    (50.0, [16.4, 8.5], False, 26, 5 * 6 - 26),
 ])
 def test_device_count(kit, unit, weights, ring, units, dummies):
     cell = caparray(kit, unit, weights, dummy_ring=ring)
@@ -310,6 +394,15 @@ def summary_of(cell):
     nets = sorted({device.terminals for device in cell.devices})
     return (cell.name, cell.port_names, len(cell.devices),
             {terminals: sum(device.terminals == terminals for device in cell.devices) for terminals in nets})
+
+
+def test_sky130_points_are_drawn_only_on_sky130():
+    from kutla import sweep
+    names = {kit.name: [cell.name for cell in sweep.cells(kit)] for kit in KITS.values()}
+    assert "caparray_u25f_w12p4_12p4_ring" in names["sky130"]
+    assert "caparray_u25f_w12p4_12p4_ring" not in names["sg13g2"]
+    assert len(names["sky130"]) == len(POINTS) + len(SKY130_POINTS)
+    assert len(names["sg13g2"]) == len(POINTS)
 
 
 def test_both_kits_give_the_same_ports_and_devices_at_every_sweep_point():
@@ -361,10 +454,11 @@ def test_every_vertex_on_grid(kit):
                 assert box.right % grid == 0 and box.top % grid == 0
 
 
-def test_drawn_wiring_reaches_every_unit(kit):
-    cell = caparray(kit, 50.0, [16.4, 8, 3], dummy_ring=True)
+@pytest.mark.parametrize("weights", [[16.4, 8, 3], [12.4, 12.4], [3.5, 16.4, 8.7]])
+def test_drawn_wiring_reaches_every_unit(kit, weights):
+    cell = caparray(kit, 50.0, weights, dummy_ring=True)
     by_name = {port.name: port for port in cell.ports}
-    for index, weight in enumerate([16.4, 8, 3]):
+    for index, weight in enumerate(weights):
         assert len(units_on(cell, by_name[f"c{index + 1}"])) == math.ceil(weight)
     dummies = [device for device in cell.devices if device.terminals == ("bot", "bot")]
     assert len(units_on(cell, by_name["bot"])) == len(dummies)
@@ -373,16 +467,18 @@ def test_drawn_wiring_reaches_every_unit(kit):
 # COMMON CENTROID
 
 CENTRED = [
-    ([3, 11, 16], False), ([8, 8], False), ([16, 8], True), ([1], False), ([5, 7, 2], False),
-    ([2, 3], False), ([1, 2, 4, 8, 16], False), ([16], True), ([3], True), ([9, 9, 9], True),
-    ([1, 3], True), ([100, 100, 56], False), ([1, 1, 1, 1], False),
+    ([3, 11, 16], []), ([8, 8], []), ([16, 8], [0]), ([1], []), ([5, 7, 2], []),
+    ([2, 3], []), ([1, 2, 4, 8, 16], []), ([16], [0]), ([3], [0]), ([9, 9, 9], [0]),
+    ([1, 3], [0]), ([100, 100, 56], []), ([1, 1, 1, 1], []),
+    ([12, 12], [0, 1]), ([4, 4], [0, 1]), ([34, 34], [0, 1]), ([16, 8], [0, 1]), ([8, 16], [1, 0]),
+    ([9, 9, 9], [0, 1, 2]), ([3, 5], [0, 1]),
 ]
 
 
-@pytest.mark.parametrize("counts, trim", CENTRED, ids=[f"{case[0]}{'+trim' if case[1] else ''}" for case in CENTRED])
-def test_centroid_within_half_a_pitch(counts, trim):
-    rows, columns = grid_shape(sum(counts) + trim)
-    placed = place(counts, rows, columns, trim)
+@pytest.mark.parametrize("counts, trims", CENTRED, ids=[f"{case[0]}+{len(case[1])}trims" for case in CENTRED])
+def test_centroid_within_half_a_pitch(counts, trims):
+    rows, columns = grid_shape(sum(counts) + len(trims))
+    placed = place(counts, rows, columns, trims)
     assert len(placed) == rows * columns
     for index, count in enumerate(counts):
         slots = [slot for slot, owner in placed.items() if owner == index]
@@ -395,9 +491,37 @@ def test_centroid_within_half_a_pitch(counts, trim):
 @pytest.mark.parametrize("counts", [[16, 8], [3], [1, 1, 5]])
 def test_trim_is_at_the_edge(counts):
     rows, columns = grid_shape(sum(counts) + 1)
-    placed = place(counts, rows, columns, True)
-    trims = [slot for slot, owner in placed.items() if owner == TRIM]
+    placed = place(counts, rows, columns, [0])
+    trims = [slot for slot, owner in placed.items() if owner == (TRIM, 0)]
     assert trims == [(rows - 1, columns - 1)]
+
+
+@pytest.mark.parametrize("counts", [[12, 12], [4, 4], [34, 34], [22, 22], [16, 9]])
+def test_two_trims_mirror_each_other(counts):
+    rows, columns = grid_shape(sum(counts) + 2)
+    placed = place(counts, rows, columns, [0, 1])
+    first, second = ([slot for slot, owner in placed.items() if owner == (TRIM, index)] for index in (0, 1))
+    assert first == [(rows - 1, columns - 1)]
+    assert second == [(0, 0)]
+    assert sum(owner == DUMMY for owner in placed.values()) == rows * columns - sum(counts) - 2
+
+
+def test_trim_slots_are_outermost_mirrored_pairs():
+    assert trim_slots(5, 6, 4) == [(4, 5), (0, 0), (4, 0), (0, 5)]
+    assert trim_slots(1, 2, 1) == [(0, 1)]
+    assert trim_slots(1, 2, 2) == [(0, 1), (0, 0)]
+    slots = trim_slots(3, 3, 9)
+    assert slots[:4] == [(2, 2), (0, 0), (2, 0), (0, 2)]
+    assert slots[-1] == (1, 1)
+    assert sorted(slots) == [(row, column) for row in range(3) for column in range(3)]
+
+
+@pytest.mark.parametrize("trims, order", [
+    ({}, []), ({0: 5}, [0]), ({0: 5, 1: 5}, [0, 1]), ({0: 5, 1: 7}, [0, 1]), ({0: 7, 1: 5}, [0, 1]),
+    ({0: 5, 1: 7, 2: 5}, [0, 2, 1]), ({0: 7, 1: 5, 2: 5}, [1, 2, 0]), ({1: 3, 4: 3, 6: 9, 7: 9}, [1, 4, 6, 7]),
+])
+def test_equal_trims_take_a_mirrored_pair(trims, order):
+    assert trim_order(trims) == order
 
 
 @pytest.mark.parametrize("units, order", [({0: 5, 1: 2}, [0, 1]), ({0: 1, 1: 4}, [1, 0]), ({0: 2, 1: 2}, [0, 1]),
@@ -408,7 +532,7 @@ def test_capacitor_with_most_units_in_a_row_takes_the_nearest_track(units, order
 
 def test_dummies_take_the_outer_slots():
     rows, columns = grid_shape(14)
-    placed = place([5, 7, 2], rows, columns, False)
+    placed = place([5, 7, 2], rows, columns, [])
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     reach = {owner: max(math.hypot(slot[0] - centre[0], slot[1] - centre[1])
                         for slot, other in placed.items() if other == owner)

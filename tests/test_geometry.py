@@ -98,7 +98,10 @@ def test_sweep_matches_signoff_configuration(kit):
 
 
 def test_each_sweep_point_has_the_same_ports_and_devices_on_both_kits():
-    for sky130, sg13g2 in zip(SWEEPS["sky130"], SWEEPS["sg13g2"], strict=True):
+    from kutla.sweep import POINTS, SKY130_POINTS
+    assert len(SWEEPS["sky130"]) == len(POINTS) + len(SKY130_POINTS)
+    shared = SWEEPS["sky130"][:len(POINTS)]
+    for sky130, sg13g2 in zip(shared, SWEEPS["sg13g2"], strict=True):
         assert sky130.port_names == sg13g2.port_names, sky130.name
         assert len(sky130.devices) == len(sg13g2.devices), sky130.name
         for first, second in zip(sky130.devices, sg13g2.devices):

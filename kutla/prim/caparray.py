@@ -12,7 +12,7 @@ DUMMY = "dummy"
 TRIM = "trim"
 MAX_SIDE = 30.0           # um, largest unit side we draw
 MAX_CAPACITORS = 16
-MAX_SLOTS = 256           # units and trim unit of all capacitors, without the dummy ring
+MAX_SLOTS = 256           # one for every unit and every trim unit, without the dummy ring
 SPACE = 1.0               # um between top-plate tracks of different capacitors, and between their buses
 BUS = 2.0                 # um, shortest top-plate bus
 RAIL = 1.0                # um, width of the bottom-plate bus and least gap from the units to the top-plate buses
@@ -87,28 +87,42 @@ def trim_length(kit, side, fraction):
 # ARGUMENTS
 
 def check_weights(kit, weights, side):
-    allowed = (f"a list of 1 to {MAX_CAPACITORS} numbers, each at least 1, at most one with a fractional part, "
-               f"and at most {MAX_SLOTS} units in all")
+    """Trim length in dbu of every capacitor whose weight has a fractional part, by capacitor index."""
+    allowed = (f"a list of 1 to {MAX_CAPACITORS} numbers, each at least 1, whose units and trim units "
+               f"(one for each fractional part) come to at most {MAX_SLOTS}")
     if (not isinstance(weights, (list, tuple)) or not 1 <= len(weights) <= MAX_CAPACITORS
             or any(not isinstance(weight, numbers.Real) or isinstance(weight, bool)
                    or not math.isfinite(weight) or weight < 1 for weight in weights)):
         raise KitError(f"--weights must be {allowed}, not {weights!r}")
     fractional = [index for index, weight in enumerate(weights) if weight != math.floor(weight)]
     slots = sum(math.floor(weight) for weight in weights) + len(fractional)
-    if len(fractional) > 1 or slots > MAX_SLOTS:
+    if slots > MAX_SLOTS:
         raise KitError(f"--weights must be {allowed}, not {list(weights)!r}")
-    if not fractional:
-        return None
-    index = fractional[0]
-    fraction = weights[index] - math.floor(weights[index])
-    length = trim_length(kit, side, fraction)
+    trims = {}
     shortest = least_side(kit)
-    if length < shortest:
-        least = capacitance(kit, side * kit.dbu, shortest * kit.dbu) / _square(kit, side)
-        raise KitError(f"--weights fraction {fraction:.3g} of {weights[index]:g} would need a trim unit shorter than "
-                       f"the least capm side of {round(shortest * kit.dbu, 4):g} um: fractions from {least:.3f} to 1 "
-                       f"are allowed at this unit")
-    return index, length
+    for index in fractional:
+        fraction = weights[index] - math.floor(weights[index])
+        length = trim_length(kit, side, fraction)
+        if length < shortest:
+            least = capacitance(kit, side * kit.dbu, shortest * kit.dbu) / _square(kit, side)
+            raise KitError(f"--weights fraction {fraction:.3g} of {weights[index]:g} would need a trim unit shorter "
+                           f"than the least capm side of {round(shortest * kit.dbu, 4):g} um: fractions from "
+                           f"{least:.3f} to 1 are allowed at this unit")
+        trims[index] = length
+    return trims
+
+
+def trim_order(trims):
+    """Capacitors in the order they take the trim slots. Two trims of one length are taken
+    one after the other, so that they land on a mirrored pair of slots."""
+    order, waiting = [], {}
+    for index in sorted(trims):
+        length = trims[index]
+        if length in waiting:
+            order += [waiting.pop(length), index]
+        else:
+            waiting[length] = index
+    return order + sorted(waiting.values())
 
 
 # PLACEMENT
@@ -118,8 +132,35 @@ def grid_shape(slots):
     return math.ceil(slots / columns), columns
 
 
-def place(counts, rows, columns, trim):
-    """Capacitor index, DUMMY or TRIM for every (row, column) of the grid.
+def trim_slots(rows, columns, count):
+    """The outermost slots of the grid in point-mirrored pairs, starting at the last corner.
+    A pair of trims takes no slot from the pairs of the whole units, so their centroids stay
+    where they were, and two trims of one length mirror each other."""
+    centre_row, centre_column = (rows - 1) / 2, (columns - 1) / 2
+    outermost = sorted(((row, column) for row in range(rows) for column in range(columns)),
+                       key=lambda slot: (-math.hypot(slot[0] - centre_row, slot[1] - centre_column), -slot[0], -slot[1]))
+    chosen = []
+    for slot in outermost:
+        if len(chosen) == count:
+            break
+        if slot in chosen:
+            continue
+        chosen.append(slot)
+        partner = (rows - 1 - slot[0], columns - 1 - slot[1])
+        if partner != slot and len(chosen) < count:
+            chosen.append(partner)
+    return chosen
+
+
+def owner_index(owner):
+    """Capacitor index of a slot's owner, or None for a dummy."""
+    if owner == DUMMY:
+        return None
+    return owner[1] if isinstance(owner, tuple) else owner
+
+
+def place(counts, rows, columns, trims=()):
+    """Capacitor index, DUMMY or (TRIM, capacitor index) for every (row, column) of the grid.
 
     Point-mirrored pairs of slots keep each capacitor's centroid at the centre. A capacitor
     with an odd count takes a slot without a partner, or shares the nearest pair with another.
@@ -139,8 +180,8 @@ def place(counts, rows, columns, trim):
         return rows - 1 - slot[0], columns - 1 - slot[1]
 
     placed = {}
-    if trim:
-        placed[(rows - 1, columns - 1)] = TRIM
+    for slot, index in zip(trim_slots(rows, columns, len(trims)), trims):
+        placed[slot] = (TRIM, index)
     free = sorted(((row, column) for row in range(rows) for column in range(columns)
                    if (row, column) not in placed), key=order)
     pairs, singles, seen = [], [], set()
@@ -277,14 +318,14 @@ def track_order(units):
     return sorted(units, key=lambda index: (-units[index], index))
 
 
-def draw(cell, side, counts, placed, rows, columns, trim, ring):
+def draw(cell, side, counts, placed, rows, columns, trims, ring):
     kit = cell.kit
     grid = kit.nm("grid")
     capacitors = len(counts)
     stubs = {}            # row -> capacitor -> units in the row
     for (row, _), owner in placed.items():
         if owner != DUMMY:
-            index = trim[0] if owner == TRIM else owner
+            index = owner_index(owner)
             stubs.setdefault(row, {}).setdefault(index, 0)
             stubs[row][index] += 1
     owners = {row: track_order(found) for row, found in stubs.items()}
@@ -318,7 +359,8 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
     for (row, column), owner in sorted(slots.items()):
         x, y = origin(row, column)
         center = x + side // 2 // grid * grid
-        length = trim[1] if owner == TRIM else side
+        trimmed = isinstance(owner, tuple)
+        length = trims[owner[1]] if trimmed else side
         pad = _unit(cell, geometry, x, y, length)
         top_edges.append(max(pad.right, center + half_wire))
         if owner == DUMMY:
@@ -331,7 +373,7 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
             dummy_count += 1
             devices.append(Device(f"D{dummy_count}", model, (BOTTOM, BOTTOM), round(side * kit.dbu, 4), round(side * kit.dbu, 4)))
             continue
-        index = trim[0] if owner == TRIM else owner
+        index = owner_index(owner)
         net = f"c{index + 1}"
         low, high = geometry.track(y, owners[row].index(index))
         via = _top_via(cell, center, (low + high) // 2)
@@ -339,7 +381,7 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
         rect(cell, "top", center - half_wire, stub_bottom, center + half_wire, pad.bottom + half_wire)
         key = (row, index)
         tracks[key] = min(tracks.get(key, center), center)
-        if owner == TRIM:
+        if trimmed:
             name = f"C{index + 1}_trim"
         else:
             unit_numbers[index] += 1
@@ -384,19 +426,18 @@ def draw(cell, side, counts, placed, rows, columns, trim, ring):
 def caparray(kit, unit, weights, dummy_ring=False, name=None):
     mim_parameters(kit)
     side = unit_side(kit, unit)
-    trim = check_weights(kit, weights, side)
+    trims = check_weights(kit, weights, side)
     if not isinstance(dummy_ring, bool):
         raise KitError(f"--dummy-ring is a flag, on or off, not {dummy_ring!r}")
 
     counts = [math.floor(weight) for weight in weights]
-    slots = sum(counts) + (1 if trim else 0)
-    rows, columns = grid_shape(slots)
-    placed = place(counts, rows, columns, trim is not None)
+    rows, columns = grid_shape(sum(counts) + len(trims))
+    placed = place(counts, rows, columns, trim_order(trims))
 
     unit_tag = "min" if unit == "min" else f"{size_tag(unit)}f"
     weight_tag = "_".join(size_tag(weight) for weight in weights)
     cell = new_cell(kit, name or f"caparray_u{unit_tag}_w{weight_tag}{'_ring' if dummy_ring else ''}")
-    cell.devices, cell.ports = draw(cell, side, counts, placed, rows, columns, trim, dummy_ring)
+    cell.devices, cell.ports = draw(cell, side, counts, placed, rows, columns, trims, dummy_ring)
 
     values = {f"c{index + 1}": 0.0 for index in range(len(weights))}
     for device in cell.devices:

@@ -58,7 +58,7 @@ The ports stay on the same second-metal tracks and keep their names. The tracks 
 
 A mirror's units lie in one row, mirror-symmetric about its centre, so both devices share a centroid. At most one of the two unit counts may be odd (5:6 with 11 units is allowed, 1:1 with 2 units is not). Tap columns at both ends of the row tie the bulk, and `--ring` adds a guard ring around the whole row (`p` around NMOS, `n` around PMOS). The ring therefore adds no device and no net, and extraction cannot tell whether it is there. Without a ring, a row in which some diffusion would lie further from the end columns than the kit's latch-up distance is split at its centre. A third tap column is placed there, and the right half is drawn as the mirror image of the left. A row with an odd number of units has no such centre and is refused with a hint to use `--ring`.
 
-A capacitor array is drawn from square MIM units whose side is chosen on the grid for the requested unit value (`--unit min` is the smallest square that holds the unit's 2 × 2 contact). Each capacitor's units are placed as point-mirrored pairs, from the middle outwards, on a bottom plate shared by all of them (`bot`). Slots that no capacitor takes hold shorted dummy units. One weight of an array may have a fractional part, which is drawn as a trim unit of the same width at the array's edge. The drawn value of each capacitor comes from the model's own parameters. It is printed and written as `<cell>.values.json`, and a test compares it with a hand calculation from the kit's model card.
+A capacitor array is drawn from square MIM units whose side is chosen on the grid for the requested unit value (`--unit min` is the smallest square that holds the unit's 2 × 2 contact). Each capacitor's units are placed as point-mirrored pairs, from the middle outwards, on a bottom plate shared by all of them (`bot`). Slots that no capacitor takes hold shorted dummy units. Any weight may have a fractional part, which is drawn as a trim unit of the same width and a shorter length. The trim units take the outermost slots in point-mirrored pairs, so the trims of two equal weights (the two sides of a filter node) mirror each other about the centre. A trim unit cannot be shorter than the least capm side, which sets the smallest fraction at each unit (0.325 of a 25 fF unit on SKY130). The drawn value of each capacitor comes from the model's own parameters. It is printed and written as `<cell>.values.json`, and a test compares it with a hand calculation from the kit's model card.
 
 ### The two kits
 
