@@ -150,6 +150,9 @@ def build_parser():
     sub.add_argument("--fc", type=frequency, required=True)
     sub = steps.add_parser("ota", help="the unit OTA's layout and netlist")
     common(sub)
+    sub = steps.add_parser("cells", help="capacitor arrays and mirror banks of the filter")
+    common(sub)
+    sub.add_argument("--record", default=None)      # the capacitor record of kutla lf7 size
     # Steps not built yet take any words, so that their lines report that rather than a usage error.
     for later in ("build", "sim"):
         sub = steps.add_parser(later, help="not built yet", prefix_chars="+")
@@ -188,6 +191,25 @@ def lf7_ota(args):
     return 0
 
 
+def lf7_cells(args):
+    from kutla.lf7 import cells
+
+    kit = get_kit(args.kit)
+    record_path = Path(args.record) if args.record else cells.default_record(kit.name)
+    try:
+        record = cells.read_record(record_path, kit.name)
+        drawn = cells.cells(kit, record)
+    except (cells.RecordError, KitError) as error:
+        print(f"kutla: lf7 cells: {error}", file=sys.stderr)
+        return 1
+    folder = Path(args.out) if args.out else Path("build") / "lf7" / args.kit
+    for cell in drawn:
+        gds, spice = cell.write(folder)
+        print(cell.summary())
+        print(f"written  {gds} {spice} {gds.with_suffix('.rings.json')}")
+    return 0
+
+
 def draw(args):
     from kutla import prim, sweep
 
@@ -216,6 +238,8 @@ def main(argv=None):
             return lf7_size(args)
         if args.command == "lf7" and args.step == "ota":
             return lf7_ota(args)
+        if args.command == "lf7" and args.step == "cells":
+            return lf7_cells(args)
         if args.command != "prim":
             what = args.command if args.command == "views" else f"{args.command} {args.step}"
             print(f"kutla: {what} is not built yet (listed in signoff/pending)", file=sys.stderr)

@@ -172,6 +172,21 @@ def test_bank_with_two_odd_counts_is_refused():
 
 def test_bank_letters_leave_d_to_the_dummies():
     assert device_letters(5) == ["A", "B", "C", "E", "F"]
+    assert device_letters(12) == ["A", "B", "C", "E", "F", "G", "H", "J", "K", "L", "M", "N"]
+
+
+@pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
+def test_bank_of_eleven_outputs(kit):
+    cell = mirror(kit, "pfet", ":".join(["1"] * 12), 24, "n", outputs=11)
+    assert cell.port_names == ["dref"] + [f"dout{k}" for k in range(1, 12)] + ["s", "b"]
+    drains = dict(zip(device_letters(12), ["dref"] + [f"dout{k}" for k in range(1, 12)]))
+    counts = {}
+    for device in cell.devices:
+        letter = device.name.rstrip("0123456789")
+        counts[letter] = counts.get(letter, 0) + 1
+        if letter != "D":
+            assert device.terminals == (drains[letter], "dref", "s", "b")
+    assert counts == {**{letter: 2 for letter in drains}, "D": 4}
 
 
 @pytest.mark.parametrize("kit", KITS, ids=lambda kit: kit.name)
@@ -204,7 +219,7 @@ def test_bad_bank_is_refused(ratio, units, ring, message):
         mirror(KITS[0], "nfet", ratio, units, ring, outputs=2)
 
 
-@pytest.mark.parametrize("outputs", [0, 9, 1.5])
+@pytest.mark.parametrize("outputs", [0, 12, 1.5])
 def test_output_count_out_of_range_is_refused(outputs):
     with pytest.raises(KitError, match="outputs"):
         mirror(KITS[0], "nfet", "1:1:1", 6, "p", outputs=outputs)

@@ -71,7 +71,7 @@ def centroid_sequence_many(counts):
     return half + odd + half[::-1]
 
 
-OUTPUT_LETTERS = "BCEFGHJK"     # D names the dummies
+OUTPUT_LETTERS = "BCEFGHJKLMN"  # D names the dummies
 
 
 def device_letters(count):

@@ -185,3 +185,17 @@ The layout is not compared with the table but with the xschem netlist, by `signo
 `mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.
 
 `signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json`, which `kutla lf7 size` reads and prints; the record in the repository comes from `signoff sim signoff/ota-sky130.toml port` on the extracted netlist.
+
+## Filter cells
+
+    kutla lf7 cells --kit sky130 [--record PATH]
+
+draws the seven capacitor arrays `lf7_c1` .. `lf7_c7` and the mirror cells `lf7_bank` and `lf7_ibn`, and writes their GDS, SPICE and `.rings.json` to `build/lf7/sky130/`. The arrays follow the capacitor record of `kutla lf7 size` (by default `kutla/lf7/data/lf7_sky130_capacitors.json`): its unit in fF and the units per side of every node. Each array holds both sides of one node with a ring of dummy units. A record that is missing, is not JSON, names another kit, lacks a node or gives a node fewer than 4 units, or a fraction that the unit cannot trim, stops the command with exit status 1, and nothing is written. SG13G2 has no bank sizes yet.
+
+| Cell | Ports |
+|---|---|
+| `lf7_c1` .. `lf7_c7` | `c1 c2 bot` (p side, n side, bottom plate) |
+| `lf7_bank` | `dref dout1` .. `dout11 s b` |
+| `lf7_ibn` | `dref dout s b` |
+
+The xschem schematic of `lf7` connects these cells by port position, so the command also stops when a primitive's port order differs from this table. `python3 -m kutla.lf7.banks` runs the operating points and mismatch seeds of the two mirror cells outside signoff (design note "lf7 on SKY130", Mirror banks).
