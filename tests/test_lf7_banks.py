@@ -184,4 +184,4 @@ def test_banks_stay_saturated_at_ss_cold_low(tmp_path, capsys):
     for name in ("ss_cold_low_5u", "ss_cold_low_40u"):
         margins = [float(field[:-2]) for field in rows[name][2:5]]
         assert min(margins) >= MARGIN * 1e3
-    assert "kutla.pelgrom at gm/Id" in out
+    assert "kutla.pelgrom, lf7_bank at 40 uA, tt" in out and "kutla.pelgrom, lf7_ibn at 10 uA, tt" in out

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from kutla import pelgrom
 from kutla.kits import KitError, get_kit
-from kutla.lf7.cells import BANK, OTAS, banks
+from kutla.lf7.cells import BANK, BIAS_INPUT, OTAS, banks
 from kutla.lf7.measure import TableError
 from kutla.lf7.otameasure import read_show
 from kutla.lf7.otanet import read_subckt
@@ -152,8 +152,9 @@ def figures(show_path, vdd, control):
              "ibias_v": abs(next(iter(_units(bias_input, "A").values()))["vgs"])}
     for name, table, port in (("control", control_table, control), ("bias", bias, BIAS)):
         found[f"{name}_errors"] = [100 * (_device_current(table, letter) / port - 1) for letter in OUTPUT_LETTERS]
-    unit = next(iter(_units(control_table, "B").values()))
-    found["control_gm_over_id"] = abs(unit["gm"] / unit["id"])
+    for name, table in (("control", control_table), ("bias_input", bias_input)):
+        unit = next(iter(_units(table, "B").values()))
+        found[f"{name}_gm_over_id"] = abs(unit["gm"] / unit["id"])
     return found
 
 
@@ -206,10 +207,18 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             results = dict(zip(cases, pool.map(one, cases)))
         spread = mismatch([results[case]["control_errors"] for case in cases if case.seed])
-        unit = next(case for case in cases if case.corner == "tt" and case.control == MISMATCH_CONTROL and not case.seed)
-        gm_over_id = results[unit]["control_gm_over_id"]
-        hand = pelgrom.expected_sigma_pct(None, kit.model("pfet"), BANK["w"], BANK["l"],
-                                          BANK["units"] // (OTAS + 1), gm_over_id)
+
+        # kit mismatch of one output against the diode, and of lf7_ibn's output
+        hand = []
+        for case in cases:
+            if case.corner == "tt" and not case.seed:
+                gm_over_id = results[case]["control_gm_over_id"]
+                hand.append((f"lf7_bank at {case.control * 1e6:g} uA", gm_over_id, pelgrom.expected_sigma_pct(
+                    None, kit.model(BANK["kind"]), BANK["w"], BANK["l"], BANK["units"] // (OTAS + 1), gm_over_id)))
+        typical = next(case for case in cases if case.corner == "tt" and not case.seed)
+        gm_over_id = results[typical]["bias_input_gm_over_id"]
+        hand.append((f"lf7_ibn at {BIAS * 1e6:g} uA", gm_over_id, pelgrom.expected_sigma_pct(
+            None, kit.model(BIAS_INPUT["kind"]), BIAS_INPUT["w"], BIAS_INPUT["l"], BIAS_INPUT["units"] // 2, gm_over_id)))
     except (CheckError, KitError, OSError, ValueError) as error:
         print(f"banks: error: {error}", file=sys.stderr)
         return 1
@@ -231,7 +240,8 @@ def main(argv=None):
     print(f"mismatch at {MISMATCH_CONTROL * 1e6:g} uA, tt: {args.seeds} seeds, "
           f"sigma of an output {spread['sigma_output_pct']:.3f} % (worst output {spread['sigma_output_worst_pct']:.3f} %), "
           f"against its bank's mean {spread['sigma_against_bank_pct']:.3f} %")
-    print(f"kutla.pelgrom at gm/Id {gm_over_id:.3g} 1/V: sigma of an output {hand:.3f} %")
+    for what, gm_over_id, sigma in hand:
+        print(f"kutla.pelgrom, {what}, tt, gm/Id {gm_over_id:.3g} 1/V: sigma of an output {sigma:.3f} %")
     if not passed:
         print(f"banks: an output at ss_cold_low keeps less than {MARGIN * 1e3:g} mV of saturation margin", file=sys.stderr)
         return 1
