@@ -58,7 +58,7 @@ The ports stay on the same second-metal tracks and keep their names. The tracks 
 
 A mirror's units lie in one row, mirror-symmetric about its centre, so both devices share a centroid. At most one of the two unit counts may be odd (5:6 with 11 units is allowed, 1:1 with 2 units is not). Tap columns at both ends of the row tie the bulk, and `--ring` adds a guard ring around the whole row (`p` around NMOS, `n` around PMOS). The ring therefore adds no device and no net, and extraction cannot tell whether it is there. Without a ring, a row in which some diffusion would lie further from the end columns than the kit's latch-up distance is split at its centre. A third tap column is placed there, and the right half is drawn as the mirror image of the left. A row with an odd number of units has no such centre and is refused with a hint to use `--ring`.
 
-A capacitor array is drawn from square MIM units whose side is chosen on the grid for the requested unit value (`--unit min` is the smallest square that holds the unit's 2 × 2 contact). Each capacitor's units are placed as point-mirrored pairs, from the middle outwards, on a bottom plate shared by all of them (`bot`). Slots that no capacitor takes hold shorted dummy units. One weight of an array may have a fractional part, which is drawn as a trim unit of the same width at the array's edge. The drawn value of each capacitor comes from the model's own parameters. It is printed and written as `<cell>.values.json`, and a test compares it with a hand calculation from the kit's model card.
+A capacitor array is drawn from square MIM units whose side is chosen on the grid for the requested unit value (`--unit min` is the smallest square that holds the unit's 2 × 2 contact). Each capacitor's units are placed as point-mirrored pairs, from the middle outwards, on a bottom plate shared by all of them (`bot`). Slots that no capacitor takes hold shorted dummy units. Any weight may have a fractional part, which is drawn as a trim unit of the same width and a shorter length. The trim units take the outermost slots in point-mirrored pairs, so the trims of two equal weights (the two sides of a filter node) mirror each other about the centre. A trim unit cannot be shorter than the least capm side, which sets the smallest fraction at each unit (0.325 of a 25 fF unit on SKY130). The drawn value of each capacitor comes from the model's own parameters. It is printed and written as `<cell>.values.json`, and a test compares it with a hand calculation from the kit's model card.
 
 ### The two kits
 
@@ -185,3 +185,17 @@ The layout is not compared with the table but with the xschem netlist, by `signo
 `mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.
 
 `signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json`, which `kutla lf7 size` reads and prints; the record in the repository comes from `signoff sim signoff/ota-sky130.toml port` on the extracted netlist.
+
+## Filter cells
+
+    kutla lf7 cells --kit sky130 [--record PATH]
+
+draws the seven capacitor arrays `lf7_c1` .. `lf7_c7` and the mirror cells `lf7_bank` and `lf7_ibn`, and writes their GDS, SPICE and `.rings.json` to `build/lf7/sky130/`. The arrays follow the capacitor record of `kutla lf7 size` (by default `kutla/lf7/data/lf7_sky130_capacitors.json`): its unit in fF and the units per side of every node. Each array holds both sides of one node with a ring of dummy units. A record that is missing, is not JSON, names another kit, lacks a node or gives a node fewer than 4 units, or a fraction that the unit cannot trim, stops the command with exit status 1, and nothing is written. SG13G2 has no bank sizes yet.
+
+| Cell | Ports |
+|---|---|
+| `lf7_c1` .. `lf7_c7` | `c1 c2 bot` (p side, n side, bottom plate) |
+| `lf7_bank` | `dref dout1` .. `dout11 s b` |
+| `lf7_ibn` | `dref dout s b` |
+
+The xschem schematic of `lf7` connects these cells by port position, so the command also stops when a primitive's port order differs from this table. `python3 -m kutla.lf7.banks` runs the operating points and mismatch seeds of the two mirror cells outside signoff (design note "lf7 on SKY130", Mirror banks).
