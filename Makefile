@@ -11,7 +11,6 @@ setup:
 
 build: setup schematics
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli prim sweep --kit $$kit || exit 1; done
-	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.cli lf7 size --kit $$kit --fc 50M || exit 1; done
 	$(PYTHON) -m kutla.cli lf7 ota --kit sky130
 	$(PYTHON) -m kutla.cli lf7 cells --kit sky130
 

@@ -148,6 +148,8 @@ def build_parser():
     sub = steps.add_parser("size")
     common(sub)
     sub.add_argument("--fc", type=frequency, required=True)
+    sub.add_argument("--record", action="store_true",
+                     help="also write the capacitor record that kutla lf7 cells draws the arrays from")
     sub = steps.add_parser("ota", help="the unit OTA's layout and netlist")
     common(sub)
     sub = steps.add_parser("cells", help="capacitor arrays and mirror banks of the filter")
@@ -174,9 +176,15 @@ def lf7_size(args):
     print(size.report(result))
     path = size.write(result, Path(args.out) if args.out else Path("build") / "lf7" / args.kit)
     print(f"written  {path}")
+    if args.record and result.sizing:
+        print(f"written  {size.record(result, size.capacitors.record_path(result.kit))}")
     if not result.passed:
         print("kutla: lf7 size: the solution does not agree with the paper or the netlisted zeros "
               "are not a real pair at +-1", file=sys.stderr)
+        return 1
+    if result.refusals:
+        for reason in result.refusals:
+            print(f"kutla: lf7 size: {reason}", file=sys.stderr)
         return 1
     return 0
 

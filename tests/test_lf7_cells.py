@@ -208,3 +208,18 @@ def test_command_line_fails_on_a_bad_record(tmp_path, record, words):
     assert result.returncode == 1
     assert result.stderr.startswith("kutla: lf7 cells: ") and words in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_refusals_of_the_sizing_are_read_and_checked(tmp_path):
+    record = dict(provisional(), refusals=["n1: drawn with 4 units"])
+    read_record(write(tmp_path, record), "sky130")
+    for garbled in ("n1: drawn with 4 units", [4], {"n1": "x"}):
+        with pytest.raises(RecordError, match="refusals"):
+            read_record(write(tmp_path, dict(provisional(), refusals=garbled)), "sky130")
+
+
+def test_committed_record_draws_every_array():
+    record = read_record(cells.default_record("sky130"), "sky130")
+    kit = get_kit("sky130")
+    for cell in cells.arrays(kit, record):
+        assert cell.name.startswith("lf7_c")

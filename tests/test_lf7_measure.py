@@ -364,3 +364,54 @@ def test_module_entry(tmp_path):
     assert done.returncode == 0 and list(figures(done.stdout)) == ["fc_mhz", "boost_db"]
     done = subprocess.run([*command, "gd", str(tmp_path / "none.txt")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == "" and done.stderr.startswith("measure: error: no AC table")
+
+
+# TUNING SPAN
+
+def shifted_table(path, scale):
+    """The Bessel lowpass moved so that its half-power point lies at scale times 50 MHz."""
+    frequency = log_grid(50 * START, 500 * FC)
+    return write_table(path, frequency, {"lp": bessel(frequency / (50 * scale))})
+
+
+@pytest.mark.parametrize("low, high, span", [(0.8, 1.3, 20.0), (0.7, 1.2, 20.0), (0.9, 1.5, 10.0)])
+def test_span_takes_the_smaller_side_in_both_orders(tmp_path, capsys, low, high, span):
+    low_path = shifted_table(tmp_path / "low.txt", low)
+    high_path = shifted_table(tmp_path / "high.txt", high)
+    code, out, err = run(capsys, "span", low_path, "--high", high_path)
+    assert code == 0, err
+    found = figures(out)
+    assert set(found) == {"fc_low_mhz", "fc_high_mhz", "span_pct"}
+    fc_low, fc_high = float(found["fc_low_mhz"]), float(found["fc_high_mhz"])
+    assert fc_low == pytest.approx(low * 50 * FC_READ / 1e6, rel=1e-3)
+    assert fc_high == pytest.approx(high * 50 * FC_READ / 1e6, rel=1e-3)
+    assert float(found["span_pct"]) == pytest.approx(100 * min(fc_high / 50 - 1, 1 - fc_low / 50), abs=1e-3)
+    assert float(found["span_pct"]) == pytest.approx(span, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high, above", [(19.99, 20.01, False), (20.01, 19.99, False)])
+def test_span_near_twenty_percent(low, high, above):
+    # either side just under 20 % makes the span just under it
+    from kutla.lf7.measure import span_pct
+    found = span_pct(50e6 * (1 - low / 100), 50e6 * (1 + high / 100))
+    assert found == pytest.approx(min(low, high), abs=1e-9)
+    assert (found >= 20) == above
+
+
+def test_span_refuses_swapped_tables(tmp_path, capsys):
+    low_path = shifted_table(tmp_path / "low.txt", 1.2)
+    high_path = shifted_table(tmp_path / "high.txt", 0.8)
+    code, out, err = run(capsys, "span", low_path, "--high", high_path)
+    assert code == 1 and out == "" and "is not below" in err
+
+
+def test_span_needs_both_tables(tmp_path, capsys):
+    low_path = shifted_table(tmp_path / "low.txt", 0.8)
+    with pytest.raises(SystemExit):
+        run(capsys, "span", low_path)
+    with pytest.raises(SystemExit):
+        run(capsys, "fc", low_path, "--high", low_path)
+    capsys.readouterr()
+    assert_fails(capsys, "fc", tmp_path / "missing.txt")
+    code, out, err = run(capsys, "span", low_path, "--high", tmp_path / "missing.txt")
+    assert code == 1 and out == ""

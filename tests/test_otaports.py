@@ -6,12 +6,15 @@ from kutla.lf7 import otaports, size
 from kutla.lf7.otaports import PORTS, PortError, collect, corners_of, main, read_log, read_record
 
 VALUES = {"inp": 13.3, "inn": 13.4, "o1": 33.2, "o2": 33.5, "o3": 33.6, "o4": 33.1}
+ADMITTANCE = {"gm1_re": 319.0, "gm1_im": -7.0, "gm2_re": 318.5, "gm2_im": -6.5,
+              "g_o1": 2.7, "g_o2": 2.8, "g_o3": 2.9, "g_o4": 2.6}
 
 
-def write_log(folder, values=VALUES, extra=""):
+def write_log(folder, values=VALUES, extra="", admittance=ADMITTANCE):
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["Circuit: lf7_ota_tb-port", "ictl_ua = 12.5"]
     lines += [f"c_{port}_ff = {value}" for port, value in values.items()]
+    lines += [f"{name}_us = {value}" for name, value in admittance.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
     return folder / "run.log"
 
@@ -129,7 +132,7 @@ def test_record_not_json(tmp_path):
 def test_committed_record_reads_and_lf7_size_prints_it():
     record = read_record(otaports.data_path("sky130"))
     assert set(record["corners"]) >= {"tt", "ss_cold_low", "ff_hot_high"}
-    result = size.size("sky130", 50e6)
+    result = size.size("sky130", 50e6, with_capacitors=False)
     assert result.ota_load["corners"] == record["corners"]
     assert "unit OTA port capacitance" in size.report(result)
     assert all(port in size.report(result) for port in PORTS)
@@ -143,3 +146,56 @@ def test_lf7_size_fails_without_the_record(tmp_path, monkeypatch):
 
 def test_kit_without_ota_has_no_record():
     assert size.size("sg13g2", 50e6).ota_load is None
+
+
+# ADMITTANCE
+
+def test_read_admittance(tmp_path):
+    found = otaports.read_admittance(write_log(tmp_path))
+    assert found["gm1"] == [319.0, -7.0] and found["gm2"] == [318.5, -6.5]
+    assert found["g_o1"] == 2.7 and found["g_o4"] == 2.6
+
+
+def test_pairs_and_terminals_are_not_swapped(tmp_path):
+    swapped = dict(ADMITTANCE, gm1_re=318.5, gm2_re=319.0, g_o1=2.6, g_o4=2.7)
+    found = otaports.read_admittance(write_log(tmp_path, admittance=swapped))
+    assert found["gm1"][0] == 318.5 and found["gm2"][0] == 319.0
+    assert found["g_o1"] == 2.6 and found["g_o4"] == 2.7
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"g_o2": 0}, "not a conductance"),
+    ({"g_o3": -1.5}, "not a conductance"),
+    ({"gm1_re": -319.0}, "real part is not positive"),
+    ({"gm2_im": "nan"}, "not a number"),
+    ({"gm1_im": "abc"}, "not a number"),
+])
+def test_garbled_admittance(tmp_path, change, message):
+    with pytest.raises(PortError, match=message):
+        otaports.read_admittance(write_log(tmp_path, admittance=dict(ADMITTANCE, **change)))
+
+
+def test_missing_admittance(tmp_path):
+    partial = {name: value for name, value in ADMITTANCE.items() if name != "g_o3"}
+    with pytest.raises(PortError, match="g_o3_us"):
+        otaports.read_admittance(write_log(tmp_path, admittance=partial))
+    with pytest.raises(PortError, match="printed twice"):
+        otaports.read_admittance(write_log(tmp_path, extra="g_o1_us = 2.7\n"))
+    with pytest.raises(PortError, match="no figure g_o5_us"):
+        otaports.read_admittance(write_log(tmp_path, extra="g_o5_us = 2.7\n"))
+
+
+def test_record_with_admittance_at_other_corners_is_refused(tmp_path):
+    admittance = otaports.read_admittance(write_log(tmp_path / "tt"))
+    data = otaports.record("sky130", "c.toml", "extracted", {"tt": dict(VALUES), "ss_cold_low": dict(VALUES)},
+                           {"tt": admittance})
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PortError, match="admittances at the corners"):
+        read_record(path)
+
+
+def test_committed_records_hold_admittances():
+    for netlist in ("extracted", "schematic"):
+        record = read_record(otaports.data_path("sky130", netlist))
+        assert record["netlist"] == netlist and set(record["admittance"]) == set(record["corners"])

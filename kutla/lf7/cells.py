@@ -11,7 +11,7 @@ NODES = tuple(f"n{k}" for k in range(1, 8))
 LEAST_UNITS = 4           # whole units of one side of a node
 OTAS = 11
 KEYS = {"kit", "unit_ff", "unit_side_um", "nodes"}
-OPTIONAL_KEYS = {"note"}
+OPTIONAL_KEYS = {"note", "refusals"}
 
 # MIRROR BANKS
 # One bank copies the control current to the OTAs' ictl diodes, a second one the bias
@@ -73,6 +73,9 @@ def read_record(path, kit_name):
         raise RecordError(f"{path}: {' and '.join(problems)}")
     if record["kit"] != kit_name:
         raise RecordError(f"{path} is the record of kit {record['kit']!r}, not {kit_name}")
+    refusals = record.get("refusals", [])
+    if not isinstance(refusals, list) or not all(isinstance(reason, str) for reason in refusals):
+        raise RecordError(f"{path}: refusals is {refusals!r}, not a list of the sizing's reasons")
     for key in ("unit_ff", "unit_side_um"):
         if not _number(record[key]) or record[key] <= 0:
             raise RecordError(f"{path}: {key} is {record[key]!r}, not a positive number")

@@ -178,18 +178,30 @@ def boost_db(table, vector="out", fc=None):
     return float(at_fc - gain[0])
 
 
+def span_pct(fc_low, fc_high, target=50e6):
+    """The smaller of fc_high / target - 1 and 1 - fc_low / target, in %."""
+    if not fc_low < fc_high:
+        raise TableError(f"fc at the lowest control current ({fc_low / 1e6:g} MHz) is not below the one at the "
+                         f"highest ({fc_high / 1e6:g} MHz)")
+    return 100 * min(fc_high / target - 1, 1 - fc_low / target)
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.measure",
                                      description="Print lf7 figures from an ngspice wrdata AC table.")
-    parser.add_argument("kind", choices=("fc", "gd", "boost"),
-                        help="fc of lp; or fc with the group-delay ripple or the boost of out")
+    parser.add_argument("kind", choices=("fc", "gd", "boost", "span"),
+                        help="fc of lp; or fc with the group-delay ripple or the boost of out; or fc of lp at "
+                             "the lowest (file) and the highest (--high) control current with the tuning span")
     parser.add_argument("file")
     parser.add_argument("--name", default="fc_mhz", help="name of the fc figure, kind fc only")
+    parser.add_argument("--high", help="table at the highest control current, kind span only")
     args = parser.parse_args(argv)
     if args.name != "fc_mhz" and args.kind != "fc":
         parser.error("--name applies to kind fc only")
+    if (args.high is None) == (args.kind == "span"):
+        parser.error("--high is needed by kind span and by no other")
     if not FIGURE_NAME.fullmatch(args.name):
         parser.error(f"{args.name!r} is not a figure name")
 
@@ -197,7 +209,10 @@ def main(argv=None):
         table = read_table(args.file)
         fc = fc_hz(table, "lp")
         figures = {args.name: fc / 1e6}
-        if args.kind == "gd":
+        if args.kind == "span":
+            high = fc_hz(read_table(args.high), "lp")
+            figures = {"fc_low_mhz": fc / 1e6, "fc_high_mhz": high / 1e6, "span_pct": span_pct(fc, high)}
+        elif args.kind == "gd":
             figures["gdr_pct"] = gdr_pct(table, "out", fc)
         elif args.kind == "boost":
             figures["boost_db"] = boost_db(table, "out", fc)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import sympy as sp
 
-from kutla.lf7 import otaports
+from kutla.lf7 import capacitors, otaports
 from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, check, drivers, summation
 
 # LEAP-FROG FILTER PAPER, SECTION III
@@ -184,6 +184,7 @@ class Size:
     netlisted: dict
     notes: list = field(default_factory=list)
     ota_load: dict = None       # the unit OTA's port record, where the kit has one
+    sizing: object = None       # capacitors.Sizing, where the kit's OTA is built
 
     @property
     def weights(self):
@@ -202,6 +203,10 @@ class Size:
     def passed(self):
         return all(row.agrees for row in self.rows) and self.zero_error <= ROOT_TOLERANCE
 
+    @property
+    def refusals(self):
+        return self.sizing.refusals if self.sizing else []
+
     def as_json(self):
         return {
             "kit": self.kit,
@@ -216,15 +221,16 @@ class Size:
             "netlisted_zeros": [[z.real, z.imag] for z in self.zeros],
             "paper": [{"name": r.name, "solved": r.solved, "paper": r.paper, "allowed": r.allowed,
                        "agrees": r.agrees} for r in self.rows],
-            "capacitors": None,
+            "capacitors": capacitor_json(self.sizing) if self.sizing else None,
             "ota_ports_ff": self.ota_load["corners"] if self.ota_load else None,
             "ota_ports_netlist": self.ota_load["netlist"] if self.ota_load else None,
             "notes": self.notes,
+            "refusals": self.refusals,
             "passed": self.passed,
         }
 
 
-def size(kit, fc, table=TABLE):
+def size(kit, fc, table=TABLE, evaluations=None, with_capacitors=True):
     taus = match_d(table)
     alphas = match_n(taus, table)
     bounds = rounding_bounds()
@@ -239,9 +245,19 @@ def size(kit, fc, table=TABLE):
     result = Size(kit, fc, taus, alphas, rows, netlisted_zeros(taus, table), summation(table, "out"))
     result.ota_load = ota_load(kit)
     if result.ota_load is None:
-        result.notes.append(f"no unit OTA on {kit} yet, so no port capacitances")
-    result.notes.append("capacitors not sized: C_k = tau_k gm / (2 pi fc) - C_par,k needs the unit gm "
-                        "and the load of the extracted unit OTA, which is not built yet")
+        result.notes.append(f"no unit OTA on {kit} yet, so no port capacitances and no capacitors")
+        return result
+    if not with_capacitors:
+        result.notes.append("capacitors not sized in this call")
+        return result
+    if fc != capacitors.FC:
+        raise SizeError(f"the unit OTA's port record was taken at {capacitors.FC / 1e6:g} MHz, "
+                        f"so capacitors can be sized for that fc only, not {fc / 1e6:g} MHz")
+    try:
+        result.sizing = capacitors.size_capacitors(kit, taus, evaluations=evaluations or capacitors.FIT_EVALUATIONS)
+    except (capacitors.CapacitorError, otaports.PortError) as error:
+        raise SizeError(str(error)) from None
+    result.notes += result.sizing.notes
     return result
 
 
@@ -284,8 +300,89 @@ def report(result):
             values = [corner[port] for corner in corners.values()]
             typical = corners.get("tt", {}).get(port, math.nan)
             lines.append(f"  {port:6} {min(values):8.2f} {typical:8.2f} {max(values):8.2f}")
+    if result.sizing:
+        lines += ["", *capacitor_report(result.sizing)]
     lines += ["", *(f"note: {note}" for note in result.notes)]
+    lines += [f"refused: {reason}" for reason in result.refusals]
     return "\n".join(lines)
+
+
+# CAPACITORS
+
+def capacitor_report(sizing):
+    typical = abs(sizing.gm_typical)
+    lines = [f"capacitors a side, unit OTA gm {typical * 1e6:.1f} uS at tt, unit {sizing.unit:.3f} fF "
+             f"({sizing.side:.3f} um square), wiring allowance {sizing.allowance:g} fF a side:",
+             f"  {'node':4} {'MIM fF':>8} {'units':>8} {'trim':>5} {'tau err %':>9} {'device':>7} {'OTA wire':>8} "
+             f"{'wiring':>7} {'total':>8} {'share %':>7} {'MIM ss':>8} {'MIM ff':>8} {'paper':>8}"]
+    for node, paper in zip(sizing.nodes, sizing.paper()):
+        whole = math.floor(node.units)
+        trim = node.units - whole
+        lines.append(f"  {node.name:4} {node.mim:8.1f} {whole:8d} {trim:5.2f} {100 * node.residual:+9.3f} "
+                     f"{node.load.device:7.1f} {node.load.ota_wiring:8.1f} {node.load.wiring:7.1f} {node.total:8.1f} "
+                     f"{100 * node.share:7.1f} {node.mim_high:8.1f} {node.mim_low:8.1f} {paper:8.1f}")
+    lines.append("  device and OTA wire: the unit OTA's ports at tt (schematic, and extracted less schematic); "
+                 "MIM ss and ff: the drawn MIM at the high and low cap corners; paper: its capacitors scaled to "
+                 "50 MHz and this gm")
+    lines += ["", "predicted out at every corner, each retuned to 50 MHz on the gm scale; extracted OTA with the "
+                  "wiring allowance, C7 less one unit on one side, and the schematic OTA with no wiring:",
+              f"  {'corner':13} {'gm scale':>8} {'gdr %':>7} {'boost dB':>8} {'C7 fault gdr %':>14} "
+              f"{'schematic gdr %':>15} {'boost dB':>8}"]
+    for found, faulted, schematic in zip(sizing.responses, sizing.fault, sizing.schematic_responses):
+        lines.append(f"  {found.corner:13} {found.tune:8.4f} {found.gdr:7.2f} {found.boost:8.2f} {faulted.gdr:14.2f} "
+                     f"{schematic.gdr:15.2f} {schematic.boost:8.2f}")
+    worst = sizing.worst
+    lines += [f"worst ripple {worst.gdr:.2f} % at {worst.corner}; with one unit taken from one side of C7 "
+              f"{max(found.gdr for found in sizing.fault):.2f} %",
+              f"n1's parasitic share {100 * sizing.nodes[0].share:.1f} % costs {sizing.share_cost:+.2f} points "
+              f"of worst-corner ripple (limit {capacitors.SHARE_COST_LIMIT:g})"]
+    return lines
+
+
+def capacitor_json(sizing):
+    return {
+        "unit_ff": sizing.unit,
+        "unit_side_um": sizing.side,
+        "wiring_allowance_ff": sizing.allowance,
+        "gm_tt_us": [sizing.gm_typical.real * 1e6, sizing.gm_typical.imag * 1e6],
+        "nodes": {node.name: {
+            "units": node.units,
+            "mim_ff": node.mim,
+            "mim_fitted_ff": node.target,
+            "mim_high_ff": node.mim_high,
+            "mim_low_ff": node.mim_low,
+            "device_ff": node.load.device,
+            "ota_wiring_ff": node.load.ota_wiring,
+            "wiring_ff": node.load.wiring,
+            "total_ff": node.total,
+            "tau_residual": node.residual,
+            "share": node.share,
+        } for node in sizing.nodes},
+        "paper_scaled_ff": dict(zip((node.name for node in sizing.nodes), sizing.paper())),
+        "predicted": {found.corner: {"gm_scale": found.tune, "gdr_pct": found.gdr, "boost_db": found.boost}
+                      for found in sizing.responses},
+        "c7_less_one_unit_gdr_pct": {found.corner: found.gdr for found in sizing.fault},
+        "predicted_schematic": {found.corner: {"gm_scale": found.tune, "gdr_pct": found.gdr, "boost_db": found.boost}
+                                for found in sizing.schematic_responses},
+        "n1_share_cost_points": sizing.share_cost,
+    }
+
+
+def record(result, path):
+    """The capacitor record that kutla lf7 cells draws the arrays from."""
+    sizing = result.sizing
+    data = {
+        "note": f"Written by kutla lf7 size --kit {result.kit} --fc {result.fc / 1e6:g}M --record; not edited by hand.",
+        "kit": result.kit,
+        "unit_ff": sizing.unit,
+        "unit_side_um": sizing.side,
+        "nodes": {node.name: node.units for node in sizing.nodes},
+        "refusals": sizing.refusals,
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    return path
 
 
 def write(result, folder):

@@ -1,0 +1,559 @@
+import importlib
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy.optimize import least_squares, minimize
+
+from kutla.kits import get_kit
+from kutla.lf7 import model, otaports
+from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, drivers
+
+caparray = importlib.import_module("kutla.prim.caparray")
+
+FC = 50e6
+TERMINALS = {1: ("o1", "o4"), 2: ("o2", "o3")}
+WIRING_ALLOWANCE_FF = 20.0      # a side, until the extracted lf7 gives the wiring of each node
+UNIT_TARGET_FF = 25.0
+UNIT_SPAN_FF = (20.0, 30.0)     # units tried around the target
+MIN_UNITS = 4
+TAU_TOLERANCE = 0.005           # residual of a drawn tau
+SHARE_COST_LIMIT = 0.25         # points of ripple that n1's parasitic share may cost
+BOOST_BOUNDS = (2.5, 3.5)       # dB, at every corner
+BOOST_MARGIN = 0.01             # dB inside the bounds that the fit aims for
+BOOST_WEIGHT = 10.0             # points of ripple that the fit gives for a dB of boost outside them
+GDR_LIMIT = 5.0                 # %
+GDR_MARGIN = 1.5                # points left for mismatch
+BAND = np.geomspace(0.2, 1.5, 61)
+DC = 1e-4
+TUNE_STEPS = 30
+TUNE_TOLERANCE = 1e-5
+TUNE_SPAN = 0.01                # the gm scale at tt stays within 1 % of one
+FIT_EVALUATIONS = 3000
+UNBOUNDED = -1e4               # fF, a floor that holds nothing
+MIM_CORNER = {"tt": None, "ss": "high", "ff": "low"}
+
+# LEAP-FROG FILTER PAPER, SECTION III
+# Its capacitors at 1.35 mS and 300 MHz, printed beside ours and used for nothing else.
+PAPER_GM = 1.35e-3
+PAPER_FC = 300e6
+PAPER_C_PF = (0.1635, 0.5608, 0.7884, 0.9237, 1.0617, 1.2891, 2.0468)
+
+
+class CapacitorError(Exception):
+    pass
+
+
+def record_path(kit):
+    return otaports.DATA / f"lf7_{kit}_capacitors.json"
+
+
+# NODE LOADS
+
+def node_ports(table=TABLE):
+    """OTA ports on each side of each node, as {node: {"p": [...], "n": [...]}}.
+
+    A port appears once for every OTA instance that puts it there.
+    """
+    found = {node: {"p": [], "n": []} for node in NODES}
+    for ota in table:
+        found[ota.reads]["p"].append("inp")
+        found[ota.reads]["n"].append("inn")
+    for node, items in drivers(table).items():
+        for _, item in items:
+            first, second = TERMINALS[item.pair]
+            if item.sign < 0:
+                first, second = second, first
+            found[node]["p"].append(first)
+            found[node]["n"].append(second)
+    return found
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    gm: complex                  # S, mean of the two pairs, at fc
+    extracted: dict              # fF by port, extracted OTA at this corner
+    device: dict                 # fF by port, schematic OTA at this corner
+    wiring: dict                 # fF by port, extracted less schematic at tt
+    conductance: dict            # S by output terminal
+    mim: str = None              # the MIM's corner: None, "high" or "low"
+
+
+def corners_from_records(extracted, schematic):
+    """Corners of the port records, extracted and schematic, with the MIM corner of each process."""
+    if "admittance" not in extracted:
+        raise CapacitorError("the extracted port record holds no transconductance or output conductance; "
+                             "run the port bench again and write the record with python3 -m kutla.lf7.otaports")
+    names = list(extracted["corners"])
+    if set(names) != set(schematic["corners"]):
+        raise CapacitorError("the extracted and schematic port records hold different corners")
+    if "tt" not in names:
+        raise CapacitorError("the port records hold no tt corner")
+    wiring = {port: extracted["corners"]["tt"][port] - schematic["corners"]["tt"][port]
+              for port in otaports.PORTS}
+    found = []
+    for name in names:
+        process = name.split("_")[0]
+        if process not in MIM_CORNER:
+            raise CapacitorError(f"corner {name}: no MIM corner for process {process}")
+        admittance = extracted["admittance"][name]
+        gm = (complex(*admittance["gm1"]) + complex(*admittance["gm2"])) / 2 * 1e-6
+        conductance = {terminal: admittance[f"g_{terminal}"] * 1e-6 for terminal in ("o1", "o2", "o3", "o4")}
+        found.append(Corner(name, gm, extracted["corners"][name], schematic["corners"][name], wiring,
+                            conductance, MIM_CORNER[process]))
+    return found
+
+
+@dataclass(frozen=True)
+class Load:
+    """A node's parasitic at one corner, fF a side (mean of p and n), and its conductance in S."""
+    device: float
+    ota_wiring: float
+    wiring: float
+    extracted: float             # the extracted OTA's ports, which hold device and OTA wiring at this corner
+    conductance: float
+
+    @property
+    def total(self):
+        return self.extracted + self.wiring
+
+
+def node_loads(corner, allowance=WIRING_ALLOWANCE_FF, table=TABLE):
+    found = []
+    for node, sides in node_ports(table).items():
+        def mean(values, terminals_only=False):
+            parts = [sum(values[port] for port in sides[side]
+                         if not terminals_only or port.startswith("o")) for side in ("p", "n")]
+            return sum(parts) / 2
+        found.append(Load(mean(corner.device), mean(corner.wiring), allowance, mean(corner.extracted),
+                          mean(corner.conductance, terminals_only=True)))
+    return found
+
+
+# MIM
+
+def mim_factor(kit, side, corner):
+    """A square unit's value at the MIM corner over its nominal value."""
+    if corner is None:
+        return 1.0
+    nominal = kit.extra["mim"]
+    try:
+        moved = kit.extra["mim_corners"][corner]
+    except KeyError:
+        raise CapacitorError(f"kit {kit.name} has no MIM corner {corner}") from None
+    return (moved["ca"] * (side + moved["dw"]) ** 2) / (nominal["ca"] * (side + nominal["dw"]) ** 2)
+
+
+# RESPONSE AT ONE CORNER
+
+@dataclass
+class Response:
+    corner: str
+    tune: float
+    gdr: float                   # % of out, fc/5 to 1.5 fc
+    boost: float                 # dB of out at fc
+
+
+SEARCH = np.geomspace(0.25, 4.0, 49)
+REFINE = 33
+
+
+def _crossing(taus, loss, lead, tune, weights, grid):
+    lp, _ = model.solve(np.concatenate([[DC], grid]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    level = 20 * np.log10(np.abs(lp[1:]) / abs(lp[0])) + 10 * math.log10(2)
+    below = np.nonzero(level < 0)[0]
+    if not len(below) or below[0] == 0:
+        raise CapacitorError(f"lp has no half-power point between {grid[0]:g} and {grid[-1]:g} fc")
+    index = below[0]
+    return index, level
+
+
+def half_power(taus, loss, lead, tune, weights=None):
+    """Normalised half-power frequency of lp: bracketed on a coarse grid, then interpolated on a fine one."""
+    index, _ = _crossing(taus, loss, lead, tune, weights, SEARCH)
+    fine = np.geomspace(SEARCH[index - 1], SEARCH[index], REFINE)
+    index, level = _crossing(taus, loss, lead, tune, weights, fine)
+    upper, lower = level[index - 1], level[index]
+    share = upper / (upper - lower)
+    return math.exp(math.log(fine[index - 1]) + share * (math.log(fine[index]) - math.log(fine[index - 1])))
+
+
+def respond(name, taus, loss, lead, weights=None):
+    """Retune the gm scale until lp's half-power point is fc, then read out's ripple and boost."""
+    tune = 1.0
+    for _ in range(TUNE_STEPS):
+        found = half_power(taus, loss, lead, tune, weights)
+        if abs(found - 1) <= TUNE_TOLERANCE:
+            break
+        tune /= found
+    else:
+        raise CapacitorError(f"{name}: the gm search did not settle")
+    _, delay = model.group_delays(BAND, taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    _, out = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    return Response(name, tune, 100 * (delay.max() - delay.min()) / delay.mean(),
+                    20 * math.log10(abs(out[1]) / abs(out[0])))
+
+
+@dataclass
+class Filter:
+    """What the capacitors of every node see at each corner."""
+    kit: object
+    corners: list
+    loads: dict                  # corner name: [Load] by node
+    side: float                  # um, side of the unit whose MIM corners are used
+    weights: dict = None         # out weights by node, the table's when None
+    n1_follows_others: bool = False  # n1's capacitance moves as the others' do on average (the share's cost)
+
+    def taus(self, corner, mim):
+        factor = mim_factor(self.kit, self.side, corner.mim)
+        totals = np.array([value * factor + load.total for load, value in zip(self.loads[corner.name], mim)])
+        if self.n1_follows_others:
+            typical = np.array([value + load.total for load, value in zip(self.loads["tt"], mim)])
+            first = NODES.index(INPUT_NODE)
+            others = [index for index in range(len(NODES)) if index != first]
+            totals[first] = typical[first] * np.mean(totals[others] / typical[others])
+        return 2 * math.pi * FC * totals * 1e-15 / abs(corner.gm)
+
+    def respond(self, corner, mim):
+        loss = np.array([load.conductance for load in self.loads[corner.name]]) / abs(corner.gm)
+        return respond(corner.name, self.taus(corner, mim), loss, math.atan2(corner.gm.imag, corner.gm.real),
+                       self.weights)
+
+    def responses(self, mim):
+        return [self.respond(corner, mim) for corner in self.corners]
+
+
+def make_filter(kit, corners, allowance=WIRING_ALLOWANCE_FF, side=None, weights=None):
+    if side is None:
+        side = side_for(kit, UNIT_TARGET_FF)
+    return Filter(kit, corners, {corner.name: node_loads(corner, allowance) for corner in corners}, side, weights)
+
+
+# FIT
+
+def boost_violation(boost, bounds):
+    if bounds is None:
+        return 0.0
+    low, high = bounds
+    return max(0.0, low - boost, boost - high)
+
+
+def objective(responses, bounds):
+    """Worst ripple, with penalties for a boost outside bounds and for a gm scale at tt away from one.
+
+    The capacitors are set for the OTA's gm at tt, where the control range was centred,
+    so a fit that scaled every capacitor up to shrink n1's share would leave the code
+    range behind.
+    """
+    typical = next(found for found in responses if found.corner == "tt")
+    inner = None if bounds is None else (bounds[0] + BOOST_MARGIN, bounds[1] - BOOST_MARGIN)
+    return (max(found.gdr for found in responses)
+            + BOOST_WEIGHT * sum(boost_violation(found.boost, inner) for found in responses)
+            + 100 * max(0.0, abs(math.log(typical.tune)) - TUNE_SPAN))
+
+
+def fit(filter_, start, floor, bounds=BOOST_BOUNDS, evaluations=FIT_EVALUATIONS, node6=False):
+    """MIM per side, fF, that minimises the worst corner's ripple with the boost held within bounds.
+
+    Every value is held at or above floor. With node6, a weight from n6 into out is fitted
+    too, which identical unit OTAs can't give; it is kept for comparison. Returns the
+    values and the corner responses, and with node6 the weight as well.
+    """
+    scale = np.maximum(np.asarray(start, dtype=float), floor)
+    size = len(scale)
+
+    def unpack(vector):
+        values = np.maximum(scale * np.exp(vector[:size]), floor)
+        if not node6:
+            return values, filter_
+        return values, replace(filter_, weights={"n5": 2, "n7": -5, "n6": vector[size]})
+
+    def cost(vector):
+        values, trial = unpack(vector)
+        try:
+            return objective(trial.responses(values), bounds)
+        except CapacitorError:
+            return 1e6
+
+    length = size + (1 if node6 else 0)
+    simplex = np.vstack([np.zeros(length)] + [0.05 * row for row in np.eye(length)])
+    done = minimize(cost, np.zeros(length), method="Nelder-Mead",
+                    options={"maxfev": evaluations, "xatol": 1e-5, "fatol": 1e-5, "initial_simplex": simplex})
+    values, trial = unpack(done.x)
+    if node6:
+        return values, trial.responses(values), done.x[size]
+    return values, trial.responses(values)
+
+
+def predistort(filter_, start, floor, corner="tt"):
+    """MIM per side, fF, fitted at one corner, at or above floor.
+
+    The group delay of out from fc/5 to 1.5 fc is fitted to the paper's H(s), its boost
+    to the middle of BOOST_BOUNDS, and lp's half-power point is held at fc, so that the
+    gm scale stays at one there. The magnitude curve is left free, because fitting it
+    too trades ripple for a few hundredths of a dB.
+    """
+    from kutla.lf7 import reference
+
+    typical = next(found for found in filter_.corners if found.name == corner)
+    target = reference.model("out", 1 / (2 * math.pi))
+    _, delay = reference.response(target, BAND / (2 * math.pi))
+    boost = sum(BOOST_BOUNDS) / 2
+    loss = np.array([load.conductance for load in filter_.loads[corner]]) / abs(typical.gm)
+    lead = math.atan2(typical.gm.imag, typical.gm.real)
+    points = np.array([DC, 1.0])
+
+    def residuals(vector):
+        taus = filter_.taus(typical, vector * 100)
+        lp, out = model.solve(points, taus, loss=loss, lead=lead, weights=filter_.weights)
+        _, delays = model.group_delays(BAND, taus, loss=loss, lead=lead, weights=filter_.weights)
+        corner_level = 20 * math.log10(abs(lp[1]) / abs(lp[0])) + 10 * math.log10(2)
+        return np.concatenate([(delays - delay) / delay.mean() / 0.005,
+                               [(20 * math.log10(abs(out[1]) / abs(out[0])) - boost) / 0.2,
+                                corner_level / 0.001]])
+
+    lower = np.full(len(start), floor / 100)
+    first = np.maximum(np.asarray(start, dtype=float) / 100, lower * 1.001)
+    done = least_squares(residuals, first, bounds=(lower, np.inf), xtol=1e-10, ftol=1e-10, max_nfev=2000)
+    return done.x * 100
+
+
+def start_values(filter_, taus):
+    """MIM per side that gives the paper's tau at tt before any fit."""
+    typical = next(corner for corner in filter_.corners if corner.name == "tt")
+    loads = filter_.loads["tt"]
+    return [tau * abs(typical.gm) / (2 * math.pi * FC) * 1e15 - load.total for tau, load in zip(taus, loads)]
+
+
+# UNITS
+
+def side_for(kit, value):
+    return caparray.unit_side(kit, value) * kit.dbu
+
+
+def drawn(kit, side, units):
+    """Drawn value in fF of a capacitor of whole units and at most one trim unit, and the trim's fraction."""
+    whole = math.floor(units)
+    unit = caparray.capacitance(kit, side, side)
+    fraction = units - whole
+    if fraction <= 1e-9:
+        return whole * unit, 0.0
+    length = caparray.trim_length(kit, round(side / kit.dbu), fraction) * kit.dbu
+    if length < caparray.least_side(kit) * kit.dbu:
+        return None, fraction
+    return whole * unit + caparray.capacitance(kit, side, length), fraction
+
+
+@dataclass
+class Node:
+    name: str
+    target: float                # fF of MIM a side, fitted
+    units: float                 # units a side, whole part and trim fraction
+    mim: float                   # fF drawn a side at the kit's nominal
+    total: float                 # fF a side at tt with the parasitic
+    residual: float              # drawn tau over fitted tau, less one
+    load: Load                   # at tt
+    mim_high: float = None
+    mim_low: float = None
+
+    @property
+    def share(self):
+        return self.load.total / self.total
+
+
+def choose_units(kit, targets, loads, floor_units=MIN_UNITS, span=UNIT_SPAN_FF, pinned=()):
+    """Square unit nearest UNIT_TARGET_FF whose counts meet every node's tau within TAU_TOLERANCE.
+
+    A node named in pinned takes floor_units whole units. Returns the side in um and the nodes,
+    or raises CapacitorError when no unit in span works.
+    """
+    grid = kit.nm("grid") * kit.dbu
+    low, high = (side_for(kit, value) for value in span)
+    sides = sorted(np.arange(low, high + grid / 2, grid), key=lambda side: abs(caparray.capacitance(kit, side, side)
+                                                                              - UNIT_TARGET_FF))
+    reasons = []
+    for side in sides:
+        unit = caparray.capacitance(kit, side, side)
+        nodes = []
+        for name, target, load in zip(NODES, targets, loads):
+            if name in pinned:
+                units = float(floor_units)
+            else:
+                units = target / unit
+                if units < floor_units:
+                    reasons.append(f"{name} needs {units:.2f} units of {unit:.2f} fF")
+                    break
+                whole = math.floor(units)
+                candidates = [whole, whole + 1, round(units, 4)]
+                best = None
+                for candidate in candidates:
+                    value, _ = drawn(kit, side, candidate)
+                    if value is None:
+                        continue
+                    error = abs((value + load.total) / (target + load.total) - 1)
+                    if best is None or error < best[0]:
+                        best = (error, candidate)
+                units = best[1]
+            value, _ = drawn(kit, side, units)
+            total = value + load.total
+            residual = total / (target + load.total) - 1
+            if name not in pinned and abs(residual) > TAU_TOLERANCE:
+                reasons.append(f"{name} is {100 * residual:+.2f} % off with units of {unit:.2f} fF")
+                break
+            nodes.append(Node(name, target, units, value, total, residual, load))
+        else:
+            return side, nodes
+    raise CapacitorError("no unit from {:g} to {:g} fF meets every tau within {:g} %: {}".format(
+        *span, 100 * TAU_TOLERANCE, reasons[-1] if reasons else "no unit tried"))
+
+
+# REFUSALS
+
+def cost_of_share(filter_, design):
+    """Points of worst-corner ripple lost because n1's capacitance does not move as the others' do."""
+    follows = replace(filter_, n1_follows_others=True).responses(design)
+    return max(found.gdr for found in filter_.responses(design)) - max(found.gdr for found in follows)
+
+
+def share_refusals(cost, share, limit=SHARE_COST_LIMIT):
+    if cost > limit:
+        return [f"n1's parasitic share of {100 * share:.0f} % costs {cost:.2f} points of ripple at the worst corner, "
+                f"more than {limit:g}"]
+    return []
+
+
+def boost_refusals(responses, bounds=BOOST_BOUNDS):
+    return [f"{found.corner}: boost {found.boost:.2f} dB is outside {bounds[0]:g} to {bounds[1]:g} dB"
+            for found in responses if boost_violation(found.boost, bounds)]
+
+
+# SIZING
+
+@dataclass
+class Sizing:
+    kit: str
+    corners: list
+    nodes: list
+    side: float                  # um
+    unit: float                  # fF at the kit's nominal
+    responses: list              # predicted at every corner with the drawn capacitors
+    fault: list                  # the same with one unit taken from one side of C7
+    share_cost: float            # points of worst-corner ripple that n1's share costs
+    allowance: float
+    gm_typical: complex
+    refusals: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    schematic_responses: list = None   # the same capacitors with the schematic OTA and no wiring
+
+    @property
+    def worst(self):
+        return max(self.responses, key=lambda found: found.gdr)
+
+    def paper(self):
+        """The paper's capacitors scaled to 50 MHz and our gm at tt, fF."""
+        scale = abs(self.gm_typical) / PAPER_GM * PAPER_FC / FC
+        return [value * 1e3 * scale for value in PAPER_C_PF]
+
+
+def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WIRING_ALLOWANCE_FF,
+                    evaluations=FIT_EVALUATIONS, bounds=BOOST_BOUNDS):
+    kit = get_kit(kit_name)
+    if extracted is None:
+        extracted = otaports.read_record(otaports.data_path(kit_name))
+    if schematic is None:
+        schematic = otaports.read_record(otaports.data_path(kit_name, "schematic"))
+    corners = corners_from_records(extracted, schematic)
+    typical = next(corner for corner in corners if corner.name == "tt")
+    filter_ = make_filter(kit, corners, allowance)
+    unit_target = caparray.capacitance(kit, filter_.side, filter_.side)
+    floor = MIN_UNITS * unit_target
+
+    # A node whose parasitic leaves less than the least array for its tau is drawn with
+    # that array, and the fit works around the tau that it gets.
+    start = start_values(filter_, taus)
+    wanted = predistort(filter_, start, UNBOUNDED)
+    pinned = tuple(name for name, value in zip(NODES, wanted) if value < floor)
+    refusals = []
+    for name in pinned:
+        index = NODES.index(name)
+        refusals.append(f"{name}: a fit at tt without the {MIN_UNITS}-unit floor wants {wanted[index]:.1f} fF of "
+                        f"MIM a side, less than {MIN_UNITS} units ({floor:.1f} fF), because its parasitic is "
+                        f"{filter_.loads['tt'][index].total:.1f} fF a side; it is drawn with {MIN_UNITS} units and "
+                        f"its tau is too large")
+    targets, _ = fit(filter_, predistort(filter_, start, floor), floor, bounds, evaluations)
+    pinned = tuple(name for name, value in zip(NODES, targets) if value <= floor * (1 + 1e-9))
+
+    side, nodes = choose_units(kit, targets, filter_.loads["tt"], pinned=pinned)
+    unit = caparray.capacitance(kit, side, side)
+    for node in nodes:
+        node.mim_high = node.mim * mim_factor(kit, side, "high")
+        node.mim_low = node.mim * mim_factor(kit, side, "low")
+    filter_ = replace(filter_, side=side)
+    mim = np.array([node.mim for node in nodes])
+    responses = filter_.responses(mim)
+
+    faulted = mim.copy()
+    faulted[NODES.index("n7")] -= unit / 2
+    fault = filter_.responses(faulted)
+
+    # The filter's schematic holds the schematic OTA, which has neither the OTA's wiring
+    # nor the allowance, so its own prediction is made for the bench runs to be read against.
+    schematic_filter = make_filter(kit, corners_from_records(schematic, schematic), 0.0, side)
+    schematic_responses = schematic_filter.responses(mim)
+
+    # The share's cost is read on the design fitted at tt alone, where n1 is right whether or
+    # not its parasitic follows the MIM; the corner fit would otherwise lean on the share.
+    share_cost = cost_of_share(filter_, predistort(filter_, start, floor))
+
+    sizing = Sizing(kit_name, corners, nodes, side, unit, responses, fault, share_cost, allowance, typical.gm,
+                    refusals, schematic_responses=schematic_responses)
+    sizing.refusals += share_refusals(share_cost, nodes[0].share)
+    sizing.refusals += boost_refusals(responses, bounds)
+    worst = sizing.worst
+    if worst.gdr > GDR_LIMIT - GDR_MARGIN:
+        sizing.notes.append(f"the worst corner ({worst.corner}, {worst.gdr:.2f} %) leaves less than "
+                            f"{GDR_MARGIN:g} points to the {GDR_LIMIT:g} % ripple row for mismatch")
+    return sizing
+
+
+# NODE-6 PATH
+
+def node6_comparison(kit_name, taus, evaluations=FIT_EVALUATIONS):
+    """Corner responses of the corner fit without and with a fitted n6 weight into out, and the weight."""
+    kit = get_kit(kit_name)
+    extracted = otaports.read_record(otaports.data_path(kit_name))
+    schematic = otaports.read_record(otaports.data_path(kit_name, "schematic"))
+    filter_ = make_filter(kit, corners_from_records(extracted, schematic))
+    floor = MIN_UNITS * caparray.capacitance(kit, filter_.side, filter_.side)
+    first = predistort(filter_, start_values(filter_, taus), floor)
+    _, without = fit(filter_, first, floor, evaluations=evaluations)
+    _, with_path, weight = fit(filter_, first, floor, evaluations=evaluations, node6=True)
+    return without, with_path, weight
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from kutla.lf7.size import match_d
+
+    parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.capacitors",
+                                     description="Corner table of the capacitor fit with and without a node-6 path.")
+    parser.add_argument("--kit", default="sky130")
+    args = parser.parse_args(argv)
+    try:
+        without, with_path, weight = node6_comparison(args.kit, match_d())
+    except (CapacitorError, otaports.PortError) as error:
+        print(f"capacitors: error: {error}", file=sys.stderr)
+        return 1
+    print(f"n6 weight into out {weight:+.4f} unit outputs")
+    print(f"{'corner':13} {'gdr %':>7} {'boost dB':>8} {'gdr % n6':>8} {'boost dB n6':>11}")
+    for plain, path in zip(without, with_path):
+        print(f"{plain.corner:13} {plain.gdr:7.2f} {plain.boost:8.2f} {path.gdr:8.2f} {path.boost:11.2f}")
+    print(f"{'worst':13} {max(found.gdr for found in without):7.2f} {'':8} {max(found.gdr for found in with_path):8.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

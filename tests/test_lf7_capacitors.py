@@ -1,0 +1,237 @@
+import math
+
+import numpy as np
+import pytest
+
+from kutla.kits import get_kit
+from kutla.lf7 import capacitors, size
+from kutla.lf7.capacitors import CapacitorError, Corner, node_ports
+
+KIT = get_kit("sky130")
+TERMINALS = ("o1", "o2", "o3", "o4")
+PORT_NAMES = ("inp", "inn", *TERMINALS)
+
+
+def record(gm_us=300.0, phase_deg=0.0, gain=1e6, inputs=10.0, outputs=20.0, wiring=0.0,
+           names=("tt", "ss_hot_low", "ff_cold_high")):
+    """Extracted and schematic port records of a made-up OTA, equal at every corner."""
+    gm = gm_us * complex(math.cos(math.radians(phase_deg)), math.sin(math.radians(phase_deg)))
+    device = {"inp": inputs, "inn": inputs, **{terminal: outputs for terminal in TERMINALS}}
+    extracted = {port: value + wiring for port, value in device.items()}
+    admittance = {"gm1": [gm.real, gm.imag], "gm2": [gm.real, gm.imag],
+                  **{f"g_{terminal}": gm_us / gain for terminal in TERMINALS}}
+    return ({"netlist": "extracted", "corners": {name: dict(extracted) for name in names},
+             "admittance": {name: dict(admittance) for name in names}},
+            {"netlist": "schematic", "corners": {name: dict(device) for name in names},
+             "admittance": {name: dict(admittance) for name in names}})
+
+
+def ideal_filter(allowance=0.0, **changes):
+    corners = capacitors.corners_from_records(*record(**changes))
+    return capacitors.make_filter(KIT, corners, allowance)
+
+
+# NODE LOADS
+
+def test_node_ports_follow_the_table():
+    ports = node_ports()
+    # g1's loss pair and g2's feedback pair cross over onto n1: o3 on the p side
+    assert ports["n1"] == {"p": ["inp", "o3", "o3"], "n": ["inn", "o2", "o2"]}
+    # n5 is read by g5 and ga5, and n7 by g7 and the three ga7
+    assert ports["n5"]["p"].count("inp") == 2 and ports["n7"]["p"].count("inp") == 4
+    assert ports["n7"] == {"p": ["inp"] * 4 + ["o1"], "n": ["inn"] * 4 + ["o4"]}
+
+
+def test_node_loads_split_device_and_wiring():
+    corners = capacitors.corners_from_records(*record(inputs=10.0, outputs=20.0, wiring=5.0))
+    loads = capacitors.node_loads(corners[0], allowance=7.0)
+    n1 = loads[0]
+    assert n1.device == pytest.approx(10 + 2 * 20)
+    assert n1.ota_wiring == pytest.approx(3 * 5)
+    assert n1.total == pytest.approx(10 + 2 * 20 + 3 * 5 + 7)
+    assert n1.conductance == pytest.approx(2 * 300e-6 / 1e6)
+
+
+def test_the_p_and_n_sides_are_averaged_in_both_orders():
+    extracted, schematic = record()
+    for first, second in ((12.0, 16.0), (16.0, 12.0)):
+        for data in (extracted, schematic):
+            data["corners"]["tt"].update(inp=first, inn=second)
+        corner = capacitors.corners_from_records(extracted, schematic)[0]
+        assert capacitors.node_loads(corner)[1].device == pytest.approx(14 + 2 * 20)
+
+
+# RECORDS
+
+def test_record_without_admittance_is_refused():
+    extracted, schematic = record()
+    extracted.pop("admittance")
+    with pytest.raises(CapacitorError, match="no transconductance"):
+        capacitors.corners_from_records(extracted, schematic)
+
+
+def test_records_with_other_corners_are_refused():
+    extracted, _ = record()
+    _, schematic = record(names=("tt", "ss_hot_low"))
+    with pytest.raises(CapacitorError, match="different corners"):
+        capacitors.corners_from_records(extracted, schematic)
+
+
+def test_unknown_process_is_refused():
+    with pytest.raises(CapacitorError, match="no MIM corner"):
+        capacitors.corners_from_records(*record(names=("tt", "sf_cold")))
+
+
+# MIM CORNERS
+
+def test_mim_factor_by_hand():
+    # C = ca (W + dw)^2: 2.23 (3.38 + 0.245)^2 and 1.78 (3.38 + 0.055)^2 over 2.0 (3.38 + 0.15)^2
+    assert capacitors.mim_factor(KIT, 3.38, "high") == pytest.approx(29.3032 / 24.9218, rel=1e-4)
+    assert capacitors.mim_factor(KIT, 3.38, "low") == pytest.approx(21.0017 / 24.9218, rel=1e-4)
+    assert capacitors.mim_factor(KIT, 3.38, None) == 1.0
+
+
+# RESPONSE
+
+def test_ideal_filter_gives_the_study_figures():
+    # The ideal +2 : -5 filter of the study: 0.50 % ripple and 3.04 dB boost at fc.
+    filter_ = ideal_filter()
+    found = filter_.respond(filter_.corners[0], capacitors.start_values(filter_, size.match_d()))
+    assert found.tune == pytest.approx(1.0, abs=1e-4)
+    assert found.gdr == pytest.approx(0.50, abs=0.01)
+    assert found.boost == pytest.approx(3.04, abs=0.01)
+
+
+def test_half_power_point_of_a_known_filter():
+    # the paper's D(s) puts lp's half-power point at 1.0000 rad/s
+    taus = np.array(size.match_d())
+    assert capacitors.half_power(taus, np.zeros(7), None, 1.0) == pytest.approx(1.0, abs=1e-4)
+    assert capacitors.half_power(taus, np.zeros(7), None, 1.25) == pytest.approx(1.25, abs=1e-4)
+
+
+def test_lead_and_lag_move_the_boost_apart():
+    taus = size.match_d()
+    figures = {}
+    for phase in (-2.0, 2.0):
+        filter_ = ideal_filter(phase_deg=phase, gain=100)
+        figures[phase] = filter_.respond(filter_.corners[0], capacitors.start_values(filter_, taus)).boost
+    # a lag raises the boost and a lead lowers it, as the study's OTA pole does
+    assert figures[-2.0] > 3.3 > 2.8 > figures[2.0]
+
+
+# FIT
+
+def test_bounded_fit_keeps_the_boost_that_a_ripple_only_fit_exceeds():
+    filter_ = ideal_filter(phase_deg=-2.3, gain=40, names=("tt",))
+    start = capacitors.start_values(filter_, size.match_d())
+    first = capacitors.predistort(filter_, start, 1.0)
+    free, free_found = capacitors.fit(filter_, first, 1.0, bounds=None, evaluations=600)
+    held, held_found = capacitors.fit(filter_, first, 1.0, evaluations=600)
+    assert free_found[0].boost > 4.0
+    assert 2.5 <= held_found[0].boost <= 3.5
+
+
+def test_fit_keeps_the_floor():
+    filter_ = ideal_filter(inputs=60.0, outputs=70.0, names=("tt",))
+    start = capacitors.start_values(filter_, size.match_d())
+    assert start[0] < 0
+    found, _ = capacitors.fit(filter_, capacitors.predistort(filter_, start, 100.0), 100.0, evaluations=200)
+    assert min(found) >= 100.0
+
+
+# UNITS
+
+def test_drawn_value_of_whole_units_and_a_trim():
+    side = capacitors.side_for(KIT, 25.0)
+    unit = capacitors.caparray.capacitance(KIT, side, side)
+    assert capacitors.drawn(KIT, side, 8)[0] == pytest.approx(8 * unit)
+    value, fraction = capacitors.drawn(KIT, side, 8.5)
+    assert fraction == pytest.approx(0.5)
+    assert value == pytest.approx(8.5 * unit, rel=2e-3)
+
+
+def test_choose_units_meets_every_tau():
+    loads = ideal_filter(allowance=20.0).loads["tt"]
+    targets = [130.0, 400.0, 560.0, 650.0, 740.0, 900.0, 1350.0]
+    side, nodes = capacitors.choose_units(KIT, targets, loads)
+    assert all(abs(node.residual) <= capacitors.TAU_TOLERANCE for node in nodes)
+    assert all(math.floor(node.units) >= capacitors.MIN_UNITS for node in nodes)
+    assert all(node.units - math.floor(node.units) < 1 for node in nodes)
+
+
+@pytest.mark.parametrize("target, works", [(3.9 * 25.0, False), (4.0 * 25.0, True)])
+def test_fewer_than_four_units_need_another_unit(target, works):
+    loads = ideal_filter().loads["tt"]
+    targets = [target, 400.0, 560.0, 650.0, 740.0, 900.0, 1350.0]
+    if works:
+        capacitors.choose_units(KIT, targets, loads, span=(25.0, 25.0))
+    else:
+        with pytest.raises(CapacitorError, match="n1 needs"):
+            capacitors.choose_units(KIT, targets, loads, span=(25.0, 25.0))
+
+
+def test_pinned_node_takes_four_units():
+    loads = ideal_filter().loads["tt"]
+    targets = [10.0, 400.0, 560.0, 650.0, 740.0, 900.0, 1350.0]
+    _, nodes = capacitors.choose_units(KIT, targets, loads, pinned=("n1",))
+    assert nodes[0].units == capacitors.MIN_UNITS
+
+
+# SIZING
+
+def small_ota():
+    return record(gm_us=335.0, inputs=8.0, outputs=10.0, gain=200,
+                  names=("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low"))
+
+
+def test_sizing_of_a_small_load_is_not_refused():
+    extracted, schematic = small_ota()
+    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=300)
+    assert sizing.refusals == [] or all("boost" not in reason and "n1" not in reason for reason in sizing.refusals)
+    assert all(abs(node.residual) <= capacitors.TAU_TOLERANCE for node in sizing.nodes)
+    assert sizing.worst.gdr < 2.0
+    assert max(found.gdr for found in sizing.fault) > sizing.worst.gdr - 0.5
+
+
+def test_sizing_refuses_n1_when_its_load_exceeds_tau1():
+    extracted, schematic = record(gm_us=335.0, inputs=60.0, outputs=70.0, gain=200, names=("tt", "ss_hot_low"))
+    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=100)
+    assert any(reason.startswith("n1:") for reason in sizing.refusals)
+    assert sizing.nodes[0].units == capacitors.MIN_UNITS
+
+
+# REFUSALS
+
+@pytest.mark.parametrize("cost, refused", [(0.25, False), (0.26, True), (-0.4, False)])
+def test_share_limit(cost, refused):
+    assert bool(capacitors.share_refusals(cost, 0.4)) == refused
+
+
+@pytest.mark.parametrize("boost, refused", [(2.49, True), (2.5, False), (3.5, False), (3.51, True)])
+def test_boost_bounds(boost, refused):
+    found = [capacitors.Response("tt", 1.0, 1.0, 3.0), capacitors.Response("ss_hot_low", 1.0, 1.0, boost)]
+    assert bool(capacitors.boost_refusals(found)) == refused
+    assert bool(capacitors.boost_refusals(found[::-1])) == refused
+
+
+@pytest.mark.parametrize("share, costly", [(0.02, False), (0.1, True)])
+def test_share_at_n1_costs_ripple(share, costly):
+    # Only n1 carries a parasitic, so its tau moves against all the others at ss and ff.
+    filter_ = ideal_filter(inputs=0.0, outputs=0.0, names=("tt", "ss_hot_low", "ff_cold_high"))
+    design = capacitors.start_values(filter_, size.match_d())
+    total = design[0]
+    for name, loads in filter_.loads.items():
+        loads[0] = capacitors.Load(share * total, 0.0, 0.0, share * total, loads[0].conductance)
+    design[0] = (1 - share) * total
+    cost = capacitors.cost_of_share(filter_, design)
+    assert (cost > capacitors.SHARE_COST_LIMIT) == costly
+
+
+def test_node6_path_is_fitted_and_never_worse():
+    filter_ = ideal_filter(phase_deg=-1.0, gain=60, names=("tt", "ss_hot_low"))
+    first = capacitors.predistort(filter_, capacitors.start_values(filter_, size.match_d()), 1.0)
+    _, plain = capacitors.fit(filter_, first, 1.0, evaluations=300)
+    _, with_path, weight = capacitors.fit(filter_, first, 1.0, evaluations=300, node6=True)
+    assert math.isfinite(weight)
+    assert capacitors.objective(with_path, capacitors.BOOST_BOUNDS) <= capacitors.objective(
+        plain, capacitors.BOOST_BOUNDS) + 0.05
