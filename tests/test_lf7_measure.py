@@ -402,7 +402,7 @@ def test_span_refuses_swapped_tables(tmp_path, capsys):
     low_path = shifted_table(tmp_path / "low.txt", 1.2)
     high_path = shifted_table(tmp_path / "high.txt", 0.8)
     code, out, err = run(capsys, "span", low_path, "--high", high_path)
-    assert code == 1 and out == "" and "is not below" in err
+    assert set(figures(out)) == {"fc_low_mhz", "fc_high_mhz"} and "is not below" in err
 
 
 def test_span_needs_both_tables(tmp_path, capsys):
@@ -413,5 +413,11 @@ def test_span_needs_both_tables(tmp_path, capsys):
         run(capsys, "fc", low_path, "--high", low_path)
     capsys.readouterr()
     assert_fails(capsys, "fc", tmp_path / "missing.txt")
+
+    # one end that can't be read leaves out its figure and the span, and keeps the other
     code, out, err = run(capsys, "span", low_path, "--high", tmp_path / "missing.txt")
-    assert code == 1 and out == ""
+    assert code == 0 and set(figures(out)) == {"fc_low_mhz"} and "no AC table" in err
+    code, out, err = run(capsys, "span", tmp_path / "missing.txt", "--high", low_path)
+    assert code == 0 and set(figures(out)) == {"fc_high_mhz"} and "no AC table" in err
+    code, out, err = run(capsys, "span", tmp_path / "missing.txt", "--high", tmp_path / "missing.txt")
+    assert code == 1 and out == "" and err.count("measure: error:") == 2

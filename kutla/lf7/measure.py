@@ -205,14 +205,13 @@ def main(argv=None):
     if not FIGURE_NAME.fullmatch(args.name):
         parser.error(f"{args.name!r} is not a figure name")
 
+    if args.kind == "span":
+        return span_main(args.file, args.high)
     try:
         table = read_table(args.file)
         fc = fc_hz(table, "lp")
         figures = {args.name: fc / 1e6}
-        if args.kind == "span":
-            high = fc_hz(read_table(args.high), "lp")
-            figures = {"fc_low_mhz": fc / 1e6, "fc_high_mhz": high / 1e6, "span_pct": span_pct(fc, high)}
-        elif args.kind == "gd":
+        if args.kind == "gd":
             figures["gdr_pct"] = gdr_pct(table, "out", fc)
         elif args.kind == "boost":
             figures["boost_db"] = boost_db(table, "out", fc)
@@ -222,6 +221,30 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def span_main(low_path, high_path):
+    """fc at each end of the control range, each printed where it can be read, and the span where both can.
+
+    A table that can't be read prints an error and leaves its figure out, so that the row
+    that needs it fails as not measured while the other end is still judged. The exit
+    status is 1 when neither end can be read.
+    """
+    found = {}
+    for name, path in (("fc_low_mhz", low_path), ("fc_high_mhz", high_path)):
+        try:
+            found[name] = fc_hz(read_table(path), "lp")
+        except TableError as error:
+            print(f"measure: error: {error}", file=sys.stderr)
+    figures = {name: value / 1e6 for name, value in found.items()}
+    if len(found) == 2:
+        try:
+            figures["span_pct"] = span_pct(found["fc_low_mhz"], found["fc_high_mhz"])
+        except TableError as error:
+            print(f"measure: error: {error}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0 if found else 1
 
 
 if __name__ == "__main__":

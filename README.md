@@ -2,7 +2,7 @@
 
 KUTLA is a Python library of analog layout primitives drawn with `klayout.db`, and of the blocks built from them. The same call draws a cell on SKY130 or SG13G2, and every cell gets its SPICE subcircuit from the same device list as its layout, so the two cannot drift apart. The first block is `lf7`, a tunable seventh-order linear-phase current-mode leap-frog gm-C filter with its own tuning DAC and loop.
 
-Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so do the xschem schematics of its unit OTA and of the filter alone (`cells/lf7.sch`). `make schematics` netlists both and compares the filter's netlist with the structure table (`python3 -m kutla.lf7.schematic`), pair by pair and sign by sign. No filter transistor is laid out yet. What is not built yet is listed in `signoff/pending`.
+Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so do the xschem schematics of its unit OTA and of the filter alone (`cells/lf7.sch`). `make schematics` netlists both and compares the filter's netlist with the structure table (`python3 -m kutla.lf7.schematic`), pair by pair and sign by sign. The unit OTA is laid out, and the filter's capacitors are sized from its extracted netlist, but `lf7` itself is held to its schematic until its layout is drawn. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -25,7 +25,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 | `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
 | `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
 | `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault | OPEN: drc, lvs, pex and the fault pass, and several rows are missed (design note "lf7: unit OTA on SKY130") |
-| `lf7-sky130` | the specification table of the filter on SKY130 | OPEN, no filter yet |
+| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: the nodes latch at four corners, and the ripple is 24 to 27 % where the filter runs (design note "lf7 on SKY130") |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
 The specification's limits are in `signoff/lf7-*.limits.toml`, copied unchanged from the locked specification. The limits of `prims-sky130` and `prims-sg13g2` are the project's own, and the same on both kits.
@@ -121,11 +121,13 @@ The deck reads devices only as element lines, so each cell's netlist is converte
 
     kutla lf7 size --kit sky130 --fc 50M
 
-This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/structure.py`, the eleven unit OTAs with the node each reads and the signed destination of each output pair), matches them in sympy to the leap-frog filter paper, Section III, and prints τ1 to τ7, α5 and α7 beside the paper's values, the circuit weights w5 and w7, and the zeros of the netlisted N(s). It writes the same to `build/lf7/<kit>/size.json`. It exits 1 when a value lies further from the paper's than its rounding allows, or when the zeros of the +2 : −5 summation are not a real pair within 0.5 % of ±1 (they are ±0.9969). The capacitors are not sized yet, because they need the extracted unit OTA.
+This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/structure.py`, the eleven unit OTAs with the node each reads and the signed destination of each output pair), matches them in sympy to the leap-frog filter paper, Section III, and prints τ1 to τ7, α5 and α7 beside the paper's values, the circuit weights w5 and w7, and the zeros of the netlisted N(s). It writes the same to `build/lf7/<kit>/size.json`. It exits 1 when a value lies further from the paper's than its rounding allows, or when the zeros of the +2 : −5 summation are not a real pair within 0.5 % of ±1 (they are ±0.9969).
+
+On a kit whose unit OTA is built (SKY130), it also sizes the capacitors from the OTA's port records (`kutla/lf7/data/lf7_ota_sky130_ports.json` and `_schematic.json`), which takes about a minute. It fits the MIM of every node so that the worst of the nine corners has the least ripple of `out`, each corner retuned to 50 MHz, with the boost held to 2.5 to 3.5 dB, and chooses the unit. It prints, node by node, the MIM, units and trim, residual error of τ, device, OTA wiring and filter wiring parts, the parasitic share and the MIM at the ss and ff corners, with the paper's capacitors beside them. It also prints the predicted ripple and boost at every corner, with one unit taken from C7 and on the schematic OTA. It exits 1 with the reasons when n1 needs fewer than four units, when n1's share costs more than a quarter point of ripple, or when a corner's boost lies outside 2.5 to 3.5 dB, and today it does so on SKY130 (`kutla:lf7_size_refuses`). `--record` also writes the capacitor record that `kutla lf7 cells` draws from, and a test checks that the committed record is what the command gives. `python3 -m kutla.lf7.capacitors` prints the corner table with and without a node-6 path.
 
 `kutla.lf7.reference` holds H(s) = (s² − 1)/D(s) and 1/D(s) as `scipy.signal` transfer functions scaled to fc. `python3 -m kutla.lf7.ideal` writes the ideal-gm netlist `tests/cases/lf7_ideal/lf7_ideal.sp` from the structure table (one VCCS per output pair, ideal capacitors and ideal common-mode loops). It is a test fixture and never part of a signed-off cell.
 
-`python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). fc is the half-power point of `lp`, read 10·log10(2) = 3.0103 dB below its gain at the table's first frequency. On the ideal netlist with the exact weights these give fc = 1.00002 times the design value, 0.503 % and 3.011 dB (`python3 -m kutla.lf7.study reference` at commit 460ed6b).
+`python3 -m kutla.lf7.measure {fc,gd,boost} ac.txt` is the post script of the filter's AC benches. It reads the table that a deck writes with `wrdata` and prints `fc_mhz`, `gdr_pct` (group-delay ripple of `out` from fc/5 to 1.5 fc) and `boost_db` (gain of `out` at fc over dc). `python3 -m kutla.lf7.measure span low.txt --high high.txt` prints `fc_low_mhz`, `fc_high_mhz` and `span_pct` from the tables at both ends of the control current. fc is the half-power point of `lp`, read 10·log10(2) = 3.0103 dB below its gain at the table's first frequency. On the ideal netlist with the exact weights these give fc = 1.00002 times the design value, 0.503 % and 3.011 dB (`python3 -m kutla.lf7.study reference` at commit 460ed6b).
 
 `python3 -m kutla.lf7.otameasure KIND FILE` is the post script of the unit OTA benches. It reads a `wrdata` table, or the ngspice log for `least`, and prints:
 
@@ -184,7 +186,7 @@ The layout is not compared with the table but with the xschem netlist, by `signo
 
 `mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.
 
-`signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json`, which `kutla lf7 size` reads and prints; the record in the repository comes from `signoff sim signoff/ota-sky130.toml port` on the extracted netlist.
+`signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances, each pair's complex transconductance and each output's conductance at 50 MHz from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json` (`--netlist extracted`) or `lf7_ota_sky130_ports_schematic.json` (`--netlist schematic`), which `kutla lf7 size` reads. The records in the repository come from `signoff sim signoff/ota-sky130.toml port` and the same with `--schematic`, at commit 1a93ccc.
 
 ## Filter cells
 
@@ -199,3 +201,16 @@ draws the seven capacitor arrays `lf7_c1` .. `lf7_c7` and the mirror cells `lf7_
 | `lf7_ibn` | `dref dout s b` |
 
 The xschem schematic of `lf7` connects these cells by port position, so the command also stops when a primitive's port order differs from this table. `python3 -m kutla.lf7.banks` runs the operating points and mismatch seeds of the two mirror cells outside signoff (design note "lf7 on SKY130", Mirror banks).
+
+## Filter on SKY130
+
+`signoff/lf7-sky130.toml` holds `lf7` to its schematic (`build/cells/lf7.spice`) and signs off the layouts of the unit OTA, the arrays and the banks. Its benches place `lf7` with a balanced ac current into n1 and the outputs held at `vcm` by voltage sources:
+
+| Bench | Deck | Figures |
+|---|---|---|
+| `fc` | `benches/lf7_tb-fc.sp` | `fc_low_mhz`, `fc_high_mhz` at 5 and 40 µA out of `ictl`, `span_pct` |
+| `gd` | `benches/lf7_tb-ac.sp` | `gdr_pct` at the level nearest 50 MHz, with `code` and `ictl_ua` |
+| `boost` | `benches/lf7_tb-ac.sp` | `boost_db` at the same level |
+
+The level is found by a bisection over the DAC's 32 levels (`benches/lf7_level.ctl`). The benches start every node at `vcm` and print the common mode of n1, because the filter's nodes can latch low (`kutla:lf7_node_latch`). The design note "lf7 on SKY130" gives the sizing, the figures of every corner against the prediction, and the analysis of the latch.
+
