@@ -153,7 +153,7 @@ The fixes for C1 to C4 went through one more review, with the requirements and t
 Review of the filter's plan
 ---------------------------
 
-The ideal-gm study and the choices for build step 6 were reviewed once more by one reviewer with the requirements, the plan, the review and the study note. The design review of the plan, section Review of the filter's plan, records how each case was worked. The Status column says what this project has run for each.
+The design review of the plan, section Review of the filter's plan, records the five cases below on the ideal-gm study and the choices for build step 6, and how each was worked. The Status column says what this project has run for each.
 
 .. list-table::
    :header-rows: 1

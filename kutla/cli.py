@@ -165,6 +165,13 @@ def build_parser():
     return parser
 
 
+def write_cells(cells, folder, rings=False):
+    for cell in cells:
+        gds, spice = cell.write(folder)
+        print(cell.summary())
+        print(f"written  {gds} {spice}" + (f" {gds.with_suffix('.rings.json')}" if rings else ""))
+
+
 def lf7_size(args):
     from kutla.lf7 import size
 
@@ -192,10 +199,7 @@ def lf7_size(args):
 def lf7_ota(args):
     from kutla.lf7.ota import ota
 
-    cell = ota(get_kit(args.kit))
-    gds, spice = cell.write(Path(args.out) if args.out else Path("build") / "lf7" / args.kit)
-    print(cell.summary())
-    print(f"written  {gds} {spice} {gds.with_suffix('.rings.json')}")
+    write_cells([ota(get_kit(args.kit))], Path(args.out) if args.out else Path("build") / "lf7" / args.kit, rings=True)
     return 0
 
 
@@ -210,11 +214,7 @@ def lf7_cells(args):
     except (cells.RecordError, KitError) as error:
         print(f"kutla: lf7 cells: {error}", file=sys.stderr)
         return 1
-    folder = Path(args.out) if args.out else Path("build") / "lf7" / args.kit
-    for cell in drawn:
-        gds, spice = cell.write(folder)
-        print(cell.summary())
-        print(f"written  {gds} {spice} {gds.with_suffix('.rings.json')}")
+    write_cells(drawn, Path(args.out) if args.out else Path("build") / "lf7" / args.kit, rings=True)
     return 0
 
 
@@ -258,10 +258,7 @@ def main(argv=None):
         return 2
 
     folder = Path(args.out) if args.out else Path("build") / "prim" / args.kit
-    for cell in cells:
-        gds, spice = cell.write(folder)
-        print(cell.summary())
-        print(f"written  {gds} {spice}")
+    write_cells(cells, folder)
     if args.primitive == "sweep":
         (folder / "sweep.txt").write_text("".join(f"{cell.name}\n" for cell in cells))
     return 0

@@ -35,7 +35,7 @@ def test_ports_are_not_swapped(tmp_path):
 
 @pytest.mark.parametrize("extra, message", [
     ("c_o1_ff = 40\n", "printed twice"),
-    ("c_o5_ff = 40\n", "no port o5"),
+    ("c_o5_ff = 40\n", "no figure c_o5_ff"),
 ])
 def test_bad_extra_line(tmp_path, extra, message):
     with pytest.raises(PortError, match=message):
@@ -44,7 +44,7 @@ def test_bad_extra_line(tmp_path, extra, message):
 
 def test_missing_port(tmp_path):
     values = {port: value for port, value in VALUES.items() if port != "inn"}
-    with pytest.raises(PortError, match="no figure for inn"):
+    with pytest.raises(PortError, match="no figure for c_inn_ff"):
         read_log(write_log(tmp_path, values))
 
 

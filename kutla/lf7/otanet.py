@@ -88,7 +88,7 @@ def _device(line, number):
                   nf=_count(name, "nf", parameters["nf"], number) if "nf" in parameters else 1)
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Joins continuation lines and drops comments; yields (first line number, text)."""
     pending = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -109,7 +109,7 @@ def _logical_lines(text):
 
 def read_subckt(text):
     header, devices, ended = None, {}, False
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         keyword = line.split()[0].lower()
         if header is None or ended:
             if keyword == ".subckt":

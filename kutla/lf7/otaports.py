@@ -9,7 +9,7 @@ from pathlib import Path
 from kutla.lf7.measure import NUMBER
 
 PORTS = ("inp", "inn", "o1", "o2", "o3", "o4")
-FIGURE = re.compile(r"^\s*c_(\w+)_ff\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(c_\w+)_ff\s*=\s*(\S+)\s*$")
 ADMITTANCES = ("gm1_re", "gm1_im", "gm2_re", "gm2_im", "g_o1", "g_o2", "g_o3", "g_o4")
 ADMITTANCE = re.compile(r"^\s*(gm[12]_(?:re|im)|g_o\d)_us\s*=\s*(\S+)\s*$")
 DATA = Path(__file__).resolve().parent / "data"
@@ -23,8 +23,8 @@ def data_path(kit, netlist="extracted"):
     return DATA / (f"lf7_ota_{kit}_ports.json" if netlist == "extracted" else f"lf7_ota_{kit}_ports_{netlist}.json")
 
 
-def read_log(path):
-    """The six port capacitances, fF, that one run of lf7_ota_tb-port printed."""
+def _read_figures(path, pattern, names, unit):
+    """Figures `name_unit = number` that a run log prints once each, by name."""
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -33,50 +33,35 @@ def read_log(path):
         raise PortError(f"can't read {path}: {error}") from None
     figures = {}
     for number, line in enumerate(lines, 1):
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
-        port, field = match.groups()
-        if port not in PORTS:
-            raise PortError(f"{path} line {number}: no port {port}")
+        name, field = match.groups()
+        if name not in names:
+            raise PortError(f"{path} line {number}: no figure {name}{unit}")
         if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
-            raise PortError(f"{path} line {number}: c_{port}_ff = {field!r} is not a number")
-        if port in figures:
-            raise PortError(f"{path} line {number}: c_{port}_ff printed twice")
-        value = float(field)
-        if value <= 0:
-            raise PortError(f"{path} line {number}: c_{port}_ff = {value:g} is not a capacitance")
-        figures[port] = value
-    missing = [port for port in PORTS if port not in figures]
+            raise PortError(f"{path} line {number}: {name}{unit} = {field!r} is not a number")
+        if name in figures:
+            raise PortError(f"{path} line {number}: {name}{unit} printed twice")
+        figures[name] = float(field)
+    missing = [name for name in names if name not in figures]
     if missing:
-        raise PortError(f"{path} has no figure for {', '.join(missing)}")
-    return {port: figures[port] for port in PORTS}
+        raise PortError(f"{path} has no figure for {', '.join(name + unit for name in missing)}")
+    return figures
+
+
+def read_log(path):
+    """The six port capacitances, fF, that one run of lf7_ota_tb-port printed."""
+    figures = _read_figures(path, FIGURE, [f"c_{port}" for port in PORTS], "_ff")
+    for port in PORTS:
+        if figures[f"c_{port}"] <= 0:
+            raise PortError(f"{path}: c_{port}_ff = {figures[f'c_{port}']:g} is not a capacitance")
+    return {port: figures[f"c_{port}"] for port in PORTS}
 
 
 def read_admittance(path):
     """Each pair's transconductance (complex) and each output terminal's conductance, uS, from one run."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise PortError(f"no run log at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PortError(f"can't read {path}: {error}") from None
-    figures = {}
-    for number, line in enumerate(lines, 1):
-        match = ADMITTANCE.match(line)
-        if not match:
-            continue
-        name, field = match.groups()
-        if name not in ADMITTANCES:
-            raise PortError(f"{path} line {number}: no figure {name}_us")
-        if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
-            raise PortError(f"{path} line {number}: {name}_us = {field!r} is not a number")
-        if name in figures:
-            raise PortError(f"{path} line {number}: {name}_us printed twice")
-        figures[name] = float(field)
-    missing = [name for name in ADMITTANCES if name not in figures]
-    if missing:
-        raise PortError(f"{path} has no figure for {', '.join(name + '_us' for name in missing)}")
+    figures = _read_figures(path, ADMITTANCE, ADMITTANCES, "_us")
     found = {"gm1": [figures["gm1_re"], figures["gm1_im"]], "gm2": [figures["gm2_re"], figures["gm2_im"]]}
     found.update({name: figures[name] for name in ADMITTANCES[4:]})
     _check_admittance(path, "the run", found)

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kutla.lf7.otanet import NetlistError, netlist
+from kutla.lf7.otanet import NetlistError, logical_lines, netlist
 from kutla.lf7.structure import INPUT_NODE, NODES, OUTPUTS, SPARE, TABLE, check
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -50,24 +50,6 @@ def sides(node):
 
 # PARSER
 
-def _logical_lines(text):
-    pending = None
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if pending is None:
-                raise ValueError(f"line {number}: continuation without a line to continue")
-            pending = (pending[0], pending[1] + " " + stripped[1:])
-            continue
-        if pending is not None:
-            yield pending
-        pending = (number, stripped)
-    if pending is not None:
-        yield pending
-
-
 def _instance(line, number):
     name, *fields = line.lower().split()
     if not name.startswith("x"):
@@ -89,7 +71,7 @@ def read(text):
     """The lf7 subcircuit of an xschem netlist, and the ports of any other subcircuit beside it."""
     ports, instances, subckts = None, {}, {}
     current = None
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         fields = line.lower().split()
         keyword = fields[0]
         if keyword == ".subckt":
