@@ -20,7 +20,7 @@ The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `sig
 
 ## Capacitors
 
-`kutla lf7 size` sizes one MIM array a node from the unit OTA's port record (`kutla/lf7/data/lf7_ota_sky130_ports.json` and its schematic twin). The `port` bench of `ota-sky130` gives, at each of the nine corners and with the control current tuned for 50 MHz, each pair's complex transconductance at 50 MHz, each output's conductance and every port's capacitance, differentially driven. At tt the extracted OTA has gm = 335 µS with a lead of 0.93°, and 2.5 µS at each output, which is a gain of 134 a pair at 50 MHz. The `ac` bench's dc gain of 65 is the same OTA at dc, where the output conductance is about twice as large.
+`kutla lf7 size` sizes one MIM array a node from the unit OTA's port record (`kutla/lf7/data/lf7_ota_sky130_ports.json` and its schematic twin). The `port` bench of `ota-sky130` gives, at each of the nine corners and with the control current tuned for 50 MHz, each pair's complex transconductance at 50 MHz, each output's conductance and every port's capacitance, differentially driven. At tt the extracted OTA has gm = 335 µS with a lead of 0.93°, and 2.5 µS at each output, which is a gain of 134 a pair at 50 MHz. The `ac` bench gives a dc gain of 65 at tt, which puts the output conductance at dc near twice the one at 50 MHz; no run measured it apart.
 
 Each node's side carries the inputs of the OTAs that read it, the output terminals that drive it, and an allowance of 20 fF for the filter's wiring, which the extracted `lf7` will replace. The OTA's ports are split into a device part (the schematic OTA at each corner) and the OTA's own wiring (extracted less schematic at tt), and `size.json` keeps the MIM, OTA wiring, filter wiring and device parts of every node apart, because the extracted `lf7` will hold the wiring alone.
 
