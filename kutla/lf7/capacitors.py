@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import least_squares, minimize
 
 from kutla.kits import get_kit
-from kutla.lf7 import model, otaports
+from kutla.lf7 import measure, model, otaports
 from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, drivers
 
 caparray = importlib.import_module("kutla.prim.caparray")
@@ -159,24 +159,26 @@ SEARCH = np.geomspace(0.25, 4.0, 49)
 REFINE = 33
 
 
-def _crossing(taus, loss, lead, tune, weights, grid):
-    lp, _ = model.solve(np.concatenate([[DC], grid]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
-    level = 20 * np.log10(np.abs(lp[1:]) / abs(lp[0])) + 10 * math.log10(2)
-    below = np.nonzero(level < 0)[0]
-    if not len(below) or below[0] == 0:
-        raise CapacitorError(f"lp has no half-power point between {grid[0]:g} and {grid[-1]:g} fc")
-    index = below[0]
-    return index, level
+def _fc(taus, loss, lead, tune, weights, grid):
+    """lp's half-power point on a grid, read as the benches read it, or None when lp doesn't fall to it."""
+    points = np.concatenate([[DC], grid])
+    lp, _ = model.solve(points, taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    try:
+        return measure.fc_hz(measure.Table("model", points, {"lp": lp}), "lp")
+    except measure.TableError:
+        return None
 
 
 def half_power(taus, loss, lead, tune, weights=None):
-    """Normalised half-power frequency of lp: bracketed on a coarse grid, then interpolated on a fine one."""
-    index, _ = _crossing(taus, loss, lead, tune, weights, SEARCH)
-    fine = np.geomspace(SEARCH[index - 1], SEARCH[index], REFINE)
-    index, level = _crossing(taus, loss, lead, tune, weights, fine)
-    upper, lower = level[index - 1], level[index]
-    share = upper / (upper - lower)
-    return math.exp(math.log(fine[index - 1]) + share * (math.log(fine[index]) - math.log(fine[index - 1])))
+    """Normalised half-power frequency of lp: bracketed on a coarse grid, then read on a fine one."""
+    coarse = _fc(taus, loss, lead, tune, weights, SEARCH)
+    if coarse is None:
+        raise CapacitorError(f"lp has no half-power point between {SEARCH[0]:g} and {SEARCH[-1]:g} fc")
+    index = max(1, int(np.searchsorted(SEARCH, coarse)))
+    found = _fc(taus, loss, lead, tune, weights, np.geomspace(SEARCH[index - 1], SEARCH[index], REFINE))
+    if found is None:
+        raise CapacitorError(f"lp's half-power point near {coarse:g} fc is not bracketed")
+    return found
 
 
 def respond(name, taus, loss, lead, weights=None):
@@ -191,7 +193,10 @@ def respond(name, taus, loss, lead, weights=None):
         raise CapacitorError(f"{name}: the gm search did not settle")
     _, delay = model.group_delays(BAND, taus, loss=loss, lead=lead, tune=tune, weights=weights)
     _, out = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
-    return Response(name, tune, 100 * (delay.max() - delay.min()) / delay.mean(),
+
+    # the mean over linear frequency, as kutla.lf7.measure takes it on a bench's table
+    mean = np.trapezoid(delay, BAND) / (BAND[-1] - BAND[0])
+    return Response(name, tune, 100 * (delay.max() - delay.min()) / mean,
                     20 * math.log10(abs(out[1]) / abs(out[0])))
 
 
@@ -469,18 +474,16 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
     unit_target = caparray.capacitance(kit, filter_.side, filter_.side)
     floor = MIN_UNITS * unit_target
 
-    # A node whose parasitic leaves less than the least array for its tau is drawn with
-    # that array, and the fit works around the tau that it gets.
+    # A node whose parasitic leaves less than the least array for its tau is refused, and
+    # the corner fit then works around the tau that it can get.
     start = start_values(filter_, taus)
     wanted = predistort(filter_, start, UNBOUNDED)
-    pinned = tuple(name for name, value in zip(NODES, wanted) if value < floor)
     refusals = []
-    for name in pinned:
+    for name in (name for name, value in zip(NODES, wanted) if value < floor):
         index = NODES.index(name)
         refusals.append(f"{name}: a fit at tt without the {MIN_UNITS}-unit floor wants {wanted[index]:.1f} fF of "
                         f"MIM a side, less than {MIN_UNITS} units ({floor:.1f} fF), because its parasitic is "
-                        f"{filter_.loads['tt'][index].total:.1f} fF a side; it is drawn with {MIN_UNITS} units and "
-                        f"its tau is too large")
+                        f"{filter_.loads['tt'][index].total:.1f} fF a side, so no array can give its tau")
     targets, _ = fit(filter_, predistort(filter_, start, floor), floor, bounds, evaluations)
     pinned = tuple(name for name, value in zip(NODES, targets) if value <= floor * (1 + 1e-9))
 
