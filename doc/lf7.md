@@ -16,7 +16,7 @@ The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table
 
 The plan's port table has no `vcm`. The unit OTA takes its common-mode reference at a pin, so `lf7` passes it to a port until an on-chip reference is built (`kutla:lf7_vcm_port`).
 
-The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `signoff run signoff/lf7-sky130.toml`, both at commit dcebf57.
+The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `signoff run signoff/lf7-sky130.toml`, both at commit a83e425.
 
 ## Capacitors
 
@@ -32,42 +32,44 @@ The unit is the square nearest 25 fF on the grid that gives every τ within 0.5 
 
 | Node | MIM (fF) | Units + trim | τ error | Device (fF) | OTA wiring (fF) | Allowance (fF) | Total (fF) | Share | MIM ss / ff (fF) | Paper (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| n1 | 99.7 | 4 | −0.31 % | 79.8 | 123.3 | 20 | 322.8 | 69 % | 117.2 / 84.0 | 243.5 |
-| n2 | 420.1 | 16 + 0.86 | 0.00 % | 79.8 | 128.2 | 20 | 648.0 | 35 % | 493.9 / 354.0 | 835.1 |
-| n3 | 548.3 | 22 | −0.23 % | 79.8 | 128.2 | 20 | 776.3 | 29 % | 644.7 / 462.1 | 1174.0 |
-| n4 | 598.1 | 24 | −0.29 % | 79.8 | 128.2 | 20 | 826.1 | 28 % | 703.3 / 504.1 | 1375.5 |
-| n5 | 506.6 | 20 + 0.33 | 0.00 % | 93.1 | 159.1 | 20 | 778.8 | 35 % | 595.7 / 427.0 | 1580.9 |
-| n6 | 895.7 | 35 + 0.94 | 0.00 % | 79.8 | 133.1 | 20 | 1128.6 | 21 % | 1053.2 / 754.9 | 1919.6 |
-| n7 | 1165.4 | 46 + 0.76 | 0.00 % | 86.5 | 174.6 | 20 | 1446.4 | 19 % | 1370.3 / 982.1 | 3047.8 |
+| n1 | 160.5 | 6 + 0.42 | 0.00 % | 79.8 | 123.3 | 20 | 383.6 | 58 % | 188.7 / 135.2 | 243.5 |
+| n2 | 547.8 | 21 + 0.92 | 0.00 % | 79.8 | 128.2 | 20 | 775.8 | 29 % | 644.0 / 461.7 | 835.1 |
+| n3 | 495.0 | 19 + 0.81 | 0.00 % | 79.8 | 128.2 | 20 | 723.0 | 32 % | 582.0 / 417.2 | 1174.0 |
+| n4 | 172.6 | 6 + 0.91 | 0.00 % | 79.8 | 128.2 | 20 | 400.6 | 57 % | 202.9 / 145.5 | 1375.5 |
+| n5 | 146.5 | 5 + 0.86 | 0.00 % | 93.1 | 159.1 | 20 | 418.6 | 65 % | 172.2 / 123.4 | 1580.9 |
+| n6 | 866.5 | 34 + 0.67 | 0.00 % | 79.8 | 133.1 | 20 | 1099.3 | 21 % | 1018.7 / 730.3 | 1919.6 |
+| n7 | 1209.1 | 48 + 0.38 | 0.00 % | 86.5 | 174.6 | 20 | 1490.2 | 19 % | 1421.6 / 1019.0 | 3047.8 |
 
-The unit is 24.92 fF, a 3.38 µm square. The paper's column is the leap-frog filter paper's C1 to C7 (Section III) scaled to 50 MHz and 335 µS, printed for comparison only. They are 2.0 to 3.1 times our MIM. The paper's values fit 2·τ·gm/(2π·fc) less its 0.1 pF of parasitic, as if its gm were counted per side.
+The unit is 24.99 fF, a 3.385 µm square. The paper's column is the leap-frog filter paper's C1 to C7 (Section III) scaled to 50 MHz and 335 µS, printed for comparison only. Its values fit 2·τ·gm/(2π·fc) less its 0.1 pF of parasitic, as if its gm were counted per side. Ours are far from them at n4 and n5, where the corner fit has shrunk τ4 and τ5 to about half the paper's to offset the large τ1.
 
 `kutla lf7 size` refuses this sizing and exits 1 (`kutla:lf7_size_refuses`):
-- n1 carries 223 fF a side before any MIM, and a fit at tt without the four-unit floor wants 14 fF of MIM there. C1 is drawn with four units, and τ1 comes out 1.6 times the paper's.
-- n1's share of 69 % costs 9.4 points of worst-corner ripple, read on the tt fit as the difference against n1 moving with the mean of the other nodes over the corners. The limit is a quarter point. Our model puts that limit at a share near 5 % (0.27 points at 5 %, 0.60 at 10 %, 3.5 at 50 %), where the plan's estimate of 0.75 points at one half puts it near one sixth, because the retuned ideal filter loses 1.3 to 1.8 points for τ1 off by 5 %.
-- the boost lies outside 2.5 to 3.5 dB at four corners. The OTA's phase at 50 MHz runs from −2.3° at `ss_hot_low` to +3.6° at `ff_cold_high`, and that spread moves the boost by 2.8 dB, which one set of capacitors can't take up.
+- n1 carries 223 fF a side before any MIM, and a fit at tt without the four-unit floor wants 14 fF of MIM there, so no array can give τ1. The corner fit then sets C1 at 6.42 units, and τ1 comes out 1.9 times the paper's.
+- n1's share of 58 % costs 9.9 points of worst-corner ripple, read on the tt fit as the difference against n1 moving with the mean of the other nodes over the corners. The limit is a quarter point. Our model puts that limit at a share near 5 % (0.27 points at 5 %, 0.60 at 10 %, 3.5 at 50 %), where the plan's estimate of 0.75 points at one half puts it near one sixth, because the retuned ideal filter loses 1.3 to 1.8 points for τ1 off by 5 %.
+- the boost lies outside 2.5 to 3.5 dB at four corners. The OTA's phase at 50 MHz runs from −2.3° at `ss_hot_low` to +3.6° at `ff_cold_high`, and that spread moves the boost by 2.4 dB, which one set of capacitors can't take up.
 
 Predicted ripple and boost of `out`, each corner retuned:
 
 | Corner | gm scale | gdr (%) | boost (dB) | gdr, C7 less one unit (%) | gdr on the schematic OTA (%) | boost on the schematic OTA (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.009 | 16.51 | 2.74 | 16.28 | 26.95 | 3.77 |
-| ss_cold_low | 1.023 | 16.39 | 2.84 | 16.14 | 26.30 | 3.57 |
-| ss_cold_high | 1.060 | 17.24 | 2.51 | 17.02 | 25.54 | 3.41 |
-| ss_hot_low | 0.865 | 16.90 | 4.38 | 17.37 | 31.92 | 4.24 |
-| ss_hot_high | 0.816 | 17.01 | 4.32 | 17.13 | 31.46 | 4.12 |
-| ff_cold_low | 1.107 | 16.31 | 1.85 | 16.10 | 23.62 | 3.43 |
-| ff_cold_high | 1.149 | 17.18 | 1.56 | 16.99 | 23.40 | 3.29 |
-| ff_hot_low | 0.930 | 16.36 | 3.30 | 16.09 | 27.39 | 4.11 |
-| ff_hot_high | 0.962 | 17.16 | 2.98 | 16.96 | 27.45 | 3.99 |
+| tt | 1.010 | 17.07 | 2.75 | 16.82 | 22.69 | 3.33 |
+| ss_cold_low | 1.029 | 17.29 | 2.80 | 17.01 | 23.64 | 3.15 |
+| ss_cold_high | 1.063 | 17.56 | 2.51 | 17.26 | 23.29 | 3.01 |
+| ss_hot_low | 0.892 | 18.16 | 4.10 | 18.03 | 24.23 | 3.67 |
+| ss_hot_high | 0.837 | 19.29 | 4.08 | 19.35 | 23.70 | 3.55 |
+| ff_cold_low | 1.092 | 18.66 | 1.97 | 18.47 | 22.06 | 3.10 |
+| ff_cold_high | 1.129 | 19.29 | 1.69 | 19.17 | 21.62 | 2.98 |
+| ff_hot_low | 0.934 | 16.67 | 3.27 | 16.37 | 22.40 | 3.64 |
+| ff_hot_high | 0.961 | 17.08 | 3.01 | 16.80 | 21.75 | 3.54 |
 
-The last two columns are the same capacitors with the schematic OTA and no wiring, which is what the schematic benches simulate. The filter's schematic lacks the OTAs' own wiring, 123 to 175 fF a node, so every τ but τ7 comes out short there and the ripple is worse. With one unit taken from one side of C7 (0.86 % of τ7) the worst ripple moves from 17.24 to 17.37 %, and at seven corners it falls, so the ripple row can't catch that fault here either (design review R6). The capacitance check of the layout issue is its catch.
+The last two columns are the same capacitors with the schematic OTA and no wiring, which is what the schematic benches simulate. The filter's schematic lacks the OTAs' own wiring, 123 to 175 fF a node, so every τ comes out short there and the ripple is worse. With one unit taken from one side of C7 (0.84 % of τ7) the worst ripple moves from 19.29 to 19.35 %, and at eight corners it falls, so the ripple row can't catch that fault here either (design review R6). The capacitance check of the layout issue is its catch.
 
-With the OTA's own wiring taken out (the sizing run on the schematic port record in place of the extracted one, outside CI, with the code of commit dcebf57), n1 still wants 15 fF of MIM with 100 fF of parasitic, and the worst corner is 7.6 %. The OTA's layout accounts for most of the share at n1, but not all of it.
+The ripple is (max − min) over the mean of the group delay, with the mean taken over linear frequency, and fc is read by `kutla.lf7.measure`, as on a bench's table. The fit is a Nelder–Mead search on a rugged landscape, so small changes to it move its result between local minima. An earlier version that took a plain mean over the log-spaced band points ended at 17.24 % with other capacitors. Every figure here is from commit a83e425.
+
+With the OTA's own wiring taken out (the sizing run on the schematic port record in place of the extracted one, outside CI, with the code of commit a83e425), n1 still wants 15 fF of MIM with 100 fF of parasitic, and the worst corner is 8.6 %. The OTA's layout accounts for most of the share at n1, but not all of it.
 
 ### Node-6 path
 
-`python3 -m kutla.lf7.capacitors` runs the corner fit with and without a fitted weight from n6 into `out` (design review of the filter's plan, D4). The weight comes out at −0.109 unit outputs, and the worst corner moves from 17.48 to 18.00 %, so the path gains nothing here, and a twelfth OTA would not pay for itself. Nelder–Mead settles in a local minimum on this landscape, which is why the fit with the path ends above the one without.
+`python3 -m kutla.lf7.capacitors` runs the corner fit with and without a fitted weight from n6 into `out` (design review of the filter's plan, D4). The weight comes out at +0.024 unit outputs, and the worst corner moves from 19.29 to 17.20 %. A weight that small does almost nothing to the response, so the difference is where Nelder–Mead stops, not the path, and a twelfth OTA would not pay for itself.
 
 ## Benches
 
@@ -83,28 +85,28 @@ The rows are held to the schematic. The predicted columns are those of the schem
 
 | Corner | fc at 5 µA (MHz) | fc at 40 µA (MHz) | Code | fc (MHz) | gdr (%) | predicted gdr (%) | boost (dB) | predicted boost (dB) | n1 common mode (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 35.74 | latched | 3 | 48.55 | 25.50 | 26.95 | 3.14 | 3.77 | 1.044 |
-| ss_cold_low | 38.18 | 69.42 | 2 | 48.01 | 27.14 | 26.30 | 3.39 | 3.57 | 1.121 |
-| ss_cold_high | latched | latched | | | | 25.54 | | 3.41 | 0.063 |
-| ss_hot_low | latched | latched | | | | 31.92 | | 4.24 | 0.093 |
-| ss_hot_high | latched | latched | | | | 31.46 | | 4.12 | 0.093 |
-| ff_cold_low | 47.04 | latched | 0 | 47.04 | 25.31 | 23.62 | 3.13 | 3.43 | 1.144 |
-| ff_cold_high | 48.24 | 203.1 | 0 | 48.24 | 24.35 | 23.40 | 2.84 | 3.29 | 1.070 |
-| ff_hot_low | 31.11 | 104.2 | 5 | 49.36 | 25.77 | 27.39 | 3.47 | 4.11 | 1.050 |
-| ff_hot_high | latched | latched | | | | 27.45 | | 3.99 | 0.093 |
+| tt | 34.92 | latched | 4 | 50.27 | 23.58 | 22.69 | 2.97 | 3.33 | 1.044 |
+| ss_cold_low | 36.87 | 65.50 | 3 | 49.78 | 24.89 | 23.64 | 3.14 | 3.15 | 1.121 |
+| ss_cold_high | latched | latched | | | | 23.29 | | 3.01 | 0.063 |
+| ss_hot_low | latched | latched | | | | 24.23 | | 3.67 | 0.093 |
+| ss_hot_high | latched | latched | | | | 23.70 | | 3.55 | 0.093 |
+| ff_cold_low | 45.47 | latched | 1 | 52.14 | 24.02 | 22.06 | 3.07 | 3.10 | 1.145 |
+| ff_cold_high | 46.97 | 226.2 | 0 | 46.97 | 23.55 | 21.62 | 2.64 | 2.98 | 1.070 |
+| ff_hot_low | 30.52 | 94.96 | 6 | 50.26 | 23.05 | 22.40 | 3.25 | 3.64 | 1.050 |
+| ff_hot_high | latched | latched | | | | 21.75 | | 3.54 | 0.093 |
 
-Where the filter runs, the model predicts the simulated ripple within 1.7 points and the boost within 0.65 dB, so the sizing's model and the benches agree on what this filter is. With 16 mismatch seeds at tt, 11 seeds latch, and the other 5 give 27.3 to 65.6 % ripple and −1.72 to 12.8 dB of boost.
+Where the filter runs, the model predicts the simulated ripple within 2.0 points and the boost within 0.4 dB, so the sizing's model and the benches agree on what this filter is. The benches' level lands fc 0.2 to 3.0 MHz from 50 MHz, where the model retunes exactly. With 16 mismatch seeds at tt, 11 seeds latch, and the other 5 give 20.5 to 61.5 % ripple and −1.43 to 10.5 dB of boost.
 
 ## Node latch
 
-At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (`kutla:lf7_node_latch`).
+At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57, whose arrays differ from those of a83e425 but whose OTAs and banks are the same. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (`kutla:lf7_node_latch`).
 
 ## What the OTA needs
 
 The filter is built, netlisted, sized and simulated, and its figures follow from three properties of the unit OTA, each listed in `signoff/pending`:
 - n1's parasitic: 80 fF of devices and 123 fF of the OTA's own wiring against 204 fF for τ1 in all. The wiring is spread over many neighbours (at `o1`: 12 fF to `vdd`, 8 fF to `o2`, 6.5 fF to `vcm`, 6 fF to `vss` among 53 fF). Spine spacing of 1.6 µm instead of 0.4 µm was tried on the layout and gave 41.5 fF at `inp` and 88 fF at `o1` at tt, no better, so it was not kept. A compact layout and smaller output devices, or a higher gm, are the levers (`kutla:ota_port_load`).
 - the common-mode range, which latches the filter at four corners without mismatch (`kutla:lf7_node_latch`).
-- the phase spread over the corners, −2.3° to +3.6° at 50 MHz on the extracted OTA, which moves the boost by 2.8 dB.
+- the phase spread over the corners, −2.3° to +3.6° at 50 MHz on the extracted OTA, which moves the boost by 2.4 dB.
 
 ## Mirror banks
 
