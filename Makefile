@@ -36,7 +36,7 @@ signoff: build
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) -m kutla.pelgrom build/signoff/prims-sky130/report.json || status=1; \
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.ringcheck --list build/prim/$$kit/sweep.txt || status=1; done; \
-	$(PYTHON) -m kutla.ringcheck build/lf7/sky130/lf7_ota.gds || status=1; \
+	for cell in lf7_ota lf7_bank lf7_ibn; do $(PYTHON) -m kutla.ringcheck build/lf7/sky130/$$cell.gds || status=1; done; \
 	{ $(KLVS); } || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
