@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kutla.kits import get_kit
-from kutla.lf7 import capacitors, size
+from kutla.lf7 import capacitors, measure, model, size
 from kutla.lf7.capacitors import CapacitorError, Corner, node_ports
 
 KIT = get_kit("sky130")
@@ -102,11 +102,44 @@ def test_ideal_filter_gives_the_study_figures():
     assert found.boost == pytest.approx(3.04, abs=0.01)
 
 
-def test_half_power_point_of_a_known_filter():
-    # the paper's D(s) puts lp's half-power point at 1.0000 rad/s
+def test_gm_scale_puts_the_half_power_point_at_fc():
+    # The paper's D(s) has its half-power point at 1.0000 rad/s, and a lossless filter whose
+    # capacitors are all 1.25 times larger needs exactly 1.25 times the gm.
     taus = np.array(size.match_d())
-    assert capacitors.half_power(taus, np.zeros(7), None, 1.0) == pytest.approx(1.0, abs=1e-4)
-    assert capacitors.half_power(taus, np.zeros(7), None, 1.25) == pytest.approx(1.25, abs=1e-4)
+    tune = capacitors.tune_to_fc("paper", taus, np.zeros(7), None)
+    assert tune == pytest.approx(1.0, abs=1e-4)
+    assert capacitors.tune_to_fc("scaled", 1.25 * taus, np.zeros(7), None) == pytest.approx(1.25 * tune, rel=1e-12)
+
+
+def test_gm_scale_against_the_benches_reading():
+    # A second reading of the same point: measure.fc_hz on a fine table of lp at the found scale.
+    filter_ = ideal_filter(phase_deg=-1.5, gain=40)
+    corner = filter_.corners[0]
+    taus = filter_.taus(corner, capacitors.start_values(filter_, size.match_d()))
+    loss = np.array([load.conductance for load in filter_.loads["tt"]]) / abs(corner.gm)
+    lead = math.atan2(corner.gm.imag, corner.gm.real)
+    tune = capacitors.tune_to_fc("tt", taus, loss, lead)
+    assert abs(tune - 1) > 0.005
+    points = np.concatenate([[capacitors.DC], np.linspace(0.9, 1.1, 20001)])
+    lp, _ = model.solve(points, taus, loss=loss, lead=lead, tune=tune)
+    assert measure.fc_hz(measure.Table("fine", points, {"lp": lp})) == pytest.approx(1.0, abs=1e-6)
+    lp, _ = model.solve(points, taus, loss=loss, lead=lead, tune=tune * 1.001)
+    assert measure.fc_hz(measure.Table("fine", points, {"lp": lp})) > 1.0005
+
+
+def test_gm_search_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(capacitors, "TUNE_STEPS", 1)
+    with pytest.raises(CapacitorError, match="did not settle"):
+        capacitors.tune_to_fc("paper", 1.3 * np.array(size.match_d()), np.zeros(7), None)
+
+
+def test_figures_are_continuous_in_the_capacitors():
+    # Capacitors moved by parts in 1e12 move the objective by about as much, with no step.
+    filter_ = ideal_filter(phase_deg=-1.0, gain=40, names=("tt", "ss_hot_low"))
+    design = np.array(capacitors.start_values(filter_, size.match_d()))
+    values = [capacitors.objective(filter_.responses(design * (1 + k * 1e-12)), capacitors.BOOST_BOUNDS)
+              for k in range(-3, 4)]
+    assert max(abs(value - values[3]) for value in values) < 1e-9
 
 
 def test_lead_and_lag_move_the_boost_apart():
@@ -124,11 +157,67 @@ def test_lead_and_lag_move_the_boost_apart():
 def test_bounded_fit_keeps_the_boost_that_a_ripple_only_fit_exceeds():
     filter_ = ideal_filter(phase_deg=-2.3, gain=40, names=("tt",))
     start = capacitors.start_values(filter_, size.match_d())
-    first = capacitors.predistort(filter_, start, 1.0)
-    free, free_found = capacitors.fit(filter_, first, 1.0, bounds=None, evaluations=600)
-    held, held_found = capacitors.fit(filter_, first, 1.0, evaluations=600)
+    free, free_found = capacitors.corner_fit(filter_, start, 1.0, bounds=None, evaluations=1000)
+    held, held_found = capacitors.corner_fit(filter_, start, 1.0, evaluations=1000)
     assert free_found[0].boost > 4.0
     assert 2.5 <= held_found[0].boost <= 3.5
+
+
+def nudged(records, direction):
+    """The port records with every number moved by one unit in the last place."""
+    def move(value):
+        if isinstance(value, dict):
+            return {key: move(item) for key, item in value.items()}
+        if isinstance(value, list):
+            return [move(item) for item in value]
+        if isinstance(value, float):
+            return float(np.nextafter(value, direction * math.inf))
+        return value
+    return tuple(move(record) for record in records)
+
+
+def test_fit_lands_on_the_lattice_whatever_the_last_bits():
+    records = record(phase_deg=-1.5, gain=50, names=("tt", "ss_hot_low", "ff_cold_high"))
+    found = []
+    for direction in (0, 1, -1):
+        moved = nudged(records, direction) if direction else records
+        filter_ = capacitors.make_filter(KIT, capacitors.corners_from_records(*moved))
+        values, _ = capacitors.corner_fit(filter_, capacitors.start_values(filter_, size.match_d()), 1.0,
+                                          evaluations=300)
+        found.append(values)
+    quantum = capacitors.caparray.capacitance(KIT, filter_.side, filter_.side) / capacitors.LATTICE
+    assert np.all(np.abs(found[0] / quantum - np.round(found[0] / quantum)) < 1e-9)
+    assert np.array_equal(found[0], found[1]) and np.array_equal(found[0], found[2])
+
+
+def test_fit_stops_after_its_count_of_points(monkeypatch):
+    filter_ = ideal_filter(phase_deg=-2.3, gain=40, names=("tt",))
+    first = capacitors.predistort(filter_, capacitors.start_values(filter_, size.match_d()), 1.0)
+    designs = []
+    responses = capacitors.Filter.responses
+
+    def counted(self, mim):
+        designs.append(tuple(mim))
+        return responses(self, mim)
+    monkeypatch.setattr(capacitors.Filter, "responses", counted)
+    capacitors.fit(filter_, first, 1.0, evaluations=40)
+    # the 40 points of the search and the point it returns, which it has seen
+    assert len(designs) == 41 and len(set(designs)) == 40
+
+
+@pytest.mark.parametrize("objectives, kept", [
+    ((5.0, 3.0, 4.0), 1),
+    ((3.0, 5.0, 4.0), 0),
+    ((4.0, 5.0, 3.0), 2),
+    ((3.0, 3.0 - 0.5 * capacitors.FIT_IMPROVEMENT, 4.0), 0),
+    ((3.0, 3.0 - 2 * capacitors.FIT_IMPROVEMENT, 4.0), 1),
+])
+def test_corner_fit_keeps_the_lowest_start(monkeypatch, objectives, kept):
+    starts = iter(range(len(capacitors.START_BOOST_SCALES)))
+    monkeypatch.setattr(capacitors, "predistort", lambda *args, **kwargs: next(starts))
+    monkeypatch.setattr(capacitors, "fit", lambda filter_, start, *args: (start, [objectives[start]]))
+    monkeypatch.setattr(capacitors, "objective", lambda found, bounds: found[0])
+    assert capacitors.corner_fit(None, None, 1.0)[0] == kept
 
 
 def test_fit_keeps_the_floor():
@@ -195,7 +284,7 @@ def test_sizing_of_a_small_load_is_not_refused():
 
 def test_sizing_refuses_n1_when_its_load_exceeds_tau1():
     extracted, schematic = record(gm_us=335.0, inputs=60.0, outputs=70.0, gain=200, names=("tt", "ss_hot_low"))
-    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=100)
+    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=1000)
     assert any(reason.startswith("n1:") for reason in sizing.refusals)
     assert sizing.nodes[0].units == capacitors.MIN_UNITS
 
@@ -205,6 +294,15 @@ def test_sizing_refuses_n1_when_its_load_exceeds_tau1():
 @pytest.mark.parametrize("cost, refused", [(0.25, False), (0.26, True), (-0.4, False)])
 def test_share_limit(cost, refused):
     assert bool(capacitors.share_refusals(cost, 0.4)) == refused
+
+
+@pytest.mark.parametrize("residual, refused", [(0.0049, False), (0.0051, True), (-0.0049, False), (-0.0051, True)])
+def test_floor_limit(residual, refused):
+    load = capacitors.Load(10.0, 0.0, 0.0, 10.0, 1e-6)
+    nodes = [capacitors.Node("n1", 100.0, 4.0, 96.6, 110.0, residual, load),
+             capacitors.Node("n2", 400.0, 16.0, 400.0, 410.0, 0.02, load)]
+    assert bool(capacitors.floor_refusals(nodes, ("n1",), 24.15)) == refused
+    assert bool(capacitors.floor_refusals(nodes[::-1], ("n1",), 24.15)) == refused
 
 
 @pytest.mark.parametrize("boost, refused", [(2.49, True), (2.5, False), (3.5, False), (3.51, True)])
@@ -229,9 +327,9 @@ def test_share_at_n1_costs_ripple(share, costly):
 
 def test_node6_path_is_fitted_and_never_worse():
     filter_ = ideal_filter(phase_deg=-1.0, gain=60, names=("tt", "ss_hot_low"))
-    first = capacitors.predistort(filter_, capacitors.start_values(filter_, size.match_d()), 1.0)
-    _, plain = capacitors.fit(filter_, first, 1.0, evaluations=300)
-    _, with_path, weight = capacitors.fit(filter_, first, 1.0, evaluations=300, node6=True)
+    values, plain = capacitors.corner_fit(filter_, capacitors.start_values(filter_, size.match_d()), 1.0,
+                                          evaluations=1000)
+    _, with_path, weight = capacitors.fit(filter_, values, 1.0, evaluations=1000, node6=True)
     assert math.isfinite(weight)
     assert capacitors.objective(with_path, capacitors.BOOST_BOUNDS) <= capacitors.objective(
-        plain, capacitors.BOOST_BOUNDS) + 0.05
+        plain, capacitors.BOOST_BOUNDS)

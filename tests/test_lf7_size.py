@@ -1,15 +1,23 @@
+import copy
 import json
+import math
+import os
 import subprocess
 import sys
 from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
 
 import pytest
 import sympy as sp
 
-from kutla.lf7 import capacitors, size
+from kutla.kits import get_kit
+from kutla.lf7 import capacitors, otaports, size
 from kutla.lf7.structure import TABLE, Ota, Output, check, summation
 
 USER_LINE = "kutla lf7 size --kit sky130 --fc 50M"
+HERE = Path(__file__).resolve().parent
 
 
 @pytest.fixture(scope="module")
@@ -17,13 +25,60 @@ def result():
     return size.size("sky130", 50e6, with_capacitors=False)
 
 
+# The capacitor fit on port records moved one unit in the last place, with a BLAS thread count
+# asked for that the fit must not use; it prints the record it would write and the thread
+# counts in force while it fitted.
+NUDGED_FIT = """
+import json, sys
+from threadpoolctl import threadpool_info
+sys.path.insert(0, sys.argv[2])
+from test_lf7_capacitors import nudged
+from kutla.lf7 import capacitors, otaports, size
+
+records = nudged([otaports.read_record(otaports.data_path("sky130")),
+                  otaports.read_record(otaports.data_path("sky130", "schematic"))], int(sys.argv[1]))
+threads = []
+fit = capacitors.fit
+
+def counted(*args, **kwargs):
+    threads.extend(pool["num_threads"] for pool in threadpool_info())
+    return fit(*args, **kwargs)
+
+capacitors.fit = counted
+result = size.size("sky130", 50e6, with_capacitors=False)
+result.sizing = capacitors.size_capacitors("sky130", result.taus, *records)
+print(json.dumps({"record": size.record_data(result), "threads": threads}))
+"""
+NUDGES = {1: "4", -1: "2"}      # direction of the last bit, and the BLAS threads asked for
+
+
 @pytest.fixture(scope="module")
-def user_line(tmp_path_factory):
-    """The user's line as typed, run once; it takes a minute or two for the capacitor fit."""
+def runs(tmp_path_factory):
+    """The user's line as typed and the two nudged fits, started at once; each takes a minute or two."""
     folder = tmp_path_factory.mktemp("user_line")
-    words = USER_LINE.split()
-    done = subprocess.run([sys.executable, "-m", "kutla.cli"] + words[1:], cwd=folder, capture_output=True, text=True)
-    return done, json.loads((folder / "build" / "lf7" / "sky130" / "size.json").read_text())
+    started = {"user": subprocess.Popen([sys.executable, "-m", "kutla.cli"] + USER_LINE.split()[1:], cwd=folder,
+                                        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)}
+    for direction, threads in NUDGES.items():
+        environment = {**os.environ, "OPENBLAS_NUM_THREADS": threads, "OMP_NUM_THREADS": threads}
+        started[direction] = subprocess.Popen([sys.executable, "-c", NUDGED_FIT, str(direction), str(HERE)],
+                                              env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                              text=True)
+    done = {}
+    for name, process in started.items():
+        stdout, stderr = process.communicate(timeout=1800)
+        done[name] = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+    return folder, done
+
+
+@pytest.fixture(scope="module")
+def user_line(runs):
+    folder, done = runs
+    return done["user"], json.loads((folder / "build" / "lf7" / "sky130" / "size.json").read_text())
+
+
+@pytest.fixture
+def committed():
+    return size.read_capacitor_record(capacitors.record_path("sky130"), "sky130")
 
 
 def swapped(name, pair):
@@ -68,12 +123,95 @@ def test_user_line_prints_the_capacitors(user_line):
     assert "C7 fault gdr" in done.stdout and "paper" in done.stdout
 
 
-def test_committed_capacitor_record_is_the_sizing(user_line):
+def test_committed_capacitor_record_is_the_sizing(user_line, committed):
     _, written = user_line
-    committed = json.loads(capacitors.record_path("sky130").read_text())
-    assert committed["unit_ff"] == pytest.approx(written["capacitors"]["unit_ff"])
-    assert committed["nodes"] == {name: node["units"] for name, node in written["capacitors"]["nodes"].items()}
-    assert committed["refusals"] == written["refusals"]
+    assert size.record_differences(committed, written["capacitor_record"]) == []
+
+
+def test_fit_ends_on_the_same_units_with_the_inputs_moved_in_the_last_bit(runs, user_line):
+    _, done = runs
+    _, written = user_line
+    for direction in NUDGES:
+        assert done[direction].returncode == 0, done[direction].stderr
+        found = json.loads(done[direction].stdout)
+        assert size.record_differences(written["capacitor_record"], found["record"]) == []
+        assert found["threads"] and set(found["threads"]) == {1}
+
+
+# CAPACITOR RECORD
+
+def moved(record, path, by):
+    """A copy of the record with the figure at path, a list of keys, moved by `by`."""
+    found = copy.deepcopy(record)
+    place = found
+    for key in path[:-1]:
+        place = place[key]
+    place[path[-1]] += by
+    return found
+
+
+@pytest.mark.parametrize("path", [("mim_ff", "n3"), ("predicted", "ss_hot_low", "gdr_pct"),
+                                  ("predicted", "ff_cold_high", "boost_db")])
+@pytest.mark.parametrize("factor, differs", [(1.01, True), (-1.01, True), (0.99, False), (-0.99, False)])
+def test_record_figures_just_past_the_tolerance(committed, path, factor, differs):
+    fresh = moved(committed, path, factor * size.RECORD_TOLERANCE[path[-1] if path[0] == "predicted" else path[0]])
+    assert bool(size.record_differences(committed, fresh)) is differs
+    assert bool(size.record_differences(fresh, committed)) is differs
+
+
+def test_record_units_and_trims_compare_exactly(committed):
+    kit = get_kit("sky130")
+    side = committed["unit_side_um"]
+    units = committed["nodes"]["n2"]
+    grid = kit.nm("grid")
+    whole, length = capacitors.trim_of(kit, side, units)
+    assert length > grid
+
+    # one whole unit, one grid step of the trim, and the same trim written with other digits
+    shorter = capacitors.caparray.capacitance(kit, side, (length - grid) * kit.dbu)
+    for other in (units + 1, whole + round(shorter / committed["unit_ff"], 4), units + 2e-5):
+        assert other != units
+        for first, second in ((committed, moved(committed, ("nodes", "n2"), other - units)),
+                              (moved(committed, ("nodes", "n2"), other - units), committed)):
+            assert any(line.startswith("n2:") for line in size.record_differences(first, second))
+    assert size.record_differences(committed, copy.deepcopy(committed)) == []
+
+
+def test_one_unit_moved_at_any_node_moves_the_predicted_figures_past_the_tolerance(committed):
+    kit = get_kit("sky130")
+    corners = capacitors.corners_from_records(otaports.read_record(otaports.data_path("sky130")),
+                                              otaports.read_record(otaports.data_path("sky130", "schematic")))
+    filter_ = capacitors.make_filter(kit, corners, side=committed["unit_side_um"])
+    mim = np.array([committed["mim_ff"][node] for node in size.NODES])
+    for index, node in enumerate(size.NODES):
+        design = mim.copy()
+        design[index] += committed["unit_ff"]
+        fresh = copy.deepcopy(committed)
+        fresh["predicted"] = {found.corner: {"gdr_pct": found.gdr, "boost_db": found.boost}
+                              for found in filter_.responses(design)}
+        assert any(not line.startswith("n") for line in size.record_differences(committed, fresh)), node
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text, data: "{", "not JSON"),
+    (lambda text, data: json.dumps({key: value for key, value in data.items() if key != "predicted"}), "predicted"),
+    (lambda text, data: json.dumps({**data, "mim_ff": {**data["mim_ff"], "n4": "0.1"}}), "mim_ff"),
+    (lambda text, data: json.dumps({**data, "predicted": {**data["predicted"], "tt": {"gdr_pct": 1.0}}}),
+     "predicted at tt"),
+    (lambda text, data: json.dumps({**data, "nodes": {**data["nodes"], "n5": math.nan}}), "n5"),
+    (lambda text, data: json.dumps({**data, "kit": "nokit"}), "nokit"),
+])
+def test_garbled_record_is_refused(tmp_path, committed, change, problem):
+    path = tmp_path / "capacitors.json"
+    text = capacitors.record_path("sky130").read_text()
+    path.write_text(change(text, json.loads(text)))
+    with pytest.raises(size.SizeError, match=problem):
+        size.read_capacitor_record(path, "sky130")
+
+
+def test_missing_record_is_refused(tmp_path):
+    with pytest.raises(size.SizeError, match="no capacitor record"):
+        size.read_capacitor_record(tmp_path / "capacitors.json", "sky130")
 
 
 @pytest.mark.xfail(strict=True, reason="kutla:lf7_size_refuses: n1's parasitic on the extracted unit OTA leaves "

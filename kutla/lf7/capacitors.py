@@ -3,7 +3,8 @@ import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
-from scipy.optimize import least_squares, minimize
+from scipy.optimize import least_squares
+from threadpoolctl import threadpool_limits
 
 from kutla.kits import get_kit
 from kutla.lf7 import measure, model, otaports
@@ -27,9 +28,15 @@ GDR_MARGIN = 1.5                # points left for mismatch
 BAND = np.geomspace(0.2, 1.5, 61)
 DC = 1e-4
 TUNE_STEPS = 30
-TUNE_TOLERANCE = 1e-5
+TUNE_TOLERANCE = 1e-13          # nepers of lp at fc off its half-power level
+TUNE_PROBE = 0.01               # first step of log(tune)
 TUNE_SPAN = 0.01                # the gm scale at tt stays within 1 % of one
-FIT_EVALUATIONS = 3000
+LATTICE = 256                   # steps of the unit on which the fit places every MIM
+FIT_STEPS = tuple(2.0 ** -k for k in range(3, 10))   # pattern steps, relative to each value
+FIT_IMPROVEMENT = 1e-9          # points by which the objective must fall for a move
+FIT_RESTARTS = 2
+START_BOOST_SCALES = (0.2, 0.02, 0.002)   # dB, how firmly each start holds the boost at tt
+FIT_EVALUATIONS = 6000
 UNBOUNDED = -1e4               # fF, a floor that holds nothing
 MIM_CORNER = {"tt": None, "ss": "high", "ff": "low"}
 
@@ -156,41 +163,50 @@ class Response:
 
 
 SEARCH = np.geomspace(0.25, 4.0, 49)
-REFINE = 33
+LEVEL = measure.HALF_POWER_DB * math.log(10) / 20     # half power in nepers
 
 
-def _fc(taus, loss, lead, tune, weights, grid):
-    """lp's half-power point on a grid, read as the benches read it, or None when lp doesn't fall to it."""
-    points = np.concatenate([[DC], grid])
+def _excess(taus, loss, lead, tune, weights):
+    """Nepers by which lp at fc lies above its half-power level."""
+    lp, _ = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    return math.log(abs(lp[1]) / abs(lp[0])) + LEVEL
+
+
+def tune_to_fc(name, taus, loss, lead, weights=None):
+    """gm scale that puts lp's half-power point at fc.
+
+    A secant search on log(tune) takes lp at fc to its half-power level within TUNE_TOLERANCE,
+    and the first crossing read on a coarse grid, as the benches read it, must then lie at fc.
+    The tolerance is far below any step of the fit, so the figures are continuous in the
+    capacitors to within a few bits.
+    """
+    here, error = 0.0, _excess(taus, loss, lead, 1.0, weights)
+    there = TUNE_PROBE
+    for _ in range(TUNE_STEPS):
+        if abs(error) <= TUNE_TOLERANCE:
+            break
+        other = _excess(taus, loss, lead, math.exp(there), weights)
+        if other == error:
+            raise CapacitorError(f"{name}: lp at fc does not move with the gm scale")
+        here, error, there = there, other, there - other * (there - here) / (other - error)
+    else:
+        raise CapacitorError(f"{name}: the gm search did not settle in {TUNE_STEPS} steps")
+    tune = math.exp(here)
+
+    points = np.concatenate([[DC], SEARCH])
     lp, _ = model.solve(points, taus, loss=loss, lead=lead, tune=tune, weights=weights)
     try:
-        return measure.fc_hz(measure.Table("model", points, {"lp": lp}), "lp")
-    except measure.TableError:
-        return None
-
-
-def half_power(taus, loss, lead, tune, weights=None):
-    """Normalised half-power frequency of lp: bracketed on a coarse grid, then read on a fine one."""
-    coarse = _fc(taus, loss, lead, tune, weights, SEARCH)
-    if coarse is None:
-        raise CapacitorError(f"lp has no half-power point between {SEARCH[0]:g} and {SEARCH[-1]:g} fc")
-    index = max(1, int(np.searchsorted(SEARCH, coarse)))
-    found = _fc(taus, loss, lead, tune, weights, np.geomspace(SEARCH[index - 1], SEARCH[index], REFINE))
-    if found is None:
-        raise CapacitorError(f"lp's half-power point near {coarse:g} fc is not bracketed")
-    return found
+        first = measure.fc_hz(measure.Table(name, points, {"lp": lp}), "lp")
+    except measure.TableError as error:
+        raise CapacitorError(f"{name}: {error}") from None
+    if abs(math.log(first)) > math.log(SEARCH[1] / SEARCH[0]):
+        raise CapacitorError(f"{name}: lp falls to half power first at {first:.3f} fc, not at fc")
+    return tune
 
 
 def respond(name, taus, loss, lead, weights=None):
     """Retune the gm scale until lp's half-power point is fc, then read out's ripple and boost."""
-    tune = 1.0
-    for _ in range(TUNE_STEPS):
-        found = half_power(taus, loss, lead, tune, weights)
-        if abs(found - 1) <= TUNE_TOLERANCE:
-            break
-        tune /= found
-    else:
-        raise CapacitorError(f"{name}: the gm search did not settle")
+    tune = tune_to_fc(name, taus, loss, lead, weights)
     _, delay = model.group_delays(BAND, taus, loss=loss, lead=lead, tune=tune, weights=weights)
     _, out = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
 
@@ -258,40 +274,110 @@ def objective(responses, bounds):
             + 100 * max(0.0, abs(math.log(typical.tune)) - TUNE_SPAN))
 
 
+def directions(size):
+    """Pattern directions in a fixed order: each axis, then each pair of axes in all four senses."""
+    found = []
+    for index in range(size):
+        for sign in (1, -1):
+            vector = np.zeros(size, dtype=np.int64)
+            vector[index] = sign
+            found.append(vector)
+    for first in range(size):
+        for second in range(first + 1, size):
+            for signs in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+                vector = np.zeros(size, dtype=np.int64)
+                vector[[first, second]] = signs
+                found.append(vector)
+    return found
+
+
 def fit(filter_, start, floor, bounds=BOOST_BOUNDS, evaluations=FIT_EVALUATIONS, node6=False):
     """MIM per side, fF, that minimises the worst corner's ripple with the boost held within bounds.
 
-    Every value is held at or above floor. With node6, a weight from n6 into out is fitted
-    too, which identical unit OTAs can't give; it is kept for comparison. Returns the
-    values and the corner responses, and with node6 the weight as well.
+    A pattern search on a lattice of 1/LATTICE of the unit: from the start rounded to the
+    lattice, each step of FIT_STEPS polls the directions in their fixed order, moves by the
+    first that lowers the objective by FIT_IMPROVEMENT and polls again, and passes to the next
+    step when none does. The steps are then run again from the point reached, at most
+    FIT_RESTARTS times, while that still lowers the objective. Every point visited lies on the
+    lattice, so hosts whose figures differ in the last bits visit the same points and end on
+    the same one. The search stops after `evaluations` distinct points. Every value is held at
+    or above floor. With node6, a weight from n6 into out is fitted too, on a lattice of
+    1/LATTICE of a unit output; identical unit OTAs can't give it, and it is kept for
+    comparison. Returns the values and the corner responses, and with node6 the weight as well.
     """
-    scale = np.maximum(np.asarray(start, dtype=float), floor)
-    size = len(scale)
+    quantum = caparray.capacitance(filter_.kit, filter_.side, filter_.side) / LATTICE
+    size = len(start)
+    lowest = np.full(size + (1 if node6 else 0), np.iinfo(np.int64).min // 2)
+    lowest[:size] = math.ceil(floor / quantum - 1e-9)
+    state = np.maximum(np.round(np.asarray(start, dtype=float) / quantum).astype(np.int64), lowest[:size])
+    if node6:
+        state = np.append(state, 0)
 
-    def unpack(vector):
-        values = np.maximum(scale * np.exp(vector[:size]), floor)
+    def unpack(counts):
+        values = counts[:size] * quantum
         if not node6:
             return values, filter_
-        return values, replace(filter_, weights={"n5": 2, "n7": -5, "n6": vector[size]})
+        return values, replace(filter_, weights={"n5": 2, "n7": -5, "n6": counts[size] / LATTICE})
 
-    def cost(vector):
-        values, trial = unpack(vector)
-        try:
-            return objective(trial.responses(values), bounds)
-        except CapacitorError:
-            return 1e6
+    seen = {}
 
-    length = size + (1 if node6 else 0)
-    simplex = np.vstack([np.zeros(length)] + [0.05 * row for row in np.eye(length)])
-    done = minimize(cost, np.zeros(length), method="Nelder-Mead",
-                    options={"maxfev": evaluations, "xatol": 1e-5, "fatol": 1e-5, "initial_simplex": simplex})
-    values, trial = unpack(done.x)
+    def cost(counts):
+        key = tuple(int(count) for count in counts)
+        if key not in seen:
+            values, trial = unpack(counts)
+            try:
+                seen[key] = objective(trial.responses(values), bounds)
+            except CapacitorError:
+                seen[key] = 1e6
+        return seen[key]
+
+    best = cost(state)
+    order = directions(len(state))
+    for _ in range(1 + FIT_RESTARTS):
+        before = best
+        for step in FIT_STEPS:
+            moved = True
+            while moved and len(seen) < evaluations:
+                moved = False
+                sizes = np.maximum(1, np.round(step * np.abs(state[:size]))).astype(np.int64)
+                if node6:
+                    sizes = np.append(sizes, max(1, round(step * LATTICE)))
+                for direction in order:
+                    if len(seen) >= evaluations:
+                        break
+                    trial = np.maximum(state + direction * sizes, lowest)
+                    if np.array_equal(trial, state):
+                        continue
+                    value = cost(trial)
+                    if value < best - FIT_IMPROVEMENT:
+                        state, best, moved = trial, value, True
+                        break
+        if best >= before - FIT_IMPROVEMENT:
+            break
+
+    values, trial = unpack(state)
     if node6:
-        return values, trial.responses(values), done.x[size]
+        return values, trial.responses(values), state[size] / LATTICE
     return values, trial.responses(values)
 
 
-def predistort(filter_, start, floor, corner="tt"):
+def corner_fit(filter_, start, floor, bounds=BOOST_BOUNDS, evaluations=FIT_EVALUATIONS, node6=False):
+    """The fit from each start of START_BOOST_SCALES, keeping the lowest objective.
+
+    Every start is pre-distorted at tt with the boost held more or less firmly, because the
+    pattern search ends in the basin of its start, and a start with the boost far outside
+    its bounds can end there. A later start is kept only when it is lower by FIT_IMPROVEMENT.
+    """
+    best = None
+    for scale in START_BOOST_SCALES:
+        found = fit(filter_, predistort(filter_, start, floor, boost_scale=scale), floor, bounds, evaluations, node6)
+        value = objective(found[1], bounds)
+        if best is None or value < best[0] - FIT_IMPROVEMENT:
+            best = (value, found)
+    return best[1]
+
+
+def predistort(filter_, start, floor, corner="tt", boost_scale=0.2):
     """MIM per side, fF, fitted at one corner, at or above floor.
 
     The group delay of out from fc/5 to 1.5 fc is fitted to the paper's H(s), its boost
@@ -315,7 +401,7 @@ def predistort(filter_, start, floor, corner="tt"):
         _, delays = model.group_delays(BAND, taus, loss=loss, lead=lead, weights=filter_.weights)
         corner_level = 20 * math.log10(abs(lp[1]) / abs(lp[0])) + 10 * math.log10(2)
         return np.concatenate([(delays - delay) / delay.mean() / 0.005,
-                               [(20 * math.log10(abs(out[1]) / abs(out[0])) - boost) / 0.2,
+                               [(20 * math.log10(abs(out[1]) / abs(out[0])) - boost) / boost_scale,
                                 corner_level / 0.001]])
 
     lower = np.full(len(start), floor / 100)
@@ -337,17 +423,35 @@ def side_for(kit, value):
     return caparray.unit_side(kit, value) * kit.dbu
 
 
+def trim_of(kit, side, units):
+    """Whole units and the trim unit's length in dbu (0 for none) that a value in units draws."""
+    whole = math.floor(units)
+    if units - whole <= 1e-9:
+        return whole, 0
+    return whole, caparray.trim_length(kit, round(side / kit.dbu), units - whole)
+
+
 def drawn(kit, side, units):
     """Drawn value in fF of a capacitor of whole units and at most one trim unit, and the trim's fraction."""
-    whole = math.floor(units)
+    whole, length = trim_of(kit, side, units)
     unit = caparray.capacitance(kit, side, side)
-    fraction = units - whole
-    if fraction <= 1e-9:
+    if not length:
         return whole * unit, 0.0
-    length = caparray.trim_length(kit, round(side / kit.dbu), fraction) * kit.dbu
-    if length < caparray.least_side(kit) * kit.dbu:
-        return None, fraction
-    return whole * unit + caparray.capacitance(kit, side, length), fraction
+    if length < caparray.least_side(kit):
+        return None, units - whole
+    return whole * unit + caparray.capacitance(kit, side, length * kit.dbu), units - whole
+
+
+def drawable(kit, side, units):
+    """units as drawn: the whole units and the trim unit of the grid length nearest the fraction.
+
+    The trim's fraction is given to 4 decimals, which is finer than a grid step of its length,
+    so kutla lf7 cells draws the same trim from the record.
+    """
+    whole, length = trim_of(kit, side, units)
+    if not length:
+        return float(whole)
+    return whole + round(caparray.capacitance(kit, side, length * kit.dbu) / caparray.capacitance(kit, side, side), 4)
 
 
 @dataclass
@@ -390,7 +494,7 @@ def choose_units(kit, targets, loads, floor_units=MIN_UNITS, span=UNIT_SPAN_FF, 
                     reasons.append(f"{name} needs {units:.2f} units of {unit:.2f} fF")
                     break
                 whole = math.floor(units)
-                candidates = [whole, whole + 1, round(units, 4)]
+                candidates = [float(whole), float(whole + 1), drawable(kit, side, units)]
                 best = None
                 for candidate in candidates:
                     value, _ = drawn(kit, side, candidate)
@@ -428,6 +532,16 @@ def share_refusals(cost, share, limit=SHARE_COST_LIMIT):
     return []
 
 
+def floor_refusals(nodes, pinned, unit, tolerance=TAU_TOLERANCE):
+    """Nodes held at the floor whose floor, in the unit chosen, lies further from the fitted tau than tolerance.
+
+    The fit's floor is counted in the target unit, so another unit moves it.
+    """
+    return [f"{node.name}: held at the {MIN_UNITS}-unit floor, where {MIN_UNITS} units of {unit:.2f} fF put tau "
+            f"{100 * node.residual:+.2f} % off the fit" for node in nodes
+            if node.name in pinned and abs(node.residual) > tolerance]
+
+
 def boost_refusals(responses, bounds=BOOST_BOUNDS):
     return [f"{found.corner}: boost {found.boost:.2f} dB is outside {bounds[0]:g} to {bounds[1]:g} dB"
             for found in responses if boost_violation(found.boost, bounds)]
@@ -461,6 +575,8 @@ class Sizing:
         return [value * 1e3 * scale for value in PAPER_C_PF]
 
 
+# One BLAS thread, so that the sums inside numpy's solves are taken in one order on every host.
+@threadpool_limits.wrap(limits=1)
 def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WIRING_ALLOWANCE_FF,
                     evaluations=FIT_EVALUATIONS, bounds=BOOST_BOUNDS):
     kit = get_kit(kit_name)
@@ -484,7 +600,7 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
         refusals.append(f"{name}: a fit at tt without the {MIN_UNITS}-unit floor wants {wanted[index]:.1f} fF of "
                         f"MIM a side, less than {MIN_UNITS} units ({floor:.1f} fF), because its parasitic is "
                         f"{filter_.loads['tt'][index].total:.1f} fF a side, so no array can give its tau")
-    targets, _ = fit(filter_, predistort(filter_, start, floor), floor, bounds, evaluations)
+    targets, _ = corner_fit(filter_, start, floor, bounds, evaluations)
     pinned = tuple(name for name, value in zip(NODES, targets) if value <= floor * (1 + 1e-9))
 
     side, nodes = choose_units(kit, targets, filter_.loads["tt"], pinned=pinned)
@@ -511,6 +627,7 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
 
     sizing = Sizing(kit_name, corners, nodes, side, unit, responses, fault, share_cost, allowance, typical.gm,
                     refusals, schematic_responses=schematic_responses)
+    sizing.refusals += floor_refusals(nodes, pinned, unit)
     sizing.refusals += share_refusals(share_cost, nodes[0].share)
     sizing.refusals += boost_refusals(responses, bounds)
     worst = sizing.worst
@@ -522,16 +639,19 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
 
 # NODE-6 PATH
 
+@threadpool_limits.wrap(limits=1)
 def node6_comparison(kit_name, taus, evaluations=FIT_EVALUATIONS):
-    """Corner responses of the corner fit without and with a fitted n6 weight into out, and the weight."""
+    """Corner responses of the corner fit without and with a fitted n6 weight into out, and the weight.
+
+    The path is fitted from the plain fit's capacitors, so it can only lower the objective.
+    """
     kit = get_kit(kit_name)
     extracted = otaports.read_record(otaports.data_path(kit_name))
     schematic = otaports.read_record(otaports.data_path(kit_name, "schematic"))
     filter_ = make_filter(kit, corners_from_records(extracted, schematic))
     floor = MIN_UNITS * caparray.capacitance(kit, filter_.side, filter_.side)
-    first = predistort(filter_, start_values(filter_, taus), floor)
-    _, without = fit(filter_, first, floor, evaluations=evaluations)
-    _, with_path, weight = fit(filter_, first, floor, evaluations=evaluations, node6=True)
+    plain, without = corner_fit(filter_, start_values(filter_, taus), floor, evaluations=evaluations)
+    _, with_path, weight = fit(filter_, plain, floor, evaluations=evaluations, node6=True)
     return without, with_path, weight
 
 

@@ -11,7 +11,7 @@ NODES = tuple(f"n{k}" for k in range(1, 8))
 LEAST_UNITS = 4           # whole units of one side of a node
 OTAS = 11
 KEYS = {"kit", "unit_ff", "unit_side_um", "nodes"}
-OPTIONAL_KEYS = {"note", "refusals"}
+OPTIONAL_KEYS = {"note", "refusals", "mim_ff", "predicted"}
 
 # MIRROR BANKS
 # One bank copies the control current to the OTAs' ictl diodes, a second one the bias
@@ -49,7 +49,7 @@ def default_record(kit_name):
 
 # CAPACITOR RECORD
 
-def _number(value):
+def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
@@ -77,7 +77,7 @@ def read_record(path, kit_name):
     if not isinstance(refusals, list) or not all(isinstance(reason, str) for reason in refusals):
         raise RecordError(f"{path}: refusals is {refusals!r}, not a list of the sizing's reasons")
     for key in ("unit_ff", "unit_side_um"):
-        if not _number(record[key]) or record[key] <= 0:
+        if not is_number(record[key]) or record[key] <= 0:
             raise RecordError(f"{path}: {key} is {record[key]!r}, not a positive number")
 
     nodes = record["nodes"]
@@ -91,7 +91,7 @@ def read_record(path, kit_name):
     for node in NODES:
         weight = nodes[node]
         # A list or text would stand for several trims or a weight we don't read.
-        if not _number(weight):
+        if not is_number(weight):
             raise RecordError(f"{path}: {node} is {weight!r}, not one number of units per side "
                               "(whole units and at most one fractional trim)")
         if weight < LEAST_UNITS:

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import sympy as sp
 
-from kutla.lf7 import capacitors, otaports
+from kutla.kits import get_kit
+from kutla.lf7 import capacitors, cells, otaports
 from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, check, drivers, summation
 
 # LEAP-FROG FILTER PAPER, SECTION III
@@ -23,6 +24,10 @@ TAU = sp.symbols("tau1:8", positive=True)
 
 
 OTA_KITS = ("sky130",)     # kits whose unit OTA is built and has a port record
+
+# Figures of the capacitor record against a fresh sizing. One unit moved at any node moves
+# its MIM by 25 fF and the predicted figures by far more than these.
+RECORD_TOLERANCE = {"mim_ff": 0.01, "gdr_pct": 0.001, "boost_db": 0.001}
 
 
 class SizeError(Exception):
@@ -222,6 +227,7 @@ class Size:
             "paper": [{"name": r.name, "solved": r.solved, "paper": r.paper, "allowed": r.allowed,
                        "agrees": r.agrees} for r in self.rows],
             "capacitors": capacitor_json(self.sizing) if self.sizing else None,
+            "capacitor_record": record_data(self) if self.sizing else None,
             "ota_ports_ff": self.ota_load["corners"] if self.ota_load else None,
             "ota_ports_netlist": self.ota_load["netlist"] if self.ota_load else None,
             "notes": self.notes,
@@ -368,21 +374,85 @@ def capacitor_json(sizing):
     }
 
 
-def record(result, path):
-    """The capacitor record that kutla lf7 cells draws the arrays from."""
+# CAPACITOR RECORD
+
+def record_data(result):
+    """The capacitor record that kutla lf7 cells draws the arrays from, with the figures it was sized for."""
     sizing = result.sizing
-    data = {
+    return {
         "note": f"Written by kutla lf7 size --kit {result.kit} --fc {result.fc / 1e6:g}M --record; not edited by hand.",
         "kit": result.kit,
         "unit_ff": sizing.unit,
         "unit_side_um": sizing.side,
         "nodes": {node.name: node.units for node in sizing.nodes},
+        "mim_ff": {node.name: node.mim for node in sizing.nodes},
+        "predicted": {found.corner: {"gdr_pct": found.gdr, "boost_db": found.boost} for found in sizing.responses},
         "refusals": sizing.refusals,
     }
+
+
+def record(result, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2) + "\n")
+    path.write_text(json.dumps(record_data(result), indent=2) + "\n")
     return path
+
+
+def read_capacitor_record(path, kit):
+    """A capacitor record as kutla lf7 cells reads it, which must also hold the figures it was sized for."""
+    try:
+        cells.read_record(path, kit)
+    except cells.RecordError as error:
+        raise SizeError(str(error)) from None
+    data = json.loads(Path(path).read_text())
+    mim = data.get("mim_ff")
+    if not isinstance(mim, dict) or set(mim) != set(NODES) or not all(cells.is_number(mim[node]) for node in NODES):
+        raise SizeError(f"{path}: mim_ff is {mim!r}, not the drawn MIM in fF of every node")
+    predicted = data.get("predicted")
+    if not isinstance(predicted, dict) or not predicted:
+        raise SizeError(f"{path}: predicted is {predicted!r}, not the predicted figures by corner")
+    for corner, figures in predicted.items():
+        if (not isinstance(figures, dict) or set(figures) != set(RECORD_TOLERANCE) - {"mim_ff"}
+                or not all(cells.is_number(value) for value in figures.values())):
+            raise SizeError(f"{path}: predicted at {corner} is {figures!r}, not gdr_pct and boost_db")
+    return data
+
+
+def record_differences(committed, fresh):
+    """What differs between two capacitor records of one kit, as lines; none when they agree.
+
+    The units and trims that the layout draws must agree exactly, and the figures within
+    RECORD_TOLERANCE.
+    """
+    kit = get_kit(fresh["kit"])
+    found = []
+    if committed["kit"] != fresh["kit"]:
+        return [f"kit {committed['kit']} in the record, {fresh['kit']} from the sizing"]
+    sides = [round(record["unit_side_um"] / kit.dbu) for record in (committed, fresh)]
+    if sides[0] != sides[1]:
+        return [f"unit side {sides[0]} against {sides[1]} nm"]
+    side = sides[0] * kit.dbu
+    for node in NODES:
+        drawn = [(record["nodes"][node], *capacitors.trim_of(kit, side, record["nodes"][node]))
+                 for record in (committed, fresh)]
+        if drawn[0] != drawn[1]:
+            found.append("{}: {} units ({} whole and a trim of {} nm) in the record, {} ({} and {} nm) from the "
+                         "sizing".format(node, *drawn[0], *drawn[1]))
+        difference = fresh["mim_ff"][node] - committed["mim_ff"][node]
+        if abs(difference) > RECORD_TOLERANCE["mim_ff"]:
+            found.append(f"{node}: MIM {committed['mim_ff'][node]:.4f} fF in the record, {difference:+.4f} fF "
+                         "from the sizing")
+    if set(committed["predicted"]) != set(fresh["predicted"]):
+        found.append("the record and the sizing predict other corners")
+    else:
+        for corner, figures in committed["predicted"].items():
+            for name, value in figures.items():
+                difference = fresh["predicted"][corner][name] - value
+                if abs(difference) > RECORD_TOLERANCE[name]:
+                    found.append(f"{corner}: {name} {value:.4f} in the record, {difference:+.4f} from the sizing")
+    if committed.get("refusals", []) != fresh["refusals"]:
+        found.append("the refusals differ")
+    return found
 
 
 def write(result, folder):
