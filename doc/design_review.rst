@@ -24,13 +24,13 @@ The plan was put through a review before any design work. The reviewers had only
      - high on SG13G2, medium on SKY130
      - The OTA targets a gain of 40 per output. ``lf7 size`` pre-distorts τ and the output weights together against the whole H(s) at ``out``, adds a weighted node-6 path where it is needed, and predicts the ``out`` ripple per corner from the extracted OTA figures.
      - Ideal-gm netlist with VCCS output conductance at gains of 20, 30 and 40, pre-distorted, with the ripple measured at ``out``. The gdr bench at the hot and low-supply corners.
-     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.69 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights (``make study`` at commit 460ed6b). At build step 6 ``kutla lf7 size`` models every OTA by its extracted complex gm, output conductance and port capacitance at each corner and fits τ with +2 : −5 kept against the whole H(s) at ``out``, and the ``gd`` bench runs at the nine corners on the schematic. The extracted OTA has a gain of 134 a pair at 50 MHz, so the loss is not what limits the ripple there: n1's parasitic is (design note "lf7 on SKY130", commit a83e425).
+     - in part at build step 4. The note "lf7: coefficients, reference and the ideal-gm study", section Loss and pole study, runs gains of 20, 30 and 40 per output with and without pre-distortion. Its nodal model reproduces the review's 5.1 % on ``out`` with a loss of 1/20 on every node, which is a gain of 40 per output when two outputs load a node. A gain of 40 per output therefore gives 5.3 % before pre-distortion, 2.15 % with τ fitted to D(s), 1.69 % with τ fitted to the whole H(s) and the weights kept at +2 : −5, and 0.50 % with a node-6 path of −0.13 unit outputs and continuous weights (``make study`` at commit 460ed6b). At build step 6 ``kutla lf7 size`` models every OTA by its extracted complex gm, output conductance and port capacitance at each corner and fits τ with +2 : −5 kept against the whole H(s) at ``out``, and the ``gd`` bench runs at the nine corners on the schematic. The extracted OTA has a gain of 134 a pair at 50 MHz, so the loss is not what limits the ripple there: n1's parasitic is (design note "lf7 on SKY130", commit 8a1a8bf).
    * - R3
      - An OTA pole at 20·fc gives 9.8 % ripple and 5.1 dB boost once the code has retuned fc, and the PMOS mirror poles of real devices sit at 10 to 16·fc. The master balances dc gm only, so the loop would settle about 25 % high.
      - high
      - An integrator phase error at fc within ±1° (loss lead against pole lag) is an OTA target. ``lf7 size`` uses the extracted complex gm. The master ratio is calibrated at tt and its spread over corners is reported.
      - Ideal-gm netlist with a VCCS pole at 20, 50 and 100·fc, retuned by the code search. An OTA bench that prints the phase error at fc.
-     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.81 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost, ``make study`` at commit 460ed6b), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. At build step 5 the OTA testbench ``lf7_ota_tb-ac`` prints the phase error of a loaded integrator tuned to unity at 50 MHz. In the ``ota-sky130`` run on the schematic it lies from −1.28° to +0.78° over the nine corners and misses ±1° at ``ss_hot_low`` and ``ff_hot_high`` (design note "lf7: unit OTA on SKY130"). At build step 6 the ``port`` bench gives the extracted OTA's complex gm at 50 MHz at every corner, from −2.3° at ``ss_hot_low`` to +3.6° at ``ff_cold_high``, and ``kutla lf7 size`` fits the capacitors with it. That spread moves the boost by 2.4 dB over the corners and takes it outside 2.5 to 3.5 dB at four (design note "lf7 on SKY130", commit a83e425).
+     - in part at build step 4. The ideal-gm study retunes an OTA pole at 20, 50 and 100 fc by a search on the gm scale and gives 9.81 %, 3.23 % and 1.77 % ripple on ``out`` (5.17, 3.84 and 3.43 dB boost, ``make study`` at commit 460ed6b), as the review predicted. Pre-distortion with a node-6 path brings 20 fc to 0.62 %. At build step 5 the OTA testbench ``lf7_ota_tb-ac`` prints the phase error of a loaded integrator tuned to unity at 50 MHz. In the ``ota-sky130`` run on the schematic it lies from −1.28° to +0.78° over the nine corners and misses ±1° at ``ss_hot_low`` and ``ff_hot_high`` (design note "lf7: unit OTA on SKY130"). At build step 6 the ``port`` bench gives the extracted OTA's complex gm at 50 MHz at every corner, from −2.3° at ``ss_hot_low`` to +3.6° at ``ff_cold_high``, and ``kutla lf7 size`` fits the capacitors with it. That spread moves the boost by 2.4 dB over the corners and takes it outside 2.5 to 3.5 dB at four (design note "lf7 on SKY130", commit 8a1a8bf).
    * - R4
      - Dynamic range on ``out`` over the row's band at 125 °C. The output mirror noise alone sets F ≥ 4.4 on SKY130 and F ≥ 7.5 on SG13G2, which gives 46 to 50 dB against the 55 dB of the specification. Reaching 55 dB would take four to eight times the current that the 8 mA row allows.
      - high
@@ -48,7 +48,7 @@ The plan was put through a review before any design work. The reviewers had only
      - high
      - The unit size is set by matching and area and is not changed to help the catch. Each array is whole units plus one trim unit. C_s is cut to about 0.75 pF. ``lf7 size`` predicts the ripple with the fault in place. If ``spec:gdr`` misses it, the miss is listed and our per-node capacitance check (extracted netlist against ``size.json``) catches the fault.
      - The fault run on the ideal-gm netlist with the real unit count. Tests of the capacitance check, including a case just past its tolerance.
-     - in part at build step 4. The fault run on the ideal-gm netlist gives 4.67 %, 3.17 %, 2.46 %, 1.77 % and 1.43 % ripple on ``out`` for 8, 12, 16, 24 and 32 units per array, and less on a pre-distorted lossy filter, so ``spec:gdr`` is expected to miss the fault at any of these counts. At build step 6 ``kutla lf7 size`` predicts the fault at the real unit count (48.38 units a side in C7, 0.84 % of τ7): the worst corner moves from 19.29 to 19.35 % and eight corners fall, so ``spec:gdr`` can't catch it. The capacitance check and the fault's entry are open for the layout issue (design note "lf7 on SKY130", commit a83e425). The trim unit exists: ``caparray`` draws whole units plus at most one fractional trim unit per array in the same style at the array's edge, and the swept array ``caparray_u50f_w16p4_8_ring`` holds its 16.4 : 8 ratio within 0.70 % after extraction at every corner of ``prims-sky130`` (row ``caparray_trim_ratio``).
+     - in part at build step 4. The fault run on the ideal-gm netlist gives 4.67 %, 3.17 %, 2.46 %, 1.77 % and 1.43 % ripple on ``out`` for 8, 12, 16, 24 and 32 units per array, and less on a pre-distorted lossy filter, so ``spec:gdr`` is expected to miss the fault at any of these counts. At build step 6 ``kutla lf7 size`` predicts the fault at the real unit count (49 units a side in C7, 0.82 % of τ7): the worst corner moves from 18.90 to 18.95 % and eight corners fall, so ``spec:gdr`` can't catch it. The capacitance check and the fault's entry are open for the layout issue (design note "lf7 on SKY130", commit 8a1a8bf). The trim unit exists: ``caparray`` draws whole units plus at most one fractional trim unit per array in the same style at the array's edge, and the swept array ``caparray_u50f_w16p4_8_ring`` holds its 16.4 : 8 ratio within 0.70 % after extraction at every corner of ``prims-sky130`` (row ``caparray_trim_ratio``).
    * - R7
      - ``pair`` had a common source only. The degenerated pairs of the OTA need split sources, so a pair drawn from it would short MR1 and MR2 and the code would no longer move fc.
      - medium
@@ -182,17 +182,17 @@ The design review of the plan, section Review of the filter's plan, records the 
      - high
      - The fit holds the boost within 2.5 to 3.5 dB at every corner, and the margin rule reads both rows.
      - ``lf7 size`` prints ripple and boost at every corner, and a unit test whose ripple-only optimum exceeds 4 dB.
-     - covered at build step 6. ``tests/test_lf7_capacitors.py`` fits a filter with a 2.3° lag and a gain of 40 whose ripple-only fit exceeds 4 dB, and the bounded fit holds 2.5 to 3.5 dB. On the extracted OTA the bound can't be met at four corners, and ``lf7 size`` refuses (design note "lf7 on SKY130", commit a83e425).
+     - covered at build step 6. ``tests/test_lf7_capacitors.py`` fits a filter with a 2.3° lag and a gain of 40 whose ripple-only fit exceeds 4 dB, and the bounded fit holds 2.5 to 3.5 dB. On the extracted OTA the bound can't be met at four corners, and ``lf7 size`` refuses (design note "lf7 on SKY130", commit 8a1a8bf). The fit starts from three tt fits that hold the boost more or less firmly, because the pattern search of commit 8a1a8bf stays near 4.4 dB in this case when it starts from the loosest alone.
    * - D4
      - A twelfth OTA for a node-6 path breaks the eleven identical units and lowers the worst corner only from 2.14 to 2.10 %.
      - medium
      - The path is dropped; the levers are the OTA's gain and pole and the share at n1.
      - The corner table of ``lf7 size`` with and without the path.
-     - covered at build step 6. ``python3 -m kutla.lf7.capacitors`` fits the corners with and without an n6 weight; the weight comes out at +0.024 unit outputs, too small to change the response, and the two fits differ only by where the search stops (design note "lf7 on SKY130", Node-6 path, commit a83e425).
+     - covered at build step 6. ``python3 -m kutla.lf7.capacitors`` fits the corners with and without an n6 weight; the path is fitted from the plain fit's capacitors, and its weight of −0.348 unit outputs lowers the worst corner from 19.06 to 18.22 %, too little to pay for a twelfth OTA (design note "lf7 on SKY130", Node-6 path, commit 8a1a8bf).
    * - D5
      - The device part of n1's capacitance moves by about ±4 % over the corners while the MIM moves by +16 and −16 %, so a large share at n1 moves τ1 against every other τ.
      - medium
      - Each corner is evaluated with the MIM and the device capacitance at their own corners, and the share at n1 is limited to what costs a quarter point.
      - The corner table of ``lf7 size`` at the real share, and the ``gdr`` row at ``ss_hot_low`` and ``ff_cold_high``.
-     - covered at build step 6 for the sizing. ``lf7 size`` evaluates every corner with the MIM at its cap corner and the device part at its own corner, and refuses n1's share of 58 %, which costs 9.9 points (``kutla:lf7_size_refuses``). The ``gdr`` row runs at ``ff_cold_high`` (23.55 %, commit a83e425) and latches at ``ss_hot_low`` (``kutla:lf7_node_latch``).
+     - covered at build step 6 for the sizing. ``lf7 size`` evaluates every corner with the MIM at its cap corner and the device part at its own corner, and refuses n1's share of 70 %, which costs 9.9 points (``kutla:lf7_size_refuses``). The ``gdr`` row runs at ``ff_cold_high`` (30.75 %, commit 8a1a8bf) and latches at ``ss_hot_low`` (``kutla:lf7_node_latch``).
 

@@ -25,7 +25,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 | `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
 | `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
 | `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault | OPEN: drc, lvs, pex and the fault pass, and several rows are missed (design note "lf7: unit OTA on SKY130") |
-| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: the nodes latch at four corners, and the ripple is 23 to 25 % where the filter runs (design note "lf7 on SKY130") |
+| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: the nodes latch at four corners, and the ripple is 31 to 35 % where the filter runs (design note "lf7 on SKY130") |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
 The specification's limits are in `signoff/lf7-*.limits.toml`, copied unchanged from the locked specification. The limits of `prims-sky130` and `prims-sg13g2` are the project's own, and the same on both kits.
@@ -123,7 +123,7 @@ The deck reads devices only as element lines, so each cell's netlist is converte
 
 This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/structure.py`, the eleven unit OTAs with the node each reads and the signed destination of each output pair), matches them in sympy to the leap-frog filter paper, Section III, and prints τ1 to τ7, α5 and α7 beside the paper's values, the circuit weights w5 and w7, and the zeros of the netlisted N(s). It writes the same to `build/lf7/<kit>/size.json`. It exits 1 when a value lies further from the paper's than its rounding allows, or when the zeros of the +2 : −5 summation are not a real pair within 0.5 % of ±1 (they are ±0.9969).
 
-On a kit whose unit OTA is built (SKY130), it also sizes the capacitors from the OTA's port records (`kutla/lf7/data/lf7_ota_sky130_ports.json` and `_schematic.json`), which takes about a minute. It fits the MIM of every node so that the worst of the nine corners has the least ripple of `out`, each corner retuned to 50 MHz, with the boost held to 2.5 to 3.5 dB, and chooses the unit. It prints, node by node, the MIM, units and trim, residual error of τ, device, OTA wiring and filter wiring parts, the parasitic share and the MIM at the ss and ff corners, with the paper's capacitors beside them. It also prints the predicted ripple and boost at every corner, with one unit taken from C7 and on the schematic OTA. It exits 1 with the reasons when n1 needs fewer than four units, when n1's share costs more than a quarter point of ripple, or when a corner's boost lies outside 2.5 to 3.5 dB, and today it does so on SKY130 (`kutla:lf7_size_refuses`). `--record` also writes the capacitor record that `kutla lf7 cells` draws from, and a test checks that the committed record is what the command gives. `python3 -m kutla.lf7.capacitors` prints the corner table with and without a node-6 path.
+On a kit whose unit OTA is built (SKY130), it also sizes the capacitors from the OTA's port records (`kutla/lf7/data/lf7_ota_sky130_ports.json` and `_schematic.json`), which takes about two minutes. It fits the MIM of every node so that the worst of the nine corners has the least ripple of `out`, each corner retuned to 50 MHz, with the boost held to 2.5 to 3.5 dB, and chooses the unit. The fit is a pattern search on a lattice of 1/256 of the unit from three fixed starts, limited by its count of points and run on one BLAS thread, so it gives the same capacitors on every host (design note "lf7 on SKY130", The same capacitors on every host). It prints, node by node, the MIM, units and trim, residual error of τ, device, OTA wiring and filter wiring parts, the parasitic share and the MIM at the ss and ff corners, with the paper's capacitors beside them. It also prints the predicted ripple and boost at every corner, with one unit taken from C7 and on the schematic OTA. It exits 1 with the reasons when n1 needs fewer than four units, when a node held at the four-unit floor lies more than 0.5 % off its fitted τ in the unit chosen, when n1's share costs more than a quarter point of ripple, or when a corner's boost lies outside 2.5 to 3.5 dB, and today it does so on SKY130 (`kutla:lf7_size_refuses`). `--record` also writes the capacitor record that `kutla lf7 cells` draws from: the unit, the units per side of every node with the trim's fraction to four decimals, the drawn MIM of every node and the predicted ripple and boost at every corner. A test compares the committed record with the user's line: units and trims exactly, the MIM within 0.01 fF, and the predicted figures within 0.001 points and 0.001 dB. `python3 -m kutla.lf7.capacitors` prints the corner table with and without a node-6 path.
 
 `kutla.lf7.reference` holds H(s) = (s² − 1)/D(s) and 1/D(s) as `scipy.signal` transfer functions scaled to fc. `python3 -m kutla.lf7.ideal` writes the ideal-gm netlist `tests/cases/lf7_ideal/lf7_ideal.sp` from the structure table (one VCCS per output pair, ideal capacitors and ideal common-mode loops). It is a test fixture and never part of a signed-off cell.
 

@@ -16,7 +16,7 @@ The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table
 
 The plan's port table has no `vcm`. The unit OTA takes its common-mode reference at a pin, so `lf7` passes it to a port until an on-chip reference is built (`kutla:lf7_vcm_port`).
 
-The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `signoff run signoff/lf7-sky130.toml`, both at commit a83e425.
+The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `signoff run signoff/lf7-sky130.toml`, both at commit 8a1a8bf.
 
 ## Capacitors
 
@@ -24,52 +24,65 @@ The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `sig
 
 Each node's side carries the inputs of the OTAs that read it, the output terminals that drive it, and an allowance of 20 fF for the filter's wiring, which the extracted `lf7` will replace. The OTA's ports are split into a device part (the schematic OTA at each corner) and the OTA's own wiring (extracted less schematic at tt), and `size.json` keeps the MIM, OTA wiring, filter wiring and device parts of every node apart, because the extracted `lf7` will hold the wiring alone.
 
-The nodal model (`kutla.lf7.model`) takes at each corner the measured gm as a linear-phase transconductance, the node conductances, and the capacitances with the MIM at the corner's cap setting (ss high, ff low, from the kit's `parameters_cap_high` and `_low`) and the device part at its own corner. Each corner is retuned to 50 MHz on the gm scale, as the code search will do. The fit then runs in two steps:
+The nodal model (`kutla.lf7.model`) takes at each corner the measured gm as a linear-phase transconductance, the node conductances, and the capacitances with the MIM at the corner's cap setting (ss high, ff low, from the kit's `parameters_cap_high` and `_low`) and the device part at its own corner. Each corner is retuned to 50 MHz on the gm scale, as the code search will do, by a secant search that puts lp at fc within 1e-13 nepers of its half-power level. A reading of lp on a coarse grid, as `kutla.lf7.measure` reads a bench's table, must then find the first crossing at fc. The fit then runs in two steps:
 - a least-squares fit at tt of the group delay of `out` from fc/5 to 1.5 fc to the paper's H(s), its boost to 3.0 dB, and lp's half-power point to fc, with every MIM held at four units or more;
-- a Nelder–Mead search that lowers the worst corner's ripple, with a penalty of 10 points a dB for a boost outside 2.5 to 3.5 dB and a penalty that keeps the gm scale at tt within 1 % of one.
+- a pattern search that lowers the worst corner's ripple, with a penalty of 10 points a dB for a boost outside 2.5 to 3.5 dB and a penalty that keeps the gm scale at tt within 1 % of one. Every MIM moves on a lattice of 1/256 of the unit. At each step, from 1/8 down to 1/512 of each value, the search tries every node and every pair of nodes up and down in a fixed order and takes the first move that lowers the objective. The steps are run again from the point reached while that still helps, at most twice, and the search stops after 6000 points.
+
+The pattern search ends in the basin of its start, so it is run from three starts, the tt fit with its boost held within 0.2, 0.02 and 0.002 dB, and the lowest result is kept. A start held loosely can lie far outside the boost bounds (4.5 dB in the 2.3° lag case of the unit tests), and a search from it stays there.
 
 The unit is the square nearest 25 fF on the grid that gives every τ within 0.5 % with whole units and at most one trim unit a side. A trim unit keeps the full width and must be at least the 1 µm least capm side long, which is 0.33 of a 25 fF unit, so some fractions can't be drawn and the next unit is tried.
 
 | Node | MIM (fF) | Units + trim | τ error | Device (fF) | OTA wiring (fF) | Allowance (fF) | Total (fF) | Share | MIM ss / ff (fF) | Paper (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| n1 | 160.5 | 6 + 0.42 | 0.00 % | 79.8 | 123.3 | 20 | 383.6 | 58 % | 188.7 / 135.2 | 243.5 |
-| n2 | 547.8 | 21 + 0.92 | 0.00 % | 79.8 | 128.2 | 20 | 775.8 | 29 % | 644.0 / 461.7 | 835.1 |
-| n3 | 495.0 | 19 + 0.81 | 0.00 % | 79.8 | 128.2 | 20 | 723.0 | 32 % | 582.0 / 417.2 | 1174.0 |
-| n4 | 172.6 | 6 + 0.91 | 0.00 % | 79.8 | 128.2 | 20 | 400.6 | 57 % | 202.9 / 145.5 | 1375.5 |
-| n5 | 146.5 | 5 + 0.86 | 0.00 % | 93.1 | 159.1 | 20 | 418.6 | 65 % | 172.2 / 123.4 | 1580.9 |
-| n6 | 866.5 | 34 + 0.67 | 0.00 % | 79.8 | 133.1 | 20 | 1099.3 | 21 % | 1018.7 / 730.3 | 1919.6 |
-| n7 | 1209.1 | 48 + 0.38 | 0.00 % | 86.5 | 174.6 | 20 | 1490.2 | 19 % | 1421.6 / 1019.0 | 3047.8 |
+| n1 | 96.6 | 4 + 0 | −1.04 % | 79.8 | 123.3 | 20 | 319.7 | 70 % | 113.7 / 81.3 | 243.5 |
+| n2 | 521.0 | 21 + 0.57 | 0.00 % | 79.8 | 128.2 | 20 | 749.0 | 30 % | 613.2 / 438.7 | 835.1 |
+| n3 | 433.9 | 17 + 0.96 | 0.00 % | 79.8 | 128.2 | 20 | 661.8 | 34 % | 510.6 / 365.3 | 1174.0 |
+| n4 | 96.6 | 4 + 0 | −1.03 % | 79.8 | 128.2 | 20 | 324.6 | 70 % | 113.7 / 81.3 | 1375.5 |
+| n5 | 104.7 | 4 + 0.34 | 0.00 % | 93.1 | 159.1 | 20 | 376.9 | 72 % | 123.3 / 88.2 | 1580.9 |
+| n6 | 883.3 | 36 + 0.57 | 0.00 % | 79.8 | 133.1 | 20 | 1116.1 | 21 % | 1039.5 / 743.8 | 1919.6 |
+| n7 | 1183.4 | 49 + 0 | −0.22 % | 86.5 | 174.6 | 20 | 1464.5 | 19 % | 1392.6 / 996.4 | 3047.8 |
 
-The unit is 24.99 fF, a 3.385 µm square. The paper's column is the leap-frog filter paper's C1 to C7 (Section III) scaled to 50 MHz and 335 µS, printed for comparison only. Its values fit 2·τ·gm/(2π·fc) less its 0.1 pF of parasitic, as if its gm were counted per side. Ours are far from them at n4 and n5, where the corner fit has shrunk τ4 and τ5 to about half the paper's to offset the large τ1.
+The unit is 24.15 fF, a 3.325 µm square. The unit nearest 25 fF (24.99 fF) can't be used, because the fit gives n5 4.19 of its units, a trim of 0.19 can't be drawn, and four or five whole units put τ5 further than 0.5 % off. The trims are drawn at the grid length nearest the fraction, and the record gives each fraction to four decimals, finer than one grid step. The paper's column is the leap-frog filter paper's C1 to C7 (Section III) scaled to 50 MHz and 335 µS, printed for comparison only. Its values fit 2·τ·gm/(2π·fc) less its 0.1 pF of parasitic, as if its gm were counted per side. Ours are far from them at n4 and n5, where the corner fit holds the MIM at or just above the four-unit floor to offset the large τ1.
 
 `kutla lf7 size` refuses this sizing and exits 1 (`kutla:lf7_size_refuses`):
-- n1 carries 223 fF a side before any MIM, and a fit at tt without the four-unit floor wants 14 fF of MIM there, so no array can give τ1. The corner fit then sets C1 at 6.42 units, and τ1 comes out 1.9 times the paper's.
-- n1's share of 58 % costs 9.9 points of worst-corner ripple, read on the tt fit as the difference against n1 moving with the mean of the other nodes over the corners. The limit is a quarter point. Our model puts that limit at a share near 5 % (0.27 points at 5 %, 0.60 at 10 %, 3.5 at 50 %), where the plan's estimate of 0.75 points at one half puts it near one sixth, because the retuned ideal filter loses 1.3 to 1.8 points for τ1 off by 5 %.
+- n1 carries 223 fF a side before any MIM, and a fit at tt without the four-unit floor wants 14 fF of MIM there, so no array can give τ1. The corner fit then holds C1 at the floor of four units, and τ1 comes out 1.6 times the paper's.
+- n1 and n4 sit at the floor, which the fit counts in units of 24.99 fF, so four units of 24.15 fF put τ1 and τ4 1.04 % and 1.03 % short of the fit, more than the 0.5 % that the drawing may cost.
+- n1's share of 70 % costs 9.9 points of worst-corner ripple, read on the tt fit as the difference against n1 moving with the mean of the other nodes over the corners. The limit is a quarter point. Our model puts that limit at a share near 5 % (0.27 points at 5 %, 0.60 at 10 %, 3.5 at 50 %), where the plan's estimate of 0.75 points at one half puts it near one sixth, because the retuned ideal filter loses 1.3 to 1.8 points for τ1 off by 5 %.
 - the boost lies outside 2.5 to 3.5 dB at four corners. The OTA's phase at 50 MHz runs from −2.3° at `ss_hot_low` to +3.6° at `ff_cold_high`, and that spread moves the boost by 2.4 dB, which one set of capacitors can't take up.
 
 Predicted ripple and boost of `out`, each corner retuned:
 
 | Corner | gm scale | gdr (%) | boost (dB) | gdr, C7 less one unit (%) | gdr on the schematic OTA (%) | boost on the schematic OTA (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.010 | 17.07 | 2.75 | 16.82 | 22.69 | 3.33 |
-| ss_cold_low | 1.029 | 17.29 | 2.80 | 17.01 | 23.64 | 3.15 |
-| ss_cold_high | 1.063 | 17.56 | 2.51 | 17.26 | 23.29 | 3.01 |
-| ss_hot_low | 0.892 | 18.16 | 4.10 | 18.03 | 24.23 | 3.67 |
-| ss_hot_high | 0.837 | 19.29 | 4.08 | 19.35 | 23.70 | 3.55 |
-| ff_cold_low | 1.092 | 18.66 | 1.97 | 18.47 | 22.06 | 3.10 |
-| ff_cold_high | 1.129 | 19.29 | 1.69 | 19.17 | 21.62 | 2.98 |
-| ff_hot_low | 0.934 | 16.67 | 3.27 | 16.37 | 22.40 | 3.64 |
-| ff_hot_high | 0.961 | 17.08 | 3.01 | 16.80 | 21.75 | 3.54 |
+| tt | 1.005 | 16.37 | 2.79 | 16.02 | 32.44 | 3.16 |
+| ss_cold_low | 1.028 | 18.03 | 2.81 | 17.71 | 33.82 | 2.99 |
+| ss_cold_high | 1.061 | 18.00 | 2.52 | 17.64 | 33.84 | 2.85 |
+| ss_hot_low | 0.890 | 18.18 | 4.12 | 17.84 | 35.00 | 3.46 |
+| ss_hot_high | 0.836 | 18.90 | 4.09 | 18.95 | 35.24 | 3.32 |
+| ff_cold_low | 1.080 | 18.19 | 2.04 | 18.00 | 29.86 | 3.00 |
+| ff_cold_high | 1.117 | 18.55 | 1.76 | 18.40 | 29.86 | 2.87 |
+| ff_hot_low | 0.924 | 15.19 | 3.35 | 14.90 | 30.65 | 3.49 |
+| ff_hot_high | 0.951 | 14.90 | 3.08 | 14.63 | 30.70 | 3.36 |
 
-The last two columns are the same capacitors with the schematic OTA and no wiring, which is what the schematic benches simulate. The filter's schematic lacks the OTAs' own wiring, 123 to 175 fF a node, so every τ comes out short there and the ripple is worse. With one unit taken from one side of C7 (0.84 % of τ7) the worst ripple moves from 19.29 to 19.35 %, and at eight corners it falls, so the ripple row can't catch that fault here either (design review R6). The capacitance check of the layout issue is its catch.
+The last two columns are the same capacitors with the schematic OTA and no wiring, which is what the schematic benches simulate. The filter's schematic lacks the OTAs' own wiring, 123 to 175 fF a node, so every τ comes out short there and the ripple is worse. The schematic's ripple is worse than before this fit (21.6 to 24.2 % with the capacitors of commit a83e425), because n1, n4 and n5 now hold less MIM and the OTA wiring that the schematic lacks is then a larger part of them. With one unit taken from one side of C7 (0.82 % of τ7) the worst ripple moves from 18.90 to 18.95 %, and at eight corners it falls, so the ripple row can't catch that fault here either (design review R6). The capacitance check of the layout issue is its catch.
 
-The ripple is (max − min) over the mean of the group delay, with the mean taken over linear frequency, and fc is read by `kutla.lf7.measure`, as on a bench's table. The fit is a Nelder–Mead search on a rugged landscape, so small changes to it move its result between local minima. An earlier version that took a plain mean over the log-spaced band points ended at 17.24 % with other capacitors. Every figure here is from commit a83e425.
+The ripple is (max − min) over the mean of the group delay, with the mean taken over linear frequency, as `kutla.lf7.measure` takes it on a bench's table.
+
+### The same capacitors on every host
+
+The sizing of commit a83e425 gave C1 6.42 units on one host and 6.36 on another. Its Nelder–Mead search moved continuously, and its gm search stopped at a tolerance of 1e-5, so the objective stepped by about 1e-4 points wherever the search took one step more. A change in the last bits of any figure then moved the search into another local minimum. Two changes remove that:
+- the gm search stops at 1e-13 nepers, so the objective is continuous to within a few bits (a unit test moves every capacitor by parts in 1e12);
+- the pattern search visits only points of its lattice, so two hosts that differ in the last bits visit the same points and end on the same one. Each start is rounded to the lattice, and the unit choice snaps every trim to the grid.
+
+`numpy`'s solves run on one BLAS thread during the fit. `tests/test_lf7_size.py` runs the fit on the port records moved one unit in the last place up and down, with four and two BLAS threads asked for, and gets the record of the user's line. The record holds the drawn MIM and the predicted ripple and boost at every corner beside the units. Its test compares units and trims exactly, the MIM within 0.01 fF and the predicted figures within 0.001 points and 0.001 dB. One unit moved at any node moves some predicted figure by more than that, which a test checks node by node.
+
+On the same model the pattern search ends at an objective of 43.5 points (worst ripple 18.90 % and 2.46 dB of boost outside 2.51 to 3.49 dB, summed over the corners), where the capacitors of commit a83e425 give 44.9 (19.29 % and 2.56 dB). Both figures come from runs outside CI with the code of commit 8a1a8bf.
 
 With the OTA's own wiring taken out (the sizing run on the schematic port record in place of the extracted one, outside CI, with the code of commit a83e425), n1 still wants 15 fF of MIM with 100 fF of parasitic, and the worst corner is 8.6 %. The OTA's layout accounts for most of the share at n1, but not all of it.
 
 ### Node-6 path
 
-`python3 -m kutla.lf7.capacitors` runs the corner fit with and without a fitted weight from n6 into `out` (design review of the filter's plan, D4). The weight comes out at +0.024 unit outputs, and the worst corner moves from 19.29 to 17.20 %. A weight that small does almost nothing to the response, so the difference is where Nelder–Mead stops, not the path, and a twelfth OTA would not pay for itself.
+`python3 -m kutla.lf7.capacitors` runs the corner fit with and without a fitted weight from n6 into `out` (design review of the filter's plan, D4). The path is fitted from the plain fit's capacitors, so it can only lower the objective. At commit 8a1a8bf the weight comes out at −0.348 unit outputs, and the worst corner of the fitted values (before the unit is chosen) moves from 19.06 to 18.22 %. A path worth 0.8 points against a ripple of 18 % would not pay for a twelfth OTA, which would also break the eleven identical units.
 
 ## Benches
 
@@ -85,21 +98,21 @@ The rows are held to the schematic. The predicted columns are those of the schem
 
 | Corner | fc at 5 µA (MHz) | fc at 40 µA (MHz) | Code | fc (MHz) | gdr (%) | predicted gdr (%) | boost (dB) | predicted boost (dB) | n1 common mode (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 34.92 | latched | 4 | 50.27 | 23.58 | 22.69 | 2.97 | 3.33 | 1.044 |
-| ss_cold_low | 36.87 | 65.50 | 3 | 49.78 | 24.89 | 23.64 | 3.14 | 3.15 | 1.121 |
-| ss_cold_high | latched | latched | | | | 23.29 | | 3.01 | 0.063 |
-| ss_hot_low | latched | latched | | | | 24.23 | | 3.67 | 0.093 |
-| ss_hot_high | latched | latched | | | | 23.70 | | 3.55 | 0.093 |
-| ff_cold_low | 45.47 | latched | 1 | 52.14 | 24.02 | 22.06 | 3.07 | 3.10 | 1.145 |
-| ff_cold_high | 46.97 | 226.2 | 0 | 46.97 | 23.55 | 21.62 | 2.64 | 2.98 | 1.070 |
-| ff_hot_low | 30.52 | 94.96 | 6 | 50.26 | 23.05 | 22.40 | 3.25 | 3.64 | 1.050 |
-| ff_hot_high | latched | latched | | | | 21.75 | | 3.54 | 0.093 |
+| tt | 34.75 | latched | 4 | 49.60 | 32.32 | 32.44 | 2.84 | 3.16 | 1.044 |
+| ss_cold_low | 36.52 | 66.20 | 3 | 48.89 | 35.23 | 33.82 | 2.98 | 2.99 | 1.121 |
+| ss_cold_high | latched | latched | | | | 33.84 | | 2.85 | 0.063 |
+| ss_hot_low | latched | latched | | | | 35.00 | | 3.46 | 0.093 |
+| ss_hot_high | latched | latched | | | | 35.24 | | 3.32 | 0.093 |
+| ff_cold_low | 45.14 | latched | 1 | 51.59 | 32.45 | 29.86 | 2.96 | 3.00 | 1.145 |
+| ff_cold_high | 46.66 | 234.7 | 1 | 53.08 | 30.75 | 29.86 | 2.73 | 2.87 | 1.070 |
+| ff_hot_low | 30.53 | 90.97 | 6 | 49.70 | 30.78 | 30.65 | 3.13 | 3.49 | 1.050 |
+| ff_hot_high | latched | latched | | | | 30.70 | | 3.36 | 0.093 |
 
-Where the filter runs, the model predicts the simulated ripple within 2.0 points and the boost within 0.4 dB, so the sizing's model and the benches agree on what this filter is. The benches' level lands fc 0.2 to 3.0 MHz from 50 MHz, where the model retunes exactly. With 16 mismatch seeds at tt, 11 seeds latch, and the other 5 give 20.5 to 61.5 % ripple and −1.43 to 10.5 dB of boost.
+Where the filter runs, the model predicts the simulated ripple within 2.6 points and the boost within 0.4 dB, so the sizing's model and the benches agree on what this filter is. The benches' level lands fc 0.3 to 3.1 MHz from 50 MHz, where the model retunes exactly. With 16 mismatch seeds at tt, 11 seeds latch, and the other 5 give 29.6 to 60.9 % ripple and 0.38 to 11.0 dB of boost.
 
 ## Node latch
 
-At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57, whose arrays differ from those of a83e425 but whose OTAs and banks are the same. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (`kutla:lf7_node_latch`).
+At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57, whose arrays differ from the present ones but whose OTAs and banks are the same. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (`kutla:lf7_node_latch`).
 
 ## What the OTA needs
 
