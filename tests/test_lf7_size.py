@@ -177,6 +177,20 @@ def test_record_units_and_trims_compare_exactly(committed):
     assert size.record_differences(committed, copy.deepcopy(committed)) == []
 
 
+@pytest.mark.parametrize("change, line", [
+    (lambda record: record.update(kit="sg13g2"), "kit"),
+    (lambda record: record.update(unit_side_um=record["unit_side_um"] + 0.005), "unit side"),
+    (lambda record: record["predicted"].pop("ff_hot_high"), "other corners"),
+    (lambda record: record["refusals"].pop(), "refusals"),
+])
+def test_record_differences_in_kit_unit_corners_and_refusals(committed, change, line):
+    fresh = copy.deepcopy(committed)
+    change(fresh)
+    for first, second in ((committed, fresh), (fresh, committed)):
+        found = size.record_differences(first, second)
+        assert len(found) == 1 and line in found[0]
+
+
 def test_one_unit_moved_at_any_node_moves_the_predicted_figures_past_the_tolerance(committed):
     kit = get_kit("sky130")
     corners = capacitors.corners_from_records(otaports.read_record(otaports.data_path("sky130")),

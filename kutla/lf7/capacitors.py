@@ -307,6 +307,7 @@ def fit(filter_, start, floor, bounds=BOOST_BOUNDS, evaluations=FIT_EVALUATIONS,
     """
     quantum = caparray.capacitance(filter_.kit, filter_.side, filter_.side) / LATTICE
     size = len(start)
+    # the n6 weight has no floor
     lowest = np.full(size + (1 if node6 else 0), np.iinfo(np.int64).min // 2)
     lowest[:size] = math.ceil(floor / quantum - 1e-9)
     state = np.maximum(np.round(np.asarray(start, dtype=float) / quantum).astype(np.int64), lowest[:size])

@@ -412,7 +412,7 @@ def read_capacitor_record(path, kit):
     if not isinstance(predicted, dict) or not predicted:
         raise SizeError(f"{path}: predicted is {predicted!r}, not the predicted figures by corner")
     for corner, figures in predicted.items():
-        if (not isinstance(figures, dict) or set(figures) != set(RECORD_TOLERANCE) - {"mim_ff"}
+        if (not isinstance(figures, dict) or set(figures) != {"gdr_pct", "boost_db"}
                 or not all(cells.is_number(value) for value in figures.values())):
             raise SizeError(f"{path}: predicted at {corner} is {figures!r}, not gdr_pct and boost_db")
     return data
