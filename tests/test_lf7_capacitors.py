@@ -133,6 +133,16 @@ def test_gm_search_that_does_not_settle_fails(monkeypatch):
         capacitors.tune_to_fc("paper", 1.3 * np.array(size.match_d()), np.zeros(7), None)
 
 
+@pytest.mark.parametrize("scale, problem", [(1.1e3, "left"), (9e2, None), (1e-4, "left")])
+def test_gm_search_stays_within_its_range(scale, problem):
+    taus = scale * np.array(size.match_d())
+    if problem is None:
+        assert capacitors.tune_to_fc("wide", taus, np.zeros(7), None) == pytest.approx(scale, rel=1e-3)
+    else:
+        with pytest.raises(CapacitorError, match=problem):
+            capacitors.tune_to_fc("wide", taus, np.zeros(7), None)
+
+
 def test_figures_are_continuous_in_the_capacitors():
     # Capacitors moved by parts in 1e12 move the objective by about as much, with no step.
     filter_ = ideal_filter(phase_deg=-1.0, gain=40, names=("tt", "ss_hot_low"))

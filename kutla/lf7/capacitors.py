@@ -30,6 +30,7 @@ DC = 1e-4
 TUNE_STEPS = 30
 TUNE_TOLERANCE = 1e-13          # nepers of lp at fc off its half-power level
 TUNE_PROBE = 0.01               # first step of log(tune)
+TUNE_LIMIT = 1e3                # the gm scale searched, either way from one
 TUNE_SPAN = 0.01                # the gm scale at tt stays within 1 % of one
 LATTICE = 256                   # steps of the unit on which the fit places every MIM
 FIT_STEPS = tuple(2.0 ** -k for k in range(3, 10))   # pattern steps, relative to each value
@@ -166,10 +167,13 @@ SEARCH = np.geomspace(0.25, 4.0, 49)
 LEVEL = measure.HALF_POWER_DB * math.log(10) / 20     # half power in nepers
 
 
-def _excess(taus, loss, lead, tune, weights):
+def _excess(name, taus, loss, lead, tune, weights):
     """Nepers by which lp at fc lies above its half-power level."""
     lp, _ = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
-    return math.log(abs(lp[1]) / abs(lp[0])) + LEVEL
+    magnitude = np.abs(lp)
+    if not (np.all(np.isfinite(magnitude)) and np.all(magnitude > 0)):
+        raise CapacitorError(f"{name}: lp is {lp[0]:g} at dc and {lp[1]:g} at fc with a gm scale of {tune:g}")
+    return math.log(magnitude[1] / magnitude[0]) + LEVEL
 
 
 def tune_to_fc(name, taus, loss, lead, weights=None):
@@ -180,12 +184,14 @@ def tune_to_fc(name, taus, loss, lead, weights=None):
     The tolerance is far below any step of the fit, so the figures are continuous in the
     capacitors to within a few bits.
     """
-    here, error = 0.0, _excess(taus, loss, lead, 1.0, weights)
+    here, error = 0.0, _excess(name, taus, loss, lead, 1.0, weights)
     there = TUNE_PROBE
     for _ in range(TUNE_STEPS):
         if abs(error) <= TUNE_TOLERANCE:
             break
-        other = _excess(taus, loss, lead, math.exp(there), weights)
+        if abs(there) > math.log(TUNE_LIMIT):
+            raise CapacitorError(f"{name}: the gm search left {1 / TUNE_LIMIT:g} to {TUNE_LIMIT:g} times the unit gm")
+        other = _excess(name, taus, loss, lead, math.exp(there), weights)
         if other == error:
             raise CapacitorError(f"{name}: lp at fc does not move with the gm scale")
         here, error, there = there, other, there - other * (there - here) / (other - error)
