@@ -196,3 +196,61 @@ The design review of the plan, section Review of the filter's plan, records the 
      - The corner table of ``lf7 size`` at the real share, and the ``gdr`` row at ``ss_hot_low`` and ``ff_cold_high``.
      - covered at build step 6 for the sizing. ``lf7 size`` evaluates every corner with the MIM at its cap corner and the device part at its own corner, and refuses n1's share of 70 %, which costs 9.9 points (``kutla:lf7_size_refuses``). The ``gdr`` row runs at ``ff_cold_high`` (30.75 %, commit 8a1a8bf) and latches at ``ss_hot_low`` (``kutla:lf7_node_latch``).
 
+
+Review of the unit OTA's second revision
+----------------------------------------
+
+The second revision of the unit OTA (push-pull mirror outputs, trims of both polarities, the diode level shift on the degeneration gates) was reviewed before its layout by one reviewer with the schematic netlist, a short description and the design benches. The reviewer simulated the schematic in ngspice at ``ss_cold_low`` and ``ff_hot_low``, and at ``ss_hot_low`` and ``ff_hot_high`` where a case needed it. It found the headroom at ``ss_cold_low`` at the THD row's swing, the degeneration's overdrive at the tuned point (0.20 V at ``ss_cold_low``, 0.34 V at ``ff_hot_low``), the supply of eleven OTAs (6.97 mA with 0.4 mA of bias) and the absence of a latch high to hold. Neither a PMOS follower from ``sa`` (1.08 to 1.27 V above it, against the 0.94 V that the tuned point needs) nor an NMOS follower (its input at 2.11 V) fits 1.62 V. The layout was drawn before these findings came in, and none of them is fixed in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - At ``ss_cold_low`` the common-mode loops have a second stable point without mismatch. A power-up of two OTAs that read each other settles with every node at 0.47 V. With the reading OTA's inputs cut off, mdp carries 122 µA, mde needs 1.46 V, and mep is left 0.16 V, so it gives 72.6 µA against 79.6 µA in mo1. The trim sources reach only +7.6 µA.
+     - high
+     - Keep mep in saturation at three times the fold current (wider mde, mdf and PMOS outputs), or a pull-up that acts while a node lies below about 0.8 V.
+     - ``ota-sky130`` rows ``loop_cm`` and ``loop_cm_mc`` (power-up transient).
+     - open. ``loop_cm`` misses at ``ss_cold_low`` (617 mV) and ``loop_cm_mc`` in 7 of 16 seeds on the C-extracted layout (``kutla:ota_node_latch``).
+   * - V2
+     - The trim range is +7.4 / −7.9 µA at ``ss_cold_low`` and +9.2 / −6.0 µA at ``ff_hot_high``, not ±10 µA. At 1.98 V the systematic error is +3.5 to +4.0 µA an output, so with 20 seeds at ``ff_hot_high`` 7 of 40 node sides sit 120 to 233 mV high, where the reading OTA has 5.4 % THD.
+     - high
+     - Match the Vsd of mde and the PMOS outputs, or lengthen them, then widen and centre the trim.
+     - ``loop_cm_mc`` at a high-supply corner as well.
+     - open. ``loop_cm`` runs at nine corners without mismatch (47 mV at ``ff_hot_high``); mismatch is run at ``ss_cold_low`` only.
+   * - V3
+     - At ``ff_hot_low`` at the THD row's peak, m1 and m3 leave saturation (Vds 0.106 V, Vdsat 0.115 V), because ``dp`` sits one Vgs of mdp up. The THD bench holds every output at ``vcm``, so it misses the 1.74 % that an in-phase output swing of 161 mV gives.
+     - medium
+     - Raise ``dp`` by about 0.1 V, and add the common-mode error and output swing to the THD bench.
+     - ``ota-sky130`` row ``thd``.
+     - open. ``thd`` misses at every corner (``ota-sky130:spec:thd``).
+   * - V4
+     - At 0.18 pF a side with two loops, the common-mode loop has 29° of phase margin and 6.6 dB of gain margin; a 2 µA step overshoots by 70 %. It is 57° at 0.5 pF.
+     - medium
+     - Compensate at ``ysa``, ``za`` and ``yra``, or take 0.5 pF as the least node capacitance.
+     - A common-mode step bench at the least node capacitance.
+     - open, listed under ``kutla:ota_node_latch``.
+   * - V5
+     - At ``ss_hot_low`` with 40 µA, mc1 and mc2 work in triode (Vds 0.165 V, Vdsat 0.280 V), because mq1 needs 1.11 V, so the unity frequency stops at 51.9 MHz.
+     - medium
+     - Widen mq1, mq2, mc1 and mc2.
+     - ``ota-sky130`` rows ``fu_high`` and ``saturation``.
+     - open. ``fu_high`` gives 50.1 MHz and ``saturation`` −139 mV there on the C-extracted layout.
+   * - V6
+     - At ``ff_hot_low`` the sense pairs have 32 mV of margin at rest and work in triode at +161 mV.
+     - low
+     - Take the sense drains down by a diode of lower Vgs.
+     - ``ota-sky130`` row ``saturation``.
+     - open (``ota-sky130:spec:saturation``).
+   * - V7
+     - The description given to the reviewer put the gain at ``ff_hot_low`` at 36, a figure of an earlier variant; the netlist reviewed gives 45.
+     - low
+     - The design note quotes the benches of the commit.
+     - The design note "lf7: unit OTA on SKY130", Figures.
+     - covered: the note quotes 43.9 on the schematic and 52.4 on the C-extracted layout.

@@ -7,9 +7,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import kutla.lf7.ota as generator
 from kutla.kits import KitError, get_kit
-from kutla.lf7.ota import (GROUPS, MIRROR, NAME, PORTS, connection_classes, differences, layout_devices, ota,
-                           scaling_differences, schematic_devices)
+from kutla.lf7.ota import (NAME, PORTS, ROWS, SIDES, check_table, connection_classes, differences, layout_devices,
+                           ota, scaling_differences, schematic_devices)
 from kutla.lf7.otanet import SCHEMATIC, netlist, read_devices
 from kutla.ringcheck import check_cell
 
@@ -21,8 +22,25 @@ GARBLED = ".subckt lf7_ota vdd\nxm1 a b c sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends
 
 
 @pytest.fixture(scope="module")
-def cell():
-    return ota(KIT)
+def built():
+    spines = {}
+    draw_spines = generator.draw_spines
+
+    def recorded(top, found):
+        boxes = draw_spines(top, found)
+        spines.update(boxes)
+        return boxes
+
+    # The cell keeps no record of its spines, so they are taken from draw_spines as it runs.
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(generator, "draw_spines", recorded)
+        cell = ota(KIT)
+    return cell, spines
+
+
+@pytest.fixture(scope="module")
+def cell(built):
+    return built[0]
 
 
 @pytest.fixture(scope="module")
@@ -35,16 +53,27 @@ def reference():
     return REFERENCE.read_text()
 
 
-def changed(name, **nets):
-    """The table with one block's nets changed."""
-    return tuple(dataclasses.replace(block, nets={**block.nets, **nets}) if block.name == name else block
-                 for block in GROUPS)
+def table_row(name):
+    return next(row for row in ROWS if row.name == name)
+
+
+def changed(name, **fields):
+    """The table with one row's fields replaced."""
+    return tuple(dataclasses.replace(row, **fields) if row.name == name else row for row in ROWS)
 
 
 def edited(text, pattern, replacement):
     result, count = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
     assert count == 1, pattern
     return result
+
+
+def refused(rows):
+    with pytest.raises(KitError) as error:
+        check_table(rows)
+    message = str(error.value)
+    assert "\n" not in message
+    return message
 
 
 # DEVICES AGAINST THE SCHEMATIC
@@ -77,43 +106,56 @@ def test_lengths_are_the_schematics(cell, reference):
 
 
 def test_wrong_net_in_the_table_is_caught(schematic):
-    planted = ota(KIT, groups=changed("cascode", sa="c2", sb="c1"))
-    found = differences(planted, schematic)
+    devices = {**table_row("cascode").devices, "a": ("mk1", "o1", "vcas", "c2")}
+    found = differences(ota(KIT, rows=changed("cascode", devices=devices)), schematic)
     assert found
     assert any("c1/o1 gate vcas" in line and "not drawn" in line for line in found)
 
 
 def test_wrong_width_in_the_table_is_caught(schematic):
-    groups = tuple(dataclasses.replace(block, w=0.9) if block.name == "degeneration" else block for block in GROUPS)
-    found = differences(ota(KIT, groups=groups), schematic)
-    assert any("gate g1" in line and "L=1" in line and "W=0.9 drawn, 1.75 in the schematic" in line for line in found)
+    found = differences(ota(KIT, rows=changed("degeneration", w=0.9)), schematic)
+    assert "sky130_fd_pr__nfet_01v8 sa/sb gate g1 bulk vss L=1: W=0.9 drawn, 1.5 in the schematic" in found
+
+
+def test_every_schematic_device_is_named_by_a_row(reference):
+    named = {device[0] for row in ROWS for device in row.devices.values()}
+    assert named == {name.removeprefix("x") for name in read_devices(reference)}
 
 
 # FINGER WIDTHS OF MIRRORS
-
-def resized(**blocks):
-    return tuple(dataclasses.replace(block, **blocks[block.name]) if block.name in blocks else block for block in GROUPS)
-
 
 def test_mirror_families_keep_one_finger_scale(cell, schematic):
     assert scaling_differences(cell, schematic) == []
 
 
-@pytest.mark.parametrize("w, units, pattern, factor", [(2.6, 10, "ABBA", "1.3"), (1, 26, "ABBA", "0.5")])
-def test_output_sources_scaled_apart_from_their_diode_are_caught(schematic, w, units, pattern, factor):
-    options = dict(units=units, pattern=pattern, dummies=2, sources="common")
-    planted = ota(KIT, groups=resized(source_a=dict(w=w, options=options), source_b=dict(w=w, options=options)))
+@pytest.mark.parametrize("w, sequence, factor", [(2.7, "-" + "bce" * 2 + "-", "1.5"),
+                                                 (0.9, "-" + "bce" * 6 + "-", "0.5")])
+def test_outputs_scaled_apart_from_their_diode_are_caught(schematic, w, sequence, factor):
+    mirror = table_row("mirror")
+    outputs = {letter: mirror.devices[letter] for letter in "bce"}
+    kept = dataclasses.replace(mirror, sequence="-" + "BaACE" * 3 + "aA-",
+                               devices={letter: device for letter, device in mirror.devices.items()
+                                        if letter not in outputs})
+    apart = dataclasses.replace(mirror, name="mirror_outputs", w=w, sequence=sequence, devices=outputs)
+    rows = tuple(row for old in ROWS for row in ((kept, apart) if old.name == "mirror" else (old,)))
+    planted = ota(KIT, rows=rows)
     assert differences(planted, schematic) == []
     found = scaling_differences(planted, schematic)
     assert len(found) == 1
-    assert found[0].startswith("sky130_fd_pr__pfet_01v8 gate pbo L=1: fingers drawn at")
-    assert f"{factor} for o1/vdd, o2/vdd, o3/vdd, o4/vdd" in found[0]
-    assert "1 for pbo/vdd" in found[0]
+    assert found[0].startswith("sky130_fd_pr__nfet_01v8 gate dp L=0.25: fingers drawn at")
+    assert f"{factor} for c1/vss, c2/vss, ep/vss" in found[0]
+    assert "1 for dp/vss" in found[0]
 
 
 def test_one_device_drawn_with_two_finger_widths_is_caught(schematic):
-    options = dict(units=10, pattern="ABBA", dummies=2, sources="common")
-    planted = ota(KIT, groups=resized(fold_b=dict(w=2.6, options=options)))
+    fold_a, fold_b = table_row("fold_a"), table_row("fold_b")
+    others = {letter: device for letter, device in fold_b.devices.items() if letter not in "PN"}
+    rows = {row.name: row for row in ROWS}
+    rows["fold_a"] = dataclasses.replace(fold_a, sequence=fold_a.sequence[:-1] + "".join(others) + "-",
+                                         devices={**fold_a.devices, **others})
+    rows["fold_b"] = dataclasses.replace(fold_b, w=2.6, sequence="-" + "NP" * 10 + "-",
+                                         devices={"P": fold_b.devices["P"], "N": fold_b.devices["N"]})
+    planted = ota(KIT, rows=tuple(rows.values()))
     assert differences(planted, schematic) == []
     assert sorted(scaling_differences(planted, schematic)) == [
         f"sky130_fd_pr__pfet_01v8 {drain}/vdd gate pbf L=1: fingers of 2, 2.6 drawn for W=2 in the schematic"
@@ -141,7 +183,7 @@ def test_width_within_the_tolerance_passes(cell, reference):
 
 def test_missing_and_extra_devices_are_reported(cell, reference):
     found = differences(cell, edited(reference, r"^xmq2 .*\n", ""))
-    assert found == ["sky130_fd_pr__nfet_01v8 g2/sb gate g2 bulk vss L=1: W=0.5 drawn, not in the schematic"]
+    assert found == ["sky130_fd_pr__nfet_01v8 g2/sb gate g2 bulk vss L=2: W=0.42 drawn, not in the schematic"]
     found = differences(cell, reference.replace(".ends", "xextra a b c vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends"))
     assert found == ["sky130_fd_pr__nfet_01v8 a/c gate b bulk vss L=1: W=1 in the schematic, not drawn"]
 
@@ -161,6 +203,30 @@ def test_shorted_devices_are_left_out():
     devices = [("n", "x", "x", "x", "vss", 1.0, 1.0), ("n", "d", "g", "s", "vss", 2.0, 1.0),
                ("n", "s", "g", "d", "vss", 3.0, 1.0)]
     assert connection_classes(devices) == {("n", "g", "vss", 1.0, ("d", "s")): 5.0}
+
+
+# TABLE
+
+def test_letter_without_a_device_is_refused():
+    message = refused(changed("shift", sequence="-QZR-"))
+    assert message == "row shift: no device for the letters Z"
+
+
+def test_letter_left_unplaced_is_refused():
+    message = refused(changed("shift", sequence="-Q-"))
+    assert message == "row shift: the letters R are not placed"
+
+
+def test_table_without_a_port_is_refused():
+    sense = table_row("sense")
+    devices = {letter: tuple("ya" if net == "vcm" else net for net in device)
+               for letter, device in sense.devices.items()}
+    message = refused(changed("sense", devices=devices))
+    assert message == "the OTA table reaches no device from port vcm"
+
+
+def test_repeated_row_is_refused():
+    assert refused(ROWS + (table_row("tail_a"),)) == "the OTA table repeats the row tail_a"
 
 
 # CELL
@@ -188,19 +254,30 @@ def test_primitives_leave_no_label_behind(cell):
 
 
 def test_every_device_is_in_a_ringed_group(cell):
-    groups = {group.name: group for group in cell.groups}
-    assert all(device.group in groups for device in cell.devices)
+    groups = {group.name: group.ring for group in cell.groups}
+    assert groups == {"nfet": "p", "pfet": "n"}
     for device in cell.devices:
-        kind = "p" if device.model.endswith("nfet_01v8") else "n"
-        assert groups[device.group].ring == kind
-    sided = sum(block.sided for block in GROUPS)
-    assert len(groups) == len(GROUPS) + sided
+        assert device.group == device.model.removeprefix("sky130_fd_pr__").removesuffix("_01v8")
+    assert {ring.group: ring.kind for ring in cell.rings} == groups
+
+
+def test_sides_keep_mirrored_spines(cell, built):
+    spines = built[1]
+    metal = db.Region(cell.top.shapes(cell.layout.layer(*KIT.layer("m3"))))
+    assert all((db.Region(box) - metal).is_empty() for box in spines.values())
+    grid = KIT.nm("grid")
+    for net, image in SIDES.items():
+        assert {side for name, side in spines if name == net} == {"l"}, net
+        assert {side for name, side in spines if name == image} == {"r"}, image
+        left, right = spines[(net, "l")].center().x, spines[(image, "r")].center().x
+        assert left < 0 < right, net
+        assert abs(left + right) <= grid, net
 
 
 def test_ring_check_passes_on_the_written_cell(cell, tmp_path):
     cell.write(tmp_path)
     lines = check_cell(tmp_path / f"{NAME}.gds")
-    assert [state for state, _ in lines] == ["ok"] * len(cell.groups), lines
+    assert [state for state, _ in lines] == ["ok", "ok"], lines
 
 
 def test_ring_check_fails_without_a_ring(cell, tmp_path):
@@ -208,55 +285,24 @@ def test_ring_check_fails_without_a_ring(cell, tmp_path):
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    tap = db.Region(top.shapes(layout.layer(*KIT.layer("tap"))))
-    ring = next(item for item in cell.rings if item.group == "tail_a")
-    # cut the ring of one tail row open on its left side
-    cut = db.Box(ring.inner.left - ring.width, ring.inner.center().y - 200, ring.inner.left, ring.inner.center().y + 200)
-    top.shapes(layout.layer(*KIT.layer("tap"))).clear()
-    top.shapes(layout.layer(*KIT.layer("tap"))).insert(tap - db.Region(cut))
+    taps = top.shapes(layout.layer(*KIT.layer("tap")))
+    tap = db.Region(taps)
+    ring = next(item for item in cell.rings if item.group == "nfet")
+
+    # open the p ring on its left side
+    middle = ring.inner.center().y
+    cut = db.Box(ring.inner.left - ring.width, middle - 200, ring.inner.left, middle + 200)
+    taps.clear()
+    taps.insert(tap - db.Region(cut))
     layout.write(str(gds))
-    lines = check_cell(gds)
-    failed = [text for state, text in lines if state == "fail"]
-    assert len(failed) == 1 and " tail_a: " in failed[0]
 
-
-def test_sides_are_mirror_images(cell):
-    groups = {group.name: group for group in cell.groups}
-    for block in GROUPS:
-        if not block.sided:
-            continue
-        left, right = groups[f"{block.name}_l"].gates, groups[f"{block.name}_r"].gates
-        flipped = sorted((-box.right, box.bottom, -box.left, box.top) for box in left)
-        assert flipped == sorted((box.left, box.bottom, box.right, box.top) for box in right)
-
-
-def test_sided_nets_of_the_n_side_are_the_images(cell):
-    for device in cell.devices:
-        if device.group.endswith("_r"):
-            mirror = next(d for d in cell.devices if d.name == device.name.replace("_r_", "_l_", 1))
-            assert device.terminals == tuple(MIRROR.get(net, net) for net in mirror.terminals)
-
-
-def test_other_kit_is_refused():
-    with pytest.raises(KitError, match="not built yet on sg13g2"):
-        ota(get_kit("sg13g2"))
-
-
-def test_table_without_a_port_is_refused():
-    groups = tuple(dataclasses.replace(block, nets={**block.nets, "gb": "ya"}) if block.name.startswith("cmpair")
-                   else block for block in GROUPS)
-    with pytest.raises(KitError, match="port vcm"):
-        ota(KIT, groups=groups)
-
-
-def test_repeated_block_is_refused():
-    with pytest.raises(KitError, match="repeats the block tail_a"):
-        ota(KIT, groups=GROUPS + tuple(block for block in GROUPS if block.name == "tail_a"))
+    failed = [text for state, text in check_cell(gds) if state == "fail"]
+    assert len(failed) == 1 and " nfet: no closed p ring" in failed[0], failed
 
 
 # COMMAND LINE
 
-def test_user_line(tmp_path):
+def test_user_line(tmp_path, cell):
     words = USER_LINE.split()
     result = subprocess.run([sys.executable, "-m", "kutla.cli"] + words[1:], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -264,19 +310,19 @@ def test_user_line(tmp_path):
     assert sorted(path.name for path in folder.iterdir()) == ["lf7_ota.gds", "lf7_ota.rings.json", "lf7_ota.spice"]
     assert "cell     lf7_ota" in result.stdout
     assert "size     " in result.stdout
-    assert f"devices  {len(ota(KIT).devices)}" in result.stdout
+    assert f"devices  {len(cell.devices)}" in result.stdout
     assert f"ports    {' '.join(PORTS)}" in result.stdout
 
 
-def test_user_line_on_other_kit_writes_nothing(tmp_path):
-    words = USER_LINE.replace("sky130", "sg13g2").split()
+def test_unknown_kit_is_refused(tmp_path):
+    with pytest.raises(KitError, match="--kit must be one of sky130, sg13g2, not 'nokit'"):
+        get_kit("nokit")
+    with pytest.raises(KitError, match="not built yet on nokit"):
+        ota(dataclasses.replace(KIT, name="nokit"))
+
+    words = USER_LINE.replace("sky130", "nokit").split()
     result = subprocess.run([sys.executable, "-m", "kutla.cli"] + words[1:], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "not built yet" in result.stderr
+    assert result.stderr.startswith("kutla: error: argument --kit: invalid choice: 'nokit'")
+    assert "(allowed: one of sky130, sg13g2)" in result.stderr
     assert not (tmp_path / "build").exists()
-
-
-def test_every_schematic_device_is_named_by_a_block(reference):
-    named = [name for block in GROUPS for name in block.devices.replace("|", " ").split()]
-    assert all(block.devices for block in GROUPS)
-    assert set(named) == {name.removeprefix("x") for name in read_devices(reference)}

@@ -8,7 +8,7 @@ from kutla.lf7.otanet import SCHEMATIC, NetlistError, check_netlist, compare, ma
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "lf7_ota" / "lf7_ota_ref.spice"
 PORTS = "vdd vss inp inn o1 o2 o3 o4 ictl ibias vcm"
-DEVICES = 60
+DEVICES = 74
 
 
 @pytest.fixture(scope="module")
@@ -67,9 +67,9 @@ def test_command_line_writes_netlist(tmp_path, capsys):
 @pytest.mark.parametrize("pattern, replacement, difference", [
     (r"^(xmk1 .*) w=5 ", r"\1 w=4.5 ", "xmk1: W=5, reference 4.5"),
     (r"^(xm1 .*) l=0\.15", r"\1 l=0.18", "xm1: L=0.15, reference 0.18"),
-    (r"^(xmp3 .*) m=13", r"\1 m=12", "xmp3: m=13, reference 12"),
+    (r"^(xmp3 .*) m=6", r"\1 m=5", "xmp3: m=6, reference 5"),
     (r"^xmq2 g2 g2 sb", "xmq2 g2 g2 sa", "xmq2: source sb, reference sa"),
-    (r"^xsfb yb pbf vdd vdd sky130_fd_pr__pfet_01v8", "xsfb yb pbf vdd vdd sky130_fd_pr__nfet_01v8",
+    (r"^xsfb yrb pbf vdd vdd sky130_fd_pr__pfet_01v8", "xsfb yrb pbf vdd vdd sky130_fd_pr__nfet_01v8",
      "xsfb: model sky130_fd_pr__pfet_01v8, reference sky130_fd_pr__nfet_01v8"),
     (r"^xtrb2 .*\n", "", "xtrb2: not in the reference"),
     (r"^\.subckt lf7_ota vdd vss inp inn", ".subckt lf7_ota vdd vss inn inp", "ports"),

@@ -3,9 +3,10 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kutla.kits import KitError
-from kutla.prim import degeneration, fet, mirror, pair
 from kutla.prim.cell import Device, Group, Port, Ring, new_cell
 from kutla.prim.draw import label, rect
+from kutla.prim.guardring import draw_ring, ring_width
+from kutla.prim.mos import BULK as ROW_BULK, arrange, check_size, draw_row
 
 NAME = "lf7_ota"
 PORTS = ("vdd", "vss", "inp", "inn", "o1", "o2", "o3", "o4", "ictl", "ibias", "vcm")
@@ -13,90 +14,81 @@ BULK = {"nfet": "vss", "pfet": "vdd"}
 
 # Nets of the p side and their images on the n side. Every other net is shared.
 SIDES = {"inp": "inn", "dp": "dn", "sa": "sb", "g1": "g2", "o1": "o4", "o2": "o3",
-         "c1": "c4", "c2": "c3", "ta1": "ta2", "tb1": "tb2"}
+         "c1": "c4", "c2": "c3", "ep": "en", "ta1": "ta2", "tb1": "tb2"}
 MIRROR = {**SIDES, **{right: left for left, right in SIDES.items()}}
 
 
 @dataclass(frozen=True)
-class Block:
+class Row:
     name: str
-    primitive: str        # fet, pair, degeneration or mirror
     kind: str             # nfet or pfet
-    w: float              # um, of one finger or unit
+    w: float              # um, of one finger
     l: float
-    options: dict         # the primitive's own arguments
-    nets: dict            # primitive port -> OTA net; the p side's for a sided block
-    sided: bool = False   # drawn once per side, the n side as the mirror image
-    devices: str = ""     # schematic devices that it draws, the n side's after a bar
+    sequence: str         # one letter a finger, left to right; - is a shorted dummy
+    devices: dict         # letter -> (schematic device, drain, gate, source)
+    band: int             # place from the bottom; the mirror rows meet at the two regions' common edge
 
 
-# DEVICE GROUPS
-# Placed bottom to top in this order, which keeps the spines of the signal nets short.
-# Every total W and every L is the schematic's. Finger widths differ from it only where a
-# common-centroid row needs even unit counts, and then by one factor for every device that
-# shares the gate, because the models are binned in W and a mirror drawn with two finger
-# widths would not keep its ratio.
-
-# A and B an odd number of times each; the mirror image of either is the pattern with A and B exchanged
-ODD_9 = "ABBA" * 2 + "AB" + "BAAB" * 2
-ODD_13 = "ABBA" * 3 + "AB" + "BAAB" * 3
-
-GROUPS = (
-    Block("fold_a", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
-          dict(da="dp", db="dn", ga="pbf", gb="pbf", s="vdd"), devices="mfp mfn"),
-    Block("fold_b", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
-          dict(da="dp", db="dn", ga="pbf", gb="pbf", s="vdd"), devices="mfp mfn"),
-    Block("control_source", "mirror", "pfet", 2, 2, dict(ratio="1:1:1", units=6, outputs=2),
-          dict(dref="pc", dout1="g1", dout2="g2", s="vdd"), devices="mcd mc1 mc2"),
-    Block("follower", "fet", "nfet", 0.5, 1, dict(fingers=1),
-          dict(d="g1", g="g1", s="sa"), sided=True, devices="mq1 | mq2"),
-    Block("input_a", "pair", "nfet", 4, 0.15, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
-          dict(da="dp", db="dn", ga="inp", gb="inn", sa="sa", sb="sb"), devices="m1 m2"),
-    Block("degeneration", "degeneration", "nfet", 1.75, 1, dict(units=1),
-          dict(sa="sa", sb="sb", g="g1"), sided=True, devices="mr1 | mr2"),
-    Block("input_b", "pair", "nfet", 4, 0.15, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
-          dict(da="dp", db="dn", ga="inp", gb="inn", sa="sa", sb="sb"), devices="m3 m4"),
-    Block("control", "mirror", "nfet", 0.5, 2, dict(ratio="4:1:1:1", units=14, outputs=3),
-          dict(dref="ictl", dout1="sa", dout2="sb", dout3="pc", s="vss"), devices="mc mca mcb mcp"),
-    Block("tail_a", "pair", "nfet", 2, 2, dict(units=9, pattern=ODD_9, dummies=2, sources="common"),
-          dict(da="sa", db="sb", ga="ibias", gb="ibias", s="vss"), devices="mta mtb"),
-    Block("tail_b", "pair", "nfet", 2, 2, dict(units=9, pattern=ODD_9, dummies=2, sources="common"),
-          dict(da="sa", db="sb", ga="ibias", gb="ibias", s="vss"), devices="mta mtb"),
-    Block("bias", "pair", "nfet", 2, 2, dict(units=1, pattern="AB", dummies=2, sources="common"),
-          dict(da="pbf", db="pbo", ga="ibias", gb="ibias", s="vss"), devices="mbf mbo"),
-    Block("bias_diode", "fet", "nfet", 2, 2, dict(fingers=2),
-          dict(d="ibias", g="ibias", s="vss"), devices="mb"),
-    Block("cascode_bias", "fet", "nfet", 0.5, 4, dict(fingers=1),
-          dict(d="vcas", g="vcas", s="vss"), devices="mnc"),
-    Block("mirror", "mirror", "nfet", 1.25, 0.35, dict(ratio="2:3:3", units=16, outputs=2),
-          dict(dref="dp", dout1="c1", dout2="c2", s="vss"), sided=True, devices="mdp mo1 mo2 | mdn mo4 mo3"),
-    Block("trim_b", "mirror", "nfet", 1, 1, dict(ratio="1:4:4", units=9, outputs=2),
-          dict(dref="yb", dout1="c2", dout2="c3", s="vss"), devices="sdb trb1 trb2"),
-    Block("trim_a", "mirror", "nfet", 1, 1, dict(ratio="1:4:4", units=9, outputs=2),
-          dict(dref="ya", dout1="c1", dout2="c4", s="vss"), devices="sda tra1 tra2"),
-    Block("cascode", "pair", "nfet", 5, 0.35, dict(units=2, pattern="ABBA", dummies=2, sources="split"),
-          dict(da="o1", db="o2", ga="vcas", gb="vcas", sa="c1", sb="c2"), sided=True, devices="mk1 mk2 | mk4 mk3"),
-    Block("cmpair_b", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
-          dict(da="vdd", db="yb", ga="o2", gb="vcm", s="tb1"), sided=True, devices="ssb1 srb1 | ssb2 srb2"),
-    Block("cmtail", "pair", "nfet", 0.8, 2, dict(units=1, pattern="AB", dummies=2, sources="common"),
-          dict(da="ta1", db="tb1", ga="ibias", gb="ibias", s="vss"), sided=True, devices="sta1 stb1 | sta2 stb2"),
-    Block("cmpair_a", "pair", "nfet", 2, 1, dict(units=2, pattern="ABBA", dummies=2, sources="common"),
-          dict(da="vdd", db="ya", ga="o1", gb="vcm", s="ta1"), sided=True, devices="ssa1 sra1 | ssa2 sra2"),
-    Block("source_a", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
-          dict(da="o1", db="o4", ga="pbo", gb="pbo", s="vdd"), devices="mp1 mp4"),
-    Block("source_b", "pair", "pfet", 2, 1, dict(units=13, pattern=ODD_13, dummies=2, sources="common"),
-          dict(da="o2", db="o3", ga="pbo", gb="pbo", s="vdd"), devices="mp2 mp3"),
-    Block("cm_source", "pair", "pfet", 1.6, 1, dict(units=1, pattern="AB", dummies=2, sources="common"),
-          dict(da="ya", db="yb", ga="pbf", gb="pbf", s="vdd"), devices="sfa sfb"),
-    Block("fold_bias", "pair", "pfet", 2, 1, dict(units=1, pattern="AB", dummies=2, sources="common"),
-          dict(da="pbf", db="vcas", ga="pbf", gb="pbf", s="vdd"), devices="mpf mpc"),
-    Block("source_bias", "fet", "pfet", 2, 1, dict(fingers=1),
-          dict(d="pbo", g="pbo", s="vdd"), devices="mpo"),
+# ROWS
+# Every W and L is the schematic's, and every device is drawn in fingers of the schematic's W,
+# because the models are binned in W and a mirror drawn with two finger widths would not keep
+# its ratio. The NMOS rows lie in one p ring and the PMOS rows in one n ring; tap columns at
+# the row ends and in its breaks hold every diffusion within the latch-up distance.
+ROWS = (
+    Row("tail_a", "nfet", 2, 2, "-M" + "ABBA" * 2 + "AB" + "BAAB" * 2 + "F-",
+        dict(M=("mb", "ibias", "ibias", "vss"), A=("mta", "sa", "ibias", "vss"),
+             B=("mtb", "sb", "ibias", "vss"), F=("mbf", "pbf", "ibias", "vss")), 0),
+    Row("tail_b", "nfet", 2, 2, "-M" + "BAAB" * 2 + "BA" + "ABBA" * 2 + "-",
+        dict(M=("mb", "ibias", "ibias", "vss"), A=("mta", "sa", "ibias", "vss"),
+             B=("mtb", "sb", "ibias", "vss")), 1),
+    Row("control", "nfet", 1, 2, "-suCCACCPCCBCCvt-",
+        dict(C=("mc", "ictl", "ictl", "vss"), A=("mca", "sa", "ictl", "vss"), B=("mcb", "sb", "ictl", "vss"),
+             P=("mcp", "pc", "ictl", "vss"), s=("sta1", "ta1", "ibias", "vss"), t=("sta2", "ta2", "ibias", "vss"),
+             u=("stb1", "tb1", "ibias", "vss"), v=("stb2", "tb2", "ibias", "vss")), 2),
+    Row("cascode_bias", "nfet", 0.5, 4, "-N-", dict(N=("mnc", "vcas", "vcas", "vss")), 3),
+    Row("shift", "nfet", 0.42, 2, "-QR-", dict(Q=("mq1", "g1", "g1", "sa"), R=("mq2", "g2", "g2", "sb")), 4),
+    Row("input", "nfet", 4, 0.15, "-ABECCEBA-",
+        dict(A=("m1", "dp", "inp", "sa"), C=("m3", "dp", "inp", "sa"), B=("m2", "dn", "inn", "sb"),
+             E=("m4", "dn", "inn", "sb")), 9),
+    Row("degeneration", "nfet", 1.5, 1, "-RS-", dict(R=("mr1", "sa", "g1", "sb"), S=("mr2", "sa", "g2", "sb")), 5),
+    Row("mirror", "nfet", 1.8, 0.25, "-" + "bBaAcCeE" * 3 + "aA-",
+        dict(a=("mdp", "dp", "dp", "vss"), b=("mo1", "c1", "dp", "vss"), c=("mo2", "c2", "dp", "vss"),
+             e=("mep", "ep", "dp", "vss"), A=("mdn", "dn", "dn", "vss"), B=("mo4", "c4", "dn", "vss"),
+             C=("mo3", "c3", "dn", "vss"), E=("men", "en", "dn", "vss")), 10),
+    Row("trim", "nfet", 1, 1, "-" + "dDqQeEtTuU" * 2 + "eEtTuU" * 2 + "-",
+        dict(d=("sda", "ysa", "ysa", "vss"), D=("sdb", "ysb", "ysb", "vss"),
+             q=("sqa", "yra", "yra", "vss"), Q=("sqb", "yrb", "yrb", "vss"),
+             e=("sea", "za", "ysa", "vss"), E=("seb", "zb", "ysb", "vss"),
+             t=("tra1", "c1", "yra", "vss"), T=("trb1", "c2", "yrb", "vss"),
+             u=("tra2", "c4", "yra", "vss"), U=("trb2", "c3", "yrb", "vss")), 6),
+    Row("sense", "nfet", 4, 1, "-aAbBcCdD-",
+        dict(a=("ssa1", "ysa", "o1", "ta1"), A=("sra1", "yra", "vcm", "ta1"), b=("ssa2", "ysa", "o4", "ta2"),
+             B=("sra2", "yra", "vcm", "ta2"), c=("ssb1", "ysb", "o2", "tb1"), C=("srb1", "yrb", "vcm", "tb1"),
+             d=("ssb2", "ysb", "o3", "tb2"), D=("srb2", "yrb", "vcm", "tb2")), 7),
+    Row("cascode", "nfet", 5, 0.35, "-abdccdba-",
+        dict(a=("mk1", "o1", "vcas", "c1"), b=("mk2", "o2", "vcas", "c2"), c=("mk3", "o3", "vcas", "c3"),
+             d=("mk4", "o4", "vcas", "c4")), 8),
+    Row("source", "pfet", 1.2, 0.6, "-" + "epqfPQ" * 6 + "zZtTuU" * 2 + "-",
+        dict(e=("mde", "en", "en", "vdd"), p=("mp1", "o1", "en", "vdd"), q=("mp2", "o2", "en", "vdd"),
+             f=("mdf", "ep", "ep", "vdd"), P=("mp4", "o4", "ep", "vdd"), Q=("mp3", "o3", "ep", "vdd"),
+             z=("sza", "za", "za", "vdd"), Z=("szb", "zb", "zb", "vdd"), t=("tpa1", "o1", "za", "vdd"),
+             T=("tpb1", "o2", "zb", "vdd"), u=("tpa2", "o4", "za", "vdd"), U=("tpb2", "o3", "zb", "vdd")), 11),
+    Row("fold_a", "pfet", 2, 1, "-" + "PN" * 13 + "abc-",
+        dict(P=("mfp", "dp", "pbf", "vdd"), N=("mfn", "dn", "pbf", "vdd"), a=("mpf", "pbf", "pbf", "vdd"),
+             b=("sfa", "yra", "pbf", "vdd"), c=("sga", "ysa", "pbf", "vdd")), 12),
+    Row("fold_b", "pfet", 2, 1, "-" + "NP" * 13 + "xyz-",
+        dict(P=("mfp", "dp", "pbf", "vdd"), N=("mfn", "dn", "pbf", "vdd"), x=("mpc", "vcas", "pbf", "vdd"),
+             y=("sfb", "yrb", "pbf", "vdd"), z=("sgb", "ysb", "pbf", "vdd")), 13),
+    Row("control_source", "pfet", 4, 2, "-abc-",
+        dict(a=("mc1", "g1", "pc", "vdd"), b=("mcd", "pc", "pc", "vdd"), c=("mc2", "g2", "pc", "vdd")), 14),
 )
 
 # PLACEMENT AND ROUTING, um
-BAND_GAP = 1.0            # between the rings of neighbouring bands, and of the two sides of a band
-WELL_GAP = 2.5            # between an NMOS band and a PMOS band
+DUMMY = "-"
+BAND_GAP = 1.0            # between neighbouring rows
+RING_MARGIN = 1.0         # between the rows and the inner edge of their region's ring
+WELL_GAP = 2.5            # between the outer edges of the p ring and the n ring
+NEAREST = ("inp", "o1", "o2", "dp", "ep", "sa", "g1", "c1", "c2")
 CHANNEL_GAP = 1.5         # between the widest band and the first spine
 SPINE_WIDTH = 0.4
 SUPPLY_WIDTH = 2.0        # vdd and vss spines
@@ -107,15 +99,18 @@ RING_VIA_PITCH = 1.0
 
 @dataclass
 class Placed:
-    block: Block
-    side: str             # c (centre), l or r
-    cell: object          # the primitive's Cell
+    row: Row
+    cell: object          # the row's own Cell
     trans: db.Trans
-    nets: dict            # primitive port -> OTA net
+    nets: dict            # row net -> OTA net
 
     @property
     def tag(self):
-        return self.block.name if self.side == "c" else f"{self.block.name}_{self.side}"
+        return self.row.name
+
+    @property
+    def side(self):
+        return "c"
 
     @property
     def box(self):
@@ -140,70 +135,129 @@ class Spine:
 
 # TABLE
 
-def mirrored(nets):
-    return {port: MIRROR.get(net, net) for port, net in nets.items()}
+def row_nets(row):
+    """Source and drain nets of a row, and its gate nets, in order of first use."""
+    bottom, top = [], []
+    for letter in row.sequence:
+        if letter == DUMMY:
+            continue
+        _, drain, gate, source = row.devices[letter]
+        for net, nets in ((source, bottom), (drain, bottom), (gate, top)):
+            if net not in nets:
+                nets.append(net)
+    return bottom, top
 
 
-def build_primitive(kit, block, name):
-    options = dict(block.options)
-    if block.primitive == "fet":
-        return fet(kit, block.kind, block.w, block.l, options.pop("fingers"), name=name)
-    if block.primitive == "pair":
-        return pair(kit, block.w, block.l, kind=block.kind, name=name, **options)
-    if block.primitive == "degeneration":
-        return degeneration(kit, block.kind, block.w, block.l, options.pop("units"), name=name)
-    if block.primitive == "mirror":
-        ring = "p" if block.kind == "nfet" else "n"
-        return mirror(kit, block.kind, w=block.w, l=block.l, ring=ring, name=name, **options)
-    raise KitError(f"block {block.name}: unknown primitive '{block.primitive}'")
-
-
-def check_table(groups):
-    names = [block.name for block in groups]
+def check_table(rows):
+    names = [row.name for row in rows]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
-        raise KitError(f"the OTA table repeats the block {', '.join(repeated)}")
-    used = {net for block in groups for net in block.nets.values()} | set(BULK.values())
-    used |= {MIRROR.get(net, net) for block in groups if block.sided for net in block.nets.values()}
+        raise KitError(f"the OTA table repeats the row {', '.join(repeated)}")
+    for row in rows:
+        unknown = sorted(set(row.sequence) - set(row.devices) - {DUMMY})
+        if unknown:
+            raise KitError(f"row {row.name}: no device for the letters {' '.join(unknown)}")
+        unused = sorted(set(row.devices) - set(row.sequence))
+        if unused:
+            raise KitError(f"row {row.name}: the letters {' '.join(unused)} are not placed")
+        if DUMMY in row.devices:
+            raise KitError(f"row {row.name}: the letter {DUMMY} is kept for dummies")
+    used = {net for row in rows for device in row.devices.values() for net in device[1:]} | set(BULK.values())
     missing = [port for port in PORTS if port not in used]
     if missing:
         raise KitError(f"the OTA table reaches no device from port {' '.join(missing)}")
 
 
+def build_row(kit, row):
+    check_size(kit, row.w, row.l)
+    cell = new_cell(kit, f"{NAME}_{row.name}")
+    nets = {letter: device[1:] for letter, device in row.devices.items()}
+    nets[DUMMY] = (ROW_BULK, ROW_BULK, ROW_BULK)
+    islands = arrange(list(row.sequence), nets)
+    bottom, top = row_nets(row)
+    if DUMMY in row.sequence:
+        bottom.append(ROW_BULK)
+        top.append(ROW_BULK)
+    drawn = draw_row(cell, row.kind, row.w, row.l, islands, bottom, top, ring=None, taps=True)
+    names = {letter: device[0] for letter, device in row.devices.items()}
+    counts = {}
+    for device in drawn.devices:
+        letter = device.name.rstrip("0123456789")
+        counts[letter] = counts.get(letter, 0) + 1
+        device.name = f"{names[letter]}_{counts[letter]}" if letter != DUMMY else f"dummy_{counts[letter]}"
+    cell.devices = drawn.devices
+    cell.ports = drawn.ports
+    cell.groups = [Group(row.name, "p" if row.kind == "nfet" else "n", drawn.gates)]
+    return cell
+
+
 # PLACEMENT
 
-def place_bands(kit, groups):
-    """Every block as one band, bottom to top: a centre block on the axis x = 0, a sided
-    block as its p side left of the axis and the mirror image right of it."""
+def place_rows(kit, rows):
+    """The rows of each band side by side, centred on x = 0, and the bands bottom to top,
+    the PMOS bands above the NMOS ones with room for both rings between them."""
     dbu = kit.dbu
     gap = round(BAND_GAP / dbu)
+    ring_room = ring_width(kit) + round((RING_MARGIN + WELL_GAP) / dbu) + ring_width(kit) + round(RING_MARGIN / dbu)
     placed = []
     y = 0
     previous = None
-    for block in groups:
-        if previous is not None and previous != block.kind:
-            y += round(WELL_GAP / dbu) - gap
-        previous = block.kind
-        cell = build_primitive(kit, block, f"{NAME}_{block.name}")
-        nets = dict(block.nets)
-        for port in cell.port_names:
-            nets.setdefault(port, BULK[block.kind])
-        unknown = [port for port in block.nets if port not in cell.port_names]
-        if unknown:
-            raise KitError(f"block {block.name}: the {block.primitive} has no port {' '.join(unknown)}")
-        box = cell.top.bbox()
-        dy = y - box.bottom
-        if block.sided:
-            dx = -gap // 2 - box.right
+    for band in sorted({row.band for row in rows}):
+        members = [row for row in rows if row.band == band]
+        kinds = {row.kind for row in members}
+        if len(kinds) > 1:
+            raise KitError(f"band {band} mixes NMOS and PMOS rows")
+        kind = kinds.pop()
+        if previous == "nfet" and kind == "pfet":
+            y += ring_room - gap
+        elif previous == "pfet" and kind == "nfet":
+            raise KitError("an NMOS band lies above a PMOS band; the NMOS rows must come first")
+        previous = kind
+        cells = [build_row(kit, row) for row in members]
+        width = sum(cell.top.bbox().width() for cell in cells) + gap * (len(cells) - 1)
+        x = -width // 2
+        height = 0
+        for row, cell in zip(members, cells):
+            box = cell.top.bbox()
+            dx, dy = x - box.left, y - box.bottom
             dx -= dx % 10
-            placed.append(Placed(block, "l", cell, db.Trans(dx, dy), nets))
-            placed.append(Placed(block, "r", cell, db.Trans(db.Vector(-dx, dy)) * db.Trans(db.Trans.M90), mirrored(nets)))
-        else:
-            dx = -(box.left + box.right) // 2
-            dx -= dx % 10
-            placed.append(Placed(block, "c", cell, db.Trans(dx, dy), nets))
-        y = y + box.height() + gap
+            nets = {net: net for port in cell.ports for net in [port.name]}
+            nets[ROW_BULK] = BULK[row.kind]
+            placed.append(Placed(row, cell, db.Trans(dx, dy), nets))
+            x += box.width() + gap
+            height = max(height, box.height())
+        y += height + gap
     return placed
+
+
+def region_rings(top, placed):
+    """One p ring around the NMOS rows and one n ring, in its n-well, around the PMOS rows."""
+    kit = top.kit
+    margin = round(RING_MARGIN / kit.dbu)
+    step = 2 * kit.nm("grid")
+    rings = []
+    for kind, ring in (("nfet", "p"), ("pfet", "n")):
+        boxes = [part.box for part in placed if part.row.kind == kind]
+        if not boxes:
+            continue
+        inner = boxes[0]
+        for box in boxes[1:]:
+            inner += box
+        inner = inner.enlarged(margin, margin)
+        inner = db.Box(inner.left // step * step, inner.bottom // step * step,
+                       -(-inner.right // step) * step, -(-inner.top // step) * step)
+        found, _ = draw_ring(top, ring, inner, BULK[kind], group=kind)
+        rings.append(found)
+        gates = [gate.transformed(part.trans) for part in placed if part.row.kind == kind
+                 for group in part.cell.groups for gate in group.gates]
+        top.groups.append(Group(kind, ring, gates))
+
+    # The ring's own pin label would name a second vss or vdd port; the spines carry the ports.
+    for info in kit.pin_layers["m1"].values():
+        shapes = top.top.shapes(top.layout.layer(*info))
+        for shape in [shape for shape in shapes.each() if shape.is_text()]:
+            shapes.erase(shape)
+    return rings
 
 
 def copy_shapes(top, part):
@@ -221,50 +275,38 @@ def copy_shapes(top, part):
                 target.insert(shape, part.trans)
 
 
-def draw_nwell(top, placed):
-    """One n-well over each run of PMOS bands, so that the wells of neighbouring rings merge."""
-    runs = []
-    previous = None
-    for part in placed:
-        if part.block.kind == "pfet":
-            if previous != "pfet":
-                runs.append(part.box)
-            else:
-                runs[-1] += part.box
-        previous = part.block.kind
-    for box in runs:
-        rect(top, "nwell", box.left, box.bottom, box.right, box.top)
-
-
 # TRACKS
 
 def natural_side(net):
+    """The channel of a net: the p side's left, the n side's right, a supply both, and any
+    other shared net left, so that the two sides' spines keep mirrored places."""
     if net in SIDES:
         return ("l",)
     if net in MIRROR:
         return ("r",)
-    return ("l", "r")
+    if net in SUPPLIES:
+        return ("l", "r")
+    return ("l",)
 
 
-def ring_tracks(top, part):
-    """Second-metal tracks over the bottom side of each ring of a part, with via1 down
-    to the ring's first metal, for its bulk net."""
+def ring_tracks(top, rings):
+    """Second-metal tracks over the bottom side of each region ring, with via1 down to the
+    ring's first metal, for its bulk net."""
     kit = top.kit
     tracks = []
     via = kit.nm("via1_size")
     height = via + 2 * kit.nm("m2_enclose_via1")
     pitch = round(RING_VIA_PITCH / kit.dbu)
-    for ring in part.cell.rings:
+    for ring in rings:
         inner = ring.inner
         centre = inner.bottom - ring.width // 2
         box = db.Box(inner.left - ring.width, centre - height // 2, inner.right + ring.width, centre + height // 2)
-        box = box.transformed(part.trans)
         rect(top, "m2", box.left, box.bottom, box.right, box.top)
         x = box.left + 300
         while x + via + 300 <= box.right:
             rect(top, "via1", x, centre_y(box) - via // 2, x + via, centre_y(box) - via // 2 + via)
             x += pitch
-        tracks.append(Track(BULK[part.block.kind], box, ()))
+        tracks.append(Track(ring.net, box, natural_side(ring.net)))
     return tracks
 
 
@@ -272,24 +314,23 @@ def centre_y(box):
     return (box.bottom + box.top) // 2
 
 
-def part_tracks(top, part):
+def part_tracks(part):
     tracks = []
     for port in part.cell.ports:
         if port.role != "m2":
             continue
-        tracks.append(Track(part.nets[port.name], port.box.transformed(part.trans), ()))
-    tracks += ring_tracks(top, part)
-    for track in tracks:
-        track.sides = (part.side,) if part.side != "c" else natural_side(track.net)
+        net = part.nets[port.name]
+        tracks.append(Track(net, port.box.transformed(part.trans), natural_side(net)))
     return tracks
 
 
 # SPINES
 
 def spine_order(placed, tracks_by_part):
-    order = []
-    for part in placed:
-        for track in tracks_by_part[part.tag]:
+    """The signal ports' nets nearest the rows, then every other net in the order of the rows."""
+    order = [net for net in NEAREST if any(track.net == net for tracks in tracks_by_part.values() for track in tracks)]
+    for tracks in tracks_by_part.values():
+        for track in tracks:
             if track.net not in order and track.net not in SUPPLIES:
                 order.append(track.net)
     return order + [net for net in SUPPLIES if any(track.net == net for tracks in tracks_by_part.values()
@@ -301,17 +342,17 @@ def lay_spines(kit, placed, tracks_by_part):
     of them at mirrored places."""
     dbu = kit.dbu
     wanted = {}
-    for part in placed:
-        for track in tracks_by_part[part.tag]:
+    for tracks in tracks_by_part.values():
+        for track in tracks:
             sides = wanted.setdefault(track.net, set())
             sides.update(track.sides)
-    # a centre track runs to every channel that holds its net, which joins them
-    for part in placed:
-        if part.side == "c":
-            for track in tracks_by_part[part.tag]:
-                track.sides = tuple(sorted(wanted[track.net]))
+    # a track runs to every channel that holds its net, which joins them
+    for tracks in tracks_by_part.values():
+        for track in tracks:
+            track.sides = tuple(sorted(wanted[track.net]))
 
-    half = max(max(-part.box.left, part.box.right) for part in placed)
+    boxes = [part.box for part in placed] + [track.box for tracks in tracks_by_part.values() for track in tracks]
+    half = max(max(-box.left, box.right) for box in boxes)
     edge = half + round(CHANNEL_GAP / dbu)
     spines = {}
     position = {}
@@ -418,26 +459,27 @@ def draw_spines(top, spines):
 
 # CELL
 
-def ota(kit, groups=GROUPS):
+def ota(kit, rows=ROWS):
     if kit.name != "sky130":
         raise KitError(f"{NAME} is not built yet on {kit.name}; only sky130 has its schematic and sizes")
-    check_table(groups)
+    check_table(rows)
     top = new_cell(kit, NAME)
 
-    # BANDS
-    placed = place_bands(kit, groups)
+    # ROWS AND RINGS
+    placed = place_rows(kit, rows)
     for part in placed:
         copy_shapes(top, part)
-    draw_nwell(top, placed)
+    rings = region_rings(top, placed)
 
     # TRACKS TO THE SPINES
-    tracks_by_part = {part.tag: part_tracks(top, part) for part in placed}
+    tracks_by_part = {part.tag: part_tracks(part) for part in placed}
+    tracks_by_part["rings"] = ring_tracks(top, rings)
     spines = lay_spines(kit, placed, tracks_by_part)
     joined = set()
-    for part in placed:
-        for track in tracks_by_part[part.tag]:
+    for tracks in tracks_by_part.values():
+        for track in tracks:
             route_track(top, track, spines)
-            if part.side == "c" and len(track.sides) == 2:
+            if len(track.sides) == 2:
                 joined.add(track.net)
     join_spines(top, spines, joined)
     boxes = draw_spines(top, spines)
@@ -450,17 +492,12 @@ def ota(kit, groups=GROUPS):
         label(top, "m3", boxes[key], net)
         top.ports.append(Port(net, "m3", boxes[key]))
 
-    # DEVICES AND RINGS
+    # DEVICES
     for part in placed:
         for device in part.cell.devices:
-            terminals = tuple(part.nets.get(net, BULK[part.block.kind]) for net in device.terminals)
+            terminals = tuple(part.nets.get(net, BULK[part.row.kind]) for net in device.terminals)
             top.devices.append(Device(f"{part.tag}_{device.name}", device.model, terminals, device.w, device.l,
-                                      group=part.tag))
-        for group in part.cell.groups:
-            top.groups.append(Group(part.tag, group.ring, [box.transformed(part.trans) for box in group.gates]))
-        for ring in part.cell.rings:
-            top.rings.append(Ring(ring.kind, BULK[part.block.kind], ring.inner.transformed(part.trans),
-                                  ring.width, part.tag))
+                                      group=part.row.kind))
     return top
 
 

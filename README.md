@@ -2,7 +2,7 @@
 
 KUTLA is a Python library of analog layout primitives drawn with `klayout.db`, and of the blocks built from them. The same call draws a cell on SKY130 or SG13G2, and every cell gets its SPICE subcircuit from the same device list as its layout, so the two cannot drift apart. The first block is `lf7`, a tunable seventh-order linear-phase current-mode leap-frog gm-C filter with its own tuning DAC and loop.
 
-Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so do the xschem schematics of its unit OTA and of the filter alone (`cells/lf7.sch`). `make schematics` netlists both and compares the filter's netlist with the structure table (`python3 -m kutla.lf7.schematic`), pair by pair and sign by sign. The unit OTA is laid out, and the filter's capacitors are sized from its extracted netlist, but `lf7` itself is held to its schematic until its layout is drawn. What is not built yet is listed in `signoff/pending`.
+Both kits are built. The primitives `fet`, `pair` (common or split sources), `degeneration`, the guard ring, `mirror` and `caparray` are drawn and signed off on SKY130 and SG13G2. The filter's coefficients, its scipy reference and an ideal-gm netlist exist, and so do the xschem schematics of its unit OTA and of the filter alone (`cells/lf7.sch`). `make schematics` netlists both and compares the filter's netlist with the structure table (`python3 -m kutla.lf7.schematic`), pair by pair and sign by sign. The unit OTA (second revision, push-pull outputs) is laid out in one NMOS and one PMOS region, and the filter's capacitors are sized from its extracted netlist, but `lf7` itself is held to its schematic until its layout is drawn. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -24,8 +24,8 @@ The machine's `signoff` command is the project's sign-off. The project configure
 |---|---|---|
 | `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
 | `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
-| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault | OPEN: drc, lvs, pex and the fault pass, and several rows are missed (design note "lf7: unit OTA on SKY130") |
-| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: the nodes latch at four corners, and the ripple is 31 to 35 % where the filter runs (design note "lf7 on SKY130") |
+| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault, and the common mode of two OTAs that read each other after power-up | OPEN: drc, lvs, pex and the fault pass; the second revision meets fu_low, gain and supply, and misses phase, THD, saturation, fu_high at one corner and the common mode after power-up at ss_cold_low (design note "lf7: unit OTA on SKY130") |
+| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: on the second revision of the OTA every corner runs, fc_low is met, and the ripple is 19 to 23 % with the capacitors of a refused fit (design note "lf7 on SKY130") |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
 The specification's limits are in `signoff/lf7-*.limits.toml`, copied unchanged from the locked specification. The limits of `prims-sky130` and `prims-sg13g2` are the project's own, and the same on both kits.

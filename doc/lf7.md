@@ -2,6 +2,10 @@
 
 In build step 6, `lf7` is the filter alone. Eleven unit OTAs (`lf7_ota`) form the leap-frog gm-C structure, and seven capacitor arrays (`lf7_c1` .. `lf7_c7`) load its nodes n1 to n7, each array holding the p and n sides of one node in one common-centroid grid with its bottom plate on `vss`. Two mirror banks copy the block's control current and bias current to every OTA. The control current is set at the port `ictl`, from which the benches pull 5 to 40 µA until the DAC of build step 7 takes its place, and the bias current is 10 µA into `ibias`.
 
+## On the second revision of the unit OTA
+
+The filter now runs on the second revision of the unit OTA (design note "lf7: unit OTA on SKY130"). `kutla lf7 size --record` was run again on its port records, and it refuses the design: n3 and n4 would need less than no MIM, n1's share of 71 % costs 27.8 points, and the predicted worst ripple is 31.7 % at `ss_hot_low`, because the extracted gm lags by 7 to 14° at 50 MHz. On the schematic with those capacitors, the `lf7-sky130` run of this commit runs at all nine corners and in all 16 seeds, without the latch of the first revision, with fc at code 0 of 11.6 to 19.2 MHz, fc at full code of 36.4 to 126 MHz, ripple of 19.0 to 23.0 % and boost of −0.16 to 0.58 dB. The sections below give the figures of the first revision, on which the capacitors were last fitted within their bounds (commit 8a1a8bf).
+
 The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table, from the symbols of `lf7_ota`, the arrays (`cells/lf7_cap.sym`, one symbol whose instances name their cell) and the banks, and `make schematics` netlists it to `build/cells/lf7.spice`. `python3 -m kutla.lf7.schematic` compares that netlist with the structure table (`kutla/lf7/structure.py`) OTA by OTA, pair by pair and sign by sign, and fails on any difference. The netlist is the cell that `signoff/lf7-sky130.toml` holds every row to until the layout exists.
 
 | Port | Direction | Meaning |
