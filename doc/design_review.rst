@@ -200,7 +200,7 @@ The design review of the plan, section Review of the filter's plan, records the 
 Review of the unit OTA's second revision
 ----------------------------------------
 
-The second revision of the unit OTA (push-pull mirror outputs, trims of both polarities, the diode level shift on the degeneration gates) was reviewed before its layout by one reviewer with the schematic netlist, a short description and the design benches. The reviewer simulated the schematic in ngspice at ``ss_cold_low`` and ``ff_hot_low``, and at ``ss_hot_low`` and ``ff_hot_high`` where a case needed it. It found the headroom at ``ss_cold_low`` at the THD row's swing, the degeneration's overdrive at the tuned point (0.20 V at ``ss_cold_low``, 0.34 V at ``ff_hot_low``), the supply of eleven OTAs (6.97 mA with 0.4 mA of bias) and the absence of a latch high to hold. Neither a PMOS follower from ``sa`` (1.08 to 1.27 V above it, against the 0.94 V that the tuned point needs) nor an NMOS follower (its input at 2.11 V) fits 1.62 V. The layout was drawn before these findings came in, and none of them is fixed in this revision.
+The second revision of the unit OTA (push-pull mirror outputs, trims of both polarities, the diode level shift on the degeneration gates) was reviewed by one reviewer with the schematic netlist, a short description and the design benches, while its layout was being drawn. The review's report gives ngspice runs of the schematic at ``ss_cold_low`` and ``ff_hot_low``, and at ``ss_hot_low`` and ``ff_hot_high`` where a case needed it. It found the headroom at ``ss_cold_low`` at the THD row's swing, the degeneration's overdrive at the tuned point (0.20 V at ``ss_cold_low``, 0.34 V at ``ff_hot_low``), the supply of eleven OTAs (6.97 mA with 0.4 mA of bias) and the absence of a latch high to hold. Neither a PMOS follower from ``sa`` (1.08 to 1.27 V above it, against the 0.94 V that the tuned point needs) nor an NMOS follower (its input at 2.11 V) fits 1.62 V. The findings came in after the layout was drawn, and none of them is fixed in this revision.
 
 .. list-table::
    :header-rows: 1

@@ -50,14 +50,14 @@ The rows are the OTA's own targets. The control current is tuned in each bench s
 
 | Row | Target | schematic, worst | C-extracted, worst | first revision, C-extracted |
 |---|---|---|---|---|
-| fu_low | ≤ 45.45 MHz | 32.7 (ff_cold_high) | see the run | 40.0 |
-| fu_high | ≥ 55 MHz | 52.5 (ss_hot_low) | 50.0 (ss_hot_low) | 54.5 |
+| fu_low | ≤ 45.45 MHz | 32.7 (ff_cold_high) | 31.1 (ff_cold_high) | 40.0 |
+| fu_high | ≥ 55 MHz | 52.5 (ss_hot_low) | 50.1 (ss_hot_low) | 54.5 |
 | gain | ≥ 40 | 43.9 (ff_hot_low) | 52.4 (ff_hot_low) | 36.2 |
 | phase | ±1° | −2.1 to −4.6° | −6.9 to −12.9° | −2.55 to +2.65° |
-| thd | ≤ 0.3 % | 0.30 to 2.05 % | 0.45 to 1.73 % | 0.39 to 1.91 % |
-| idd | ≤ 0.62 mA | 0.507 to 0.595 mA | met | 0.585 to 0.631 mA |
-| saturation | ≥ 50 mV | −106 mV (ss_hot_low) | see the run | −157 mV |
-| cm_p, cm_n, 16 seeds | ≤ 50 mV | 2 of 16 seeds miss, worst 838 mV | met in the first run of this layout | 16 and 15 of 16 miss |
+| thd | ≤ 0.3 % | 0.30 to 2.05 % | 0.45 to 1.70 % | 0.39 to 1.91 % |
+| idd | ≤ 0.62 mA | 0.507 to 0.595 mA | 0.508 to 0.596 mA | 0.585 to 0.631 mA |
+| saturation | ≥ 50 mV | −106 mV (ss_hot_low) | −139 mV (ss_hot_low), 7 of 9 corners miss | −157 mV |
+| cm_p, cm_n, 16 seeds | ≤ 50 mV | 2 of 16 seeds miss, worst 838 mV | 1 of 16 seeds misses, 436 and 802 mV | 16 and 15 of 16 miss |
 | loop_cm, after power-up | ≤ 100 mV | | 47 mV at 8 corners, 617 mV at ss_cold_low | not built |
 | loop_cm_mc, 16 seeds | ≤ 100 mV | | 7 of 16 seeds miss, worst 936 mV | not built |
 | noise (stretch) | ≤ 2 | 69 to 179 | | 61 to 136 |
@@ -71,7 +71,7 @@ The port bench (differential drive at 50 MHz, the records `kutla/lf7/data/lf7_ot
 
 What the figures show:
 - **The latch.** With the push-pull output the two-OTA node of the `cm` bench holds at `ss_cold_low`, and the two-OTA loop holds every node within 47 mV at eight corners. After power-up at `ss_cold_low` the loop settles with its nodes near 0.2 to 0.7 V, without mismatch and in 7 of 16 seeds. A dc operating point started at `vcm` holds the same circuit within 62 mV in 15 of 16 seeds (schematic, outside CI), so the circuit has a second stable state and the ramp finds it. When a node falls far enough to turn off the reading OTA's input pairs, both of its diodes carry the whole fold current, 3.25 times their bias. The PMOS path then runs out of headroom before the NMOS path does, and the sinks win. This stays open as `kutla:ota_node_latch`.
-- **Phase.** The extracted phase lag is two to three times the schematic's. The output terminals carry 89 to 97 fF, more than the first revision, because each output now holds a PMOS mirror output, a PMOS trim and the sense gate (W = 4 µm, L = 1 µm) beside the cascode. The internal mirror nodes `dp`, `ep` and `en` carry tracks across rows up to 70 µm wide. The row order of this commit brought the worst corner from −13.9° to −12.9°.
+- **Phase.** The extracted phase lag is two to three times the schematic's, and the extracted OTA needs more control current for 50 MHz (22.6 µA at tt against 14.6 µA), because the bench's node also carries the extracted ports of two more OTAs. The output terminals carry 89 to 97 fF, more than the first revision, because each output now holds a PMOS mirror output, a PMOS trim and the sense gate (W = 4 µm, L = 1 µm) beside the cascode. The internal mirror nodes `dp`, `ep` and `en` carry tracks across rows up to 70 µm wide. The row order of this commit brought the worst corner from −13.9° to −12.9°.
 - **THD** is worst at the fast, cold corners, where the tuned control current is lowest and mr1 and mr2 have the least overdrive, as in the first revision.
 - **Gain** now meets 40 at every corner, with PMOS mirrors at L = 0.6 µm. At L = 0.5 µm the gain at `ff_hot_low` was 29.7 and at L = 0.7 µm the phase was −5.9 to −8.8° on the schematic.
 
@@ -85,7 +85,7 @@ Each was run on schematic variants of this circuit with the design benches, outs
 | phase | a capacitor of 100 fF between `sa` and `sb` as a lead | lead of 7 to 12° that follows the degeneration's conductance, so the spread over corners grew to 7.5° |
 | phase | a 10 to 40 fF feed-forward capacitor from `dp` to `en` past the PMOS mirror | less than 0.2° |
 | loop_cm_mc | NMOS mirror L = 0.25, 0.35 and 0.5 µm | sigma of a pair's common-mode error at `ss_cold_low` 3.1, 3.0 and 2.3 µA, against ±10 µA of trim |
-| loop_cm_mc | PMOS or NMOS mirror with ten times the area (for the split only) | sigma 2.7 and 1.9 µA, so both mirrors share the error |
+| loop_cm_mc | PMOS or NMOS mirror with a hundred times the area (to split the error, not a design) | sigma 2.7 and 1.9 µA, so both mirrors share the error |
 | loop_cm | trims of one polarity (0 to 10 µA sinks) against trims of both | without mismatch 136 mV at `ff_cold_high` against 40 mV |
 
 ## Noise
