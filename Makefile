@@ -1,6 +1,11 @@
 PYTHON ?= python3
 KITS_BUILT = sky130 sg13g2
 CONFIGS = prims-sky130 prims-sg13g2 ota-sky130 lf7-sky130 lf7-sg13g2
+CORNERS = tt,ss_cold_low,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low,ff_hot_high
+
+# How far a row of the unit OTA moves over the corners from its tt value (deg, or % with --relative).
+SPREAD = $(PYTHON) -m kutla.lf7.otameasure spread build/signoff/ota-sky130/spec/values.csv --corners $(CORNERS) \
+	--around tt --pending signoff/pending
 
 .PHONY: all setup build schematics signoff klvs study pytest test clean
 
@@ -35,6 +40,9 @@ signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) -m kutla.pelgrom build/signoff/prims-sky130/report.json || status=1; \
+	$(SPREAD) --row gm_phase --max 0.5 --key kutla:ota_gm_phase_spread || status=1; \
+	$(SPREAD) --row port_c_in --relative --max 8 --key kutla:ota_port_c_in_move || status=1; \
+	$(SPREAD) --row port_c_out --relative --max 8 --key kutla:ota_port_c_out_move || status=1; \
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.ringcheck --list build/prim/$$kit/sweep.txt || status=1; done; \
 	for cell in lf7_ota lf7_bank lf7_ibn; do $(PYTHON) -m kutla.ringcheck build/lf7/sky130/$$cell.gds || status=1; done; \
 	{ $(KLVS); } || status=1; \

@@ -6,7 +6,8 @@
 * common-mode loops stay still. A terminal's capacitance is the imaginary part of the
 * current into it over 2 pi f times its own voltage, and its conductance the real part
 * over its voltage. Each pair's transconductance is the current out of its first
-* terminal less that out of its second, over the differential input of 1 V.
+* terminal less that out of its second, over the differential input of 1 V. The gain at
+* 50 MHz of an output is its pair's transconductance over its conductance.
 .option klu
 .param ictl=12u vcmv=1.1
 
@@ -39,11 +40,19 @@ ac lin 1 50e6 50e6
 let c_inp_ff = -imag(i(vinp)) / (0.5 * 314.159265e6) * 1e15
 let c_inn_ff = -imag(i(vinn) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
 print c_inp_ff c_inn_ff
+set c_inp = $&c_inp_ff
+set c_inn = $&c_inn_ff
 let gm1_re_us = real(i(vo1) - i(vo4)) * 1e6
 let gm1_im_us = imag(i(vo1) - i(vo4)) * 1e6
 let gm2_re_us = real(i(vo2) - i(vo3)) * 1e6
 let gm2_im_us = imag(i(vo2) - i(vo3)) * 1e6
 print gm1_re_us gm1_im_us gm2_re_us gm2_im_us
+let gm_phase_deg = 180 / pi * atan((gm1_im_us + gm2_im_us) / (gm1_re_us + gm2_re_us))
+print gm_phase_deg
+let gm1_us = sqrt(gm1_re_us ^ 2 + gm1_im_us ^ 2)
+let gm2_us = sqrt(gm2_re_us ^ 2 + gm2_im_us ^ 2)
+set gm1 = $&gm1_us
+set gm2 = $&gm2_us
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vo1[acmag] = 0.5
@@ -52,9 +61,13 @@ ac lin 1 50e6 50e6
 let c_o1_ff = -imag(i(vo1)) / (0.5 * 314.159265e6) * 1e15
 let c_o4_ff = -imag(i(vo4) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
 print c_o1_ff c_o4_ff
+set c_o1 = $&c_o1_ff
+set c_o4 = $&c_o4_ff
 let g_o1_us = -real(i(vo1)) / 0.5 * 1e6
 let g_o4_us = -real(i(vo4) * exp(-j(pi))) / 0.5 * 1e6
 print g_o1_us g_o4_us
+let gain_pair1 = min($gm1 / g_o1_us, $gm1 / g_o4_us)
+set gain_pair1 = $&gain_pair1
 alter @vo1[acmag] = 0
 alter @vo4[acmag] = 0
 alter @vo2[acmag] = 0.5
@@ -63,9 +76,14 @@ ac lin 1 50e6 50e6
 let c_o2_ff = -imag(i(vo2)) / (0.5 * 314.159265e6) * 1e15
 let c_o3_ff = -imag(i(vo3) * exp(-j(pi))) / (0.5 * 314.159265e6) * 1e15
 print c_o2_ff c_o3_ff
+let c_in_max_ff = max($c_inp, $c_inn)
+let c_out_max_ff = max(max($c_o1, $c_o4), max(c_o2_ff, c_o3_ff))
+print c_in_max_ff c_out_max_ff
 let g_o2_us = -real(i(vo2)) / 0.5 * 1e6
 let g_o3_us = -real(i(vo3) * exp(-j(pi))) / 0.5 * 1e6
 print g_o2_us g_o3_us
+let gain_hf_min = min($gain_pair1, min($gm2 / g_o2_us, $gm2 / g_o3_us))
+print gain_hf_min
 let ictl_ua = $tuned
 print ictl_ua
 .endc

@@ -11,7 +11,7 @@ T {BIAS} 290 85 0 0 0.6 0.6 {}
 B 4 290 470 2410 670 {dash=8 fill=false}
 T {FOLD SOURCES} 290 425 0 0 0.6 0.6 {}
 B 4 290 810 2410 1010 {dash=8 fill=false}
-T {INPUT PAIRS} 290 765 0 0 0.6 0.6 {}
+T {INPUT PAIRS AND CLAMPS} 290 765 0 0 0.6 0.6 {}
 B 4 290 1150 2410 1350 {dash=8 fill=false}
 T {DEGENERATION AND LEVEL SHIFT} 290 1105 0 0 0.6 0.6 {}
 B 4 290 1490 2410 1690 {dash=8 fill=false}
@@ -37,6 +37,8 @@ N 420 920 490 920 {lab=vss}
 N 680 920 750 920 {lab=vss}
 N 940 920 1010 920 {lab=vss}
 N 1200 920 1270 920 {lab=vss}
+N 1460 920 1530 920 {lab=vss}
+N 1720 920 1790 920 {lab=vss}
 N 420 1260 490 1260 {lab=vss}
 N 680 1260 750 1260 {lab=vss}
 N 940 1260 1010 1260 {lab=vss}
@@ -273,7 +275,7 @@ C {devices/lab_pin.sym} 680 610 0 1 {name=l35 lab=dn}
 C {devices/lab_pin.sym} 750 580 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 920 0 0 {name=m1
 L=0.15
-W=8
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,7 +293,7 @@ C {devices/lab_pin.sym} 420 950 0 1 {name=l39 lab=sa}
 C {devices/lab_pin.sym} 490 920 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 920 0 0 {name=m3
 L=0.15
-W=8
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,7 +311,7 @@ C {devices/lab_pin.sym} 680 950 0 1 {name=l43 lab=sa}
 C {devices/lab_pin.sym} 750 920 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 920 0 0 {name=m2
 L=0.15
-W=8
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,7 +329,7 @@ C {devices/lab_pin.sym} 940 950 0 1 {name=l47 lab=sb}
 C {devices/lab_pin.sym} 1010 920 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 920 0 0 {name=m4
 L=0.15
-W=8
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,9 +345,45 @@ C {devices/lab_pin.sym} 1160 920 0 0 {name=l49 lab=inn}
 C {devices/lab_pin.sym} 1200 890 0 1 {name=l50 lab=dn}
 C {devices/lab_pin.sym} 1200 950 0 1 {name=l51 lab=sb}
 C {devices/lab_pin.sym} 1270 920 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 920 0 0 {name=mxa
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 920 0 0 {name=l53 lab=vcm}
+C {devices/lab_pin.sym} 1460 890 0 1 {name=l54 lab=dp}
+C {devices/lab_pin.sym} 1460 950 0 1 {name=l55 lab=sa}
+C {devices/lab_pin.sym} 1530 920 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 920 0 0 {name=mxb
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 920 0 0 {name=l57 lab=vcm}
+C {devices/lab_pin.sym} 1720 890 0 1 {name=l58 lab=dn}
+C {devices/lab_pin.sym} 1720 950 0 1 {name=l59 lab=sb}
+C {devices/lab_pin.sym} 1790 920 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1260 0 0 {name=mr1
 L=1
-W=1.5
+W=1.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -357,13 +395,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1260 0 0 {name=l53 lab=g1}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l54 lab=sa}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l55 lab=sb}
-C {devices/lab_pin.sym} 490 1260 0 1 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 380 1260 0 0 {name=l61 lab=g1}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l62 lab=sa}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l63 lab=sb}
+C {devices/lab_pin.sym} 490 1260 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1260 0 0 {name=mr2
 L=1
-W=1.5
+W=1.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -375,10 +413,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1260 0 0 {name=l57 lab=g2}
-C {devices/lab_pin.sym} 680 1230 0 1 {name=l58 lab=sa}
-C {devices/lab_pin.sym} 680 1290 0 1 {name=l59 lab=sb}
-C {devices/lab_pin.sym} 750 1260 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 640 1260 0 0 {name=l65 lab=g2}
+C {devices/lab_pin.sym} 680 1230 0 1 {name=l66 lab=sa}
+C {devices/lab_pin.sym} 680 1290 0 1 {name=l67 lab=sb}
+C {devices/lab_pin.sym} 750 1260 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1260 0 0 {name=mq1
 L=2
 W=0.42
@@ -393,10 +431,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 1260 0 0 {name=l61 lab=g1}
-C {devices/lab_pin.sym} 940 1230 0 1 {name=l62 lab=g1}
-C {devices/lab_pin.sym} 940 1290 0 1 {name=l63 lab=sa}
-C {devices/lab_pin.sym} 1010 1260 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 900 1260 0 0 {name=l69 lab=g1}
+C {devices/lab_pin.sym} 940 1230 0 1 {name=l70 lab=g1}
+C {devices/lab_pin.sym} 940 1290 0 1 {name=l71 lab=sa}
+C {devices/lab_pin.sym} 1010 1260 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1260 0 0 {name=mq2
 L=2
 W=0.42
@@ -411,15 +449,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1260 0 0 {name=l65 lab=g2}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=l66 lab=g2}
-C {devices/lab_pin.sym} 1200 1290 0 1 {name=l67 lab=sb}
-C {devices/lab_pin.sym} 1270 1260 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 1160 1260 0 0 {name=l73 lab=g2}
+C {devices/lab_pin.sym} 1200 1230 0 1 {name=l74 lab=g2}
+C {devices/lab_pin.sym} 1200 1290 0 1 {name=l75 lab=sb}
+C {devices/lab_pin.sym} 1270 1260 0 1 {name=l76 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=mc
 L=2
 W=1
 nf=1
-mult=8
+mult=18
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -429,15 +467,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l69 lab=ictl}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l70 lab=ictl}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 490 1600 0 1 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l77 lab=ictl}
+C {devices/lab_pin.sym} 420 1570 0 1 {name=l78 lab=ictl}
+C {devices/lab_pin.sym} 420 1630 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 490 1600 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1600 0 0 {name=mca
 L=2
 W=1
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -447,15 +485,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1600 0 0 {name=l73 lab=ictl}
-C {devices/lab_pin.sym} 680 1570 0 1 {name=l74 lab=sa}
-C {devices/lab_pin.sym} 680 1630 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 750 1600 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 640 1600 0 0 {name=l81 lab=ictl}
+C {devices/lab_pin.sym} 680 1570 0 1 {name=l82 lab=sa}
+C {devices/lab_pin.sym} 680 1630 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 750 1600 0 1 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1600 0 0 {name=mcb
 L=2
 W=1
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -465,10 +503,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 1600 0 0 {name=l77 lab=ictl}
-C {devices/lab_pin.sym} 940 1570 0 1 {name=l78 lab=sb}
-C {devices/lab_pin.sym} 940 1630 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1010 1600 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 900 1600 0 0 {name=l85 lab=ictl}
+C {devices/lab_pin.sym} 940 1570 0 1 {name=l86 lab=sb}
+C {devices/lab_pin.sym} 940 1630 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1010 1600 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1600 0 0 {name=mcp
 L=2
 W=1
@@ -483,10 +521,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1600 0 0 {name=l81 lab=ictl}
-C {devices/lab_pin.sym} 1200 1570 0 1 {name=l82 lab=pc}
-C {devices/lab_pin.sym} 1200 1630 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 1270 1600 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 1160 1600 0 0 {name=l89 lab=ictl}
+C {devices/lab_pin.sym} 1200 1570 0 1 {name=l90 lab=pc}
+C {devices/lab_pin.sym} 1200 1630 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1270 1600 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1600 0 0 {name=mcd
 L=2
 W=4
@@ -501,15 +539,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1600 0 0 {name=l85 lab=pc}
-C {devices/lab_pin.sym} 1460 1570 0 1 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 1460 1630 0 1 {name=l87 lab=pc}
-C {devices/lab_pin.sym} 1530 1600 0 1 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l93 lab=pc}
+C {devices/lab_pin.sym} 1460 1570 0 1 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 1460 1630 0 1 {name=l95 lab=pc}
+C {devices/lab_pin.sym} 1530 1600 0 1 {name=l96 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1600 0 0 {name=mc1
 L=2
 W=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -519,15 +557,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1600 0 0 {name=l89 lab=pc}
-C {devices/lab_pin.sym} 1720 1570 0 1 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 1720 1630 0 1 {name=l91 lab=g1}
-C {devices/lab_pin.sym} 1790 1600 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 1680 1600 0 0 {name=l97 lab=pc}
+C {devices/lab_pin.sym} 1720 1570 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1720 1630 0 1 {name=l99 lab=g1}
+C {devices/lab_pin.sym} 1790 1600 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 1600 0 0 {name=mc2
 L=2
 W=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -537,13 +575,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 1600 0 0 {name=l93 lab=pc}
-C {devices/lab_pin.sym} 1980 1570 0 1 {name=l94 lab=vdd}
-C {devices/lab_pin.sym} 1980 1630 0 1 {name=l95 lab=g2}
-C {devices/lab_pin.sym} 2050 1600 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 1940 1600 0 0 {name=l101 lab=pc}
+C {devices/lab_pin.sym} 1980 1570 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 1980 1630 0 1 {name=l103 lab=g2}
+C {devices/lab_pin.sym} 2050 1600 0 1 {name=l104 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1940 0 0 {name=mdp
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -555,13 +593,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1940 0 0 {name=l97 lab=dp}
-C {devices/lab_pin.sym} 420 1910 0 1 {name=l98 lab=dp}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 490 1940 0 1 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 380 1940 0 0 {name=l105 lab=dp}
+C {devices/lab_pin.sym} 420 1910 0 1 {name=l106 lab=dp}
+C {devices/lab_pin.sym} 420 1970 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 490 1940 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1940 0 0 {name=mo1
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -573,13 +611,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1940 0 0 {name=l101 lab=dp}
-C {devices/lab_pin.sym} 680 1910 0 1 {name=l102 lab=c1}
-C {devices/lab_pin.sym} 680 1970 0 1 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 750 1940 0 1 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 640 1940 0 0 {name=l109 lab=dp}
+C {devices/lab_pin.sym} 680 1910 0 1 {name=l110 lab=c1}
+C {devices/lab_pin.sym} 680 1970 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 750 1940 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1940 0 0 {name=mo2
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -591,13 +629,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 1940 0 0 {name=l105 lab=dp}
-C {devices/lab_pin.sym} 940 1910 0 1 {name=l106 lab=c2}
-C {devices/lab_pin.sym} 940 1970 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 1010 1940 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 900 1940 0 0 {name=l113 lab=dp}
+C {devices/lab_pin.sym} 940 1910 0 1 {name=l114 lab=c2}
+C {devices/lab_pin.sym} 940 1970 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1010 1940 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1940 0 0 {name=mep
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -609,13 +647,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1940 0 0 {name=l109 lab=dp}
-C {devices/lab_pin.sym} 1200 1910 0 1 {name=l110 lab=ep}
-C {devices/lab_pin.sym} 1200 1970 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1270 1940 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1160 1940 0 0 {name=l117 lab=dp}
+C {devices/lab_pin.sym} 1200 1910 0 1 {name=l118 lab=ep}
+C {devices/lab_pin.sym} 1200 1970 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1270 1940 0 1 {name=l120 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1940 0 0 {name=mdn
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,13 +665,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1940 0 0 {name=l113 lab=dn}
-C {devices/lab_pin.sym} 1460 1910 0 1 {name=l114 lab=dn}
-C {devices/lab_pin.sym} 1460 1970 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1530 1940 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 1420 1940 0 0 {name=l121 lab=dn}
+C {devices/lab_pin.sym} 1460 1910 0 1 {name=l122 lab=dn}
+C {devices/lab_pin.sym} 1460 1970 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1530 1940 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1940 0 0 {name=mo4
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -645,13 +683,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1940 0 0 {name=l117 lab=dn}
-C {devices/lab_pin.sym} 1720 1910 0 1 {name=l118 lab=c4}
-C {devices/lab_pin.sym} 1720 1970 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 1790 1940 0 1 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 1680 1940 0 0 {name=l125 lab=dn}
+C {devices/lab_pin.sym} 1720 1910 0 1 {name=l126 lab=c4}
+C {devices/lab_pin.sym} 1720 1970 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 1790 1940 0 1 {name=l128 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 1940 0 0 {name=mo3
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -663,13 +701,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 1940 0 0 {name=l121 lab=dn}
-C {devices/lab_pin.sym} 1980 1910 0 1 {name=l122 lab=c3}
-C {devices/lab_pin.sym} 1980 1970 0 1 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 2050 1940 0 1 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 1940 1940 0 0 {name=l129 lab=dn}
+C {devices/lab_pin.sym} 1980 1910 0 1 {name=l130 lab=c3}
+C {devices/lab_pin.sym} 1980 1970 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 2050 1940 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 1940 0 0 {name=men
-L=0.25
-W=1.8
+L=0.28
+W=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -681,10 +719,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 1940 0 0 {name=l125 lab=dn}
-C {devices/lab_pin.sym} 2240 1910 0 1 {name=l126 lab=en}
-C {devices/lab_pin.sym} 2240 1970 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 2310 1940 0 1 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 2200 1940 0 0 {name=l133 lab=dn}
+C {devices/lab_pin.sym} 2240 1910 0 1 {name=l134 lab=en}
+C {devices/lab_pin.sym} 2240 1970 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 2310 1940 0 1 {name=l136 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2120 0 0 {name=mk1
 L=0.35
 W=5
@@ -699,10 +737,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 2120 0 0 {name=l129 lab=vcas}
-C {devices/lab_pin.sym} 420 2090 0 1 {name=l130 lab=o1}
-C {devices/lab_pin.sym} 420 2150 0 1 {name=l131 lab=c1}
-C {devices/lab_pin.sym} 490 2120 0 1 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 380 2120 0 0 {name=l137 lab=vcas}
+C {devices/lab_pin.sym} 420 2090 0 1 {name=l138 lab=o1}
+C {devices/lab_pin.sym} 420 2150 0 1 {name=l139 lab=c1}
+C {devices/lab_pin.sym} 490 2120 0 1 {name=l140 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 2120 0 0 {name=mk2
 L=0.35
 W=5
@@ -717,10 +755,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2120 0 0 {name=l133 lab=vcas}
-C {devices/lab_pin.sym} 680 2090 0 1 {name=l134 lab=o2}
-C {devices/lab_pin.sym} 680 2150 0 1 {name=l135 lab=c2}
-C {devices/lab_pin.sym} 750 2120 0 1 {name=l136 lab=vss}
+C {devices/lab_pin.sym} 640 2120 0 0 {name=l141 lab=vcas}
+C {devices/lab_pin.sym} 680 2090 0 1 {name=l142 lab=o2}
+C {devices/lab_pin.sym} 680 2150 0 1 {name=l143 lab=c2}
+C {devices/lab_pin.sym} 750 2120 0 1 {name=l144 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 2120 0 0 {name=mk3
 L=0.35
 W=5
@@ -735,10 +773,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 2120 0 0 {name=l137 lab=vcas}
-C {devices/lab_pin.sym} 940 2090 0 1 {name=l138 lab=o3}
-C {devices/lab_pin.sym} 940 2150 0 1 {name=l139 lab=c3}
-C {devices/lab_pin.sym} 1010 2120 0 1 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 900 2120 0 0 {name=l145 lab=vcas}
+C {devices/lab_pin.sym} 940 2090 0 1 {name=l146 lab=o3}
+C {devices/lab_pin.sym} 940 2150 0 1 {name=l147 lab=c3}
+C {devices/lab_pin.sym} 1010 2120 0 1 {name=l148 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 2120 0 0 {name=mk4
 L=0.35
 W=5
@@ -753,13 +791,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2120 0 0 {name=l141 lab=vcas}
-C {devices/lab_pin.sym} 1200 2090 0 1 {name=l142 lab=o4}
-C {devices/lab_pin.sym} 1200 2150 0 1 {name=l143 lab=c4}
-C {devices/lab_pin.sym} 1270 2120 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 1160 2120 0 0 {name=l149 lab=vcas}
+C {devices/lab_pin.sym} 1200 2090 0 1 {name=l150 lab=o4}
+C {devices/lab_pin.sym} 1200 2150 0 1 {name=l151 lab=c4}
+C {devices/lab_pin.sym} 1270 2120 0 1 {name=l152 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2460 0 0 {name=mde
-L=0.6
-W=1.2
+L=0.65
+W=1.3
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -771,13 +809,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 2460 0 0 {name=l145 lab=en}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l146 lab=vdd}
-C {devices/lab_pin.sym} 420 2490 0 1 {name=l147 lab=en}
-C {devices/lab_pin.sym} 490 2460 0 1 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 380 2460 0 0 {name=l153 lab=en}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 420 2490 0 1 {name=l155 lab=en}
+C {devices/lab_pin.sym} 490 2460 0 1 {name=l156 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 660 2460 0 0 {name=mp1
-L=0.6
-W=1.2
+L=0.65
+W=1.3
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -789,13 +827,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2460 0 0 {name=l149 lab=en}
-C {devices/lab_pin.sym} 680 2430 0 1 {name=l150 lab=vdd}
-C {devices/lab_pin.sym} 680 2490 0 1 {name=l151 lab=o1}
-C {devices/lab_pin.sym} 750 2460 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 640 2460 0 0 {name=l157 lab=en}
+C {devices/lab_pin.sym} 680 2430 0 1 {name=l158 lab=vdd}
+C {devices/lab_pin.sym} 680 2490 0 1 {name=l159 lab=o1}
+C {devices/lab_pin.sym} 750 2460 0 1 {name=l160 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 920 2460 0 0 {name=mp2
-L=0.6
-W=1.2
+L=0.65
+W=1.3
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -807,13 +845,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 2460 0 0 {name=l153 lab=en}
-C {devices/lab_pin.sym} 940 2430 0 1 {name=l154 lab=vdd}
-C {devices/lab_pin.sym} 940 2490 0 1 {name=l155 lab=o2}
-C {devices/lab_pin.sym} 1010 2460 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 900 2460 0 0 {name=l161 lab=en}
+C {devices/lab_pin.sym} 940 2430 0 1 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 940 2490 0 1 {name=l163 lab=o2}
+C {devices/lab_pin.sym} 1010 2460 0 1 {name=l164 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 2460 0 0 {name=mdf
-L=0.6
-W=1.2
+L=0.65
+W=1.3
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -825,13 +863,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2460 0 0 {name=l157 lab=ep}
-C {devices/lab_pin.sym} 1200 2430 0 1 {name=l158 lab=vdd}
-C {devices/lab_pin.sym} 1200 2490 0 1 {name=l159 lab=ep}
-C {devices/lab_pin.sym} 1270 2460 0 1 {name=l160 lab=vdd}
+C {devices/lab_pin.sym} 1160 2460 0 0 {name=l165 lab=ep}
+C {devices/lab_pin.sym} 1200 2430 0 1 {name=l166 lab=vdd}
+C {devices/lab_pin.sym} 1200 2490 0 1 {name=l167 lab=ep}
+C {devices/lab_pin.sym} 1270 2460 0 1 {name=l168 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 2460 0 0 {name=mp4
-L=0.6
-W=1.2
+L=0.65
+W=1.3
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -843,13 +881,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 2460 0 0 {name=l161 lab=ep}
-C {devices/lab_pin.sym} 1460 2430 0 1 {name=l162 lab=vdd}
-C {devices/lab_pin.sym} 1460 2490 0 1 {name=l163 lab=o4}
-C {devices/lab_pin.sym} 1530 2460 0 1 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 1420 2460 0 0 {name=l169 lab=ep}
+C {devices/lab_pin.sym} 1460 2430 0 1 {name=l170 lab=vdd}
+C {devices/lab_pin.sym} 1460 2490 0 1 {name=l171 lab=o4}
+C {devices/lab_pin.sym} 1530 2460 0 1 {name=l172 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 2460 0 0 {name=mp3
-L=0.6
-W=1.2
+L=0.65
+W=1.3
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -861,10 +899,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2460 0 0 {name=l165 lab=ep}
-C {devices/lab_pin.sym} 1720 2430 0 1 {name=l166 lab=vdd}
-C {devices/lab_pin.sym} 1720 2490 0 1 {name=l167 lab=o3}
-C {devices/lab_pin.sym} 1790 2460 0 1 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 1680 2460 0 0 {name=l173 lab=ep}
+C {devices/lab_pin.sym} 1720 2430 0 1 {name=l174 lab=vdd}
+C {devices/lab_pin.sym} 1720 2490 0 1 {name=l175 lab=o3}
+C {devices/lab_pin.sym} 1790 2460 0 1 {name=l176 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2800 0 0 {name=sta1
 L=2
 W=1
@@ -879,10 +917,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 2800 0 0 {name=l169 lab=ibias}
-C {devices/lab_pin.sym} 420 2770 0 1 {name=l170 lab=ta1}
-C {devices/lab_pin.sym} 420 2830 0 1 {name=l171 lab=vss}
-C {devices/lab_pin.sym} 490 2800 0 1 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l177 lab=ibias}
+C {devices/lab_pin.sym} 420 2770 0 1 {name=l178 lab=ta1}
+C {devices/lab_pin.sym} 420 2830 0 1 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 490 2800 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 2800 0 0 {name=sta2
 L=2
 W=1
@@ -897,13 +935,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2800 0 0 {name=l173 lab=ibias}
-C {devices/lab_pin.sym} 680 2770 0 1 {name=l174 lab=ta2}
-C {devices/lab_pin.sym} 680 2830 0 1 {name=l175 lab=vss}
-C {devices/lab_pin.sym} 750 2800 0 1 {name=l176 lab=vss}
+C {devices/lab_pin.sym} 640 2800 0 0 {name=l181 lab=ibias}
+C {devices/lab_pin.sym} 680 2770 0 1 {name=l182 lab=ta2}
+C {devices/lab_pin.sym} 680 2830 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 750 2800 0 1 {name=l184 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 2800 0 0 {name=ssa1
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -915,13 +953,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 2800 0 0 {name=l177 lab=o1}
-C {devices/lab_pin.sym} 940 2770 0 1 {name=l178 lab=ysa}
-C {devices/lab_pin.sym} 940 2830 0 1 {name=l179 lab=ta1}
-C {devices/lab_pin.sym} 1010 2800 0 1 {name=l180 lab=vss}
+C {devices/lab_pin.sym} 900 2800 0 0 {name=l185 lab=o1}
+C {devices/lab_pin.sym} 940 2770 0 1 {name=l186 lab=ysa}
+C {devices/lab_pin.sym} 940 2830 0 1 {name=l187 lab=ta1}
+C {devices/lab_pin.sym} 1010 2800 0 1 {name=l188 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 2800 0 0 {name=sra1
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -933,13 +971,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2800 0 0 {name=l181 lab=vcm}
-C {devices/lab_pin.sym} 1200 2770 0 1 {name=l182 lab=yra}
-C {devices/lab_pin.sym} 1200 2830 0 1 {name=l183 lab=ta1}
-C {devices/lab_pin.sym} 1270 2800 0 1 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 1160 2800 0 0 {name=l189 lab=vcm}
+C {devices/lab_pin.sym} 1200 2770 0 1 {name=l190 lab=yra}
+C {devices/lab_pin.sym} 1200 2830 0 1 {name=l191 lab=ta1}
+C {devices/lab_pin.sym} 1270 2800 0 1 {name=l192 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 2800 0 0 {name=ssa2
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -951,13 +989,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 2800 0 0 {name=l185 lab=o4}
-C {devices/lab_pin.sym} 1460 2770 0 1 {name=l186 lab=ysa}
-C {devices/lab_pin.sym} 1460 2830 0 1 {name=l187 lab=ta2}
-C {devices/lab_pin.sym} 1530 2800 0 1 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 1420 2800 0 0 {name=l193 lab=o4}
+C {devices/lab_pin.sym} 1460 2770 0 1 {name=l194 lab=ysa}
+C {devices/lab_pin.sym} 1460 2830 0 1 {name=l195 lab=ta2}
+C {devices/lab_pin.sym} 1530 2800 0 1 {name=l196 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=sra2
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -969,10 +1007,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2800 0 0 {name=l189 lab=vcm}
-C {devices/lab_pin.sym} 1720 2770 0 1 {name=l190 lab=yra}
-C {devices/lab_pin.sym} 1720 2830 0 1 {name=l191 lab=ta2}
-C {devices/lab_pin.sym} 1790 2800 0 1 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 1680 2800 0 0 {name=l197 lab=vcm}
+C {devices/lab_pin.sym} 1720 2770 0 1 {name=l198 lab=yra}
+C {devices/lab_pin.sym} 1720 2830 0 1 {name=l199 lab=ta2}
+C {devices/lab_pin.sym} 1790 2800 0 1 {name=l200 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 2800 0 0 {name=sfa
 L=1
 W=2
@@ -987,10 +1025,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 2800 0 0 {name=l193 lab=pbf}
-C {devices/lab_pin.sym} 1980 2770 0 1 {name=l194 lab=vdd}
-C {devices/lab_pin.sym} 1980 2830 0 1 {name=l195 lab=yra}
-C {devices/lab_pin.sym} 2050 2800 0 1 {name=l196 lab=vdd}
+C {devices/lab_pin.sym} 1940 2800 0 0 {name=l201 lab=pbf}
+C {devices/lab_pin.sym} 1980 2770 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 1980 2830 0 1 {name=l203 lab=yra}
+C {devices/lab_pin.sym} 2050 2800 0 1 {name=l204 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2800 0 0 {name=sga
 L=1
 W=2
@@ -1005,10 +1043,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 2800 0 0 {name=l197 lab=pbf}
-C {devices/lab_pin.sym} 2240 2770 0 1 {name=l198 lab=vdd}
-C {devices/lab_pin.sym} 2240 2830 0 1 {name=l199 lab=ysa}
-C {devices/lab_pin.sym} 2310 2800 0 1 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 2200 2800 0 0 {name=l205 lab=pbf}
+C {devices/lab_pin.sym} 2240 2770 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 2240 2830 0 1 {name=l207 lab=ysa}
+C {devices/lab_pin.sym} 2310 2800 0 1 {name=l208 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2980 0 0 {name=sda
 L=1
 W=1
@@ -1023,15 +1061,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 2980 0 0 {name=l201 lab=ysa}
-C {devices/lab_pin.sym} 420 2950 0 1 {name=l202 lab=ysa}
-C {devices/lab_pin.sym} 420 3010 0 1 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 490 2980 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 380 2980 0 0 {name=l209 lab=ysa}
+C {devices/lab_pin.sym} 420 2950 0 1 {name=l210 lab=ysa}
+C {devices/lab_pin.sym} 420 3010 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 490 2980 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 2980 0 0 {name=tra1
 L=1
 W=1
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1041,15 +1079,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2980 0 0 {name=l205 lab=yra}
-C {devices/lab_pin.sym} 680 2950 0 1 {name=l206 lab=c1}
-C {devices/lab_pin.sym} 680 3010 0 1 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 750 2980 0 1 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 640 2980 0 0 {name=l213 lab=yra}
+C {devices/lab_pin.sym} 680 2950 0 1 {name=l214 lab=c1}
+C {devices/lab_pin.sym} 680 3010 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 750 2980 0 1 {name=l216 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 2980 0 0 {name=tra2
 L=1
 W=1
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1059,10 +1097,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 2980 0 0 {name=l209 lab=yra}
-C {devices/lab_pin.sym} 940 2950 0 1 {name=l210 lab=c4}
-C {devices/lab_pin.sym} 940 3010 0 1 {name=l211 lab=vss}
-C {devices/lab_pin.sym} 1010 2980 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 900 2980 0 0 {name=l217 lab=yra}
+C {devices/lab_pin.sym} 940 2950 0 1 {name=l218 lab=c4}
+C {devices/lab_pin.sym} 940 3010 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1010 2980 0 1 {name=l220 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 2980 0 0 {name=sqa
 L=1
 W=1
@@ -1077,10 +1115,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2980 0 0 {name=l213 lab=yra}
-C {devices/lab_pin.sym} 1200 2950 0 1 {name=l214 lab=yra}
-C {devices/lab_pin.sym} 1200 3010 0 1 {name=l215 lab=vss}
-C {devices/lab_pin.sym} 1270 2980 0 1 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 1160 2980 0 0 {name=l221 lab=yra}
+C {devices/lab_pin.sym} 1200 2950 0 1 {name=l222 lab=yra}
+C {devices/lab_pin.sym} 1200 3010 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1270 2980 0 1 {name=l224 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 2980 0 0 {name=sea
 L=1
 W=1
@@ -1095,10 +1133,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 2980 0 0 {name=l217 lab=ysa}
-C {devices/lab_pin.sym} 1460 2950 0 1 {name=l218 lab=za}
-C {devices/lab_pin.sym} 1460 3010 0 1 {name=l219 lab=vss}
-C {devices/lab_pin.sym} 1530 2980 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1420 2980 0 0 {name=l225 lab=ysa}
+C {devices/lab_pin.sym} 1460 2950 0 1 {name=l226 lab=za}
+C {devices/lab_pin.sym} 1460 3010 0 1 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 1530 2980 0 1 {name=l228 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 2980 0 0 {name=sza
 L=0.6
 W=1.2
@@ -1113,10 +1151,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2980 0 0 {name=l221 lab=za}
-C {devices/lab_pin.sym} 1720 2950 0 1 {name=l222 lab=vdd}
-C {devices/lab_pin.sym} 1720 3010 0 1 {name=l223 lab=za}
-C {devices/lab_pin.sym} 1790 2980 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 1680 2980 0 0 {name=l229 lab=za}
+C {devices/lab_pin.sym} 1720 2950 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 1720 3010 0 1 {name=l231 lab=za}
+C {devices/lab_pin.sym} 1790 2980 0 1 {name=l232 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 2980 0 0 {name=tpa1
 L=0.6
 W=1.2
@@ -1131,10 +1169,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 2980 0 0 {name=l225 lab=za}
-C {devices/lab_pin.sym} 1980 2950 0 1 {name=l226 lab=vdd}
-C {devices/lab_pin.sym} 1980 3010 0 1 {name=l227 lab=o1}
-C {devices/lab_pin.sym} 2050 2980 0 1 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 1940 2980 0 0 {name=l233 lab=za}
+C {devices/lab_pin.sym} 1980 2950 0 1 {name=l234 lab=vdd}
+C {devices/lab_pin.sym} 1980 3010 0 1 {name=l235 lab=o1}
+C {devices/lab_pin.sym} 2050 2980 0 1 {name=l236 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 2980 0 0 {name=tpa2
 L=0.6
 W=1.2
@@ -1149,10 +1187,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 2980 0 0 {name=l229 lab=za}
-C {devices/lab_pin.sym} 2240 2950 0 1 {name=l230 lab=vdd}
-C {devices/lab_pin.sym} 2240 3010 0 1 {name=l231 lab=o4}
-C {devices/lab_pin.sym} 2310 2980 0 1 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 2200 2980 0 0 {name=l237 lab=za}
+C {devices/lab_pin.sym} 2240 2950 0 1 {name=l238 lab=vdd}
+C {devices/lab_pin.sym} 2240 3010 0 1 {name=l239 lab=o4}
+C {devices/lab_pin.sym} 2310 2980 0 1 {name=l240 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3320 0 0 {name=stb1
 L=2
 W=1
@@ -1167,10 +1205,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 3320 0 0 {name=l233 lab=ibias}
-C {devices/lab_pin.sym} 420 3290 0 1 {name=l234 lab=tb1}
-C {devices/lab_pin.sym} 420 3350 0 1 {name=l235 lab=vss}
-C {devices/lab_pin.sym} 490 3320 0 1 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 380 3320 0 0 {name=l241 lab=ibias}
+C {devices/lab_pin.sym} 420 3290 0 1 {name=l242 lab=tb1}
+C {devices/lab_pin.sym} 420 3350 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 490 3320 0 1 {name=l244 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 3320 0 0 {name=stb2
 L=2
 W=1
@@ -1185,13 +1223,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 3320 0 0 {name=l237 lab=ibias}
-C {devices/lab_pin.sym} 680 3290 0 1 {name=l238 lab=tb2}
-C {devices/lab_pin.sym} 680 3350 0 1 {name=l239 lab=vss}
-C {devices/lab_pin.sym} 750 3320 0 1 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 640 3320 0 0 {name=l245 lab=ibias}
+C {devices/lab_pin.sym} 680 3290 0 1 {name=l246 lab=tb2}
+C {devices/lab_pin.sym} 680 3350 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 750 3320 0 1 {name=l248 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 3320 0 0 {name=ssb1
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1203,13 +1241,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 3320 0 0 {name=l241 lab=o2}
-C {devices/lab_pin.sym} 940 3290 0 1 {name=l242 lab=ysb}
-C {devices/lab_pin.sym} 940 3350 0 1 {name=l243 lab=tb1}
-C {devices/lab_pin.sym} 1010 3320 0 1 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 900 3320 0 0 {name=l249 lab=o2}
+C {devices/lab_pin.sym} 940 3290 0 1 {name=l250 lab=ysb}
+C {devices/lab_pin.sym} 940 3350 0 1 {name=l251 lab=tb1}
+C {devices/lab_pin.sym} 1010 3320 0 1 {name=l252 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 3320 0 0 {name=srb1
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1221,13 +1259,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 3320 0 0 {name=l245 lab=vcm}
-C {devices/lab_pin.sym} 1200 3290 0 1 {name=l246 lab=yrb}
-C {devices/lab_pin.sym} 1200 3350 0 1 {name=l247 lab=tb1}
-C {devices/lab_pin.sym} 1270 3320 0 1 {name=l248 lab=vss}
+C {devices/lab_pin.sym} 1160 3320 0 0 {name=l253 lab=vcm}
+C {devices/lab_pin.sym} 1200 3290 0 1 {name=l254 lab=yrb}
+C {devices/lab_pin.sym} 1200 3350 0 1 {name=l255 lab=tb1}
+C {devices/lab_pin.sym} 1270 3320 0 1 {name=l256 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 3320 0 0 {name=ssb2
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1239,13 +1277,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 3320 0 0 {name=l249 lab=o3}
-C {devices/lab_pin.sym} 1460 3290 0 1 {name=l250 lab=ysb}
-C {devices/lab_pin.sym} 1460 3350 0 1 {name=l251 lab=tb2}
-C {devices/lab_pin.sym} 1530 3320 0 1 {name=l252 lab=vss}
+C {devices/lab_pin.sym} 1420 3320 0 0 {name=l257 lab=o3}
+C {devices/lab_pin.sym} 1460 3290 0 1 {name=l258 lab=ysb}
+C {devices/lab_pin.sym} 1460 3350 0 1 {name=l259 lab=tb2}
+C {devices/lab_pin.sym} 1530 3320 0 1 {name=l260 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 3320 0 0 {name=srb2
-L=1
-W=4
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1257,10 +1295,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 3320 0 0 {name=l253 lab=vcm}
-C {devices/lab_pin.sym} 1720 3290 0 1 {name=l254 lab=yrb}
-C {devices/lab_pin.sym} 1720 3350 0 1 {name=l255 lab=tb2}
-C {devices/lab_pin.sym} 1790 3320 0 1 {name=l256 lab=vss}
+C {devices/lab_pin.sym} 1680 3320 0 0 {name=l261 lab=vcm}
+C {devices/lab_pin.sym} 1720 3290 0 1 {name=l262 lab=yrb}
+C {devices/lab_pin.sym} 1720 3350 0 1 {name=l263 lab=tb2}
+C {devices/lab_pin.sym} 1790 3320 0 1 {name=l264 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 3320 0 0 {name=sfb
 L=1
 W=2
@@ -1275,10 +1313,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 3320 0 0 {name=l257 lab=pbf}
-C {devices/lab_pin.sym} 1980 3290 0 1 {name=l258 lab=vdd}
-C {devices/lab_pin.sym} 1980 3350 0 1 {name=l259 lab=yrb}
-C {devices/lab_pin.sym} 2050 3320 0 1 {name=l260 lab=vdd}
+C {devices/lab_pin.sym} 1940 3320 0 0 {name=l265 lab=pbf}
+C {devices/lab_pin.sym} 1980 3290 0 1 {name=l266 lab=vdd}
+C {devices/lab_pin.sym} 1980 3350 0 1 {name=l267 lab=yrb}
+C {devices/lab_pin.sym} 2050 3320 0 1 {name=l268 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 3320 0 0 {name=sgb
 L=1
 W=2
@@ -1293,10 +1331,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 3320 0 0 {name=l261 lab=pbf}
-C {devices/lab_pin.sym} 2240 3290 0 1 {name=l262 lab=vdd}
-C {devices/lab_pin.sym} 2240 3350 0 1 {name=l263 lab=ysb}
-C {devices/lab_pin.sym} 2310 3320 0 1 {name=l264 lab=vdd}
+C {devices/lab_pin.sym} 2200 3320 0 0 {name=l269 lab=pbf}
+C {devices/lab_pin.sym} 2240 3290 0 1 {name=l270 lab=vdd}
+C {devices/lab_pin.sym} 2240 3350 0 1 {name=l271 lab=ysb}
+C {devices/lab_pin.sym} 2310 3320 0 1 {name=l272 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3500 0 0 {name=sdb
 L=1
 W=1
@@ -1311,15 +1349,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 3500 0 0 {name=l265 lab=ysb}
-C {devices/lab_pin.sym} 420 3470 0 1 {name=l266 lab=ysb}
-C {devices/lab_pin.sym} 420 3530 0 1 {name=l267 lab=vss}
-C {devices/lab_pin.sym} 490 3500 0 1 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 380 3500 0 0 {name=l273 lab=ysb}
+C {devices/lab_pin.sym} 420 3470 0 1 {name=l274 lab=ysb}
+C {devices/lab_pin.sym} 420 3530 0 1 {name=l275 lab=vss}
+C {devices/lab_pin.sym} 490 3500 0 1 {name=l276 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 3500 0 0 {name=trb1
 L=1
 W=1
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1329,15 +1367,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 3500 0 0 {name=l269 lab=yrb}
-C {devices/lab_pin.sym} 680 3470 0 1 {name=l270 lab=c2}
-C {devices/lab_pin.sym} 680 3530 0 1 {name=l271 lab=vss}
-C {devices/lab_pin.sym} 750 3500 0 1 {name=l272 lab=vss}
+C {devices/lab_pin.sym} 640 3500 0 0 {name=l277 lab=yrb}
+C {devices/lab_pin.sym} 680 3470 0 1 {name=l278 lab=c2}
+C {devices/lab_pin.sym} 680 3530 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 750 3500 0 1 {name=l280 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 3500 0 0 {name=trb2
 L=1
 W=1
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1347,10 +1385,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 3500 0 0 {name=l273 lab=yrb}
-C {devices/lab_pin.sym} 940 3470 0 1 {name=l274 lab=c3}
-C {devices/lab_pin.sym} 940 3530 0 1 {name=l275 lab=vss}
-C {devices/lab_pin.sym} 1010 3500 0 1 {name=l276 lab=vss}
+C {devices/lab_pin.sym} 900 3500 0 0 {name=l281 lab=yrb}
+C {devices/lab_pin.sym} 940 3470 0 1 {name=l282 lab=c3}
+C {devices/lab_pin.sym} 940 3530 0 1 {name=l283 lab=vss}
+C {devices/lab_pin.sym} 1010 3500 0 1 {name=l284 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 3500 0 0 {name=sqb
 L=1
 W=1
@@ -1365,10 +1403,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 3500 0 0 {name=l277 lab=yrb}
-C {devices/lab_pin.sym} 1200 3470 0 1 {name=l278 lab=yrb}
-C {devices/lab_pin.sym} 1200 3530 0 1 {name=l279 lab=vss}
-C {devices/lab_pin.sym} 1270 3500 0 1 {name=l280 lab=vss}
+C {devices/lab_pin.sym} 1160 3500 0 0 {name=l285 lab=yrb}
+C {devices/lab_pin.sym} 1200 3470 0 1 {name=l286 lab=yrb}
+C {devices/lab_pin.sym} 1200 3530 0 1 {name=l287 lab=vss}
+C {devices/lab_pin.sym} 1270 3500 0 1 {name=l288 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 3500 0 0 {name=seb
 L=1
 W=1
@@ -1383,10 +1421,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 3500 0 0 {name=l281 lab=ysb}
-C {devices/lab_pin.sym} 1460 3470 0 1 {name=l282 lab=zb}
-C {devices/lab_pin.sym} 1460 3530 0 1 {name=l283 lab=vss}
-C {devices/lab_pin.sym} 1530 3500 0 1 {name=l284 lab=vss}
+C {devices/lab_pin.sym} 1420 3500 0 0 {name=l289 lab=ysb}
+C {devices/lab_pin.sym} 1460 3470 0 1 {name=l290 lab=zb}
+C {devices/lab_pin.sym} 1460 3530 0 1 {name=l291 lab=vss}
+C {devices/lab_pin.sym} 1530 3500 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 3500 0 0 {name=szb
 L=0.6
 W=1.2
@@ -1401,10 +1439,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 3500 0 0 {name=l285 lab=zb}
-C {devices/lab_pin.sym} 1720 3470 0 1 {name=l286 lab=vdd}
-C {devices/lab_pin.sym} 1720 3530 0 1 {name=l287 lab=zb}
-C {devices/lab_pin.sym} 1790 3500 0 1 {name=l288 lab=vdd}
+C {devices/lab_pin.sym} 1680 3500 0 0 {name=l293 lab=zb}
+C {devices/lab_pin.sym} 1720 3470 0 1 {name=l294 lab=vdd}
+C {devices/lab_pin.sym} 1720 3530 0 1 {name=l295 lab=zb}
+C {devices/lab_pin.sym} 1790 3500 0 1 {name=l296 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 3500 0 0 {name=tpb1
 L=0.6
 W=1.2
@@ -1419,10 +1457,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 3500 0 0 {name=l289 lab=zb}
-C {devices/lab_pin.sym} 1980 3470 0 1 {name=l290 lab=vdd}
-C {devices/lab_pin.sym} 1980 3530 0 1 {name=l291 lab=o2}
-C {devices/lab_pin.sym} 2050 3500 0 1 {name=l292 lab=vdd}
+C {devices/lab_pin.sym} 1940 3500 0 0 {name=l297 lab=zb}
+C {devices/lab_pin.sym} 1980 3470 0 1 {name=l298 lab=vdd}
+C {devices/lab_pin.sym} 1980 3530 0 1 {name=l299 lab=o2}
+C {devices/lab_pin.sym} 2050 3500 0 1 {name=l300 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 3500 0 0 {name=tpb2
 L=0.6
 W=1.2
@@ -1437,7 +1475,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 3500 0 0 {name=l293 lab=zb}
-C {devices/lab_pin.sym} 2240 3470 0 1 {name=l294 lab=vdd}
-C {devices/lab_pin.sym} 2240 3530 0 1 {name=l295 lab=o3}
-C {devices/lab_pin.sym} 2310 3500 0 1 {name=l296 lab=vdd}
+C {devices/lab_pin.sym} 2200 3500 0 0 {name=l301 lab=zb}
+C {devices/lab_pin.sym} 2240 3470 0 1 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 2240 3530 0 1 {name=l303 lab=o3}
+C {devices/lab_pin.sym} 2310 3500 0 1 {name=l304 lab=vdd}

@@ -84,7 +84,7 @@ A second review of the fixed plan found four more cases by reading it. Nothing w
      - high
      - Each output pair gets its own common-mode loop, which senses the node that the pair drives.
      - Mismatch run at ``ss_cold_low`` that checks the common mode of every node.
-     - in part at build step 5. ``lf7_ota`` has one loop per output pair, each driving trim sinks at its own pair's cascode sources. ``lf7_ota_tb-cm`` drives one node from two OTAs with both loops in parallel and runs 16 mismatch seeds at ``ss_cold_low``. The trim range does not cover the mismatch: the node common mode moves by 46 to 1023 mV from the common-mode voltage against the 50 mV row, and by 27 to 1016 mV on the C-extracted layout in the ``ota-sky130`` run of commit 5caa840. The error is a difference of large currents from separate references, and three recorded attempts in the design note "lf7: unit OTA on SKY130" leave seeds latched. Listed as the rows ``ota-sky130:spec:cm_p`` and ``cm_n`` and ``kutla:ota_node_latch``.
+     - in part. The second revision of ``lf7_ota`` has one loop per output pair with trim sinks at its cascode sources and trim sources at its outputs, and clamps that keep its diodes near their bias when a node falls. Two OTAs that read each other hold every node within 100 mV after power-up at nine corners and in 16 seeds at ``ss_cold_low`` (``ota-sky130`` rows ``loop_cm`` and ``loop_cm_mc``), and so does every node of ``lf7`` on its schematic (``lf7-sky130`` rows ``node_cm`` and ``node_cm_mc``). The 50 mV rows ``cm_p`` and ``cm_n`` of one node driven by two OTAs miss in one and two of the 16 seeds (78 and 61 mV), listed as ``ota-sky130:spec:cm_p`` and ``cm_n``.
    * - C2
      - Offset in the master OTA reads as a gm error. With v_r = 100 mV, a 2 % mismatch in one 75 µA output branch is 1.5 µA, or 5 mV at the input for 0.30 mS. The balance then sets gm 5 % wrong, and fc settles near the edges of the 47.5 to 52.5 MHz window before the code step of about 3 % is added. The ``fc_loop`` bench runs with matched devices only.
      - medium
@@ -194,13 +194,13 @@ The design review of the plan, section Review of the filter's plan, records the 
      - medium
      - Each corner is evaluated with the MIM and the device capacitance at their own corners, and the share at n1 is limited to what costs a quarter point.
      - The corner table of ``lf7 size`` at the real share, and the ``gdr`` row at ``ss_hot_low`` and ``ff_cold_high``.
-     - covered at build step 6 for the sizing. ``lf7 size`` evaluates every corner with the MIM at its cap corner and the device part at its own corner, and refuses n1's share of 70 %, which costs 9.9 points (``kutla:lf7_size_refuses``). The ``gdr`` row runs at ``ff_cold_high`` (30.75 %, commit 8a1a8bf) and latches at ``ss_hot_low`` (``kutla:lf7_node_latch``).
+     - covered at build step 6 for the sizing. ``lf7 size`` evaluates every corner with the MIM at its cap corner and the device part at its own corner, and refuses n1's share of 70 %, which costs 9.9 points (``kutla:lf7_size_refuses``). The ``gdr`` row runs at ``ff_cold_high`` (30.75 %, commit 8a1a8bf) and latches at ``ss_hot_low`` (first revision).
 
 
 Review of the unit OTA's second revision
 ----------------------------------------
 
-The second revision of the unit OTA (push-pull mirror outputs, trims of both polarities, the diode level shift on the degeneration gates) was reviewed by one reviewer with the schematic netlist, a short description and the design benches, while its layout was being drawn. The review's report gives ngspice runs of the schematic at ``ss_cold_low`` and ``ff_hot_low``, and at ``ss_hot_low`` and ``ff_hot_high`` where a case needed it. It found the headroom at ``ss_cold_low`` at the THD row's swing, the degeneration's overdrive at the tuned point (0.20 V at ``ss_cold_low``, 0.34 V at ``ff_hot_low``), the supply of eleven OTAs (6.97 mA with 0.4 mA of bias) and the absence of a latch high to hold. Neither a PMOS follower from ``sa`` (1.08 to 1.27 V above it, against the 0.94 V that the tuned point needs) nor an NMOS follower (its input at 2.11 V) fits 1.62 V. The findings came in after the layout was drawn, and none of them is fixed in this revision.
+The second revision of the unit OTA (push-pull mirror outputs, trims of both polarities, the diode level shift on the degeneration gates) was reviewed by one reviewer with the schematic netlist, a short description and the design benches, while its layout was being drawn. The review's report gives ngspice runs of the schematic at ``ss_cold_low`` and ``ff_hot_low``, and at ``ss_hot_low`` and ``ff_hot_high`` where a case needed it. It found the headroom at ``ss_cold_low`` at the THD row's swing, the degeneration's overdrive at the tuned point (0.20 V at ``ss_cold_low``, 0.34 V at ``ff_hot_low``), the supply of eleven OTAs (6.97 mA with 0.4 mA of bias) and the absence of a latch high to hold. Neither a PMOS follower from ``sa`` (1.08 to 1.27 V above it, against the 0.94 V that the tuned point needs) nor an NMOS follower (its input at 2.11 V) fits 1.62 V. The findings came in after the first layout was drawn. The circuit was then changed for V1, V2 and V5 and laid out again, and the Status column says what the runs of the final commit give.
 
 .. list-table::
    :header-rows: 1
@@ -217,31 +217,31 @@ The second revision of the unit OTA (push-pull mirror outputs, trims of both pol
      - high
      - Keep mep in saturation at three times the fold current (wider mde, mdf and PMOS outputs), or a pull-up that acts while a node lies below about 0.8 V.
      - ``ota-sky130`` rows ``loop_cm`` and ``loop_cm_mc`` (power-up transient).
-     - open. ``loop_cm`` misses at ``ss_cold_low`` (617 mV) and ``loop_cm_mc`` in 7 of 16 seeds on the C-extracted layout (``kutla:ota_node_latch``).
+     - fixed. Clamps mxa and mxb (W = 1 µm, L = 0.15 µm, gates on ``vcm``) carry the tail current into ``dp`` and ``dn`` when the input pair is cut off. On the C-extracted layout ``loop_cm`` gives 2.9 to 27.0 mV at nine corners and ``loop_cm_mc`` 10.2 to 76.3 mV in 16 seeds at ``ss_cold_low``, where the layout without clamps gave 617 mV and 7 seeds at up to 936 mV.
    * - V2
      - The trim range is +7.4 / −7.9 µA at ``ss_cold_low`` and +9.2 / −6.0 µA at ``ff_hot_high``, not ±10 µA. At 1.98 V the systematic error is +3.5 to +4.0 µA an output, so with 20 seeds at ``ff_hot_high`` 7 of 40 node sides sit 120 to 233 mV high, where the reading OTA has 5.4 % THD.
      - high
      - Match the Vsd of mde and the PMOS outputs, or lengthen them, then widen and centre the trim.
      - ``loop_cm_mc`` at a high-supply corner as well.
-     - open. ``loop_cm`` runs at nine corners without mismatch (47 mV at ``ff_hot_high``); mismatch is run at ``ss_cold_low`` only.
+     - in part. The trim sinks rest at 6.25 µA against 5 µA for the sources, which centres the error of the two supplies; ``loop_cm`` at ``ff_hot_high`` is 20.5 mV. On the schematic, 16 seeds at ``ff_hot_high`` give at most 70 mV (outside the repository); the rows run mismatch at ``ss_cold_low`` only.
    * - V3
      - At ``ff_hot_low`` at the THD row's peak, m1 and m3 leave saturation (Vds 0.106 V, Vdsat 0.115 V), because ``dp`` sits one Vgs of mdp up. The THD bench holds every output at ``vcm``, so it misses the 1.74 % that an in-phase output swing of 161 mV gives.
      - medium
      - Raise ``dp`` by about 0.1 V, and add the common-mode error and output swing to the THD bench.
      - ``ota-sky130`` row ``thd``.
-     - open. ``thd`` misses at every corner (``ota-sky130:spec:thd``).
+     - open. ``thd`` misses at every corner (``ota-sky130:spec:thd``), and the bench does not yet swing the outputs (``kutla:ota_thd_swing``).
    * - V4
      - At 0.18 pF a side with two loops, the common-mode loop has 29° of phase margin and 6.6 dB of gain margin; a 2 µA step overshoots by 70 %. It is 57° at 0.5 pF.
      - medium
      - Compensate at ``ysa``, ``za`` and ``yra``, or take 0.5 pF as the least node capacitance.
      - A common-mode step bench at the least node capacitance.
-     - open, listed under ``kutla:ota_node_latch``.
+     - open (``kutla:ota_cm_loop_margin``). One OTA with 0.18 pF on each output overshoots a 2 µA step by 33 % without ringing on the present circuit (outside the repository); the two-loop case was not run again.
    * - V5
      - At ``ss_hot_low`` with 40 µA, mc1 and mc2 work in triode (Vds 0.165 V, Vdsat 0.280 V), because mq1 needs 1.11 V, so the unity frequency stops at 51.9 MHz.
      - medium
      - Widen mq1, mq2, mc1 and mc2.
      - ``ota-sky130`` rows ``fu_high`` and ``saturation``.
-     - open. ``fu_high`` gives 50.1 MHz and ``saturation`` −139 mV there on the C-extracted layout.
+     - in part. mc1 and mc2 are three units each and mq1 and mq2 take a sixth of ``ictl``, and mr1 and mr2 are 1.65 µm wide; ``fu_high`` gives 57.4 MHz at ``ss_hot_low`` on the C-extracted layout. ``saturation`` still misses there (4.0 mV) and at six more corners.
    * - V6
      - At ``ff_hot_low`` the sense pairs have 32 mV of margin at rest and work in triode at +161 mV.
      - low
@@ -249,8 +249,8 @@ The second revision of the unit OTA (push-pull mirror outputs, trims of both pol
      - ``ota-sky130`` row ``saturation``.
      - open (``ota-sky130:spec:saturation``).
    * - V7
-     - The description given to the reviewer put the gain at ``ff_hot_low`` at 36, a figure of an earlier variant; the netlist reviewed gives 45.
+     - The description given to the reviewer put the gain at ``ff_hot_low`` at 36, a figure of an earlier variant; the review measured 45 on the netlist it read.
      - low
      - The design note quotes the benches of the commit.
      - The design note "lf7: unit OTA on SKY130", Figures.
-     - covered: the note quotes 43.9 on the schematic and 52.4 on the C-extracted layout.
+     - covered: the note quotes the C-extracted gain of this commit, 49.6 at ``ff_hot_low``.

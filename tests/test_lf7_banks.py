@@ -8,7 +8,7 @@ from kutla.lf7.banks import BIAS, MARGIN, OUTPUT_LETTERS, Case, CheckError, deck
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "lf7_ota" / "lf7_ota_ref.spice"
-CONTROL_DIODE = ("sky130_fd_pr__nfet_01v8", 1.0, 2.0, 8)
+CONTROL_DIODE = ("sky130_fd_pr__nfet_01v8", 1.0, 2.0, 18)
 BIAS_DIODE = ("sky130_fd_pr__nfet_01v8", 2.0, 2.0, 2)
 
 
@@ -46,7 +46,7 @@ def test_deck_copies_every_diode_once_per_ota(tmp_path):
     assert "xibn ibias pb 0 0 lf7_ibn" in lines
     control = [line for line in lines if line.startswith("xmc")]
     bias = [line for line in lines if line.startswith("xmb")]
-    assert len(control) == 11 * 8 and len(bias) == 11 * 2
+    assert len(control) == 11 * 18 and len(bias) == 11 * 2
     assert "xmc11_4 k11 k11 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2" in control
     assert "xmb1_2 j1 j1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2" in bias
     assert not any(re.search(r"\bm=", line, re.IGNORECASE) for line in lines)

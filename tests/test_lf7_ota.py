@@ -9,8 +9,8 @@ import pytest
 
 import kutla.lf7.ota as generator
 from kutla.kits import KitError, get_kit
-from kutla.lf7.ota import (NAME, PORTS, ROWS, SIDES, check_table, connection_classes, differences, layout_devices,
-                           ota, scaling_differences, schematic_devices)
+from kutla.lf7.ota import (NAME, PORTS, ROWS, SIDES, check_table, connection_classes, differences, layout_devices, ota,
+                           place_rows, scaling_differences, schematic_devices)
 from kutla.lf7.otanet import SCHEMATIC, netlist, read_devices
 from kutla.ringcheck import check_cell
 
@@ -114,7 +114,7 @@ def test_wrong_net_in_the_table_is_caught(schematic):
 
 def test_wrong_width_in_the_table_is_caught(schematic):
     found = differences(ota(KIT, rows=changed("degeneration", w=0.9)), schematic)
-    assert "sky130_fd_pr__nfet_01v8 sa/sb gate g1 bulk vss L=1: W=0.9 drawn, 1.5 in the schematic" in found
+    assert "sky130_fd_pr__nfet_01v8 sa/sb gate g1 bulk vss L=1: W=0.9 drawn, 1.65 in the schematic" in found
 
 
 def test_every_schematic_device_is_named_by_a_row(reference):
@@ -128,38 +128,35 @@ def test_mirror_families_keep_one_finger_scale(cell, schematic):
     assert scaling_differences(cell, schematic) == []
 
 
-@pytest.mark.parametrize("w, sequence, factor", [(2.7, "-" + "bce" * 2 + "-", "1.5"),
-                                                 (0.9, "-" + "bce" * 6 + "-", "0.5")])
+@pytest.mark.parametrize("w, sequence, factor", [(3, "-" + "bce" * 2 + "-", "1.5"),
+                                                 (1, "-" + "bce" * 6 + "-", "0.5")])
 def test_outputs_scaled_apart_from_their_diode_are_caught(schematic, w, sequence, factor):
-    mirror = table_row("mirror")
+    mirror = table_row("mirror_p")
     outputs = {letter: mirror.devices[letter] for letter in "bce"}
-    kept = dataclasses.replace(mirror, sequence="-" + "BaACE" * 3 + "aA-",
-                               devices={letter: device for letter, device in mirror.devices.items()
-                                        if letter not in outputs})
-    apart = dataclasses.replace(mirror, name="mirror_outputs", w=w, sequence=sequence, devices=outputs)
-    rows = tuple(row for old in ROWS for row in ((kept, apart) if old.name == "mirror" else (old,)))
+    kept = dataclasses.replace(mirror, sequence="-aaaa-", devices={"a": mirror.devices["a"]})
+    apart = dataclasses.replace(mirror, name="mirror_outputs", w=w, sequence=sequence, devices=outputs,
+                                band=mirror.band + 0.5)
+    rows = tuple(row for old in ROWS for row in ((kept, apart) if old.name == "mirror_p" else (old,)))
     planted = ota(KIT, rows=rows)
     assert differences(planted, schematic) == []
     found = scaling_differences(planted, schematic)
     assert len(found) == 1
-    assert found[0].startswith("sky130_fd_pr__nfet_01v8 gate dp L=0.25: fingers drawn at")
+    assert found[0].startswith("sky130_fd_pr__nfet_01v8 gate dp L=0.28: fingers drawn at")
     assert f"{factor} for c1/vss, c2/vss, ep/vss" in found[0]
     assert "1 for dp/vss" in found[0]
 
 
 def test_one_device_drawn_with_two_finger_widths_is_caught(schematic):
-    fold_a, fold_b = table_row("fold_a"), table_row("fold_b")
-    others = {letter: device for letter, device in fold_b.devices.items() if letter not in "PN"}
+    fold_p, fold_n = table_row("fold_p"), table_row("fold_n")
+    others = {letter: device for letter, device in fold_n.devices.items() if letter != "N"}
     rows = {row.name: row for row in ROWS}
-    rows["fold_a"] = dataclasses.replace(fold_a, sequence=fold_a.sequence[:-1] + "".join(others) + "-",
-                                         devices={**fold_a.devices, **others})
-    rows["fold_b"] = dataclasses.replace(fold_b, w=2.6, sequence="-" + "NP" * 10 + "-",
-                                         devices={"P": fold_b.devices["P"], "N": fold_b.devices["N"]})
+    rows["fold_p"] = dataclasses.replace(fold_p, sequence=fold_p.sequence[:-1] + "".join(others) + "N" * 13 + "-",
+                                         devices={**fold_p.devices, **others, "N": fold_n.devices["N"]})
+    rows["fold_n"] = dataclasses.replace(fold_n, w=2.6, sequence="-" + "N" * 10 + "-", devices={"N": fold_n.devices["N"]})
     planted = ota(KIT, rows=tuple(rows.values()))
     assert differences(planted, schematic) == []
-    assert sorted(scaling_differences(planted, schematic)) == [
-        f"sky130_fd_pr__pfet_01v8 {drain}/vdd gate pbf L=1: fingers of 2, 2.6 drawn for W=2 in the schematic"
-        for drain in ("dn", "dp")]
+    assert scaling_differences(planted, schematic) == [
+        "sky130_fd_pr__pfet_01v8 dn/vdd gate pbf L=1: fingers of 2, 2.6 drawn for W=2 in the schematic"]
 
 
 def test_scaling_check_fails_on_garbled_schematic(cell):
@@ -218,11 +215,12 @@ def test_letter_left_unplaced_is_refused():
 
 
 def test_table_without_a_port_is_refused():
-    sense = table_row("sense")
-    devices = {letter: tuple("ya" if net == "vcm" else net for net in device)
-               for letter, device in sense.devices.items()}
-    message = refused(changed("sense", devices=devices))
-    assert message == "the OTA table reaches no device from port vcm"
+    rows = ROWS
+    for name in ("sense", "clamp"):
+        row = table_row(name)
+        devices = {letter: tuple("ya" if net == "vcm" else net for net in device) for letter, device in row.devices.items()}
+        rows = tuple(dataclasses.replace(old, devices=devices) if old.name == name else old for old in rows)
+    assert refused(rows) == "the OTA table reaches no device from port vcm"
 
 
 def test_repeated_row_is_refused():
@@ -267,11 +265,24 @@ def test_sides_keep_mirrored_spines(cell, built):
     assert all((db.Region(box) - metal).is_empty() for box in spines.values())
     grid = KIT.nm("grid")
     for net, image in SIDES.items():
-        assert {side for name, side in spines if name == net} == {"l"}, net
-        assert {side for name, side in spines if name == image} == {"r"}, image
-        left, right = spines[(net, "l")].center().x, spines[(image, "r")].center().x
+        sides, image_sides = ({side for name, side in spines if name == wanted} for wanted in (net, image))
+        assert sides in ({"o"}, {"l"}), net
+        assert image_sides == ({"o"} if sides == {"o"} else {"r"}), image
+        left = spines[(net, next(iter(sides)))].center().x
+        right = spines[(image, next(iter(image_sides)))].center().x
         assert left < 0 < right, net
         assert abs(left + right) <= grid, net
+
+
+def test_signal_spines_lie_over_the_rows_and_the_rest_in_the_channels(cell, built):
+    spines = built[1]
+    parts = [part.box for part in place_rows(KIT, ROWS)]
+    left, right = min(box.left for box in parts), max(box.right for box in parts)
+    over = {name for name, side in spines if side == "o"}
+    assert {"inp", "inn", "o1", "o2", "o3", "o4", "dp", "dn", "ep", "en"} <= over
+    assert {name for name, side in spines if side != "o"} >= {"vdd", "vss"}
+    for (name, side), box in spines.items():
+        assert (left < box.left and box.right < right) == (side == "o"), name
 
 
 def test_ring_check_passes_on_the_written_cell(cell, tmp_path):

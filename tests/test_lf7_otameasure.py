@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from kutla.lf7.measure import TableError, read_table
-from kutla.lf7.otameasure import least, main, noise_factor, phase_error, thd_pct
+from kutla.lf7.otameasure import (least, main, noise_factor, pending_keys, phase_error, spread, spread_verdict,
+                                  thd_pct)
 
 ROOT = Path(__file__).resolve().parents[1]
 TONE = 5e6              # Hz
@@ -352,3 +353,90 @@ def test_module_entry(tmp_path):
     done = subprocess.run([*command, "least", str(tmp_path / "none.log"), "--prefix", "gain_"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == "" and done.stderr.startswith("otameasure: error: no run log")
+
+
+# SPREAD OVER CORNERS
+
+
+SPREAD_CORNERS = ["tt", "ss_cold_low", "ff_hot_low"]
+
+
+def values_table(tmp_path, rows, name="values.csv"):
+    path = tmp_path / name
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},deg,extracted\n"
+                                                              for row, where, value in rows))
+    return path
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_spread_picks_least_and_greatest_in_any_order(tmp_path, order):
+    values = [("tt", -3.25), ("ss_cold_low", -2.0), ("ff_hot_low", -4.5)]
+    path = values_table(tmp_path, [("phase", *values[k]) for k in order] + [("gain", "tt", 50.0)])
+    figures = spread(path, "phase", SPREAD_CORNERS, "tt")
+    assert figures == {"phase_least": -4.5, "phase_greatest": -2.0, "phase_spread": 1.25}
+    assert spread(path, "phase", SPREAD_CORNERS, "ss_cold_low")["phase_spread"] == 2.5
+
+
+def test_relative_spread_is_in_percent_of_the_reference(tmp_path):
+    path = values_table(tmp_path, [("c_out", "tt", 80.0), ("c_out", "ss_cold_low", 86.0), ("c_out", "ff_hot_low", 76.0)])
+    assert spread(path, "c_out", SPREAD_CORNERS, "tt", relative=True)["c_out_spread"] == pytest.approx(7.5)
+    zero = values_table(tmp_path, [("c_out", "tt", 0.0), ("c_out", "ss_cold_low", 1.0), ("c_out", "ff_hot_low", 1.0)],
+                        name="zero.csv")
+    with pytest.raises(TableError, match="zero at tt"):
+        spread(zero, "c_out", SPREAD_CORNERS, "tt", relative=True)
+
+
+def test_spread_leaves_out_samples_and_other_corners(tmp_path):
+    path = values_table(tmp_path, [("phase", "tt", -3.0), ("phase", "ss_cold_low", -3.5), ("phase", "ff_hot_low", -3.25),
+                                   ("phase", "ss_cold_low sample 3", 9.0), ("phase", "ff_cold_high", -9.0)])
+    assert spread(path, "phase", SPREAD_CORNERS, "tt")["phase_spread"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("spread_value, listed, status", [
+    (1.001, False, 1), (1.001, True, 0), (0.999, False, 0), (0.999, True, 1)])
+def test_spread_verdict_just_either_side_of_the_limit(spread_value, listed, status):
+    figures = {"phase_least": -3.0, "phase_greatest": -3.0 + spread_value, "phase_spread": spread_value}
+    assert spread_verdict(figures, "phase", 1.0, listed)[0] == status
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([("phase", "tt", -3.0), ("phase", "ss_cold_low", -3.5)], "no value of phase at ff_hot_low"),
+    ([("phase", "tt", -3.0), ("phase", "ss_cold_low", "n/a"), ("phase", "ff_hot_low", -3.0)], "is not a number"),
+    ([("phase", "tt", -3.0), ("phase", "tt", -3.1), ("phase", "ss_cold_low", -3.0), ("phase", "ff_hot_low", -3.0)],
+     "appears twice"),
+])
+def test_spread_fails_on_a_missing_or_garbled_value(tmp_path, rows, message):
+    with pytest.raises(TableError, match=message):
+        spread(values_table(tmp_path, rows), "phase", SPREAD_CORNERS, "tt")
+
+
+def test_spread_fails_on_a_missing_file_or_header(tmp_path):
+    with pytest.raises(TableError, match="no values table"):
+        spread(tmp_path / "absent.csv", "phase", SPREAD_CORNERS, "tt")
+    path = tmp_path / "headless.csv"
+    path.write_text("phase,tt,-3,deg,extracted\n")
+    with pytest.raises(TableError, match="first line"):
+        spread(path, "phase", SPREAD_CORNERS, "tt")
+    path.write_text("row,where,value,unit,netlist\nphase,tt,-3\n")
+    with pytest.raises(TableError, match="3 fields"):
+        spread(path, "phase", SPREAD_CORNERS, "tt")
+    with pytest.raises(TableError, match="reference corner"):
+        spread(path, "phase", SPREAD_CORNERS, "ff_cold_high")
+
+
+def test_spread_command_follows_the_pending_list(tmp_path, capsys):
+    path = values_table(tmp_path, [("phase", "tt", -3.0), ("phase", "ss_cold_low", -4.5), ("phase", "ff_hot_low", -2.5)])
+    listed = tmp_path / "pending"
+    listed.write_text("# open\nkutla:phase_spread   missed\n")
+    unlisted = tmp_path / "pending_empty"
+    unlisted.write_text("# open\n")
+    common = ["spread", str(path), "--row", "phase", "--corners", ",".join(SPREAD_CORNERS), "--around", "ss_cold_low",
+              "--key", "kutla:phase_spread"]
+    assert main(common + ["--max", "1", "--pending", str(listed)]) == 0
+    assert "phase_spread = 2" in capsys.readouterr().out
+    assert main(common + ["--max", "1", "--pending", str(unlisted)]) == 1
+    assert main(common + ["--max", "3", "--pending", str(listed)]) == 1
+    assert "remove its pending row" in capsys.readouterr().out
+    assert main(common + ["--max", "3", "--pending", str(unlisted)]) == 0
+    assert main(common[:-2] + ["--max", "3", "--pending", str(tmp_path / "none"), "--key", "k"]) == 1
+    assert pending_keys(listed) == {"kutla:phase_spread"}

@@ -8,7 +8,7 @@ from kutla.lf7.otanet import SCHEMATIC, NetlistError, check_netlist, compare, ma
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "lf7_ota" / "lf7_ota_ref.spice"
 PORTS = "vdd vss inp inn o1 o2 o3 o4 ictl ibias vcm"
-DEVICES = 74
+DEVICES = 76
 
 
 @pytest.fixture(scope="module")

@@ -42,6 +42,11 @@ def test_bad_extra_line(tmp_path, extra, message):
         read_log(write_log(tmp_path, extra=extra))
 
 
+def test_rows_of_the_largest_port_are_left_out(tmp_path):
+    path = write_log(tmp_path, extra="c_in_max_ff = 99\nc_out_max_ff = 98\n")
+    assert otaports.read_log(path) == VALUES
+
+
 def test_missing_port(tmp_path):
     values = {port: value for port, value in VALUES.items() if port != "inn"}
     with pytest.raises(PortError, match="no figure for c_inn_ff"):

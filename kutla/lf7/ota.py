@@ -41,46 +41,53 @@ ROWS = (
     Row("tail_b", "nfet", 2, 2, "-M" + "BAAB" * 2 + "BA" + "ABBA" * 2 + "-",
         dict(M=("mb", "ibias", "ibias", "vss"), A=("mta", "sa", "ibias", "vss"),
              B=("mtb", "sb", "ibias", "vss")), 1),
-    Row("control", "nfet", 1, 2, "-suCCACCPCCBCCvt-",
-        dict(C=("mc", "ictl", "ictl", "vss"), A=("mca", "sa", "ictl", "vss"), B=("mcb", "sb", "ictl", "vss"),
-             P=("mcp", "pc", "ictl", "vss"), s=("sta1", "ta1", "ibias", "vss"), t=("sta2", "ta2", "ibias", "vss"),
-             u=("stb1", "tb1", "ibias", "vss"), v=("stb2", "tb2", "ibias", "vss")), 2),
-    Row("cascode_bias", "nfet", 0.5, 4, "-N-", dict(N=("mnc", "vcas", "vcas", "vss")), 3),
-    Row("shift", "nfet", 0.42, 2, "-QR-", dict(Q=("mq1", "g1", "g1", "sa"), R=("mq2", "g2", "g2", "sb")), 4),
-    Row("input", "nfet", 4, 0.15, "-ABECCEBA-",
+    Row("control_a", "nfet", 1, 2, "-CsCCACCPCAvCCAC-",
+        dict(C=("mc", "ictl", "ictl", "vss"), A=("mca", "sa", "ictl", "vss"), P=("mcp", "pc", "ictl", "vss"),
+             s=("sta1", "ta1", "ibias", "vss"), v=("stb2", "tb2", "ibias", "vss")), 2),
+    Row("control_b", "nfet", 1, 2, "-CtCCBCCCBuCCBC-",
+        dict(C=("mc", "ictl", "ictl", "vss"), B=("mcb", "sb", "ictl", "vss"),
+             t=("sta2", "ta2", "ibias", "vss"), u=("stb1", "tb1", "ibias", "vss")), 3),
+    Row("cascode_bias", "nfet", 0.5, 4, "-N-", dict(N=("mnc", "vcas", "vcas", "vss")), 4),
+    Row("shift", "nfet", 0.42, 2, "-QR-", dict(Q=("mq1", "g1", "g1", "sa"), R=("mq2", "g2", "g2", "sb")), 5),
+    Row("input", "nfet", 5, 0.15, "-ABEC-",
         dict(A=("m1", "dp", "inp", "sa"), C=("m3", "dp", "inp", "sa"), B=("m2", "dn", "inn", "sb"),
-             E=("m4", "dn", "inn", "sb")), 9),
-    Row("degeneration", "nfet", 1.5, 1, "-RS-", dict(R=("mr1", "sa", "g1", "sb"), S=("mr2", "sa", "g2", "sb")), 5),
-    Row("mirror", "nfet", 1.8, 0.25, "-" + "bBaAcCeE" * 3 + "aA-",
-        dict(a=("mdp", "dp", "dp", "vss"), b=("mo1", "c1", "dp", "vss"), c=("mo2", "c2", "dp", "vss"),
-             e=("mep", "ep", "dp", "vss"), A=("mdn", "dn", "dn", "vss"), B=("mo4", "c4", "dn", "vss"),
-             C=("mo3", "c3", "dn", "vss"), E=("men", "en", "dn", "vss")), 10),
-    Row("trim", "nfet", 1, 1, "-" + "dDqQeEtTuU" * 2 + "eEtTuU" * 2 + "-",
+             E=("m4", "dn", "inn", "sb")), 11),
+    Row("clamp", "nfet", 1, 0.15, "-XY-", dict(X=("mxa", "dp", "vcm", "sa"), Y=("mxb", "dn", "vcm", "sb")), 10),
+    Row("degeneration", "nfet", 1.65, 1, "-RS-", dict(R=("mr1", "sa", "g1", "sb"), S=("mr2", "sa", "g2", "sb")), 6),
+    Row("trim", "nfet", 1, 1, "-" + "dDqQeEtTuU" * 2 + "eEtTuU" * 2 + "tTuU-",
         dict(d=("sda", "ysa", "ysa", "vss"), D=("sdb", "ysb", "ysb", "vss"),
              q=("sqa", "yra", "yra", "vss"), Q=("sqb", "yrb", "yrb", "vss"),
              e=("sea", "za", "ysa", "vss"), E=("seb", "zb", "ysb", "vss"),
              t=("tra1", "c1", "yra", "vss"), T=("trb1", "c2", "yrb", "vss"),
-             u=("tra2", "c4", "yra", "vss"), U=("trb2", "c3", "yrb", "vss")), 6),
-    Row("sense", "nfet", 4, 1, "-aAbBcCdD-",
+             u=("tra2", "c4", "yra", "vss"), U=("trb2", "c3", "yrb", "vss")), 7),
+    Row("sense", "nfet", 2, 0.5, "-aAbBcCdD-",
         dict(a=("ssa1", "ysa", "o1", "ta1"), A=("sra1", "yra", "vcm", "ta1"), b=("ssa2", "ysa", "o4", "ta2"),
              B=("sra2", "yra", "vcm", "ta2"), c=("ssb1", "ysb", "o2", "tb1"), C=("srb1", "yrb", "vcm", "tb1"),
-             d=("ssb2", "ysb", "o3", "tb2"), D=("srb2", "yrb", "vcm", "tb2")), 7),
+             d=("ssb2", "ysb", "o3", "tb2"), D=("srb2", "yrb", "vcm", "tb2")), 8),
     Row("cascode", "nfet", 5, 0.35, "-abdccdba-",
         dict(a=("mk1", "o1", "vcas", "c1"), b=("mk2", "o2", "vcas", "c2"), c=("mk3", "o3", "vcas", "c3"),
-             d=("mk4", "o4", "vcas", "c4")), 8),
-    Row("source", "pfet", 1.2, 0.6, "-" + "epqfPQ" * 6 + "zZtTuU" * 2 + "-",
-        dict(e=("mde", "en", "en", "vdd"), p=("mp1", "o1", "en", "vdd"), q=("mp2", "o2", "en", "vdd"),
-             f=("mdf", "ep", "ep", "vdd"), P=("mp4", "o4", "ep", "vdd"), Q=("mp3", "o3", "ep", "vdd"),
-             z=("sza", "za", "za", "vdd"), Z=("szb", "zb", "zb", "vdd"), t=("tpa1", "o1", "za", "vdd"),
-             T=("tpb1", "o2", "zb", "vdd"), u=("tpa2", "o4", "za", "vdd"), U=("tpb2", "o3", "zb", "vdd")), 11),
-    Row("fold_a", "pfet", 2, 1, "-" + "PN" * 13 + "abc-",
-        dict(P=("mfp", "dp", "pbf", "vdd"), N=("mfn", "dn", "pbf", "vdd"), a=("mpf", "pbf", "pbf", "vdd"),
-             b=("sfa", "yra", "pbf", "vdd"), c=("sga", "ysa", "pbf", "vdd")), 12),
-    Row("fold_b", "pfet", 2, 1, "-" + "NP" * 13 + "xyz-",
-        dict(P=("mfp", "dp", "pbf", "vdd"), N=("mfn", "dn", "pbf", "vdd"), x=("mpc", "vcas", "pbf", "vdd"),
-             y=("sfb", "yrb", "pbf", "vdd"), z=("sgb", "ysb", "pbf", "vdd")), 13),
-    Row("control_source", "pfet", 4, 2, "-abc-",
-        dict(a=("mc1", "g1", "pc", "vdd"), b=("mcd", "pc", "pc", "vdd"), c=("mc2", "g2", "pc", "vdd")), 14),
+             d=("mk4", "o4", "vcas", "c4")), 9),
+    Row("mirror_p", "nfet", 2, 0.28, "-bacebacebacea-",
+        dict(a=("mdp", "dp", "dp", "vss"), b=("mo1", "c1", "dp", "vss"), c=("mo2", "c2", "dp", "vss"),
+             e=("mep", "ep", "dp", "vss")), 12),
+    Row("mirror_n", "nfet", 2, 0.28, "-AECABECABECAB-",
+        dict(A=("mdn", "dn", "dn", "vss"), B=("mo4", "c4", "dn", "vss"), C=("mo3", "c3", "dn", "vss"),
+             E=("men", "en", "dn", "vss")), 13),
+    Row("source_n", "pfet", 1.3, 0.65, "-" + "epq" * 6 + "-",
+        dict(e=("mde", "en", "en", "vdd"), p=("mp1", "o1", "en", "vdd"), q=("mp2", "o2", "en", "vdd")), 14),
+    Row("trim_source", "pfet", 1.2, 0.6, "-ztTuUZZUuTtz-",
+        dict(z=("sza", "za", "za", "vdd"), t=("tpa1", "o1", "za", "vdd"), u=("tpa2", "o4", "za", "vdd"),
+             Z=("szb", "zb", "zb", "vdd"), T=("tpb1", "o2", "zb", "vdd"), U=("tpb2", "o3", "zb", "vdd")), 15),
+    Row("source_p", "pfet", 1.3, 0.65, "-" + "fPQ" * 6 + "-",
+        dict(f=("mdf", "ep", "ep", "vdd"), P=("mp4", "o4", "ep", "vdd"), Q=("mp3", "o3", "ep", "vdd")), 16),
+    Row("fold_p", "pfet", 2, 1, "-" + "P" * 13 + "abc" + "P" * 13 + "-",
+        dict(P=("mfp", "dp", "pbf", "vdd"), a=("mpf", "pbf", "pbf", "vdd"), b=("sfa", "yra", "pbf", "vdd"),
+             c=("sga", "ysa", "pbf", "vdd")), 17),
+    Row("fold_n", "pfet", 2, 1, "-" + "N" * 13 + "xyz" + "N" * 13 + "-",
+        dict(N=("mfn", "dn", "pbf", "vdd"), x=("mpc", "vcas", "pbf", "vdd"), y=("sfb", "yrb", "pbf", "vdd"),
+             z=("sgb", "ysb", "pbf", "vdd")), 18),
+    Row("control_source", "pfet", 4, 2, "-acabcac-",
+        dict(a=("mc1", "g1", "pc", "vdd"), b=("mcd", "pc", "pc", "vdd"), c=("mc2", "g2", "pc", "vdd")), 19),
 )
 
 # PLACEMENT AND ROUTING, um
@@ -93,6 +100,8 @@ CHANNEL_GAP = 1.5         # between the widest band and the first spine
 SPINE_WIDTH = 0.4
 SUPPLY_WIDTH = 2.0        # vdd and vss spines
 SPINE_SPACE = 0.4         # m3.3cd's value, so that no spine needs to know its neighbour's width
+SPINE_MARGIN = 1.0        # between a spine over the rows and the ends of the tracks it takes
+PORT_CLEARANCE = 1.2      # more between the spine of a port and any other, against coupling from the nodes
 SUPPLIES = ("vss", "vdd")
 RING_VIA_PITCH = 1.0
 
@@ -457,6 +466,85 @@ def draw_spines(top, spines):
     return boxes
 
 
+def overlay_spines(kit, tracks_by_part):
+    """A third-metal spine for every signal net that has more than one track or is a port,
+    placed over the rows, where its tracks need the least second metal to reach it. A
+    p-side net lies left of the axis and its image at the mirrored place; spines whose
+    heights overlap keep one pitch apart, and more next to a port. The ports are placed
+    first. A net that finds no place is returned apart, to be taken to the channels."""
+    dbu = kit.dbu
+    width = round(SPINE_WIDTH / dbu)
+    pitch = width + round(SPINE_SPACE / dbu)
+    margin = round(SPINE_MARGIN / dbu)
+    clear = round(PORT_CLEARANCE / dbu)
+    reach = kit.nm("via2_size") // 2 + kit.nm("m3_enclose_via2") + 50 + round(SPINE_SPACE / dbu)
+    by_net = {}
+    for tracks in tracks_by_part.values():
+        for track in tracks:
+            if track.net not in SUPPLIES:
+                by_net.setdefault(track.net, []).append(track)
+    wanted = [net for net, tracks in by_net.items() if len(tracks) > 1 or net in PORTS]
+
+    def heights(net):
+        centres = [centre_y(track.box) for track in by_net[net]]
+        return min(centres) - reach, max(centres) + reach
+
+    def reach_cost(net, x):
+        return sum(max(0, track.box.left + margin - x, x - track.box.right + margin) for track in by_net[net])
+
+    everything = [track.box for tracks in by_net.values() for track in tracks]
+    left_edge = min(box.left for box in everything) + margin
+    right_edge = max(box.right for box in everything) - margin
+    taken = []
+    spines = {}
+    unplaced = []
+
+    def free(x, low, high, net):
+        return all(abs(x - other) >= pitch + (clear if net in PORTS or other_net in PORTS else 0)
+                   or high <= bottom or low >= top for other, bottom, top, other_net in taken)
+
+    order = sorted((net for net in wanted if net not in MIRROR or net in SIDES),
+                   key=lambda net: (net not in PORTS, heights(net)[0] - heights(net)[1], net))
+    for net in order:
+        low, high = heights(net)
+        image = SIDES.get(net)
+        right = right_edge
+        if image is not None:
+            if image not in by_net:
+                raise KitError(f"net {net} has no image {image} among the tracks")
+            image_low, image_high = heights(image)
+            low, high = min(low, image_low), max(high, image_high)
+            right = -pitch // 2
+
+        def cost(x):
+            return reach_cost(net, x) + (reach_cost(image, -x) if image is not None else 0)
+
+        candidates = sorted(range(left_edge - left_edge % 10, right + 1, 10), key=lambda x: (cost(x), abs(x)))
+        for x in candidates:
+            if free(x, low, high, net) and (image is None or free(-x, low, high, image)):
+                break
+        else:
+            unplaced.append(net)
+            continue
+        taken.append((x, low, high, net))
+        spines[(net, "o")] = Spine(net, "o", x, width)
+        if image is not None:
+            taken.append((-x, low, high, image))
+            spines[(image, "o")] = Spine(image, "o", -x, width)
+    return spines, by_net, unplaced
+
+
+def reach_spine(top, track, spine):
+    """Via2 from a track to a spine over the rows, with the track drawn on to the spine
+    where the spine lies beyond its end."""
+    y = centre_y(track.box)
+    low, high = via2_row(top, spine, y)
+    if low < track.box.left:
+        rect(top, "m2", low, track.box.bottom, track.box.left, track.box.top)
+    if high > track.box.right:
+        rect(top, "m2", track.box.right, track.box.bottom, high, track.box.top)
+
+
 # CELL
 
 def ota(kit, rows=ROWS):
@@ -471,23 +559,32 @@ def ota(kit, rows=ROWS):
         copy_shapes(top, part)
     rings = region_rings(top, placed)
 
-    # TRACKS TO THE SPINES
+    # SIGNAL SPINES OVER THE ROWS
     tracks_by_part = {part.tag: part_tracks(part) for part in placed}
     tracks_by_part["rings"] = ring_tracks(top, rings)
-    spines = lay_spines(kit, placed, tracks_by_part)
+    signal, by_net, unplaced = overlay_spines(kit, tracks_by_part)
+    for (net, _), spine in signal.items():
+        for track in by_net[net]:
+            reach_spine(top, track, spine)
+    boxes = draw_spines(top, signal)
+
+    # SUPPLIES, AND NETS WITH NO PLACE OVER THE ROWS, TO THE CHANNELS
+    channel = set(SUPPLIES) | {net for name in unplaced for net in (name, MIRROR.get(name, name))}
+    channel_tracks = {tag: [track for track in tracks if track.net in channel] for tag, tracks in tracks_by_part.items()}
+    spines = lay_spines(kit, placed, channel_tracks)
     joined = set()
-    for tracks in tracks_by_part.values():
+    for tracks in channel_tracks.values():
         for track in tracks:
             route_track(top, track, spines)
             if len(track.sides) == 2:
                 joined.add(track.net)
     join_spines(top, spines, joined)
-    boxes = draw_spines(top, spines)
+    boxes.update(draw_spines(top, spines))
 
     # PORTS
     for net in PORTS:
-        key = (net, "l") if (net, "l") in boxes else (net, "r")
-        if key not in boxes:
+        key = next((key for key in ((net, "o"), (net, "l"), (net, "r")) if key in boxes), None)
+        if key is None:
             raise KitError(f"port {net} has no spine")
         label(top, "m3", boxes[key], net)
         top.ports.append(Port(net, "m3", boxes[key]))

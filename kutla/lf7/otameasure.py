@@ -16,6 +16,7 @@ LEAK_TOLERANCE = 1e-3       # steps
 MIN_PERIODS = 4
 MIN_SAMPLES = 32            # per period
 MIN_BAND_ROWS = 10
+SPREAD_HEADER = "row,where,value,unit,netlist"
 
 
 def _real(table, name):
@@ -278,6 +279,58 @@ def saturation(quiet_path, peak_paths, triode_width, prefix="m.xdut."):
     return {"sat_min": min(margins), "sat_devices": len(judged), "triode_w_um": width}
 
 
+# SPREAD OVER CORNERS
+
+def spread(path, row, corners, around, relative=False):
+    """Least and greatest of one signoff row over the named corners, from the row's
+    values.csv, and its greatest distance from the value at the corner `around`, in the
+    row's unit or, with `relative`, in percent of that value."""
+    path = Path(path)
+    lines = _lines(path, "values table")
+    if not lines or lines[0].strip() != SPREAD_HEADER:
+        raise TableError(f"{path}: the first line is not {SPREAD_HEADER!r}")
+    if around not in corners:
+        raise TableError(f"the reference corner {around} is not among the corners")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise TableError(f"{path} line {number}: {len(fields)} fields, not 5")
+        name, where, field = fields[:3]
+        if name != row or where not in corners:
+            continue
+        if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
+            raise TableError(f"{path} line {number}: {row} at {where} = {field!r} is not a number")
+        if where in values:
+            raise TableError(f"{path} line {number}: {row} at {where} appears twice")
+        values[where] = float(field)
+    missing = [corner for corner in corners if corner not in values]
+    if missing:
+        raise TableError(f"{path}: no value of {row} at {', '.join(missing)}")
+    centre = values[around]
+    if relative and centre == 0:
+        raise TableError(f"{path}: {row} is zero at {around}, so a relative spread has no meaning")
+    distances = [abs(value - centre) / (abs(centre) / 100 if relative else 1) for value in values.values()]
+    return {f"{row}_least": min(values.values()), f"{row}_greatest": max(values.values()), f"{row}_spread": max(distances)}
+
+
+def pending_keys(path):
+    return {line.split()[0] for line in _lines(Path(path), "pending list") if line.strip() and not line.startswith("#")}
+
+
+def spread_verdict(figures, row, limit, listed):
+    """Exit status of the spread check: a miss passes only while its pending row stands,
+    and a pending row under a spread that is met must go, as signoff treats its own rows."""
+    missed = figures[f"{row}_spread"] > limit
+    if missed and not listed:
+        return 1, f"{row} spread {figures[f'{row}_spread']:.6g} is more than {limit:g} and no pending row lists it"
+    if not missed and listed:
+        return 1, f"{row} spread {figures[f'{row}_spread']:.6g} is within {limit:g}: remove its pending row"
+    return 0, f"{row} spread {figures[f'{row}_spread']:.6g}, limit {limit:g}: {'missed, listed' if missed else 'met'}"
+
+
 # COMMAND LINE
 
 def _band(text):
@@ -315,6 +368,16 @@ def main(argv=None):
     sat.add_argument("--triode-width", type=float, required=True, help="total width of the triode devices, um")
     sat.add_argument("--prefix", default="m.xdut.")
 
+    spreads = kinds.add_parser("spread", help="spread of a signoff row over corners, from spec/values.csv")
+    spreads.add_argument("file")
+    spreads.add_argument("--row", required=True)
+    spreads.add_argument("--max", type=float, required=True, help="greatest spread allowed")
+    spreads.add_argument("--corners", required=True, help="comma-separated corner names")
+    spreads.add_argument("--around", required=True, help="the corner whose value the others are measured from")
+    spreads.add_argument("--relative", action="store_true", help="distances in percent of that value")
+    spreads.add_argument("--pending", required=True, help="the pending list")
+    spreads.add_argument("--key", required=True, help="the pending row that lists a miss")
+
     group = kinds.add_parser("least", help="least of the figures in a run log whose names start with a prefix")
     group.add_argument("file")
     group.add_argument("--prefix", required=True)
@@ -329,6 +392,16 @@ def main(argv=None):
             figures = phase_error(read_table(args.file), args.frequency)
         elif args.kind == "saturation":
             figures = saturation(args.quiet, args.peaks, args.triode_width, args.prefix)
+        elif args.kind == "spread":
+            corners = [corner for corner in args.corners.split(",") if corner]
+            if len(corners) < 2:
+                raise TableError("a spread needs at least two corners")
+            figures = spread(args.file, args.row, corners, args.around, args.relative)
+            status, line = spread_verdict(figures, args.row, args.max, args.key in pending_keys(args.pending))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            print(line)
+            return status
         else:
             figures = least(args.file, args.prefix)
     except TableError as error:

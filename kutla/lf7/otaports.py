@@ -9,7 +9,7 @@ from pathlib import Path
 from kutla.lf7.measure import NUMBER
 
 PORTS = ("inp", "inn", "o1", "o2", "o3", "o4")
-FIGURE = re.compile(r"^\s*(c_\w+)_ff\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(c_(?!in_max_ff|out_max_ff)\w+)_ff\s*=\s*(\S+)\s*$")     # a port, not the rows c_in_max and c_out_max
 ADMITTANCES = ("gm1_re", "gm1_im", "gm2_re", "gm2_im", "g_o1", "g_o2", "g_o3", "g_o4")
 ADMITTANCE = re.compile(r"^\s*(gm[12]_(?:re|im)|g_o\d)_us\s*=\s*(\S+)\s*$")
 DATA = Path(__file__).resolve().parent / "data"

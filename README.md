@@ -24,8 +24,8 @@ The machine's `signoff` command is the project's sign-off. The project configure
 |---|---|---|
 | `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
 | `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
-| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault, and the common mode of two OTAs that read each other after power-up | OPEN: drc, lvs, pex and the fault pass; the second revision meets fu_low, gain and supply, and misses phase, THD, saturation, fu_high at one corner and the common mode after power-up at ss_cold_low (design note "lf7: unit OTA on SKY130") |
-| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: on the second revision of the OTA every corner runs, fc_low is met, and the ripple is 19 to 23 % with the capacitors of a refused fit (design note "lf7 on SKY130") |
+| `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault, and the common mode of two OTAs that read each other after power-up | OPEN: drc, lvs, pex and the fault pass; the second revision meets fu_low, fu_high, gain, supply, gain_hf and the common mode of two OTAs after power-up, and misses phase, THD, saturation, the port capacitances and cm_p and cm_n in one and two seeds (design note "lf7: unit OTA on SKY130") |
+| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: on the second revision of the OTA every corner and seed runs with every node within 100 mV of vcm and both fc rows are met, and the ripple is 12.8 to 20.5 % with the capacitors of a refused fit (design note "lf7 on SKY130") |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
 The specification's limits are in `signoff/lf7-*.limits.toml`, copied unchanged from the locked specification. The limits of `prims-sky130` and `prims-sg13g2` are the project's own, and the same on both kits.
@@ -137,8 +137,13 @@ On a kit whose unit OTA is built (SKY130), it also sizes the capacitors from the
 | `noise` | `frequency` and real `onoise` (A/√Hz) | `--temp` (°C), `--gm` (S), `--spot` (10e6), `--band` (1e5,5e7) | `f_spot`, `f_band`, `inoise_band_na` |
 | `phase` | `frequency` and complex `h`, the integrator's v(node)/v(in) | `--frequency` | `phase_err_deg`, `fu_mhz` |
 | `least` | log lines `name = number` | `--prefix` | the prefix without trailing `_`, then `_min` |
+| `spread` | signoff's `spec/values.csv` | `--row`, `--corners`, `--around`, `--relative`, `--max`, `--pending`, `--key` | `ROW_least`, `ROW_greatest`, `ROW_spread` |
 
 The harmonics are read from the FFT bins of the last whole periods of the tone. The table must hold at least 4 periods at 32 samples or more per period, and those periods must span a whole number of steps, because a window that does not leaks the fundamental into the harmonics. The deck therefore writes the transient on a `linearize` grid, and every time must lie on that grid within 1e-6 of the end time.
+
+`spread` measures how far a row of a signoff run moves over the corners from its value at the corner `--around`, in the row's unit or, with `--relative`, in percent. `make signoff` runs it on the unit OTA's `gm_phase`, `port_c_in` and `port_c_out` rows, the bounds of the sensitivity study. It exits 1 when the spread is over `--max` and the pending list has no row `--key`, or when the spread is within it and the row is still listed, as signoff treats its own rows, and it fails on a missing file, corner or value.
+
+`python3 -m kutla.lf7.sensitivity` is the filter's sensitivity study that sets the unit OTA's targets (design note "lf7: unit OTA on SKY130", Targets from the filter). It takes about 13 minutes on three workers and runs outside CI; `--quick` previews it with 400 points a start.
 
 The noise factor is onoise² over 4kT·gm, read at the spot frequency and as the band average of onoise² (trapezoid rule over linear frequency). The band must hold at least 10 rows. The phase error is the phase of h plus 90°, positive for a lead (loss) and negative for a lag (poles), and `fu_mhz` is where |h| first falls through 1.
 
@@ -212,5 +217,5 @@ The xschem schematic of `lf7` connects these cells by port position, so the comm
 | `gd` | `benches/lf7_tb-ac.sp` | `gdr_pct` at the level nearest 50 MHz, with `code` and `ictl_ua` |
 | `boost` | `benches/lf7_tb-ac.sp` | `boost_db` at the same level |
 
-The level is found by a bisection over the DAC's 32 levels (`benches/lf7_level.ctl`). The benches start every node at `vcm` and print the common mode of n1, because the filter's nodes can latch low (`kutla:lf7_node_latch`). The design note "lf7 on SKY130" gives the sizing, the figures of every corner against the prediction, and the analysis of the latch.
+The level is found by a bisection over the DAC's 32 levels (`benches/lf7_level.ctl`). The benches start every node at `vcm` and print the common mode of n1, because the filter's nodes can latch low (first revision). The design note "lf7 on SKY130" gives the sizing, the figures of every corner against the prediction, and the analysis of the latch.
 

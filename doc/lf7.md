@@ -4,7 +4,9 @@ In build step 6, `lf7` is the filter alone. Eleven unit OTAs (`lf7_ota`) form th
 
 ## On the second revision of the unit OTA
 
-The filter now runs on the second revision of the unit OTA (design note "lf7: unit OTA on SKY130"). `kutla lf7 size --record` was run again on its port records, and it refuses the design: n3 and n4 would need less than no MIM, n1's share of 71 % costs 27.8 points, and the predicted worst ripple is 31.7 % at `ss_hot_low`, because the extracted gm lags by 7 to 14° at 50 MHz. On the schematic with those capacitors, the `lf7-sky130` run of this commit runs at all nine corners and in all 16 seeds, without the latch of the first revision, with fc at code 0 of 11.6 to 19.2 MHz, fc at full code of 36.4 to 126 MHz, ripple of 19.0 to 23.0 % and boost of −0.16 to 0.58 dB. The sections below give the figures of the first revision, on which the capacitors were last fitted within their bounds (commit 8a1a8bf).
+The filter now runs on the second revision of the unit OTA (design note "lf7: unit OTA on SKY130"). `kutla lf7 size --record` was run again on its port records at this commit, and it refuses the design: n2 and n3 would need less than no MIM under 189 fF of parasitic a side, and the boost lies outside 2.5 to 3.5 dB at five corners. It predicts 8.5 to 15.6 % of ripple over the corners on the extracted OTA, against 18.9 % for the first revision, and 16.5 to 22.9 % on the schematic OTA. The capacitor record holds this fit.
+
+With those capacitors, the `lf7-sky130` run of this commit on the schematic runs at all nine corners and in all 16 seeds. Every side of every node stays within 44.4 mV of `vcm` at the nine corners and within 87.0 mV in the 16 seeds at `ss_cold_low`, at both ends of the control current (rows `node_cm` and `node_cm_mc`, which the fc bench prints node by node). fc at code 0 is 14.8 to 24.8 MHz and at full code 50.1 to 162 MHz, the ripple 12.8 to 20.5 % and the boost 1.09 to 2.05 dB. The sections below give the figures of the first revision, on which the capacitors were last fitted within their bounds (commit 8a1a8bf).
 
 The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table, from the symbols of `lf7_ota`, the arrays (`cells/lf7_cap.sym`, one symbol whose instances name their cell) and the banks, and `make schematics` netlists it to `build/cells/lf7.spice`. `python3 -m kutla.lf7.schematic` compares that netlist with the structure table (`kutla/lf7/structure.py`) OTA by OTA, pair by pair and sign by sign, and fails on any difference. The netlist is the cell that `signoff/lf7-sky130.toml` holds every row to until the layout exists.
 
@@ -116,13 +118,13 @@ Where the filter runs, the model predicts the simulated ripple within 2.6 points
 
 ## Node latch
 
-At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57, whose arrays differ from the present ones but whose OTAs and banks are the same. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (`kutla:lf7_node_latch`).
+At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57, whose arrays differ from the present ones but whose OTAs and banks are the same. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (first revision).
 
 ## What the OTA needs
 
 The filter is built, netlisted, sized and simulated, and its figures follow from three properties of the unit OTA, each listed in `signoff/pending`:
 - n1's parasitic: 80 fF of devices and 123 fF of the OTA's own wiring against 204 fF for τ1 in all. The wiring is spread over many neighbours (at `o1`: 12 fF to `vdd`, 8 fF to `o2`, 6.5 fF to `vcm`, 6 fF to `vss` among 53 fF). Spine spacing of 1.6 µm instead of 0.4 µm was tried on the layout and gave 41.5 fF at `inp` and 88 fF at `o1` at tt, no better, so it was not kept. A compact layout and smaller output devices, or a higher gm, are the levers (`kutla:ota_port_load`).
-- the common-mode range, which latches the filter at four corners without mismatch (`kutla:lf7_node_latch`).
+- the common-mode range, which latches the filter at four corners without mismatch (first revision).
 - the phase spread over the corners, −2.3° to +3.6° at 50 MHz on the extracted OTA, which moves the boost by 2.4 dB.
 
 ## Mirror banks
