@@ -84,7 +84,7 @@ A second review of the fixed plan found four more cases by reading it. Nothing w
      - high
      - Each output pair gets its own common-mode loop, which senses the node that the pair drives.
      - Mismatch run at ``ss_cold_low`` that checks the common mode of every node.
-     - in part. The second revision of ``lf7_ota`` has one loop per output pair with trim sinks at its cascode sources and trim sources at its outputs, and clamps that keep its diodes near their bias when a node falls. Two OTAs that read each other hold every node within 100 mV after power-up at nine corners and in 16 seeds at ``ss_cold_low`` (``ota-sky130`` rows ``loop_cm`` and ``loop_cm_mc``), and so does every node of ``lf7`` on its schematic (``lf7-sky130`` rows ``node_cm`` and ``node_cm_mc``). The 50 mV rows ``cm_p`` and ``cm_n`` of one node driven by two OTAs miss in one and two of the 16 seeds (78 and 61 mV), listed as ``ota-sky130:spec:cm_p`` and ``cm_n``.
+     - in part. The second revision of ``lf7_ota`` has one loop per output pair with trim sinks at its cascode sources and trim sources at its outputs, and clamps that keep its diodes near their bias when a node falls. Two OTAs that read each other hold every node within 100 mV after power-up at nine corners and in 16 seeds at ``ss_cold_low`` (``ota-sky130`` rows ``loop_cm`` and ``loop_cm_mc``), and every node of ``lf7`` on its schematic stays within 26.9 mV at the nine corners and within 100 mV in 15 of the 16 seeds (101.5 mV in one, ``lf7-sky130`` rows ``node_cm`` and ``node_cm_mc``). The 50 mV rows ``cm_p`` and ``cm_n`` of one node driven by two OTAs miss in one and two of the 16 seeds (78 and 61 mV), listed as ``ota-sky130:spec:cm_p`` and ``cm_n``.
    * - C2
      - Offset in the master OTA reads as a gm error. With v_r = 100 mV, a 2 % mismatch in one 75 µA output branch is 1.5 µA, or 5 mV at the input for 0.30 mS. The balance then sets gm 5 % wrong, and fc settles near the edges of the 47.5 to 52.5 MHz window before the code step of about 3 % is added. The ``fc_loop`` bench runs with matched devices only.
      - medium

@@ -6,7 +6,7 @@ In build step 6, `lf7` is the filter alone. Eleven unit OTAs (`lf7_ota`) form th
 
 The filter now runs on the second revision of the unit OTA (design note "lf7: unit OTA on SKY130"). `kutla lf7 size --record` was run again on its port records at this commit, and it refuses the design: n2 and n3 would need less than no MIM under 189 fF of parasitic a side, and the boost lies outside 2.5 to 3.5 dB at five corners. It predicts 8.5 to 15.6 % of ripple over the corners on the extracted OTA, against 18.9 % for the first revision, and 16.5 to 22.9 % on the schematic OTA. The capacitor record holds this fit.
 
-With those capacitors, the `lf7-sky130` run of this commit on the schematic runs at all nine corners and in all 16 seeds. Every side of every node stays within 44.4 mV of `vcm` at the nine corners and within 87.0 mV in the 16 seeds at `ss_cold_low`, at both ends of the control current (rows `node_cm` and `node_cm_mc`, which the fc bench prints node by node). fc at code 0 is 14.8 to 24.8 MHz and at full code 50.1 to 162 MHz, the ripple 12.8 to 20.5 % and the boost 1.09 to 2.05 dB. The sections below give the figures of the first revision, on which the capacitors were last fitted within their bounds (commit 8a1a8bf).
+With those capacitors, the `lf7-sky130` run of the CI of this commit on the schematic runs at all nine corners and in all 16 seeds, and no node latches. Every side of every node stays within 26.9 mV of `vcm` at the nine corners, and within 101.5 mV in the 16 seeds at `ss_cold_low`, one seed missing the 100 mV row (`node_cm` and `node_cm_mc`, which the fc bench prints node by node at both ends of the control current). fc at code 0 is 19.8 to 33.2 MHz and at full code 76.1 to 189 MHz, the ripple 16.6 to 25.9 % and the boost 1.12 to 1.83 dB. The sections below give the figures of the first revision, on which the capacitors were last fitted within their bounds (commit 8a1a8bf).
 
 The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table, from the symbols of `lf7_ota`, the arrays (`cells/lf7_cap.sym`, one symbol whose instances name their cell) and the banks, and `make schematics` netlists it to `build/cells/lf7.spice`. `python3 -m kutla.lf7.schematic` compares that netlist with the structure table (`kutla/lf7/structure.py`) OTA by OTA, pair by pair and sign by sign, and fails on any difference. The netlist is the cell that `signoff/lf7-sky130.toml` holds every row to until the layout exists.
 
