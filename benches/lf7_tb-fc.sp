@@ -25,9 +25,8 @@ ib vdd ibias 10u
 ictl ictl 0 5u
 
 * START-UP
-* A filter node that falls turns off the input pairs of the OTA that reads it, and the
-* whole chain can settle with every node near 0.07 V, which the operating point finds
-* first. The nodes are therefore started at the common-mode voltage.
+* The operating point starts every node at the common-mode voltage. Power-up from zero is
+* judged on two unit OTAs that read each other (lf7_ota_tb-loop), not on the filter.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(xdut.spare)=1.1
 .nodeset v(xdut.n2p)=1.1 v(xdut.n2n)=1.1 v(xdut.n3p)=1.1 v(xdut.n3n)=1.1 v(xdut.n4p)=1.1 v(xdut.n4n)=1.1
 .nodeset v(xdut.n5p)=1.1 v(xdut.n5n)=1.1 v(xdut.n6p)=1.1 v(xdut.n6n)=1.1 v(xdut.n7p)=1.1 v(xdut.n7n)=1.1

@@ -95,7 +95,6 @@ DUMMY = "-"
 BAND_GAP = 1.0            # between neighbouring rows
 RING_MARGIN = 1.0         # between the rows and the inner edge of their region's ring
 WELL_GAP = 2.5            # between the outer edges of the p ring and the n ring
-NEAREST = ("inp", "o1", "o2", "dp", "ep", "sa", "g1", "c1", "c2")
 CHANNEL_GAP = 1.5         # between the widest band and the first spine
 SPINE_WIDTH = 0.4
 SUPPLY_WIDTH = 2.0        # vdd and vss spines
@@ -116,10 +115,6 @@ class Placed:
     @property
     def tag(self):
         return self.row.name
-
-    @property
-    def side(self):
-        return "c"
 
     @property
     def box(self):
@@ -335,9 +330,9 @@ def part_tracks(part):
 
 # SPINES
 
-def spine_order(placed, tracks_by_part):
-    """The signal ports' nets nearest the rows, then every other net in the order of the rows."""
-    order = [net for net in NEAREST if any(track.net == net for tracks in tracks_by_part.values() for track in tracks)]
+def spine_order(tracks_by_part):
+    """Every channel net in the order of the rows, the supplies outermost."""
+    order = []
     for tracks in tracks_by_part.values():
         for track in tracks:
             if track.net not in order and track.net not in SUPPLIES:
@@ -365,7 +360,7 @@ def lay_spines(kit, placed, tracks_by_part):
     edge = half + round(CHANNEL_GAP / dbu)
     spines = {}
     position = {}
-    order = spine_order(placed, tracks_by_part)
+    order = spine_order(tracks_by_part)
     # The n side's spine of a net takes the place of its image's spine on the p side.
     wanted_left = [net for net in order if "l" in wanted[net]]
     wanted_right = [MIRROR.get(net, net) for net in order if "r" in wanted[net]]
