@@ -44,7 +44,7 @@ signoff: build
 	$(SPREAD) --row port_c_in --relative --max 8 --key kutla:ota_port_c_in_move || status=1; \
 	$(SPREAD) --row port_c_out --relative --max 8 --key kutla:ota_port_c_out_move || status=1; \
 	for kit in $(KITS_BUILT); do $(PYTHON) -m kutla.ringcheck --list build/prim/$$kit/sweep.txt || status=1; done; \
-	for cell in lf7_ota lf7_bank lf7_ibn; do $(PYTHON) -m kutla.ringcheck build/lf7/sky130/$$cell.gds || status=1; done; \
+	for cell in lf7_ota lf7_bank lf7_ibn lf7_l1 lf7_l2 lf7_l3 lf7_l4 lf7_l5 lf7_l6 lf7_l7; do $(PYTHON) -m kutla.ringcheck build/lf7/sky130/$$cell.gds || status=1; done; \
 	{ $(KLVS); } || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

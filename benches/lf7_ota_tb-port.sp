@@ -86,6 +86,28 @@ let gain_hf_min = min($gain_pair1, min($gm2 / g_o2_us, $gm2 / g_o3_us))
 print gain_hf_min
 let ictl_ua = $tuned
 print ictl_ua
+* PAIR 1 AT BOTH ENDS OF THE CONTROL RANGE
+* The filter must be stable at code 0 and at full code too, so its sizing reads the
+* transconductance at 50 MHz at the control currents of both ends as well. reset
+* restores every source, so the input drive is set again after it.
+alterparam ictl = 5e-6
+reset
+alter @vinn[acphase] = 180
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+ac lin 1 50e6 50e6
+let gm_low_re_us = real(i(vo1) - i(vo4)) * 1e6
+let gm_low_im_us = imag(i(vo1) - i(vo4)) * 1e6
+print gm_low_re_us gm_low_im_us
+alterparam ictl = 40e-6
+reset
+alter @vinn[acphase] = 180
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+ac lin 1 50e6 50e6
+let gm_high_re_us = real(i(vo1) - i(vo4)) * 1e6
+let gm_high_im_us = imag(i(vo1) - i(vo4)) * 1e6
+print gm_high_re_us gm_high_im_us
 .endc
 
 .end

@@ -254,3 +254,23 @@ The second revision of the unit OTA (push-pull mirror outputs, trims of both pol
      - The design note quotes the benches of the commit.
      - The design note "lf7: unit OTA on SKY130", Figures.
      - covered: the note quotes the C-extracted gain of this commit, 49.6 at ``ff_hot_low``.
+
+Stability of the filter
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - ``lf7`` oscillated everywhere: OTA lag, poles never checked.
+     - high
+     - Lead NMOS behind each capacitor; fit checks poles at three codes.
+     - ``lf7-sky130`` row ``stable``.
+     - in part: ``fc_high`` misses at hot ss corners; extracted OTA oscillates at full code, ``ff_cold_high``.

@@ -168,9 +168,11 @@ def test_bounded_fit_keeps_the_boost_that_a_ripple_only_fit_exceeds():
     filter_ = ideal_filter(phase_deg=-2.3, gain=40, names=("tt",))
     start = capacitors.start_values(filter_, size.match_d())
     free, free_found = capacitors.corner_fit(filter_, start, 1.0, bounds=None, evaluations=1000)
-    held, held_found = capacitors.corner_fit(filter_, start, 1.0, evaluations=1000)
+    # the starts that hold the boost firmly grow at 4.4 fc, and the search takes longer to lead them out
+    held, held_found = capacitors.corner_fit(filter_, start, 1.0, evaluations=2000)
     assert free_found[0].boost > 4.0
     assert 2.5 <= held_found[0].boost <= 3.5
+    assert held_found[0].decay <= -capacitors.DECAY_MARGIN
 
 
 def nudged(records, direction):
@@ -285,7 +287,8 @@ def small_ota():
 
 def test_sizing_of_a_small_load_is_not_refused():
     extracted, schematic = small_ota()
-    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=300)
+    # an OTA without lag needs no lead devices
+    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=300, lead_time=None)
     assert sizing.refusals == [] or all("boost" not in reason and "n1" not in reason for reason in sizing.refusals)
     assert all(abs(node.residual) <= capacitors.TAU_TOLERANCE for node in sizing.nodes)
     assert sizing.worst.gdr < 2.0
@@ -294,7 +297,8 @@ def test_sizing_of_a_small_load_is_not_refused():
 
 def test_sizing_refuses_n1_when_its_load_exceeds_tau1():
     extracted, schematic = record(gm_us=335.0, inputs=60.0, outputs=70.0, gain=200, names=("tt", "ss_hot_low"))
-    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=1000)
+    sizing = capacitors.size_capacitors("sky130", size.match_d(), extracted, schematic, evaluations=1000,
+                                        lead_time=None)
     assert any(reason.startswith("n1:") for reason in sizing.refusals)
     assert sizing.nodes[0].units == capacitors.MIN_UNITS
 
@@ -343,3 +347,120 @@ def test_node6_path_is_fitted_and_never_worse():
     assert math.isfinite(weight)
     assert capacitors.objective(with_path, capacitors.BOOST_BOUNDS) <= capacitors.objective(
         plain, capacitors.BOOST_BOUNDS)
+
+
+# POLE CHECK
+
+def test_respond_reads_the_pole_at_the_retuned_gm():
+    # Capacitors 1.25 times the paper's need 1.25 times the gm, which puts the poles back on D(s)'s.
+    taus = 1.25 * np.array(size.match_d())
+    found = capacitors.respond("scaled", taus, np.zeros(7), None)
+    assert found.tune == pytest.approx(1.25, rel=1e-3)
+    assert found.pole == pytest.approx(model.least_damped(model.poles(taus / found.tune)), abs=1e-9)
+    assert found.decay == pytest.approx(-0.5728, abs=1e-3) and found.pole_fc == pytest.approx(2.2455, abs=2e-3)
+
+
+@pytest.mark.parametrize("phase, gain", [(-2.0, 1e6), (2.0, 1e6), (0.0, 20)])
+def test_respond_takes_the_corners_phase_and_loss(phase, gain):
+    filter_ = ideal_filter(phase_deg=phase, gain=gain, names=("tt",))
+    corner = filter_.corners[0]
+    design = capacitors.start_values(filter_, size.match_d())
+    found = filter_.respond(corner, design)
+    loss = np.array([load.conductance for load in filter_.loads["tt"]]) / abs(corner.gm)
+    expected = model.least_damped(model.poles(filter_.taus(corner, design), loss=loss, lead=math.radians(phase),
+                                              tune=found.tune))
+    assert found.pole == pytest.approx(expected, abs=1e-9)
+    plain = model.least_damped(model.poles(filter_.taus(corner, design), tune=found.tune))
+    assert abs(found.pole - plain) > 0.01
+
+
+def response(corner, decay, frequency=2.5):
+    return capacitors.Response(corner, 1.0, 1.0, 3.0, complex(decay, frequency))
+
+
+@pytest.mark.parametrize("decay, refused, word", [
+    (-0.101, False, None), (-0.099, True, "decays too slowly"), (0.0, True, "decays too slowly"),
+    (0.001, True, "grows"), (0.4, True, "grows"),
+])
+def test_decay_margin(decay, refused, word):
+    found = [response("tt", -0.3), response("ss_hot_low", decay)]
+    for responses in (found, found[::-1]):
+        lines = capacitors.pole_refusals(responses)
+        assert bool(lines) == refused
+        if refused:
+            assert len(lines) == 1 and lines[0].startswith("ss_hot_low: ")
+            assert word in lines[0] and "125.0 MHz" in lines[0] and f"{decay:+.3f}" in lines[0]
+
+
+def test_real_pole_refusal_names_no_frequency():
+    lines = capacitors.pole_refusals([response("ff_cold_high", -0.05, 0.0)])
+    assert lines == ["ff_cold_high: real pole at fc decays too slowly, real part -0.050 times 2 pi fc, above -0.1"]
+
+
+def test_least_damped_corner_in_both_orders():
+    found = [response("ss_hot_low", -0.15, 2.0), response("ff_cold_high", -0.35, 3.0)]
+    for responses in (found, found[::-1]):
+        assert capacitors.least_damped(responses).corner == "ss_hot_low"
+    found = [response("ss_hot_low", 0.2), response("ff_cold_high", 0.05)]
+    assert capacitors.objective(found + [response("tt", -0.5)], None) == capacitors.objective(
+        [response("tt", -0.5)] + found[::-1], None)
+
+
+def test_decay_penalty_is_proportional_past_the_margin():
+    def value(decay):
+        return capacitors.objective([response("tt", -0.5), response("ss_hot_low", decay)], None)
+    assert value(-0.2) == value(-0.1) == value(-0.5)
+    assert value(-0.09) - value(-0.1) == pytest.approx(capacitors.DECAY_WEIGHT * 0.01, rel=1e-9)
+    assert value(0.3) - value(0.1) == pytest.approx(capacitors.DECAY_WEIGHT * 0.2, rel=1e-9)
+
+
+def test_fit_leads_an_unstable_start_out():
+    # With 5 deg of lag the start pre-distorted at tt grows near 9 fc.
+    filter_ = ideal_filter(phase_deg=-5.0, gain=1e6, names=("tt", "ss_hot_low"))
+    start = capacitors.start_values(filter_, size.match_d())
+    first = filter_.responses(capacitors.predistort(filter_, start, 1.0))
+    assert all(found.decay > 1 for found in first)
+    _, found = capacitors.corner_fit(filter_, start, 1.0, evaluations=400)
+    assert all(response.decay <= -capacitors.DECAY_MARGIN for response in found)
+
+
+# REACH AND THE ENDS OF THE CONTROL RANGE
+
+def reaching(tune, low=0.6, high=1.5, corner="tt"):
+    return capacitors.Response(corner, tune, 1.0, 3.0, complex(-0.5, 2.0), reach=(low, high))
+
+
+@pytest.mark.parametrize("tune, violated", [
+    (1.5 * math.exp(-capacitors.REACH_MARGIN) * 0.999, False), (1.5 * math.exp(-capacitors.REACH_MARGIN) * 1.001, True),
+    (0.6 * math.exp(capacitors.REACH_MARGIN) * 1.001, False), (0.6 * math.exp(capacitors.REACH_MARGIN) * 0.999, True),
+])
+def test_reach_just_inside_and_outside_either_end(tune, violated):
+    assert (capacitors.reach_violation(reaching(tune)) > 0) == violated
+
+
+@pytest.mark.parametrize("tune, words", [(1.6, "more than full code"), (0.5, "less than code 0"), (1.0, None)])
+def test_reach_refusals(tune, words):
+    found = capacitors.reach_refusals([reaching(tune)])
+    assert (found == []) if words is None else (len(found) == 1 and words in found[0])
+
+
+def test_a_corner_without_the_ends_is_not_judged_on_reach():
+    assert capacitors.reach_violation(capacitors.Response("tt", 9.0, 1.0, 3.0, complex(-0.5, 2.0))) == 0
+
+
+def ended_filter(high_phase_deg):
+    extracted, schematic = record(gm_us=300.0, phase_deg=-2.0, gain=100, names=("tt",))
+    for data in (extracted, schematic):
+        data["admittance"]["tt"]["gm_low"] = [200.0, 0.0]
+        high = 500.0 * complex(math.cos(math.radians(high_phase_deg)), math.sin(math.radians(high_phase_deg)))
+        data["admittance"]["tt"]["gm_high"] = [high.real, high.imag]
+    return capacitors.make_filter(KIT, capacitors.corners_from_records(extracted, schematic), 0.0)
+
+
+def test_full_code_with_more_lag_is_the_least_damped_and_says_so():
+    design = capacitors.start_values(ended_filter(-2.0), size.match_d())
+    calm = ended_filter(-2.0).respond(ended_filter(-2.0).corners[0], design)
+    lagging = ended_filter(-12.0).respond(ended_filter(-12.0).corners[0], design)
+    assert lagging.where == "at full code" and lagging.decay > calm.decay
+    assert lagging.reach == pytest.approx((200 / 300, 500 / 300))
+    assert lagging.gdr == pytest.approx(calm.gdr)

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 import subprocess
@@ -421,3 +422,197 @@ def test_span_needs_both_tables(tmp_path, capsys):
     assert code == 0 and set(figures(out)) == {"fc_high_mhz"} and "no AC table" in err
     code, out, err = run(capsys, "span", tmp_path / "missing.txt", "--high", tmp_path / "missing.txt")
     assert code == 1 and out == "" and err.count("measure: error:") == 2
+
+
+# RINGING AFTER A PULSE
+
+STEP = 0.1e-9           # s, the bench's transient step
+RING_F = 100e6          # Hz, a tone whose extremes fall on the 0.1 ns grid, so its peak-to-peak reads exactly
+
+
+def write_wave(path, time, out):
+    """Writes a transient table as ngspice 45 wrdata does with wr_singlescale and wr_vecnames."""
+    lines = [" " + "".join(f"{name:<16}" for name in ("time", "out"))]
+    lines += [f"{t: .10e} {value: .10e} " for t, value in zip(time, out)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bench_time(start=0.0, stop=150e-9):
+    return np.arange(round(start / STEP), round(stop / STEP) + 1) * STEP
+
+
+def enveloped(time, early=1.0, late=1.0, switch=75e-9):
+    """A 100 MHz cosine of amplitude early up to switch and late after it."""
+    return np.where(time < switch, early, late) * np.cos(2 * np.pi * RING_F * time)
+
+
+def exponential(time, tau, f=90e6):
+    """A sinusoid from 5 ns on that decays (tau > 0) or grows (tau < 0) with time constant tau."""
+    since = np.clip(time - 5e-9, 0, None)
+    return np.exp(-since / tau) * np.sin(2 * np.pi * f * since)
+
+
+def ring_of(path):
+    from kutla.lf7.measure import ring_pct
+    return ring_pct(read_table(path, scale="time"))
+
+
+def test_ring_of_decaying_sinusoid(tmp_path):
+    time = bench_time()
+    found = ring_of(write_wave(tmp_path / "low.txt", time, exponential(time, 10e-9)))
+    # the envelope falls by e^-10 over 100 ns
+    assert 0 < found < 0.01
+    assert found == pytest.approx(100 * math.exp(-10), rel=0.2)
+
+
+def test_ring_of_growing_sinusoid(tmp_path):
+    time = bench_time()
+    found = ring_of(write_wave(tmp_path / "low.txt", time, exponential(time, -20e-9)))
+    # the envelope rises by e^5 over 100 ns
+    assert found > 1000
+    assert found == pytest.approx(100 * math.exp(5), rel=0.2)
+
+
+@pytest.mark.parametrize("late, below", [(0.0999, True), (0.1001, False)])
+def test_ring_near_ten_percent(tmp_path, late, below):
+    time = bench_time()
+    found = ring_of(write_wave(tmp_path / "low.txt", time, enveloped(time, 1.0, late)))
+    assert found == pytest.approx(100 * late, abs=1e-6)
+    assert (found < 10) == below
+
+
+def test_ring_window_ends_count(tmp_path):
+    # a spike just inside each end of a window counts; one just outside does not
+    from kutla.lf7.measure import EARLY, LATE
+    time = bench_time()
+    out = np.zeros_like(time)
+    row = lambda t: round(t / STEP)
+    out[row(EARLY[0])] = 1.0
+    out[row(EARLY[0]) - 1] = out[row(EARLY[1]) + 1] = -9.0
+    out[row(LATE[1])] = 0.5
+    out[row(LATE[0]) - 1] = out[row(LATE[1]) + 1] = 9.0
+    assert ring_of(write_wave(tmp_path / "low.txt", time, out)) == pytest.approx(50, abs=1e-9)
+
+
+def pulse_tables(tmp_path, lates):
+    time = bench_time()
+    return [write_wave(tmp_path / f"{name}.txt", time, enveloped(time, 1.0, late))
+            for name, late in zip(("low", "mid", "high"), lates)]
+
+
+@pytest.mark.parametrize("lates", list(itertools.permutations((0.05, 0.2, 0.5))))
+def test_pulse_takes_the_greatest_in_every_order(tmp_path, capsys, lates):
+    low, mid, high = pulse_tables(tmp_path, lates)
+    code, out, err = run(capsys, "pulse", low, "--mid", mid, "--high", high)
+    assert (code, err) == (0, "")
+    found = figures(out)
+    assert list(found) == ["ring_low_pct", "ring_mid_pct", "ring_high_pct", "ring_pct"]
+    for name, late in zip(("ring_low_pct", "ring_mid_pct", "ring_high_pct"), lates):
+        assert float(found[name]) == pytest.approx(100 * late, abs=1e-6)
+    assert float(found["ring_pct"]) == pytest.approx(50, abs=1e-6)
+
+
+def short_window(which, count):
+    """A table with count points in the early or the late window, and plenty in the other."""
+    inside = {"early": np.linspace(5e-9, 45e-9, count), "late": np.linspace(105e-9, 145e-9, count)}
+    filler = {"early": np.linspace(5e-9, 45e-9, 401), "late": np.linspace(105e-9, 145e-9, 401)}
+    other = "late" if which == "early" else "early"
+    time = np.concatenate(([0, 1e-9, 2e-9, 3e-9], inside[which], filler[other], np.arange(50, 101) * 1e-9, [150e-9]))
+    return np.sort(time)
+
+
+# Each bad table: a function of (tmp_path, path) that writes it, and what the error says.
+def _bad_wave(time, out, extra=None):
+    def write(tmp_path, path):
+        write_wave(path, time, out)
+        if extra:
+            extra(path)
+    return write
+
+
+def _edit(path, change):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(change(lines)))
+
+
+_TIME = bench_time()
+BAD_PULSE_TABLES = {
+    "missing": (lambda tmp_path, path: None, "no transient table"),
+    "empty": (_bad_wave(_TIME, enveloped(_TIME), lambda p: p.write_text("")), "is empty"),
+    "header frequency": (_bad_wave(_TIME, enveloped(_TIME), lambda p: _edit(
+        p, lambda lines: [lines[0].replace("time", "frequency")] + lines[1:])), "does not start with time"),
+    "not a number": (_bad_wave(_TIME, enveloped(_TIME), lambda p: _edit(
+        p, lambda lines: replace_field(lines, 30, 1, "1.0x-03"))), "is not a number"),
+    "missing field": (_bad_wave(_TIME, enveloped(_TIME), lambda p: _edit(
+        p, lambda lines: replace_field(lines, 30, 1, ""))), "has 1 fields"),
+    "decreasing time": (_bad_wave(_TIME, enveloped(_TIME), lambda p: _edit(
+        p, lambda lines: lines[:30] + [lines[31], lines[30]] + lines[32:])), "does not increase"),
+    "no out": (_bad_wave(_TIME, enveloped(_TIME), lambda p: _edit(
+        p, lambda lines: [lines[0].replace("out", "lp ")] + lines[1:])), "has no vector out"),
+    "complex out": (lambda tmp_path, path: path.write_text(
+        " time out out\n" + "".join(f"{t:.10e} {v:.10e} 1.0e-06\n" for t, v in zip(_TIME, enveloped(_TIME)))),
+        "is complex"),
+    "ends before 145 ns": (_bad_wave(bench_time(stop=144.9e-9), enveloped(bench_time(stop=144.9e-9))),
+                           "ends at 144.9 ns"),
+    "starts after 5 ns": (_bad_wave(bench_time(start=5.1e-9), enveloped(bench_time(start=5.1e-9))),
+                          "starts at 5.1 ns"),
+    "49 early points": (_bad_wave(short_window("early", 49), enveloped(short_window("early", 49))),
+                        "49 points from 5 to 45 ns"),
+    "49 late points": (_bad_wave(short_window("late", 49), enveloped(short_window("late", 49))),
+                       "49 points from 105 to 145 ns"),
+    "flat early": (_bad_wave(_TIME, enveloped(_TIME, early=0.0, late=1.0, switch=50e-9)),
+                   "does not move from 5 to 45 ns"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_PULSE_TABLES)
+@pytest.mark.parametrize("position", ["low", "mid", "high"])
+def test_pulse_refuses_bad_table(tmp_path, capsys, case, position):
+    write, message = BAD_PULSE_TABLES[case]
+    paths = dict(zip(("low", "mid", "high"), pulse_tables(tmp_path, (0.05, 0.2, 0.5))))
+    bad = tmp_path / "bad.txt"
+    write(tmp_path, bad)
+    paths[position] = bad
+    code, out, err = run(capsys, "pulse", paths["low"], "--mid", paths["mid"], "--high", paths["high"])
+    assert code == 1
+    assert out == ""
+    assert err.startswith("measure: error: ") and str(bad) in err and message in err and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("case, passes", [("starts at 5 ns", True), ("ends at 145 ns", True),
+                                          ("50 early points", True), ("50 late points", True)])
+def test_pulse_limits_that_pass(tmp_path, case, passes):
+    time = {"starts at 5 ns": bench_time(start=5e-9), "ends at 145 ns": bench_time(stop=145e-9),
+            "50 early points": short_window("early", 50), "50 late points": short_window("late", 50)}[case]
+    found = ring_of(write_wave(tmp_path / "low.txt", time, enveloped(time, 1.0, 0.3)))
+    assert math.isfinite(found) and found > 0
+
+
+def test_pulse_reports_every_bad_table(tmp_path, capsys):
+    code, out, err = run(capsys, "pulse", tmp_path / "a.txt", "--mid", tmp_path / "b.txt", "--high", tmp_path / "c.txt")
+    assert code == 1 and out == "" and err.count("measure: error: no transient table") == 3
+
+
+@pytest.mark.parametrize("argv", [["pulse", "low.txt", "--high", "low.txt"], ["pulse", "low.txt", "--mid", "low.txt"],
+                                  ["pulse", "low.txt"], ["span", "low.txt", "--high", "low.txt", "--mid", "low.txt"],
+                                  ["fc", "low.txt", "--mid", "low.txt"],
+                                  ["pulse", "low.txt", "--mid", "low.txt", "--high", "low.txt", "--name", "x"]])
+def test_pulse_command_line_usage(tmp_path, capsys, argv):
+    pulse_tables(tmp_path, (0.05, 0.2, 0.5))
+    with pytest.raises(SystemExit) as stop:
+        main([str(tmp_path / arg) if arg.endswith(".txt") else arg for arg in argv])
+    assert stop.value.code == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_pulse_module_entry(tmp_path):
+    low, mid, high = pulse_tables(tmp_path, (0.05, 0.2, 0.5))
+    command = [sys.executable, "-m", "kutla.lf7.measure", "pulse"]
+    done = subprocess.run([*command, str(low), "--mid", str(mid), "--high", str(high)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and done.stderr == ""
+    assert figures(done.stdout) == {"ring_low_pct": "5", "ring_mid_pct": "20", "ring_high_pct": "50", "ring_pct": "50"}
+    done = subprocess.run([*command, str(low), "--mid", str(tmp_path / "none.txt"), "--high", str(high)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == "" and done.stderr.startswith("measure: error: no transient table")

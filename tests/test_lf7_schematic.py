@@ -74,7 +74,9 @@ def test_netlist_ports_in_order(clean):
 def test_netlist_places_every_block(clean):
     cells = [instance.cell for instance in read(clean).instances.values()]
     assert cells.count("lf7_ota") == 11
-    assert sorted(cell for cell in cells if cell.startswith("lf7_c")) == [f"lf7_c{k}" for k in range(1, 8)]
+    assert sorted(cell for cell in cells if cell.startswith("lf7_c")) == [
+        f"lf7_c{k}{side}" for k in range(1, 8) for side in "np"]
+    assert sorted(cell for cell in cells if cell.startswith("lf7_l")) == [f"lf7_l{k}" for k in range(1, 8)]
     assert cells.count("lf7_bank") == 2 and cells.count("lf7_ibn") == 1
 
 
@@ -83,12 +85,19 @@ def test_netlist_carries_ota_subckt(clean):
 
 
 def test_input_node_is_named_at_the_ports(clean):
-    assert line_of(clean, "xc1").split()[1:] == ["inp", "inn", "vss", "lf7_c1"]
+    assert line_of(clean, "xc1p").split()[1:] == ["inp", "b1p", "lf7_c1p"]
+    assert line_of(clean, "xc1n").split()[1:] == ["inn", "b1n", "lf7_c1n"]
 
 
 def test_symbol_pins_follow_ports():
     pins = re.findall(r"^B 5 .*\{name=(\w+) ", (CELLS / "lf7.sym").read_text(), flags=re.MULTILINE)
     assert tuple(pins) == PORTS
+
+
+@pytest.mark.parametrize("symbol, cell", [("lf7_capside.sym", "lf7_c1p"), ("lf7_lead.sym", "lf7_l1")])
+def test_cell_symbol_pins_in_order(symbol, cell):
+    pins = re.findall(r"^B 5 .*\{name=(\w+) ", (CELLS / symbol).read_text(), flags=re.MULTILINE)
+    assert tuple(pins) == PINS[cell]
 
 
 # ONE WIRING FAULT IN THE NETLIST
@@ -121,8 +130,10 @@ def test_spare_pair_on_signal_net(clean):
                            "the table has spare 0 (spare spare)"]
 
 
-def test_missing_array(clean):
-    assert compare(re.sub(r"^xc3 .*\n", "", clean, flags=re.MULTILINE)) == ["xc3: missing from the netlist"]
+@pytest.mark.parametrize("instance", ["xc3p", "xc3n", "xl7"])
+def test_missing_capacitor_or_lead(clean, instance):
+    text = re.sub(rf"^{instance} .*\n", "", clean, flags=re.MULTILINE)
+    assert compare(text) == [f"{instance}: missing from the netlist"]
 
 
 def test_missing_ota(clean):
@@ -133,17 +144,39 @@ def test_missing_ota(clean):
 
 
 @pytest.mark.parametrize("old, new, differences", [
-    ("xc5 n5p n5n vss", "xc5 n5n n5p vss", ["xc5: c1 on n5n, expected n5p", "xc5: c2 on n5p, expected n5n"]),
-    ("xc6 n6p n6n vss", "xc6 n6p n6n vdd", ["xc6: bot on vdd, expected vss"]),
-    ("xc2 n2p n2n vss lf7_c2", "xc2 n2p n2n vss lf7_c3", ["xc2: cell lf7_c3, expected lf7_c2"]),
+    ("xc5p n5p b5p", "xc5p n5n b5p", ["xc5p: c1 on n5n, expected n5p"]),
+    ("xc4n n4n b4n", "xc4n n3n b4n", ["xc4n: c1 on n3n, expected n4n"]),
+    ("xc1p inp b1p", "xc1p n2p b1p", ["xc1p: c1 on n2p, expected inp"]),
+    ("xc6n n6n b6n", "xc6n n6n vss", ["xc6n: bot on vss, expected b6n"]),
+    ("xc3p n3p b3p", "xc3p n3p b3n", ["xc3p: bot on b3n, expected b3p"]),
+    ("xc2p n2p b2p lf7_c2p", "xc2p n2p b2p lf7_c2n", ["xc2p: cell lf7_c2n, expected lf7_c2p"]),
 ])
-def test_array_on_wrong_nets(clean, old, new, differences):
+def test_capacitor_on_wrong_nets(clean, old, new, differences):
+    assert compare(clean.replace(old, new)) == differences
+
+
+def test_capacitor_sides_exchanged(clean):
+    text = clean.replace("xc5p n5p b5p", "xc5p n5n b5p").replace("xc5n n5n b5n", "xc5n n5p b5n")
+    assert compare(text) == ["xc5p: c1 on n5n, expected n5p", "xc5n: c1 on n5p, expected n5n"]
+
+
+@pytest.mark.parametrize("old, new, differences", [
+    ("xl3 b3p b3n vdd", "xl3 b3n b3p vdd", ["xl3: dp on b3n, expected b3p", "xl3: dn on b3p, expected b3n"]),
+    ("xl4 b4p b4n vdd", "xl4 b4p b4n vss", ["xl4: g on vss, expected vdd"]),
+    ("xl2 b2p b2n vdd", "xl2 b2p b2n vcm", ["xl2: g on vcm, expected vdd"]),
+    ("xl7 b7p b7n vdd", "xl7 b7p b7n n7p", ["xl7: g on n7p, expected vdd"]),
+    ("xl6 b6p b6n vdd vss vss", "xl6 b6p b6n vdd vdd vss", ["xl6: s on vdd, expected vss"]),
+    ("xl6 b6p b6n vdd vss vss", "xl6 b6p b6n vdd vss vdd", ["xl6: b on vdd, expected vss"]),
+    ("xl1 b1p b1n", "xl1 b2p b1n", ["xl1: dp on b2p, expected b1p"]),
+    ("vss vss lf7_l5", "vss vss lf7_l6", ["xl5: cell lf7_l6, expected lf7_l5"]),
+])
+def test_lead_on_wrong_nets(clean, old, new, differences):
     assert compare(clean.replace(old, new)) == differences
 
 
 def test_extra_instance(clean):
-    text = clean.replace("xc7 n7p n7n vss lf7_c7", "xc7 n7p n7n vss lf7_c7\nxc8 n7p n7n vss lf7_c7")
-    assert compare(text) == ["xc8: not in the table"]
+    text = clean.replace("xc7n n7n b7n lf7_c7n", "xc7n n7n b7n lf7_c7n\nxc8n n7n b7n lf7_c7n")
+    assert compare(text) == ["xc8n: not in the table"]
 
 
 # CONTROL AND BIAS CURRENTS
@@ -224,12 +257,19 @@ def test_table_read_node_changed(clean):
      "xg1 has 12 nets, lf7_ota has 11 pins"),
     (lambda text: re.sub(r"^(xbn .*) vss lf7_ibn", r"\1 lf7_ibn", text, flags=re.MULTILINE),
      "xbn has 3 nets, lf7_ibn has 4 pins"),
-    (lambda text: re.sub(r"^(xc4 .*) lf7_c4", r"\1 lf7_c8", text, flags=re.MULTILINE),
-     "xc4 places lf7_c8, which is not a cell of lf7"),
-    (lambda text: re.sub(r"^(xc4 .*)$", r"\1 m=2", text, flags=re.MULTILINE), "xc4 carries parameters"),
-    (lambda text: re.sub(r"^(xc4 .*)$", r"\1\nr1 n4p n4n 1k", text, flags=re.MULTILINE),
+    (lambda text: re.sub(r"^(xl3 .*) vss lf7_l3", r"\1 lf7_l3", text, flags=re.MULTILINE),
+     "xl3 has 4 nets, lf7_l3 has 5 pins"),
+    (lambda text: re.sub(r"^(xc4p .*) lf7_c4p", r"\1 b4n lf7_c4p", text, flags=re.MULTILINE),
+     "xc4p has 3 nets, lf7_c4p has 2 pins"),
+    (lambda text: re.sub(r"^(xc4p .*) lf7_c4p", r"\1 lf7_c8p", text, flags=re.MULTILINE),
+     "xc4p places lf7_c8p, which is not a cell of lf7"),
+    (lambda text: re.sub(r"^(xc4p .*) lf7_c4p", r"\1 lf7_c4", text, flags=re.MULTILINE),
+     "xc4p places lf7_c4, which is not a cell of lf7"),
+    (lambda text: re.sub(r"^(xl4 .*)$", r"\1 w=1", text, flags=re.MULTILINE), "xl4 carries parameters"),
+    (lambda text: re.sub(r"^(xc4p .*)$", r"\1 m=2", text, flags=re.MULTILINE), "xc4p carries parameters"),
+    (lambda text: re.sub(r"^(xc4p .*)$", r"\1\nr1 b4p vss 1k", text, flags=re.MULTILINE),
      "r1 is not a subcircuit instance"),
-    (lambda text: re.sub(r"^(xc4 .*)$", r"\1\n\1", text, flags=re.MULTILINE), "xc4 appears twice"),
+    (lambda text: re.sub(r"^(xc4p .*)$", r"\1\n\1", text, flags=re.MULTILINE), "xc4p appears twice"),
     (lambda text: "+ vdd\n" + text, "continuation without a line to continue"),
     (lambda text: text.replace(".ends", ".ends\n.include other.spice", 1), ".include outside any subcircuit"),
     (lambda text: text.replace(".subckt lf7_ota ", ".subckt lf7 "), "a second .subckt lf7"),
@@ -277,8 +317,9 @@ def test_command_line_netlists_schematic(tmp_path, capsys):
     assert "matches the structure table" in capsys.readouterr().out
 
 
-def test_schematic_with_missing_symbol_fails(tmp_path, capsys):
+@pytest.mark.parametrize("symbol", ["lf7_capside.sym", "lf7_lead.sym"])
+def test_schematic_with_missing_symbol_fails(tmp_path, capsys, symbol):
     schematic = tmp_path / "lf7.sch"
-    schematic.write_text(SCHEMATIC.read_text().replace("{lf7_cap.sym}", "{lf7_cap_gone.sym}"))
+    schematic.write_text(SCHEMATIC.read_text().replace(f"{{{symbol}}}", "{lf7_gone.sym}"))
     assert main([str(schematic), "--out", str(tmp_path / "out")]) == 1
     assert "schematic: error:" in capsys.readouterr().err

@@ -12,7 +12,7 @@ import pytest
 import sympy as sp
 
 from kutla.kits import get_kit
-from kutla.lf7 import capacitors, otaports, size
+from kutla.lf7 import capacitors, cells, otaports, size
 from kutla.lf7.structure import TABLE, Ota, Output, check, summation
 
 USER_LINE = "kutla lf7 size --kit sky130 --fc 50M"
@@ -120,6 +120,9 @@ def test_user_line_prints_the_capacitors(user_line):
                                                        "ss_hot_high", "ff_cold_low", "ff_cold_high", "ff_hot_low",
                                                        "ff_hot_high"}
     assert "C7 fault gdr" in done.stdout and "paper" in done.stdout
+    assert "pole re" in done.stdout and "least-damped pole" in done.stdout
+    for figures in (*written["capacitors"]["predicted"].values(), *written["capacitor_record"]["predicted"].values()):
+        assert {"pole_re_wc", "pole_f_fc"} <= set(figures)
 
 
 def test_committed_capacitor_record_is_the_sizing(user_line, committed):
@@ -158,6 +161,45 @@ def test_record_figures_just_past_the_tolerance(committed, path, factor, differs
     assert bool(size.record_differences(fresh, committed)) is differs
 
 
+def with_poles(record):
+    """A copy of the record with pole figures at every corner, as a sizing with the pole check writes it."""
+    found = copy.deepcopy(record)
+    for figures in found["predicted"].values():
+        figures.update(pole_re_wc=-0.25, pole_f_fc=2.5)
+    return found
+
+
+@pytest.mark.parametrize("name", ["pole_re_wc", "pole_f_fc"])
+@pytest.mark.parametrize("factor, differs", [(1.01, True), (-1.01, True), (0.99, False), (-0.99, False)])
+def test_pole_figures_just_past_the_tolerance(committed, name, factor, differs):
+    first = with_poles(committed)
+    fresh = moved(first, ("predicted", "tt", name), factor * size.RECORD_TOLERANCE[name])
+    assert bool(size.record_differences(first, fresh)) is differs
+    assert bool(size.record_differences(fresh, first)) is differs
+
+
+def without_poles(record):
+    """A copy of the record without pole figures, as a sizing before the pole check wrote it."""
+    found = copy.deepcopy(record)
+    for figures in found["predicted"].values():
+        figures.pop("pole_re_wc", None)
+        figures.pop("pole_f_fc", None)
+    return found
+
+
+def test_record_without_pole_figures_differs_from_one_with_them(committed):
+    for first, second in ((without_poles(committed), with_poles(committed)),
+                          (with_poles(committed), without_poles(committed))):
+        found = size.record_differences(first, second)
+        assert found == ["pole_f_fc, pole_re_wc in only one of the record and the sizing"]
+
+
+def test_record_with_pole_figures_is_read(tmp_path, committed):
+    path = tmp_path / "capacitors.json"
+    path.write_text(json.dumps(with_poles(committed)))
+    assert size.read_capacitor_record(path, "sky130")["predicted"]["tt"]["pole_f_fc"] == 2.5
+
+
 def test_record_units_and_trims_compare_exactly(committed):
     kit = get_kit("sky130")
     side = committed["unit_side_um"]
@@ -194,7 +236,9 @@ def test_one_unit_moved_at_any_node_moves_the_predicted_figures_past_the_toleran
     kit = get_kit("sky130")
     corners = capacitors.corners_from_records(otaports.read_record(otaports.data_path("sky130")),
                                               otaports.read_record(otaports.data_path("sky130", "schematic")))
-    filter_ = capacitors.make_filter(kit, corners, side=committed["unit_side_um"])
+    fingers = tuple(cells.lead_fingers(kit, committed["lead_w_um"][node]) for node in size.NODES)
+    filter_ = capacitors.make_filter(kit, corners, side=committed["unit_side_um"], lead_time=capacitors.LEAD_TIME,
+                                     lead_fingers=fingers)
     mim = np.array([committed["mim_ff"][node] for node in size.NODES])
     for index, node in enumerate(size.NODES):
         design = mim.copy()
@@ -211,6 +255,11 @@ def test_one_unit_moved_at_any_node_moves_the_predicted_figures_past_the_toleran
     (lambda text, data: json.dumps({**data, "mim_ff": {**data["mim_ff"], "n4": "0.1"}}), "mim_ff"),
     (lambda text, data: json.dumps({**data, "predicted": {**data["predicted"], "tt": {"gdr_pct": 1.0}}}),
      "predicted at tt"),
+    (lambda text, data: json.dumps({**data, "predicted": {**data["predicted"], "tt": {
+        **{name: value for name, value in data["predicted"]["tt"].items() if name != "pole_f_fc"},
+        "pole_re_wc": -0.2}}}), "predicted at tt"),
+    (lambda text, data: json.dumps({**data, "predicted": {**data["predicted"], "tt": {
+        **data["predicted"]["tt"], "pole_re_wc": "-0.2", "pole_f_fc": 2.0}}}), "predicted at tt"),
     (lambda text, data: json.dumps({**data, "nodes": {**data["nodes"], "n5": math.nan}}), "n5"),
     (lambda text, data: json.dumps({**data, "kit": "nokit"}), "nokit"),
 ])

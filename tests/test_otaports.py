@@ -7,7 +7,8 @@ from kutla.lf7.otaports import PORTS, PortError, collect, corners_of, main, read
 
 VALUES = {"inp": 13.3, "inn": 13.4, "o1": 33.2, "o2": 33.5, "o3": 33.6, "o4": 33.1}
 ADMITTANCE = {"gm1_re": 319.0, "gm1_im": -7.0, "gm2_re": 318.5, "gm2_im": -6.5,
-              "g_o1": 2.7, "g_o2": 2.8, "g_o3": 2.9, "g_o4": 2.6}
+              "g_o1": 2.7, "g_o2": 2.8, "g_o3": 2.9, "g_o4": 2.6,
+              "gm_low_re": 219.0, "gm_low_im": -6.2, "gm_high_re": 532.5, "gm_high_im": -82.7}
 
 
 def write_log(folder, values=VALUES, extra="", admittance=ADMITTANCE):
@@ -159,6 +160,13 @@ def test_read_admittance(tmp_path):
     found = otaports.read_admittance(write_log(tmp_path))
     assert found["gm1"] == [319.0, -7.0] and found["gm2"] == [318.5, -6.5]
     assert found["g_o1"] == 2.7 and found["g_o4"] == 2.6
+    assert found["gm_low"] == [219.0, -6.2] and found["gm_high"] == [532.5, -82.7]
+
+
+def test_ends_of_the_control_range_are_not_swapped(tmp_path):
+    swapped = dict(ADMITTANCE, gm_low_re=532.5, gm_low_im=-82.7, gm_high_re=219.0, gm_high_im=-6.2)
+    found = otaports.read_admittance(write_log(tmp_path, admittance=swapped))
+    assert found["gm_low"] == [532.5, -82.7] and found["gm_high"] == [219.0, -6.2]
 
 
 def test_pairs_and_terminals_are_not_swapped(tmp_path):
@@ -174,6 +182,8 @@ def test_pairs_and_terminals_are_not_swapped(tmp_path):
     ({"gm1_re": -319.0}, "real part is not positive"),
     ({"gm2_im": "nan"}, "not a number"),
     ({"gm1_im": "abc"}, "not a number"),
+    ({"gm_high_re": -532.5}, "real part is not positive"),
+    ({"gm_low_im": "inf"}, "not a number"),
 ])
 def test_garbled_admittance(tmp_path, change, message):
     with pytest.raises(PortError, match=message):
@@ -188,6 +198,9 @@ def test_missing_admittance(tmp_path):
         otaports.read_admittance(write_log(tmp_path, extra="g_o1_us = 2.7\n"))
     with pytest.raises(PortError, match="no figure g_o5_us"):
         otaports.read_admittance(write_log(tmp_path, extra="g_o5_us = 2.7\n"))
+    without_end = {name: value for name, value in ADMITTANCE.items() if name != "gm_high_im"}
+    with pytest.raises(PortError, match="gm_high_im_us"):
+        otaports.read_admittance(write_log(tmp_path, admittance=without_end))
 
 
 def test_record_with_admittance_at_other_corners_is_refused(tmp_path):

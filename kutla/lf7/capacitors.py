@@ -6,8 +6,8 @@ import numpy as np
 from scipy.optimize import least_squares
 from threadpoolctl import threadpool_limits
 
-from kutla.kits import get_kit
-from kutla.lf7 import measure, model, otaports
+from kutla.kits import KitError, get_kit
+from kutla.lf7 import cells as lf7_cells, lead as lead_device, measure, model, otaports
 from kutla.lf7.structure import INPUT_NODE, NODES, TABLE, drivers
 
 caparray = importlib.import_module("kutla.prim.caparray")
@@ -23,6 +23,14 @@ SHARE_COST_LIMIT = 0.25         # points of ripple that n1's parasitic share may
 BOOST_BOUNDS = (2.5, 3.5)       # dB, at every corner
 BOOST_MARGIN = 0.01             # dB inside the bounds that the fit aims for
 BOOST_WEIGHT = 10.0             # points of ripple that the fit gives for a dB of boost outside them
+# The transient bench asks a pulse response to fall to a tenth within 100 ns at 50 MHz, a decay
+# of 0.073 times 2 pi fc, so every pole of the model must decay at 0.1 times 2 pi fc or faster.
+DECAY_MARGIN = 0.1
+# Points of ripple for each unit of a pole's real part (2 pi fc) above -DECAY_MARGIN, at each corner.
+# Near the sky130 fit a lattice step trades at most about 1300 points of the rest per unit, so the
+# fit ends within about 0.001 of the margin; steeper weights stall the search on the margin far
+# from the delay fit.
+DECAY_WEIGHT = 1000.0
 GDR_LIMIT = 5.0                 # %
 GDR_MARGIN = 1.5                # points left for mismatch
 BAND = np.geomspace(0.2, 1.5, 61)
@@ -32,6 +40,7 @@ TUNE_TOLERANCE = 1e-13          # nepers of lp at fc off its half-power level
 TUNE_PROBE = 0.01               # first step of log(tune)
 TUNE_LIMIT = 1e3                # the gm scale searched, either way from one
 TUNE_SPAN = 0.01                # the gm scale at tt stays within 1 % of one
+REACH_MARGIN = 0.02             # nepers of gm kept between 50 MHz and either end of the control range
 LATTICE = 256                   # steps of the unit on which the fit places every MIM
 FIT_STEPS = tuple(2.0 ** -k for k in range(3, 10))   # pattern steps, relative to each value
 FIT_IMPROVEMENT = 1e-9          # points by which the objective must fall for a move
@@ -40,6 +49,15 @@ START_BOOST_SCALES = (0.2, 0.02, 0.002)   # dB, how firmly each start holds the 
 FIT_EVALUATIONS = 6000
 UNBOUNDED = -1e4               # fF, a floor that holds nothing
 MIM_CORNER = {"tt": None, "ss": "high", "ff": "low"}
+
+# LEAD
+# Each side's capacitor sits behind its lead device, whose resistance puts a zero at
+# 1 / (R C) in the integrator and takes back the OTA's lag near and above fc. R C of every
+# node is LEAD_TIME at tt, the value of a sweep of the fit (design note "lf7 on SKY130",
+# Stability). The device's resistance falls at the fast corners, where full code needs the
+# most lead, and rises at ss_hot_low, where the lead costs gm.
+LEAD_TIME = 0.4e-9             # s
+LEAD_REFERENCE_UM = 1.0        # finger width whose corner ratios the fit uses before W is drawn
 
 # LEAP-FROG FILTER PAPER, SECTION III
 # Its capacitors at 1.35 mS and 300 MHz, printed beside ours and used for nothing else.
@@ -86,6 +104,7 @@ class Corner:
     wiring: dict                 # fF by port, extracted less schematic at tt
     conductance: dict            # S by output terminal
     mim: str = None              # the MIM's corner: None, "high" or "low"
+    ends: dict = None            # S, pair 1's gm at 50 MHz at code 0 ("low") and full code ("high")
 
 
 def corners_from_records(extracted, schematic):
@@ -108,8 +127,9 @@ def corners_from_records(extracted, schematic):
         admittance = extracted["admittance"][name]
         gm = (complex(*admittance["gm1"]) + complex(*admittance["gm2"])) / 2 * 1e-6
         conductance = {terminal: admittance[f"g_{terminal}"] * 1e-6 for terminal in ("o1", "o2", "o3", "o4")}
+        ends = {end: complex(*admittance[f"gm_{end}"]) * 1e-6 for end in ("low", "high") if f"gm_{end}" in admittance}
         found.append(Corner(name, gm, extracted["corners"][name], schematic["corners"][name], wiring,
-                            conductance, MIM_CORNER[process]))
+                            conductance, MIM_CORNER[process], ends or None))
     return found
 
 
@@ -161,22 +181,36 @@ class Response:
     tune: float
     gdr: float                   # % of out, fc/5 to 1.5 fc
     boost: float                 # dB of out at fc
+    pole: complex = None         # least-damped pole, in 2 pi fc, imaginary part >= 0 (None only when made by hand)
+    where: str = "at fc"         # the control current of that pole: at fc, code 0 or full code
+    reach: tuple = None          # gm scale at code 0 and at full code, where the record holds them
+
+    @property
+    def decay(self):
+        """Real part of the least-damped pole in 2 pi fc; positive for a pole that grows."""
+        return self.pole.real
+
+    @property
+    def pole_fc(self):
+        """Frequency of the least-damped pole in multiples of fc."""
+        return self.pole.imag
 
 
+ENDS = {"low": "at code 0", "high": "at full code"}
 SEARCH = np.geomspace(0.25, 4.0, 49)
 LEVEL = measure.HALF_POWER_DB * math.log(10) / 20     # half power in nepers
 
 
-def _excess(name, taus, loss, lead, tune, weights):
+def _excess(name, taus, loss, lead, tune, weights, series=None):
     """Nepers by which lp at fc lies above its half-power level."""
-    lp, _ = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    lp, _ = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights, series=series)
     magnitude = np.abs(lp)
     if not (np.all(np.isfinite(magnitude)) and np.all(magnitude > 0)):
         raise CapacitorError(f"{name}: lp is {lp[0]:g} at dc and {lp[1]:g} at fc with a gm scale of {tune:g}")
     return math.log(magnitude[1] / magnitude[0]) + LEVEL
 
 
-def tune_to_fc(name, taus, loss, lead, weights=None):
+def tune_to_fc(name, taus, loss, lead, weights=None, series=None):
     """gm scale that puts lp's half-power point at fc.
 
     A secant search on log(tune) takes lp at fc to its half-power level within TUNE_TOLERANCE,
@@ -184,14 +218,14 @@ def tune_to_fc(name, taus, loss, lead, weights=None):
     The tolerance is far below any step of the fit, so the figures are continuous in the
     capacitors to within a few bits.
     """
-    here, error = 0.0, _excess(name, taus, loss, lead, 1.0, weights)
+    here, error = 0.0, _excess(name, taus, loss, lead, 1.0, weights, series)
     there = TUNE_PROBE
     for _ in range(TUNE_STEPS):
         if abs(error) <= TUNE_TOLERANCE:
             break
         if abs(there) > math.log(TUNE_LIMIT):
             raise CapacitorError(f"{name}: the gm search left {1 / TUNE_LIMIT:g} to {TUNE_LIMIT:g} times the unit gm")
-        other = _excess(name, taus, loss, lead, math.exp(there), weights)
+        other = _excess(name, taus, loss, lead, math.exp(there), weights, series)
         if other == error:
             raise CapacitorError(f"{name}: lp at fc does not move with the gm scale")
         here, error, there = there, other, there - other * (there - here) / (other - error)
@@ -200,7 +234,7 @@ def tune_to_fc(name, taus, loss, lead, weights=None):
     tune = math.exp(here)
 
     points = np.concatenate([[DC], SEARCH])
-    lp, _ = model.solve(points, taus, loss=loss, lead=lead, tune=tune, weights=weights)
+    lp, _ = model.solve(points, taus, loss=loss, lead=lead, tune=tune, weights=weights, series=series)
     try:
         first = measure.fc_hz(measure.Table(name, points, {"lp": lp}), "lp")
     except measure.TableError as error:
@@ -210,16 +244,21 @@ def tune_to_fc(name, taus, loss, lead, weights=None):
     return tune
 
 
-def respond(name, taus, loss, lead, weights=None):
-    """Retune the gm scale until lp's half-power point is fc, then read out's ripple and boost."""
-    tune = tune_to_fc(name, taus, loss, lead, weights)
-    _, delay = model.group_delays(BAND, taus, loss=loss, lead=lead, tune=tune, weights=weights)
-    _, out = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights)
+def respond(name, taus, loss, lead, weights=None, series=None):
+    """Retune the gm scale until lp's half-power point is fc, then read out's ripple and boost.
+
+    The least-damped pole is that of the same equations at the same gm scale, with the
+    first-order stand-in of kutla.lf7.model.poles for the gm's phase.
+    """
+    tune = tune_to_fc(name, taus, loss, lead, weights, series)
+    _, delay = model.group_delays(BAND, taus, loss=loss, lead=lead, tune=tune, weights=weights, series=series)
+    _, out = model.solve(np.array([DC, 1.0]), taus, loss=loss, lead=lead, tune=tune, weights=weights, series=series)
+    pole = model.least_damped(model.poles(taus, loss=loss, lead=lead, tune=tune, series=series))
 
     # the mean over linear frequency, as kutla.lf7.measure takes it on a bench's table
     mean = np.trapezoid(delay, BAND) / (BAND[-1] - BAND[0])
     return Response(name, tune, 100 * (delay.max() - delay.min()) / mean,
-                    20 * math.log10(abs(out[1]) / abs(out[0])))
+                    20 * math.log10(abs(out[1]) / abs(out[0])), pole)
 
 
 @dataclass
@@ -231,6 +270,9 @@ class Filter:
     side: float                  # um, side of the unit whose MIM corners are used
     weights: dict = None         # out weights by node, the table's when None
     n1_follows_others: bool = False  # n1's capacitance moves as the others' do on average (the share's cost)
+    lead_time: float = None      # s, R C of every node's lead at tt; None for no lead devices
+    lead_record: dict = None     # lead device resistance by corner and finger width
+    lead_fingers: tuple = None   # drawn (fingers, finger width) per node; None while R C follows lead_time
 
     def taus(self, corner, mim):
         factor = mim_factor(self.kit, self.side, corner.mim)
@@ -242,19 +284,51 @@ class Filter:
             totals[first] = typical[first] * np.mean(totals[others] / typical[others])
         return 2 * math.pi * FC * totals * 1e-15 / abs(corner.gm)
 
+    def series(self, corner, mim):
+        """(mim, theta) of every node's lead branch for kutla.lf7.model, or None without lead devices."""
+        if self.lead_time is None:
+            return None
+        # a fit without a floor can ask for less than no MIM, which has no branch
+        nominal = np.maximum(np.asarray(mim, dtype=float), 0.0)
+        farads = nominal * mim_factor(self.kit, self.side, corner.mim) * 1e-15
+        if self.lead_fingers is None:
+            ratio = (lead_device.resistance(self.lead_record, corner.name, LEAD_REFERENCE_UM)
+                     / lead_device.resistance(self.lead_record, "tt", LEAD_REFERENCE_UM))
+            ohms = np.divide(self.lead_time * ratio, nominal * 1e-15, out=np.zeros_like(nominal), where=nominal > 0)
+        else:
+            ohms = np.array([lead_device.resistance(self.lead_record, corner.name, width) / fingers
+                             for fingers, width in self.lead_fingers])
+        omega = 2 * math.pi * FC
+        return omega * farads / abs(corner.gm), omega * ohms * farads
+
     def respond(self, corner, mim):
         loss = np.array([load.conductance for load in self.loads[corner.name]]) / abs(corner.gm)
-        return respond(corner.name, self.taus(corner, mim), loss, math.atan2(corner.gm.imag, corner.gm.real),
-                       self.weights)
+        taus, series = self.taus(corner, mim), self.series(corner, mim)
+        found = respond(corner.name, taus, loss, math.atan2(corner.gm.imag, corner.gm.real), self.weights, series)
+
+        # At code 0 and full code the same capacitors meet the gm of that control current,
+        # with its own phase at 50 MHz taken as linear in frequency.
+        for end, gm in (corner.ends or {}).items():
+            pole = model.least_damped(model.poles(taus, loss=loss, lead=math.atan2(gm.imag, gm.real),
+                                                  tune=abs(gm) / abs(corner.gm), series=series))
+            if pole.real > found.pole.real:
+                found = replace(found, pole=pole, where=ENDS[end])
+        if corner.ends:
+            found = replace(found, reach=tuple(abs(corner.ends[end]) / abs(corner.gm) for end in ("low", "high")))
+        return found
 
     def responses(self, mim):
         return [self.respond(corner, mim) for corner in self.corners]
 
 
-def make_filter(kit, corners, allowance=WIRING_ALLOWANCE_FF, side=None, weights=None):
+def make_filter(kit, corners, allowance=WIRING_ALLOWANCE_FF, side=None, weights=None, lead_time=None,
+                lead_record=None, lead_fingers=None):
     if side is None:
         side = side_for(kit, UNIT_TARGET_FF)
-    return Filter(kit, corners, {corner.name: node_loads(corner, allowance) for corner in corners}, side, weights)
+    if lead_time is not None and lead_record is None:
+        lead_record = lead_device.read_record(lead_device.record_path(kit.name), [corner.name for corner in corners])
+    return Filter(kit, corners, {corner.name: node_loads(corner, allowance) for corner in corners}, side, weights,
+                  lead_time=lead_time, lead_record=lead_record, lead_fingers=lead_fingers)
 
 
 # FIT
@@ -266,8 +340,29 @@ def boost_violation(boost, bounds):
     return max(0.0, low - boost, boost - high)
 
 
+def decay_violation(found, margin=DECAY_MARGIN):
+    """How far, in 2 pi fc, the least-damped pole's real part lies above -margin."""
+    return max(0.0, found.decay + margin)
+
+
+def least_damped(responses):
+    """The response whose least-damped pole has the greatest real part, the first of equals."""
+    return max(responses, key=lambda found: found.decay)
+
+
+def reach_violation(found, margin=REACH_MARGIN):
+    """How far, in nepers of gm, 50 MHz lies outside the control range at a corner, margin included."""
+    if found.reach is None:
+        return 0.0
+    low, high = (math.log(value) for value in found.reach)
+    tune = math.log(found.tune)
+    return max(0.0, tune - high + margin, low + margin - tune)
+
+
 def objective(responses, bounds):
-    """Worst ripple, with penalties for a boost outside bounds and for a gm scale at tt away from one.
+    """Worst ripple, with penalties for a boost outside bounds, for a gm scale at tt away from one,
+    for 50 MHz outside the control range at any corner, and for a pole at any corner that decays
+    slower than DECAY_MARGIN.
 
     The capacitors are set for the OTA's gm at tt, where the control range was centred,
     so a fit that scaled every capacitor up to shrink n1's share would leave the code
@@ -277,7 +372,9 @@ def objective(responses, bounds):
     inner = None if bounds is None else (bounds[0] + BOOST_MARGIN, bounds[1] - BOOST_MARGIN)
     return (max(found.gdr for found in responses)
             + BOOST_WEIGHT * sum(boost_violation(found.boost, inner) for found in responses)
-            + 100 * max(0.0, abs(math.log(typical.tune)) - TUNE_SPAN))
+            + 100 * max(0.0, abs(math.log(typical.tune)) - TUNE_SPAN)
+            + 100 * sum(reach_violation(found) for found in responses)
+            + DECAY_WEIGHT * sum(decay_violation(found) for found in responses))
 
 
 def directions(size):
@@ -404,8 +501,9 @@ def predistort(filter_, start, floor, corner="tt", boost_scale=0.2):
 
     def residuals(vector):
         taus = filter_.taus(typical, vector * 100)
-        lp, out = model.solve(points, taus, loss=loss, lead=lead, weights=filter_.weights)
-        _, delays = model.group_delays(BAND, taus, loss=loss, lead=lead, weights=filter_.weights)
+        series = filter_.series(typical, vector * 100)
+        lp, out = model.solve(points, taus, loss=loss, lead=lead, weights=filter_.weights, series=series)
+        _, delays = model.group_delays(BAND, taus, loss=loss, lead=lead, weights=filter_.weights, series=series)
         corner_level = 20 * math.log10(abs(lp[1]) / abs(lp[0])) + 10 * math.log10(2)
         return np.concatenate([(delays - delay) / delay.mean() / 0.005,
                                [(20 * math.log10(abs(out[1]) / abs(out[0])) - boost) / boost_scale,
@@ -554,6 +652,61 @@ def boost_refusals(responses, bounds=BOOST_BOUNDS):
             for found in responses if boost_violation(found.boost, bounds)]
 
 
+def reach_refusals(responses):
+    found = []
+    for response in responses:
+        if response.reach is None:
+            continue
+        low, high = response.reach
+        if response.tune > high:
+            found.append(f"{response.corner}: 50 MHz needs {response.tune:.3f} times the gm, more than full code "
+                         f"gives ({high:.3f})")
+        elif response.tune < low:
+            found.append(f"{response.corner}: 50 MHz needs {response.tune:.3f} times the gm, less than code 0 "
+                         f"gives ({low:.3f})")
+    return found
+
+
+def pole_refusals(responses, margin=DECAY_MARGIN):
+    found = []
+    for response in responses:
+        if not decay_violation(response, margin):
+            continue
+        where = (f"pole pair at {response.pole_fc * FC / 1e6:.1f} MHz ({response.pole_fc:.3f} fc)"
+                 if response.pole_fc > 0 else "real pole")
+        how = "grows" if response.decay > 0 else "decays too slowly"
+        found.append(f"{response.corner}: {where} {response.where} {how}, real part {response.decay:+.3f} "
+                     f"times 2 pi fc, above -{margin:g}")
+    return found
+
+
+# LEAD DEVICES
+
+def lead_fingers(kit, width):
+    """Fingers and finger width (um) of a lead device of total width `width`, as kutla lf7 cells draws it."""
+    try:
+        return lf7_cells.lead_fingers(kit, width)
+    except KitError as error:
+        raise CapacitorError(f"lead device: {error}") from None
+
+
+def lead_widths(kit, record, lead_time, mim, corner="tt", steps=8):
+    """(fingers, finger width) of every node's lead device, whose resistance with the node's MIM
+    (fF a side, drawn) makes lead_time at the corner. A node whose device would be narrower
+    than the kit allows takes the least width, and a smaller R C."""
+    least = kit.w_range[0]
+    found = []
+    for value in mim:
+        target = lead_time / (value * 1e-15)
+        width = lead_device.resistance(record, corner, LEAD_REFERENCE_UM) * LEAD_REFERENCE_UM / target
+        for _ in range(steps):
+            count, finger = lead_fingers(kit, max(width, least))
+            actual = lead_device.resistance(record, corner, finger) / count
+            width = max(width, least) * actual / target
+        found.append(lead_fingers(kit, max(width, least)))
+    return found
+
+
 # SIZING
 
 @dataclass
@@ -571,6 +724,8 @@ class Sizing:
     refusals: list = field(default_factory=list)
     notes: list = field(default_factory=list)
     schematic_responses: list = None   # the same capacitors with the schematic OTA and no wiring
+    lead_fingers: tuple = None   # (fingers, finger width in um) of each node's lead device
+    lead_time: float = None      # s
 
     @property
     def worst(self):
@@ -585,7 +740,7 @@ class Sizing:
 # One BLAS thread, so that the sums inside numpy's solves are taken in one order on every host.
 @threadpool_limits.wrap(limits=1)
 def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WIRING_ALLOWANCE_FF,
-                    evaluations=FIT_EVALUATIONS, bounds=BOOST_BOUNDS):
+                    evaluations=FIT_EVALUATIONS, bounds=BOOST_BOUNDS, lead_time=LEAD_TIME):
     kit = get_kit(kit_name)
     if extracted is None:
         extracted = otaports.read_record(otaports.data_path(kit_name))
@@ -593,7 +748,7 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
         schematic = otaports.read_record(otaports.data_path(kit_name, "schematic"))
     corners = corners_from_records(extracted, schematic)
     typical = next(corner for corner in corners if corner.name == "tt")
-    filter_ = make_filter(kit, corners, allowance)
+    filter_ = make_filter(kit, corners, allowance, lead_time=lead_time)
     unit_target = caparray.capacitance(kit, filter_.side, filter_.side)
     floor = MIN_UNITS * unit_target
 
@@ -615,8 +770,9 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
     for node in nodes:
         node.mim_high = node.mim * mim_factor(kit, side, "high")
         node.mim_low = node.mim * mim_factor(kit, side, "low")
-    filter_ = replace(filter_, side=side)
     mim = np.array([node.mim for node in nodes])
+    fingers = None if lead_time is None else tuple(lead_widths(kit, filter_.lead_record, lead_time, mim))
+    filter_ = replace(filter_, side=side, lead_fingers=fingers)
     responses = filter_.responses(mim)
 
     faulted = mim.copy()
@@ -625,7 +781,8 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
 
     # The filter's schematic holds the schematic OTA, which has neither the OTA's wiring
     # nor the allowance, so its own prediction is made for the bench runs to be read against.
-    schematic_filter = make_filter(kit, corners_from_records(schematic, schematic), 0.0, side)
+    schematic_filter = make_filter(kit, corners_from_records(schematic, schematic), 0.0, side, lead_time=lead_time,
+                                   lead_record=filter_.lead_record, lead_fingers=fingers)
     schematic_responses = schematic_filter.responses(mim)
 
     # The share's cost is read on the design fitted at tt alone, where n1 is right whether or
@@ -633,10 +790,12 @@ def size_capacitors(kit_name, taus, extracted=None, schematic=None, allowance=WI
     share_cost = cost_of_share(filter_, predistort(filter_, start, floor))
 
     sizing = Sizing(kit_name, corners, nodes, side, unit, responses, fault, share_cost, allowance, typical.gm,
-                    refusals, schematic_responses=schematic_responses)
+                    refusals, schematic_responses=schematic_responses, lead_fingers=fingers, lead_time=lead_time)
     sizing.refusals += floor_refusals(nodes, pinned, unit)
     sizing.refusals += share_refusals(share_cost, nodes[0].share)
     sizing.refusals += boost_refusals(responses, bounds)
+    sizing.refusals += reach_refusals(responses)
+    sizing.refusals += pole_refusals(responses)
     worst = sizing.worst
     if worst.gdr > GDR_LIMIT - GDR_MARGIN:
         sizing.notes.append(f"the worst corner ({worst.corner}, {worst.gdr:.2f} %) leaves less than "

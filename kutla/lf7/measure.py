@@ -11,6 +11,9 @@ DC_RATIO = 100          # first frequency at most fc/100
 BAND = (1 / 5, 1.5)     # ripple band, times fc
 MIN_BAND_POINTS = 20
 HALF_POWER_DB = 10 * math.log10(2)     # fc level below the first row's gain, 3.0103 dB
+EARLY = (5e-9, 45e-9)   # s, out's swing while the pulse into n1 lasts and just after
+LATE = (105e-9, 145e-9) # s, the same 100 ns later
+MIN_WINDOW_POINTS = 50
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
 SCALES = {"frequency": "AC", "time": "transient"}   # first column, and the analysis that writes it
@@ -186,27 +189,61 @@ def span_pct(fc_low, fc_high, target=50e6):
     return 100 * min(fc_high / target - 1, 1 - fc_low / target)
 
 
+def _swing(table, values, window):
+    """Peak-to-peak of values over the rows inside window, both ends included."""
+    inside = (table.time >= window[0]) & (table.time <= window[1])
+    count = np.count_nonzero(inside)
+    if count < MIN_WINDOW_POINTS:
+        raise TableError(f"{table.path} has {count} points from {window[0] * 1e9:g} to {window[1] * 1e9:g} ns, "
+                         f"fewer than {MIN_WINDOW_POINTS}")
+    return float(np.ptp(values[inside]))
+
+
+def ring_pct(table, vector="out"):
+    """Peak-to-peak of a transient's vector in LATE over its peak-to-peak in EARLY, in %."""
+    if table.time[0] > EARLY[0]:
+        raise TableError(f"{table.path} starts at {table.time[0] * 1e9:g} ns, after {EARLY[0] * 1e9:g} ns")
+    if table.time[-1] < LATE[1]:
+        raise TableError(f"{table.path} ends at {table.time[-1] * 1e9:g} ns, before {LATE[1] * 1e9:g} ns")
+    values = table.vector(vector)
+    if np.any(values.imag != 0):
+        raise TableError(f"{table.path}: {vector} is complex, not a transient's real vector")
+    values = values.real
+    early = _swing(table, values, EARLY)
+    late = _swing(table, values, LATE)
+    if early == 0:
+        raise TableError(f"{table.path}: {vector} does not move from {EARLY[0] * 1e9:g} to {EARLY[1] * 1e9:g} ns")
+    return 100 * late / early
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kutla.lf7.measure",
-                                     description="Print lf7 figures from an ngspice wrdata AC table.")
-    parser.add_argument("kind", choices=("fc", "gd", "boost", "span"),
+                                     description="Print lf7 figures from ngspice wrdata AC or transient tables.")
+    parser.add_argument("kind", choices=("fc", "gd", "boost", "span", "pulse"),
                         help="fc of lp; or fc with the group-delay ripple or the boost of out; or fc of lp at "
-                             "the lowest (file) and the highest (--high) control current with the tuning span")
+                             "the lowest (file) and the highest (--high) control current with the tuning span; "
+                             "or the ringing of out after a pulse at the lowest (file), the middle (--mid) and "
+                             "the highest (--high) control current, from transient tables")
     parser.add_argument("file")
     parser.add_argument("--name", default="fc_mhz", help="name of the fc figure, kind fc only")
-    parser.add_argument("--high", help="table at the highest control current, kind span only")
+    parser.add_argument("--high", help="table at the highest control current, kinds span and pulse only")
+    parser.add_argument("--mid", help="table at the control current nearest 50 MHz, kind pulse only")
     args = parser.parse_args(argv)
     if args.name != "fc_mhz" and args.kind != "fc":
         parser.error("--name applies to kind fc only")
-    if (args.high is None) == (args.kind == "span"):
-        parser.error("--high is needed by kind span and by no other")
+    if (args.high is None) == (args.kind in ("span", "pulse")):
+        parser.error("--high is needed by kinds span and pulse and by no other")
+    if (args.mid is None) == (args.kind == "pulse"):
+        parser.error("--mid is needed by kind pulse and by no other")
     if not FIGURE_NAME.fullmatch(args.name):
         parser.error(f"{args.name!r} is not a figure name")
 
     if args.kind == "span":
         return span_main(args.file, args.high)
+    if args.kind == "pulse":
+        return pulse_main(args.file, args.mid, args.high)
     try:
         table = read_table(args.file)
         fc = fc_hz(table, "lp")
@@ -245,6 +282,27 @@ def span_main(low_path, high_path):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if found else 1
+
+
+def pulse_main(low_path, mid_path, high_path):
+    """The ringing at each control current, and the greatest, or no figure at all.
+
+    Every table is read, and each that can't be measured prints an error; then nothing is
+    printed on stdout and the exit status is 1, because the row is judged on the greatest.
+    """
+    figures, failed = {}, False
+    for name, path in (("ring_low_pct", low_path), ("ring_mid_pct", mid_path), ("ring_high_pct", high_path)):
+        try:
+            figures[name] = ring_pct(read_table(path, scale="time"), "out")
+        except TableError as error:
+            print(f"measure: error: {error}", file=sys.stderr)
+            failed = True
+    if failed:
+        return 1
+    figures["ring_pct"] = max(figures.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

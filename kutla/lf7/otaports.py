@@ -10,8 +10,10 @@ from kutla.lf7.measure import NUMBER
 
 PORTS = ("inp", "inn", "o1", "o2", "o3", "o4")
 FIGURE = re.compile(r"^\s*(c_(?!in_max_ff|out_max_ff)\w+)_ff\s*=\s*(\S+)\s*$")     # a port, not the rows c_in_max and c_out_max
-ADMITTANCES = ("gm1_re", "gm1_im", "gm2_re", "gm2_im", "g_o1", "g_o2", "g_o3", "g_o4")
-ADMITTANCE = re.compile(r"^\s*(gm[12]_(?:re|im)|g_o\d)_us\s*=\s*(\S+)\s*$")
+ADMITTANCES = ("gm1_re", "gm1_im", "gm2_re", "gm2_im", "g_o1", "g_o2", "g_o3", "g_o4",
+               "gm_low_re", "gm_low_im", "gm_high_re", "gm_high_im")
+ADMITTANCE = re.compile(r"^\s*(gm(?:[12]|_low|_high)_(?:re|im)|g_o\d)_us\s*=\s*(\S+)\s*$")
+TRANSCONDUCTANCES = ("gm1", "gm2", "gm_low", "gm_high")    # pair 1 alone at the ends of the control range
 DATA = Path(__file__).resolve().parent / "data"
 
 
@@ -62,16 +64,16 @@ def read_log(path):
 def read_admittance(path):
     """Each pair's transconductance (complex) and each output terminal's conductance, uS, from one run."""
     figures = _read_figures(path, ADMITTANCE, ADMITTANCES, "_us")
-    found = {"gm1": [figures["gm1_re"], figures["gm1_im"]], "gm2": [figures["gm2_re"], figures["gm2_im"]]}
-    found.update({name: figures[name] for name in ADMITTANCES[4:]})
+    found = {name: [figures[f"{name}_re"], figures[f"{name}_im"]] for name in TRANSCONDUCTANCES}
+    found.update({name: figures[name] for name in ("g_o1", "g_o2", "g_o3", "g_o4")})
     _check_admittance(path, "the run", found)
     return found
 
 
 def _check_admittance(path, where, values):
-    if not isinstance(values, dict) or set(values) != {"gm1", "gm2", "g_o1", "g_o2", "g_o3", "g_o4"}:
-        raise PortError(f"{path} does not hold both transconductances and four conductances at {where}")
-    for pair in ("gm1", "gm2"):
+    if not isinstance(values, dict) or set(values) != {*TRANSCONDUCTANCES, "g_o1", "g_o2", "g_o3", "g_o4"}:
+        raise PortError(f"{path} does not hold the four transconductances and four conductances at {where}")
+    for pair in TRANSCONDUCTANCES:
         value = values[pair]
         if (not isinstance(value, list) or len(value) != 2
                 or not all(isinstance(part, (int, float)) and math.isfinite(part) for part in value)):

@@ -20,7 +20,10 @@ PINS = {
     "lf7_bank": ("dref",) + BANK_OUTPUTS + ("s", "b"),
     "lf7_ibn": ("dref", "dout", "s", "b"),
 }
-PINS.update({f"lf7_c{k}": ("c1", "c2", "bot") for k in range(1, len(NODES) + 1)})
+SIDE_PINS = ("c1", "bot")
+LEAD_PINS = ("dp", "dn", "g", "s", "b")
+PINS.update({f"lf7_c{k}{side}": SIDE_PINS for k in range(1, len(NODES) + 1) for side in "pn"})
+PINS.update({f"lf7_l{k}": LEAD_PINS for k in range(1, len(NODES) + 1)})
 PAIRS = {1: ("o1", "o4"), 2: ("o2", "o3")}
 
 
@@ -132,7 +135,9 @@ def expected(table=TABLE):
 
     for k, node in enumerate(NODES, 1):
         p, n = sides(node)
-        wanted[f"xc{k}"] = (f"lf7_c{k}", {"c1": p, "c2": n, "bot": "vss"})
+        wanted[f"xc{k}p"] = (f"lf7_c{k}p", {"c1": p, "bot": f"b{k}p"})
+        wanted[f"xc{k}n"] = (f"lf7_c{k}n", {"c1": n, "bot": f"b{k}n"})
+        wanted[f"xl{k}"] = (f"lf7_l{k}", {"dp": f"b{k}p", "dn": f"b{k}n", "g": "vdd", "s": "vss", "b": "vss"})
 
     wanted["xbctl"] = ("lf7_bank", {"dref": "ictl", "s": "vdd", "b": "vdd"})
     wanted["xbn"] = ("lf7_ibn", {"dref": "ibias", "s": "vss", "b": "vss"})

@@ -27,7 +27,9 @@ OTA_KITS = ("sky130",)     # kits whose unit OTA is built and has a port record
 
 # Figures of the capacitor record against a fresh sizing. One unit moved at any node moves
 # its MIM by 25 fF and the predicted figures by far more than these.
-RECORD_TOLERANCE = {"mim_ff": 0.01, "gdr_pct": 0.001, "boost_db": 0.001}
+RECORD_TOLERANCE = {"mim_ff": 0.01, "gdr_pct": 0.001, "boost_db": 0.001, "pole_re_wc": 0.001, "pole_f_fc": 0.001}
+FIGURES = {"gdr_pct", "boost_db"}
+POLE_FIGURES = {"pole_re_wc", "pole_f_fc"}     # a record written before the pole check holds neither
 
 
 class SizeError(Exception):
@@ -320,29 +322,44 @@ def capacitor_report(sizing):
     lines = [f"capacitors a side, unit OTA gm {typical * 1e6:.1f} uS at tt, unit {sizing.unit:.3f} fF "
              f"({sizing.side:.3f} um square), wiring allowance {sizing.allowance:g} fF a side:",
              f"  {'node':4} {'MIM fF':>8} {'units':>8} {'trim':>5} {'tau err %':>9} {'device':>7} {'OTA wire':>8} "
-             f"{'wiring':>7} {'total':>8} {'share %':>7} {'MIM ss':>8} {'MIM ff':>8} {'paper':>8}"]
-    for node, paper in zip(sizing.nodes, sizing.paper()):
+             f"{'wiring':>7} {'total':>8} {'share %':>7} {'MIM ss':>8} {'MIM ff':>8} {'paper':>8} {'lead W um':>9}"]
+    for node, paper, (count, width) in zip(sizing.nodes, sizing.paper(), sizing.lead_fingers or [(0, 0)] * 7):
         whole = math.floor(node.units)
         trim = node.units - whole
         lines.append(f"  {node.name:4} {node.mim:8.1f} {whole:8d} {trim:5.2f} {100 * node.residual:+9.3f} "
                      f"{node.load.device:7.1f} {node.load.ota_wiring:8.1f} {node.load.wiring:7.1f} {node.total:8.1f} "
-                     f"{100 * node.share:7.1f} {node.mim_high:8.1f} {node.mim_low:8.1f} {paper:8.1f}")
+                     f"{100 * node.share:7.1f} {node.mim_high:8.1f} {node.mim_low:8.1f} {paper:8.1f} "
+                     f"{count:3d}x{width:<5g}")
     lines.append("  device and OTA wire: the unit OTA's ports at tt (schematic, and extracted less schematic); "
                  "MIM ss and ff: the drawn MIM at the high and low cap corners; paper: its capacitors scaled to "
-                 "50 MHz and this gm")
+                 "50 MHz and this gm; lead: fingers of the lead device, L = 0.15 um, "
+                 + ("none" if sizing.lead_time is None else
+                    f"R C {sizing.lead_time * 1e9:g} ns at tt where the least W allows"))
     lines += ["", "predicted out at every corner, each retuned to 50 MHz on the gm scale; extracted OTA with the "
-                  "wiring allowance, C7 less one unit on one side, and the schematic OTA with no wiring:",
-              f"  {'corner':13} {'gm scale':>8} {'gdr %':>7} {'boost dB':>8} {'C7 fault gdr %':>14} "
-              f"{'schematic gdr %':>15} {'boost dB':>8}"]
+                  "wiring allowance, C7 less one unit on one side, and the schematic OTA with no wiring; pole: the "
+                  "least-damped pole's real part in 2 pi fc (positive grows) and its frequency:",
+              f"  {'corner':13} {'gm scale':>8} {'gdr %':>7} {'boost dB':>8} {'pole re':>7} {'MHz':>6} "
+              f"{'C7 fault gdr %':>14} {'schematic gdr %':>15} {'boost dB':>8} {'pole re':>7} {'MHz':>6}"]
     for found, faulted, schematic in zip(sizing.responses, sizing.fault, sizing.schematic_responses):
-        lines.append(f"  {found.corner:13} {found.tune:8.4f} {found.gdr:7.2f} {found.boost:8.2f} {faulted.gdr:14.2f} "
-                     f"{schematic.gdr:15.2f} {schematic.boost:8.2f}")
+        lines.append(f"  {found.corner:13} {found.tune:8.4f} {found.gdr:7.2f} {found.boost:8.2f} {found.decay:+7.3f} "
+                     f"{found.pole_fc * capacitors.FC / 1e6:6.1f} {faulted.gdr:14.2f} {schematic.gdr:15.2f} "
+                     f"{schematic.boost:8.2f} {schematic.decay:+7.3f} {schematic.pole_fc * capacitors.FC / 1e6:6.1f}")
     worst = sizing.worst
+    least = capacitors.least_damped(sizing.responses)
     lines += [f"worst ripple {worst.gdr:.2f} % at {worst.corner}; with one unit taken from one side of C7 "
               f"{max(found.gdr for found in sizing.fault):.2f} %",
+              f"least-damped pole {least.decay:+.3f} times 2 pi fc at {least.pole_fc * capacitors.FC / 1e6:.1f} MHz "
+              f"at {least.corner} (every pole must decay at {capacitors.DECAY_MARGIN:g} or faster)",
               f"n1's parasitic share {100 * sizing.nodes[0].share:.1f} % costs {sizing.share_cost:+.2f} points "
               f"of worst-corner ripple (limit {capacitors.SHARE_COST_LIMIT:g})"]
     return lines
+
+
+def predicted_figures(responses, gm_scale=False):
+    """Predicted figures by corner, as the record and size.json hold them."""
+    return {found.corner: {**({"gm_scale": found.tune} if gm_scale else {}), "gdr_pct": found.gdr,
+                           "boost_db": found.boost, "pole_re_wc": found.decay, "pole_f_fc": found.pole_fc}
+            for found in responses}
 
 
 def capacitor_json(sizing):
@@ -364,12 +381,13 @@ def capacitor_json(sizing):
             "tau_residual": node.residual,
             "share": node.share,
         } for node in sizing.nodes},
+        "lead_time_ns": None if sizing.lead_time is None else sizing.lead_time * 1e9,
+        "lead_w_um": lead_record(sizing),
+        "lead_fingers": {node.name: list(fingers) for node, fingers in zip(sizing.nodes, sizing.lead_fingers or ())},
         "paper_scaled_ff": dict(zip((node.name for node in sizing.nodes), sizing.paper())),
-        "predicted": {found.corner: {"gm_scale": found.tune, "gdr_pct": found.gdr, "boost_db": found.boost}
-                      for found in sizing.responses},
+        "predicted": predicted_figures(sizing.responses, gm_scale=True),
         "c7_less_one_unit_gdr_pct": {found.corner: found.gdr for found in sizing.fault},
-        "predicted_schematic": {found.corner: {"gm_scale": found.tune, "gdr_pct": found.gdr, "boost_db": found.boost}
-                                for found in sizing.schematic_responses},
+        "predicted_schematic": predicted_figures(sizing.schematic_responses, gm_scale=True),
         "n1_share_cost_points": sizing.share_cost,
     }
 
@@ -386,9 +404,17 @@ def record_data(result):
         "unit_side_um": sizing.side,
         "nodes": {node.name: node.units for node in sizing.nodes},
         "mim_ff": {node.name: node.mim for node in sizing.nodes},
-        "predicted": {found.corner: {"gdr_pct": found.gdr, "boost_db": found.boost} for found in sizing.responses},
+        "lead_w_um": lead_record(sizing),
+        "predicted": predicted_figures(sizing.responses),
         "refusals": sizing.refusals,
     }
+
+
+def lead_record(sizing):
+    """Total W of each node's lead device, a side, in um; none for a sizing without lead devices."""
+    if sizing.lead_fingers is None:
+        return {}
+    return {node.name: round(count * width, 4) for node, (count, width) in zip(sizing.nodes, sizing.lead_fingers)}
 
 
 def record(result, path):
@@ -412,9 +438,10 @@ def read_capacitor_record(path, kit):
     if not isinstance(predicted, dict) or not predicted:
         raise SizeError(f"{path}: predicted is {predicted!r}, not the predicted figures by corner")
     for corner, figures in predicted.items():
-        if (not isinstance(figures, dict) or set(figures) != {"gdr_pct", "boost_db"}
+        if (not isinstance(figures, dict) or set(figures) not in (FIGURES, FIGURES | POLE_FIGURES)
                 or not all(cells.is_number(value) for value in figures.values())):
-            raise SizeError(f"{path}: predicted at {corner} is {figures!r}, not gdr_pct and boost_db")
+            raise SizeError(f"{path}: predicted at {corner} is {figures!r}, not gdr_pct and boost_db, "
+                            "with or without pole_re_wc and pole_f_fc")
     return data
 
 
@@ -422,7 +449,8 @@ def record_differences(committed, fresh):
     """What differs between two capacitor records of one kit, as lines; none when they agree.
 
     The units and trims that the layout draws must agree exactly, and the figures within
-    RECORD_TOLERANCE.
+    RECORD_TOLERANCE. A figure that only one of them holds (a record written before the pole
+    check holds no pole figures) is a difference too.
     """
     kit = get_kit(fresh["kit"])
     found = []
@@ -438,6 +466,9 @@ def record_differences(committed, fresh):
         if drawn[0] != drawn[1]:
             found.append("{}: {} units ({} whole and a trim of {} nm) in the record, {} ({} and {} nm) from the "
                          "sizing".format(node, *drawn[0], *drawn[1]))
+        if committed.get("lead_w_um", {}).get(node) != fresh["lead_w_um"][node]:
+            found.append(f"{node}: lead device {committed.get('lead_w_um', {}).get(node)} um in the record, "
+                         f"{fresh['lead_w_um'][node]} um from the sizing")
         difference = fresh["mim_ff"][node] - committed["mim_ff"][node]
         if abs(difference) > RECORD_TOLERANCE["mim_ff"]:
             found.append(f"{node}: MIM {committed['mim_ff'][node]:.4f} fF in the record, {difference:+.4f} fF "
@@ -445,8 +476,14 @@ def record_differences(committed, fresh):
     if set(committed["predicted"]) != set(fresh["predicted"]):
         found.append("the record and the sizing predict other corners")
     else:
+        unmatched = sorted({name for corner, figures in committed["predicted"].items()
+                            for name in set(figures) ^ set(fresh["predicted"][corner])})
+        if unmatched:
+            found.append(f"{', '.join(unmatched)} in only one of the record and the sizing")
         for corner, figures in committed["predicted"].items():
             for name, value in figures.items():
+                if name not in fresh["predicted"][corner]:
+                    continue
                 difference = fresh["predicted"][corner][name] - value
                 if abs(difference) > RECORD_TOLERANCE[name]:
                     found.append(f"{corner}: {name} {value:.4f} in the record, {difference:+.4f} from the sizing")

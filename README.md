@@ -25,7 +25,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 | `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
 | `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
 | `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault, and the common mode of two OTAs that read each other after power-up | OPEN: drc, lvs, pex and the fault pass; the second revision meets fu_low, fu_high, gain, supply, gain_hf and the common mode of two OTAs after power-up, and misses phase, THD, saturation, the port capacitances and cm_p and cm_n in one and two seeds (design note "lf7: unit OTA on SKY130") |
-| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays and the banks | OPEN: on the second revision of the OTA every corner and seed runs without a latch and both fc rows are met on the schematic; one seed of 16 puts a node 101.5 mV from vcm, and the ripple is 16.6 to 25.9 % with the capacitors of a refused fit (design note "lf7 on SKY130") |
+| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows and our own rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays, the lead cells and the banks | OPEN: on the schematic the filter is stable at every corner and at code 0, full code and the level nearest 50 MHz (row `stable`), and `fc_low` is met; `fc_high` misses at `ss_hot_low` and `ss_hot_high` (41.2 and 49.6 MHz), the ripple is 11.9 to 19.7 % and the boost misses at the two hot ss corners (design note "lf7 on SKY130", Stability) |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
 The specification's limits are in `signoff/lf7-*.limits.toml`, copied unchanged from the locked specification. The limits of `prims-sky130` and `prims-sg13g2` are the project's own, and the same on both kits.
@@ -123,7 +123,7 @@ The deck reads devices only as element lines, so each cell's netlist is converte
 
 This derives D(s) and N(s) of the filter from its structure table (`kutla/lf7/structure.py`, the eleven unit OTAs with the node each reads and the signed destination of each output pair), matches them in sympy to the leap-frog filter paper, Section III, and prints τ1 to τ7, α5 and α7 beside the paper's values, the circuit weights w5 and w7, and the zeros of the netlisted N(s). It writes the same to `build/lf7/<kit>/size.json`. It exits 1 when a value lies further from the paper's than its rounding allows, or when the zeros of the +2 : −5 summation are not a real pair within 0.5 % of ±1 (they are ±0.9969).
 
-On a kit whose unit OTA is built (SKY130), it also sizes the capacitors from the OTA's port records (`kutla/lf7/data/lf7_ota_sky130_ports.json` and `_schematic.json`), which takes about two minutes. It fits the MIM of every node so that the worst of the nine corners has the least ripple of `out`, each corner retuned to 50 MHz, with the boost held to 2.5 to 3.5 dB, and chooses the unit. The fit is a pattern search on a lattice of 1/256 of the unit from three fixed starts, limited by its count of points and run on one BLAS thread, so it gives the same capacitors on every host (design note "lf7 on SKY130", The same capacitors on every host). It prints, node by node, the MIM, units and trim, residual error of τ, device, OTA wiring and filter wiring parts, the parasitic share and the MIM at the ss and ff corners, with the paper's capacitors beside them. It also prints the predicted ripple and boost at every corner, with one unit taken from C7 and on the schematic OTA. It exits 1 with the reasons when n1 needs fewer than four units, when a node held at the four-unit floor lies more than 0.5 % off its fitted τ in the unit chosen, when n1's share costs more than a quarter point of ripple, or when a corner's boost lies outside 2.5 to 3.5 dB, and today it does so on SKY130 (`kutla:lf7_size_refuses`). `--record` also writes the capacitor record that `kutla lf7 cells` draws from: the unit, the units per side of every node with the trim's fraction to four decimals, the drawn MIM of every node and the predicted ripple and boost at every corner. A test compares the committed record with the user's line: units and trims exactly, the MIM within 0.01 fF, and the predicted figures within 0.001 points and 0.001 dB. `python3 -m kutla.lf7.capacitors` prints the corner table with and without a node-6 path.
+On a kit whose unit OTA is built (SKY130), it also sizes the capacitors from the OTA's port records (`kutla/lf7/data/lf7_ota_sky130_ports.json` and `_schematic.json`), which takes about five minutes. It fits the MIM of every node so that the worst of the nine corners has the least ripple of `out`, each corner retuned to 50 MHz, with the boost held to 2.5 to 3.5 dB, and chooses the unit. The fit is a pattern search on a lattice of 1/256 of the unit from three fixed starts, limited by its count of points and run on one BLAS thread, so it gives the same capacitors on every host (design note "lf7 on SKY130", The same capacitors on every host). It prints, node by node, the MIM, units and trim, residual error of τ, device, OTA wiring and filter wiring parts, the parasitic share and the MIM at the ss and ff corners, with the paper's capacitors beside them. It also prints the predicted ripple and boost at every corner, with one unit taken from C7 and on the schematic OTA. Every node's capacitor sits behind its lead device, whose resistance with the MIM makes 0.4 ns at tt, and the fit models it at every corner from the device's own record (`kutla/lf7/data/lf7_sky130_lead.json`, written by `python3 -m kutla.lf7.lead --record` from ngspice operating points). The fit also checks the poles of its nodal model at the level nearest 50 MHz and, with the gm and phase that the port record gives at 5 and 40 µA, at code 0 and at full code, with a first-order stand-in for the OTA's phase; every pole must decay at 0.1 times 2π·fc or faster, and 50 MHz must lie inside the control range at every corner. It exits 1 with the reasons when n1 needs fewer than four units, when a node held at the four-unit floor lies more than 0.5 % off its fitted τ in the unit chosen, when n1's share costs more than a quarter point of ripple, when a corner's boost lies outside 2.5 to 3.5 dB, when 50 MHz lies beyond either end of the control range, or when a pole decays too slowly or grows, and today it does so on SKY130 (`kutla:lf7_size_refuses`). `--record` also writes the capacitor record that `kutla lf7 cells` draws from: the unit, the units per side of every node with the trim's fraction to four decimals, the drawn MIM and the lead device's width of every node, and the predicted ripple, boost and least damped pole at every corner. A test compares the committed record with the user's line: units and trims exactly, the MIM within 0.01 fF, and the predicted figures within 0.001 points and 0.001 dB. `python3 -m kutla.lf7.capacitors` prints the corner table with and without a node-6 path.
 
 `kutla.lf7.reference` holds H(s) = (s² − 1)/D(s) and 1/D(s) as `scipy.signal` transfer functions scaled to fc. `python3 -m kutla.lf7.ideal` writes the ideal-gm netlist `tests/cases/lf7_ideal/lf7_ideal.sp` from the structure table (one VCCS per output pair, ideal capacitors and ideal common-mode loops). It is a test fixture and never part of a signed-off cell.
 
@@ -191,17 +191,18 @@ The layout is not compared with the table but with the xschem netlist, by `signo
 
 `mirror(..., outputs=N)` draws one diode reference and N outputs in one common-centroid row, with the ratio given as REF:OUT1:...:OUTN and ports `dref dout1 .. doutN s b`. It always has its guard ring. With the default `outputs=1` the mirror is drawn as before.
 
-`signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances, each pair's complex transconductance and each output's conductance at 50 MHz from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json` (`--netlist extracted`) or `lf7_ota_sky130_ports_schematic.json` (`--netlist schematic`), which `kutla lf7 size` reads. The records in the repository come from `signoff sim signoff/ota-sky130.toml port` and the same with `--schematic`, at commit 1a93ccc.
+`signoff/ota-sky130.toml` judges the rows on Magic's C extraction, because the R and C netlist (about 11,000 resistors) is too slow for CI (`kutla:ota_rc_extraction`). `signoff/ota-sky130-crossings.toml` runs two benches at the crossings of the specification's ranges and is run by hand, outside CI. `python3 -m kutla.lf7.otaports` writes the OTA's port capacitances, each pair's complex transconductance and each output's conductance at 50 MHz, and pair 1's transconductance at 50 MHz at 5 and 40 µA, from the `port` bench's runs to `kutla/lf7/data/lf7_ota_sky130_ports.json` (`--netlist extracted`) or `lf7_ota_sky130_ports_schematic.json` (`--netlist schematic`), which `kutla lf7 size` reads. The records in the repository come from `signoff sim signoff/ota-sky130.toml port` and the same with `--schematic`, on the OTA as laid out at commit ee35a8b.
 
 ## Filter cells
 
     kutla lf7 cells --kit sky130 [--record PATH]
 
-draws the seven capacitor arrays `lf7_c1` .. `lf7_c7` and the mirror cells `lf7_bank` and `lf7_ibn`, and writes their GDS, SPICE and `.rings.json` to `build/lf7/sky130/`. The arrays follow the capacitor record of `kutla lf7 size` (by default `kutla/lf7/data/lf7_sky130_capacitors.json`): its unit in fF and the units per side of every node. Each array holds both sides of one node with a ring of dummy units. A record that is missing, is not JSON, names another kit, lacks a node or gives a node fewer than 4 units, or a fraction that the unit cannot trim, stops the command with exit status 1, and nothing is written. SG13G2 has no bank sizes yet.
+draws the fourteen capacitor arrays `lf7_c1p` .. `lf7_c7n`, the seven lead cells `lf7_l1` .. `lf7_l7` and the mirror cells `lf7_bank` and `lf7_ibn`, and writes their GDS, SPICE and `.rings.json` to `build/lf7/sky130/`. The arrays and lead cells follow the capacitor record of `kutla lf7 size` (by default `kutla/lf7/data/lf7_sky130_capacitors.json`): its unit in fF, the units per side of every node and the width of every node's lead device. Each array holds one side of one node with a ring of dummy units and a bottom plate of its own. Each lead cell holds the two lead devices of one node (NMOS, L = 0.15 µm, fingers of at most 2 µm, the two sides interleaved in one row inside a p ring). A record that is missing, is not JSON, names another kit, lacks a node or gives a node fewer than 4 units, a fraction that the unit cannot trim, or a lead width below the kit's least W or off the grid, stops the command with exit status 1, and nothing is written. SG13G2 has no bank sizes yet.
 
 | Cell | Ports |
 |---|---|
-| `lf7_c1` .. `lf7_c7` | `c1 c2 bot` (p side, n side, bottom plate) |
+| `lf7_c1p` .. `lf7_c7p`, `lf7_c1n` .. `lf7_c7n` | `c1 bot` (the node's side, the bottom plate) |
+| `lf7_l1` .. `lf7_l7` | `dp dn g s b` (p and n side bottom plates, gate on `vdd`, source and bulk on `vss`) |
 | `lf7_bank` | `dref dout1` .. `dout11 s b` |
 | `lf7_ibn` | `dref dout s b` |
 
@@ -216,6 +217,7 @@ The xschem schematic of `lf7` connects these cells by port position, so the comm
 | `fc` | `benches/lf7_tb-fc.sp` | `fc_low_mhz`, `fc_high_mhz` at 5 and 40 µA out of `ictl`, `span_pct` |
 | `gd` | `benches/lf7_tb-ac.sp` | `gdr_pct` at the level nearest 50 MHz, with `code` and `ictl_ua` |
 | `boost` | `benches/lf7_tb-ac.sp` | `boost_db` at the same level |
+| `pulse` | `benches/lf7_tb-pulse.sp` | `ring_pct`: a balanced 1 µA, 20 ns pulse into n1 at rest, the peak-to-peak of `out` from 105 to 145 ns over that from 5 to 45 ns, at code 0, at full code and at the level nearest 50 MHz (row `stable`, at most 10 %) |
 
-The level is found by a bisection over the DAC's 32 levels (`benches/lf7_level.ctl`). The benches start every node at `vcm` and print the common mode of n1, because the filter's nodes can latch low (first revision). The design note "lf7 on SKY130" gives the sizing, the figures of every corner against the prediction, and the analysis of the latch.
+The level is found by a bisection over the DAC's 32 levels (`benches/lf7_level.ctl`). The benches start every node at `vcm` and print the common mode of n1, because the filter's nodes can latch low (first revision). The ac benches show a lowpass about that operating point whether or not the filter is stable, so only the `pulse` bench tells whether it stays there. The design note "lf7 on SKY130" gives the sizing, the figures of every corner against the prediction, and the analysis of the latch.
 

@@ -1,14 +1,48 @@
 # lf7 on SKY130
 
-In build step 6, `lf7` is the filter alone. Eleven unit OTAs (`lf7_ota`) form the leap-frog gm-C structure, and seven capacitor arrays (`lf7_c1` .. `lf7_c7`) load its nodes n1 to n7, each array holding the p and n sides of one node in one common-centroid grid with its bottom plate on `vss`. Two mirror banks copy the block's control current and bias current to every OTA. The control current is set at the port `ictl`, from which the benches pull 5 to 40 µA until the DAC of build step 7 takes its place, and the bias current is 10 µA into `ibias`.
+In build step 6, `lf7` is the filter alone. Eleven unit OTAs (`lf7_ota`) form the leap-frog gm-C structure, and each side of each node n1 to n7 carries a MIM array of its own (`lf7_c1p` .. `lf7_c7n`) whose bottom plate returns to `vss` through a lead device, an NMOS in triode with its gate on `vdd` (`lf7_l1` .. `lf7_l7`, one cell a node holding both sides' devices). Two mirror banks copy the block's control current and bias current to every OTA. The control current is set at the port `ictl`, from which the benches pull 5 to 40 µA until the DAC of build step 7 takes its place, and the bias current is 10 µA into `ibias`.
 
-## On the second revision of the unit OTA
+## Stability
 
-The filter now runs on the second revision of the unit OTA (design note "lf7: unit OTA on SKY130"). `kutla lf7 size --record` was run again on its port records at this commit, and it refuses the design: n2 and n3 would need less than no MIM under 189 fF of parasitic a side, and the boost lies outside 2.5 to 3.5 dB at five corners. It predicts 8.5 to 15.6 % of ripple over the corners on the extracted OTA, against 18.9 % for the first revision, and 16.5 to 22.9 % on the schematic OTA. The capacitor record holds this fit.
+The unit OTA's gm lags at 50 MHz by 1 to 2° at 5 µA and by 8 to 10° at 40 µA on its extracted layout, nearly in proportion to frequency, because its mirrors add a fixed delay while the lead of its source nodes fades as the degeneration's conductance rises with the control current. The ideal filter's least damped pole pair lies at 2.25 fc with a real part of −0.57 fc, and in the nodal model with the paper's τ and an OTA lag of φ at fc it reaches the imaginary axis between φ = 6° and 7° (first-order stand-in, `tests/test_lf7_model.py`). The row `fc_high` asks for 50 MHz at full code at `ss_hot_low` too, and a full code that gives it puts fc near 100 MHz at `ff_cold_high`, where the OTA lags by about 15° at fc. Without a lead of its own the filter oscillates at 50 to 110 MHz.
 
-With those capacitors, the `lf7-sky130` run of the CI of this commit on the schematic runs at all nine corners and in all 16 seeds, and no node latches. Every side of every node stays within 26.9 mV of `vcm` at the nine corners, and within 101.5 mV in the 16 seeds at `ss_cold_low`, one seed missing the 100 mV row (`node_cm` and `node_cm_mc`, which the fc bench prints node by node at both ends of the control current). fc at code 0 is 19.8 to 33.2 MHz and at full code 76.1 to 189 MHz, the ripple 16.6 to 25.9 % and the boost 1.12 to 1.83 dB. The sections below give the figures of the first revision, on which the capacitors were last fitted within their bounds (commit 8a1a8bf).
+Each side's capacitor therefore sits behind a resistance R, so that the integrator's admittance is sC_par + sC/(1 + sRC) and its zero at 1/(RC) takes back lag in proportion to frequency, as the OTA's lag grows. R is the lead device, whose width is set so that RC is 0.4 ns at tt (n1 holds the least width, 0.42 µm, and a smaller RC). The bottom plate swings only by the small voltage across R, so the device's gate drive of about 1 V is barely modulated, and the device adds its junction to the bottom plate only. Each side needs a bottom plate of its own, because a shared plate would carry the differential current from one side's capacitor into the other's and none through R. The two sides of a node are therefore two arrays side by side, not one common-centroid array as the plan has them.
 
-The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table, from the symbols of `lf7_ota`, the arrays (`cells/lf7_cap.sym`, one symbol whose instances name their cell) and the banks, and `make schematics` netlists it to `build/cells/lf7.spice`. `python3 -m kutla.lf7.schematic` compares that netlist with the structure table (`kutla/lf7/structure.py`) OTA by OTA, pair by pair and sign by sign, and fails on any difference. The netlist is the cell that `signoff/lf7-sky130.toml` holds every row to until the layout exists.
+| Node | Lead W a side (µm) | Fingers | R at tt (Ω) |
+|---|---|---|---|
+| n1 | 0.42 | 1 | 2311 |
+| n2 | 0.93 | 1 | 892 |
+| n3 | 1.42 | 1 | 559 |
+| n4 | 1.505 | 1 | 526 |
+| n5 | 1.695 | 1 | 464 |
+| n6 | 2.31 | 2 × 1.155 | 349 |
+| n7 | 2.86 | 2 × 1.43 | 278 |
+
+`python3 -m kutla.lf7.lead --record` writes the device's resistance times width at ten finger widths and the nine corners (`kutla/lf7/data/lf7_sky130_lead.json`). It runs from 0.65 times its tt value at `ff_cold_high` to 1.70 times at `ss_hot_low` for a 1 µm finger, so the lead is least where full code needs the most and largest where it costs gm. A test drives one MIM behind one lead device in ngspice at 50 MHz and finds the admittance's phase and magnitude within 3 % of the record's R and the kit's MIM.
+
+### Pole check
+
+`kutla lf7 size` checks the poles of its nodal model (`kutla.lf7.model.poles`) at every corner, at the gm scale that puts fc at 50 MHz and at the gm and phase that the OTA's port record gives at 5 and 40 µA (code 0 and full code). A linear phase has no finite state space, so the check stands in a first-order gm with the same magnitude and phase at fc. Every pole must decay at 0.1 times 2π·fc or faster, about what the transient row asks. The fit adds a penalty for a slower pole and for 50 MHz outside the control range at any corner, and `kutla lf7 size` refuses a sizing that leaves either.
+
+The check was compared with the ideal-gm netlist in ngspice (a pulse into n1 with an OTA pole at 5 and 12 fc, growth rate and ringing frequency within 0.2 %, `tests/test_lf7_model.py`), and with transients of `lf7` on the extracted OTA and the capacitors of the record, given in the Results below.
+
+### The lead time
+
+RC was swept with the fit, each point a full run of `kutla lf7 size` on the port records of this commit (outside CI):
+
+| RC at tt | Least damped pole, any corner and code (2π·fc) | 50 MHz within the control range | Worst ripple (%) | gm scale at tt |
+|---|---|---|---|---|
+| none | −0.089 at fc, `ss_hot_low` (full code not checked) | yes | 37.6 | 1.31 |
+| 0.3 ns, fc alone checked | −0.119 at fc; full code grows at six corners | yes | 25.8 | 0.99 |
+| 0.3 ns | −0.041 at full code, `ff_cold_high` | no, `ss_hot_low` and `ss_hot_high` | 24.9 | 1.23 |
+| 0.33 ns | −0.011 at full code, `ff_cold_high` | no, `ss_hot_low` | 23.0 | 1.13 |
+| 0.36 ns | −0.019 at full code, `ff_cold_high` | no, `ss_hot_low` | 25.6 | 1.11 |
+| 0.4 ns (this commit) | −0.055 at full code, `ff_cold_high` | no, `ss_hot_low` (needs 1.218, full code gives 1.153) | 25.9 | 1.01 |
+| 0.5 ns | +0.048 at full code, `ff_cold_high` | no, `ss_hot_low` | 34.2 | 0.99 |
+
+No point meets all three. The device's resistance falls at the fast corners, where full code puts fc highest and needs the most lead, and rises at `ss_hot_low`, where the lead lowers the filter's fc and more gm is needed than 40 µA gives. 0.4 ns keeps every pole of the model in the left half plane with the gm scale at tt near one, and gives up fc at full code at `ss_hot_low` (about 47 MHz predicted on the extracted OTA, 41.2 MHz in the schematic run). A lead resistance that tracks the OTA's delay over the corners, or a lower OTA delay, is needed for all three (`kutla:lf7_lead_tracking`).
+
+The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table, from the symbols of `lf7_ota`, the arrays (`cells/lf7_capside.sym`, one symbol whose instances name their cell), the lead cells (`cells/lf7_lead.sym`) and the banks, and `make schematics` netlists it to `build/cells/lf7.spice`. `python3 -m kutla.lf7.schematic` compares that netlist with the structure table (`kutla/lf7/structure.py`) OTA by OTA, pair by pair and sign by sign, and fails on any difference, including a lead cell with its sides swapped, its gate off `vdd` or a bottom plate on another net. The netlist is the cell that `signoff/lf7-sky130.toml` holds every row to until the layout exists.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -22,55 +56,55 @@ The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table
 
 The plan's port table has no `vcm`. The unit OTA takes its common-mode reference at a pin, so `lf7` passes it to a port until an on-chip reference is built (`kutla:lf7_vcm_port`).
 
-The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `signoff run signoff/lf7-sky130.toml`, both at commit 8a1a8bf.
+The figures below come from `kutla lf7 size --kit sky130 --fc 50M` and from `signoff run signoff/lf7-sky130.toml` on the code of the commit that carries this note.
 
 ## Capacitors
 
-`kutla lf7 size` sizes one MIM array a node from the unit OTA's port record (`kutla/lf7/data/lf7_ota_sky130_ports.json` and its schematic twin). The `port` bench of `ota-sky130` gives, at each of the nine corners and with the control current tuned for 50 MHz, each pair's complex transconductance at 50 MHz, each output's conductance and every port's capacitance, differentially driven. At tt the extracted OTA has gm = 335 µS with a lead of 0.93°, and 2.5 µS at each output, which is a gain of 134 a pair at 50 MHz. The `ac` bench gives a dc gain of 65 at tt, which puts the output conductance at dc near twice the one at 50 MHz; no run measured it apart.
+`kutla lf7 size` sizes the MIM of every node and its lead device from the unit OTA's port record (`kutla/lf7/data/lf7_ota_sky130_ports.json` and its schematic twin) and the lead device's record. The `port` bench of `ota-sky130` gives, at each of the nine corners and with the control current tuned for 50 MHz, each pair's complex transconductance at 50 MHz, each output's conductance and every port's capacitance, differentially driven, and pair 1's transconductance at 50 MHz at 5 and 40 µA. At tt the extracted OTA has gm = 333 µS with a lag of 5.7° (219 µS and 1.6° at 5 µA, 539 µS and 8.8° at 40 µA), and 1.2 to 2.9 µS at each output, a gain of 117 to 280 at 50 MHz.
 
 Each node's side carries the inputs of the OTAs that read it, the output terminals that drive it, and an allowance of 20 fF for the filter's wiring, which the extracted `lf7` will replace. The OTA's ports are split into a device part (the schematic OTA at each corner) and the OTA's own wiring (extracted less schematic at tt), and `size.json` keeps the MIM, OTA wiring, filter wiring and device parts of every node apart, because the extracted `lf7` will hold the wiring alone.
 
-The nodal model (`kutla.lf7.model`) takes at each corner the measured gm as a linear-phase transconductance, the node conductances, and the capacitances with the MIM at the corner's cap setting (ss high, ff low, from the kit's `parameters_cap_high` and `_low`) and the device part at its own corner. Each corner is retuned to 50 MHz on the gm scale, as the code search will do, by a secant search that puts lp at fc within 1e-13 nepers of its half-power level. A reading of lp on a coarse grid, as `kutla.lf7.measure` reads a bench's table, must then find the first crossing at fc. The fit then runs in two steps:
+The nodal model (`kutla.lf7.model`) takes at each corner the measured gm as a linear-phase transconductance, the node conductances, each node's MIM behind its lead resistance at the corner, and the capacitances with the MIM at the corner's cap setting (ss high, ff low, from the kit's `parameters_cap_high` and `_low`) and the device part at its own corner. Each corner is retuned to 50 MHz on the gm scale, as the code search will do, by a secant search that puts lp at fc within 1e-13 nepers of its half-power level. A reading of lp on a coarse grid, as `kutla.lf7.measure` reads a bench's table, must then find the first crossing at fc. The fit then runs in two steps:
 - a least-squares fit at tt of the group delay of `out` from fc/5 to 1.5 fc to the paper's H(s), its boost to 3.0 dB, and lp's half-power point to fc, with every MIM held at four units or more;
-- a pattern search that lowers the worst corner's ripple, with a penalty of 10 points a dB for a boost outside 2.5 to 3.5 dB and a penalty that keeps the gm scale at tt within 1 % of one. Every MIM moves on a lattice of 1/256 of the unit. At each step, from 1/8 down to 1/512 of each value, the search tries every node and every pair of nodes up and down in a fixed order and takes the first move that lowers the objective. The steps are run again from the point reached while that still helps, at most twice, and the search stops after 6000 points.
+- a pattern search that lowers the worst corner's ripple, with a penalty of 10 points a dB for a boost outside 2.5 to 3.5 dB, a penalty that keeps the gm scale at tt within 1 % of one, one for 50 MHz outside the control range at any corner, and one for a pole that decays slower than 0.1 times 2π·fc (section Stability). Every MIM moves on a lattice of 1/256 of the unit. At each step, from 1/8 down to 1/512 of each value, the search tries every node and every pair of nodes up and down in a fixed order and takes the first move that lowers the objective. The steps are run again from the point reached while that still helps, at most twice, and the search stops after 6000 points.
 
 The pattern search ends in the basin of its start, so it is run from three starts, the tt fit with its boost held within 0.2, 0.02 and 0.002 dB, and the lowest result is kept. A start held loosely can lie far outside the boost bounds (4.5 dB in the 2.3° lag case of the unit tests), and a search from it stays there.
 
 The unit is the square nearest 25 fF on the grid that gives every τ within 0.5 % with whole units and at most one trim unit a side. A trim unit keeps the full width and must be at least the 1 µm least capm side long, which is 0.33 of a 25 fF unit, so some fractions can't be drawn and the next unit is tried.
 
-| Node | MIM (fF) | Units + trim | τ error | Device (fF) | OTA wiring (fF) | Allowance (fF) | Total (fF) | Share | MIM ss / ff (fF) | Paper (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| n1 | 96.6 | 4 + 0 | −1.04 % | 79.8 | 123.3 | 20 | 319.7 | 70 % | 113.7 / 81.3 | 243.5 |
-| n2 | 521.0 | 21 + 0.57 | 0.00 % | 79.8 | 128.2 | 20 | 749.0 | 30 % | 613.2 / 438.7 | 835.1 |
-| n3 | 433.9 | 17 + 0.96 | 0.00 % | 79.8 | 128.2 | 20 | 661.8 | 34 % | 510.6 / 365.3 | 1174.0 |
-| n4 | 96.6 | 4 + 0 | −1.03 % | 79.8 | 128.2 | 20 | 324.6 | 70 % | 113.7 / 81.3 | 1375.5 |
-| n5 | 104.7 | 4 + 0.34 | 0.00 % | 93.1 | 159.1 | 20 | 376.9 | 72 % | 123.3 / 88.2 | 1580.9 |
-| n6 | 883.3 | 36 + 0.57 | 0.00 % | 79.8 | 133.1 | 20 | 1116.1 | 21 % | 1039.5 / 743.8 | 1919.6 |
-| n7 | 1183.4 | 49 + 0 | −0.22 % | 86.5 | 174.6 | 20 | 1464.5 | 19 % | 1392.6 / 996.4 | 3047.8 |
+| Node | MIM (fF) | Units + trim | Device (fF) | OTA wiring (fF) | Allowance (fF) | Total (fF) | Share | MIM ss / ff (fF) | Paper (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| n1 | 112.4 | 4 + 0.50 | 41.9 | 116.5 | 20 | 290.8 | 61 % | 132.1 / 94.7 | 242.3 |
+| n2 | 447.3 | 17 + 0.90 | 41.9 | 127.4 | 20 | 636.6 | 30 % | 525.9 / 377.0 | 831.0 |
+| n3 | 715.0 | 28 + 0.61 | 41.9 | 127.4 | 20 | 904.3 | 21 % | 840.7 / 602.6 | 1168.2 |
+| n4 | 761.5 | 30 + 0.47 | 41.9 | 127.4 | 20 | 950.8 | 20 % | 895.3 / 641.8 | 1368.7 |
+| n5 | 862.3 | 34 + 0.50 | 50.2 | 139.7 | 20 | 1072.2 | 20 % | 1013.9 / 726.8 | 1573.1 |
+| n6 | 1143.0 | 45 + 0.73 | 41.9 | 138.3 | 20 | 1343.2 | 15 % | 1343.9 / 963.3 | 1910.1 |
+| n7 | 1445.5 | 57 + 0.84 | 50.0 | 112.0 | 20 | 1627.4 | 11 % | 1699.5 / 1218.2 | 3032.8 |
 
-The unit is 24.15 fF, a 3.325 µm square. The unit nearest 25 fF (24.99 fF) can't be used, because the fit gives n5 4.19 of its units, a trim of 0.19 can't be drawn, and four or five whole units put τ5 further than 0.5 % off. The trims are drawn at the grid length nearest the fraction, and the record gives each fraction to four decimals, finer than one grid step. The paper's column is the leap-frog filter paper's C1 to C7 (Section III) scaled to 50 MHz and 335 µS, printed for comparison only. Its values fit 2·τ·gm/(2π·fc) less its 0.1 pF of parasitic, as if its gm were counted per side. Ours are far from them at n4 and n5, where the corner fit holds the MIM at or just above the four-unit floor to offset the large τ1.
+The unit is 24.99 fF, a 3.385 µm square, and every τ lies within 0.003 % of the fit. The paper's column is the leap-frog filter paper's C1 to C7 (Section III) scaled to 50 MHz and 333 µS, printed for comparison only.
 
 `kutla lf7 size` refuses this sizing and exits 1 (`kutla:lf7_size_refuses`):
-- n1 carries 223 fF a side before any MIM, and a fit at tt without the four-unit floor wants 14 fF of MIM there, so no array can give τ1. The corner fit then holds C1 at the floor of four units, and τ1 comes out 1.6 times the paper's.
-- n1 and n4 sit at the floor, which the fit counts in units of 24.99 fF, so four units of 24.15 fF put τ1 and τ4 1.04 % and 1.03 % short of the fit, more than the 0.5 % that the drawing may cost.
-- n1's share of 70 % costs 9.9 points of worst-corner ripple, read on the tt fit as the difference against n1 moving with the mean of the other nodes over the corners. The limit is a quarter point. Our model puts that limit at a share near 5 % (0.27 points at 5 %, 0.60 at 10 %, 3.5 at 50 %), where the plan's estimate of 0.75 points at one half puts it near one sixth, because the retuned ideal filter loses 1.3 to 1.8 points for τ1 off by 5 %.
-- the boost lies outside 2.5 to 3.5 dB at four corners. The OTA's phase at 50 MHz runs from −2.3° at `ss_hot_low` to +3.6° at `ff_cold_high`, and that spread moves the boost by 2.4 dB, which one set of capacitors can't take up.
+- n1 carries 178 fF a side before any MIM, and a fit at tt without the four-unit floor wants less than none there, so no array gives τ1, and the fit works around the τ1 it gets.
+- the boost lies outside 2.5 to 3.5 dB at six corners (2.48 dB at `ss_hot_low`, 4.03 to 5.04 dB at tt and the four ff corners).
+- at `ss_hot_low`, 50 MHz needs 1.218 times the record's gm, and 40 µA gives 1.153 times.
+- at full code at `ff_cold_low` and `ff_cold_high` the least damped pair (151 and 165 MHz) decays at 0.071 and 0.055 times 2π·fc, slower than 0.1.
 
-Predicted ripple and boost of `out`, each corner retuned:
+Predicted ripple and boost of `out`, each corner retuned, and the least damped pole over code 0, the level at 50 MHz and full code:
 
-| Corner | gm scale | gdr (%) | boost (dB) | gdr, C7 less one unit (%) | gdr on the schematic OTA (%) | boost on the schematic OTA (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1.005 | 16.37 | 2.79 | 16.02 | 32.44 | 3.16 |
-| ss_cold_low | 1.028 | 18.03 | 2.81 | 17.71 | 33.82 | 2.99 |
-| ss_cold_high | 1.061 | 18.00 | 2.52 | 17.64 | 33.84 | 2.85 |
-| ss_hot_low | 0.890 | 18.18 | 4.12 | 17.84 | 35.00 | 3.46 |
-| ss_hot_high | 0.836 | 18.90 | 4.09 | 18.95 | 35.24 | 3.32 |
-| ff_cold_low | 1.080 | 18.19 | 2.04 | 18.00 | 29.86 | 3.00 |
-| ff_cold_high | 1.117 | 18.55 | 1.76 | 18.40 | 29.86 | 2.87 |
-| ff_hot_low | 0.924 | 15.19 | 3.35 | 14.90 | 30.65 | 3.49 |
-| ff_hot_high | 0.951 | 14.90 | 3.08 | 14.63 | 30.70 | 3.36 |
+| Corner | gm scale | gdr (%) | boost (dB) | Pole (2π·fc) | at (MHz) | gdr, C7 less one unit (%) | gdr on the schematic OTA (%) | boost on the schematic OTA (dB) | Pole on the schematic OTA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.011 | 15.83 | 4.03 | −0.231 | 134.9 | 15.60 | 18.96 | 2.52 | −0.379 |
+| ss_cold_low | 1.118 | 18.70 | 3.37 | −0.319 | 138.9 | 18.56 | 14.87 | 1.64 | −0.387 |
+| ss_cold_high | 1.121 | 17.50 | 3.36 | −0.270 | 150.0 | 17.35 | 16.19 | 2.02 | −0.416 |
+| ss_hot_low | 1.218 | 25.91 | 2.48 | −0.288 | 19.3 | 26.01 | 15.78 | −0.09 | −0.323 |
+| ss_hot_high | 1.165 | 23.68 | 2.91 | −0.292 | 20.9 | 23.56 | 12.58 | 0.54 | −0.333 |
+| ff_cold_low | 0.925 | 20.72 | 4.65 | −0.071 | 151.1 | 21.53 | 20.34 | 3.74 | −0.356 |
+| ff_cold_high | 0.962 | 15.51 | 4.24 | −0.055 | 165.0 | 16.32 | 20.47 | 3.75 | −0.314 |
+| ff_hot_low | 0.888 | 24.47 | 5.04 | −0.253 | 104.1 | 25.00 | 20.28 | 2.94 | −0.327 |
+| ff_hot_high | 0.896 | 25.77 | 4.94 | −0.228 | 115.0 | 26.44 | 21.22 | 3.27 | −0.329 |
 
-The last two columns are the same capacitors with the schematic OTA and no wiring, which is what the schematic benches simulate. The filter's schematic lacks the OTAs' own wiring, 123 to 175 fF a node, so every τ comes out short there and the ripple is worse. The schematic's ripple is worse than before this fit (21.6 to 24.2 % with the capacitors of commit a83e425), because n1, n4 and n5 now hold less MIM and the OTA wiring that the schematic lacks is then a larger part of them. With one unit taken from one side of C7 (0.82 % of τ7) the worst ripple moves from 18.90 to 18.95 %, and at eight corners it falls, so the ripple row can't catch that fault here either (design review R6). The capacitance check of the layout issue is its catch.
+The schematic columns are the same capacitors with the schematic OTA and no wiring, which is what the schematic benches simulate. With one unit taken from one side of C7 the worst ripple moves from 25.91 to 26.44 %, so the ripple row can't catch that fault here either (design review R6); the capacitance check of the layout issue is its catch.
 
 The ripple is (max − min) over the mean of the group delay, with the mean taken over linear frequency, as `kutla.lf7.measure` takes it on a bench's table.
 
@@ -82,13 +116,9 @@ The sizing of commit a83e425 gave C1 6.42 units on one host and 6.36 on another.
 
 `numpy`'s solves run on one BLAS thread during the fit. `tests/test_lf7_size.py` runs the fit on the port records moved one unit in the last place up and down, with four and two BLAS threads asked for, and gets the record of the user's line. The record holds the drawn MIM and the predicted ripple and boost at every corner beside the units. Its test compares units and trims exactly, the MIM within 0.01 fF and the predicted figures within 0.001 points and 0.001 dB. One unit moved at any node moves some predicted figure by more than that, which a test checks node by node.
 
-On the same model the pattern search ends at an objective of 43.5 points (worst ripple 18.90 % and 2.46 dB of boost outside 2.51 to 3.49 dB, summed over the corners), where the capacitors of commit a83e425 give 44.9 (19.29 % and 2.56 dB). Both figures come from runs outside CI with the code of commit 8a1a8bf.
-
-With the OTA's own wiring taken out (the sizing run on the schematic port record in place of the extracted one, outside CI, with the code of commit a83e425), n1 still wants 15 fF of MIM with 100 fF of parasitic, and the worst corner is 8.6 %. The OTA's layout accounts for most of the share at n1, but not all of it.
-
 ### Node-6 path
 
-`python3 -m kutla.lf7.capacitors` runs the corner fit with and without a fitted weight from n6 into `out` (design review of the filter's plan, D4). The path is fitted from the plain fit's capacitors, so it can only lower the objective. At commit 8a1a8bf the weight comes out at −0.348 unit outputs, and the worst corner of the fitted values (before the unit is chosen) moves from 19.06 to 18.22 %. A path worth 0.8 points against a ripple of 18 % would not pay for a twelfth OTA, which would also break the eleven identical units.
+`python3 -m kutla.lf7.capacitors` runs the corner fit with and without a fitted weight from n6 into `out` (design review of the filter's plan, D4). The path is fitted from the plain fit's capacitors, so it can only lower the objective. It was not run on the present fit; on the first revision of the OTA it lowered the worst corner from 19.06 to 18.22 % (commit 8a1a8bf), which would not pay for a twelfth OTA.
 
 ## Benches
 
@@ -97,35 +127,46 @@ With the OTA's own wiring taken out (the sizing run on the schematic port record
 - `tb-ac` searches the DAC's 32 levels (31 equal steps from 5 to 40 µA) by bisection for the level whose fc is nearest 50 MHz (`benches/lf7_level.ctl`), sweeps that level once more, and prints the code and control current. The `gd` and `boost` benches run it with `kutla.lf7.measure gd` and `boost` as posts.
 - fc is the half-power point of `lp`. A level where `lp` does not fall to it within the sweep counts as above 50 MHz.
 - Both benches start every node at `vcm` with `.nodeset` and print the common mode of n1 (and n7) at the chosen level, because a filter whose nodes have latched shows no lowpass at all.
+- An ac analysis shows a lowpass about that operating point even where the filter would not stay there, so `benches/lf7_tb-pulse.sp` runs the same level search and then three transients from rest, at code 0, at full code and at the chosen level, each with a balanced pulse of 0.5 µA a terminal for 20 ns from 5 ns into n1. `python3 -m kutla.lf7.measure pulse` prints, for each, the peak-to-peak of `out` from 105 to 145 ns over that from 5 to 45 ns, and the greatest of the three as `ring_pct` (row `stable`, at most 10 %). A filter that oscillates reads about 100 % or more, because its swing reaches its limit cycle within the first window or grows past it.
 
 ## Results on the schematic
 
-The rows are held to the schematic. The predicted columns are those of the schematic OTA above.
+The rows are held to the schematic, with the schematic OTA. Figures of the `lf7-sky130` run of the commit that carries this note:
 
-| Corner | fc at 5 µA (MHz) | fc at 40 µA (MHz) | Code | fc (MHz) | gdr (%) | predicted gdr (%) | boost (dB) | predicted boost (dB) | n1 common mode (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 34.75 | latched | 4 | 49.60 | 32.32 | 32.44 | 2.84 | 3.16 | 1.044 |
-| ss_cold_low | 36.52 | 66.20 | 3 | 48.89 | 35.23 | 33.82 | 2.98 | 2.99 | 1.121 |
-| ss_cold_high | latched | latched | | | | 33.84 | | 2.85 | 0.063 |
-| ss_hot_low | latched | latched | | | | 35.00 | | 3.46 | 0.093 |
-| ss_hot_high | latched | latched | | | | 35.24 | | 3.32 | 0.093 |
-| ff_cold_low | 45.14 | latched | 1 | 51.59 | 32.45 | 29.86 | 2.96 | 3.00 | 1.145 |
-| ff_cold_high | 46.66 | 234.7 | 1 | 53.08 | 30.75 | 29.86 | 2.73 | 2.87 | 1.070 |
-| ff_hot_low | 30.53 | 90.97 | 6 | 49.70 | 30.78 | 30.65 | 3.13 | 3.49 | 1.050 |
-| ff_hot_high | latched | latched | | | | 30.70 | | 3.36 | 0.093 |
+| Corner | fc at 5 µA (MHz) | fc at 40 µA (MHz) | gdr (%) | boost (dB) | Pulse, late over early (%) | Node common mode (mV) |
+|---|---|---|---|---|---|---|
+| tt | 28.7 | 80.8 | 18.9 | 2.80 | 0.014 | 2.9 |
+| ss_cold_low | 27.1 | 69.4 | 16.5 | 2.16 | 0.015 | 24.0 |
+| ss_cold_high | 31.2 | 83.7 | 18.1 | 2.55 | 0.006 | 9.5 |
+| ss_hot_low | 19.7 | 41.2 | 11.9 | 0.85 | 0.070 | 26.9 |
+| ss_hot_high | 21.7 | 49.6 | 13.0 | 1.24 | 0.038 | 7.1 |
+| ff_cold_low | 35.7 | 123 | 19.2 | 3.75 | 0.005 | 12.8 |
+| ff_cold_high | 40.8 | 141 | 19.7 | 3.61 | 0.028 | 18.8 |
+| ff_hot_low | 24.1 | 66.9 | 18.6 | 3.01 | 0.022 | 14.4 |
+| ff_hot_high | 26.9 | 78.5 | 19.7 | 3.30 | 0.033 | 19.6 |
 
-Where the filter runs, the model predicts the simulated ripple within 2.6 points and the boost within 0.4 dB, so the sizing's model and the benches agree on what this filter is. The benches' level lands fc 0.3 to 3.1 MHz from 50 MHz, where the model retunes exactly. With 16 mismatch seeds at tt, 11 seeds latch, and the other 5 give 29.6 to 60.9 % ripple and 0.38 to 11.0 dB of boost.
+- On the schematic the filter is stable at every corner, at code 0, at full code and at the level nearest 50 MHz: a 1 µA pulse into n1 leaves at most 0.07 % of its first swing on `out` 100 ns later (row `stable`, at most 10 %).
+- fc at full code misses 50 MHz at `ss_hot_low` and `ss_hot_high`, where the lead devices' resistance is highest. The stretch row `span` misses 20 % there and at `ff_cold_high`.
+- The ripple misses 5 % at every corner, and the boost lies outside 2 to 4 dB at the two hot ss corners. With 16 seeds at tt the ripple is 10.2 to 27.7 % and the boost 1.57 to 4.53 dB (5 seeds outside). With 16 seeds at `ss_cold_low` one node side lies 103.9 mV from `vcm` in one seed.
 
-## Node latch
+With the extracted OTA, a transient of the `pulse` bench's kind (the late peak-to-peak of `out` over the early one) at the two ends of the control range gives:
 
-At four corners every node settles near 0.07 to 0.09 V at every control current, and at tt and `ff_cold_low` the same happens above about 31 µA. The following runs were made outside CI on copies of the `fc` bench's decks of commit dcebf57, whose arrays differ from the present ones but whose OTAs and banks are the same. A dc sweep of the control current at tt holds the nodes at 1.045 V at 5 µA, lets them fall to 1.027 V at 29 µA, and loses them between 29 and 33 µA. At `ss_hot_low`, holding every node at 1.1 V takes 8.4 µA into each node that two outputs drive, about 4.2 µA an output terminal. With all nodes tied to one current source, a continuation from 110 µA down keeps the working state to 60 µA (1.047 V) and loses it by 50 µA. The working state therefore does not exist there with no mismatch at all. This is the latch of the unit OTA's note ("lf7: unit OTA on SKY130", Common mode): once a node falls by about 60 mV, the tails of the OTA that reads it leave saturation and its folds pull its outputs down further. The common-mode loops of the OTA need more range, or the common-mode error of an output must shrink, before the filter can be characterised at these corners (first revision).
+| Corner | 5 µA (%) | 40 µA (%) | Model's least damped pole at full code (2π·fc) |
+|---|---|---|---|
+| tt | 0.033 | 0.24 | −0.231 |
+| ss_hot_low | 0.077 | 0.008 | −0.288 |
+| ff_cold_low | 0.039 | 8.8, ringing at 152 MHz and falling by 3.4 in 100 ns | −0.071 at 151 MHz |
+| ff_cold_high | 0.008 | 73, a limit cycle of 1.9 mA peak-to-peak on `out` | −0.055 at 165 MHz |
+| ff_hot_low | 0.064 | 0.11 | −0.253 |
+
+The model finds the ringing frequency at `ff_cold_low` within 1 %, but its decay rate of 0.071 against 0.039 in the transient, and it gives `ff_cold_high` a slow decay where the transient grows into a limit cycle. Its first-order stand-in is optimistic at full code on the fast corners by about 0.03 to 0.06 of 2π·fc, which the margin of 0.1 was meant to cover and which the fit could not keep there. The runs were made outside CI, on the netlist of this commit with the C-extracted `lf7_ota` of `ota-sky130` in place of the schematic one.
 
 ## What the OTA needs
 
-The filter is built, netlisted, sized and simulated, and its figures follow from three properties of the unit OTA, each listed in `signoff/pending`:
-- n1's parasitic: 80 fF of devices and 123 fF of the OTA's own wiring against 204 fF for τ1 in all. The wiring is spread over many neighbours (at `o1`: 12 fF to `vdd`, 8 fF to `o2`, 6.5 fF to `vcm`, 6 fF to `vss` among 53 fF). Spine spacing of 1.6 µm instead of 0.4 µm was tried on the layout and gave 41.5 fF at `inp` and 88 fF at `o1` at tt, no better, so it was not kept. A compact layout and smaller output devices, or a higher gm, are the levers (`kutla:ota_port_load`).
-- the common-mode range, which latches the filter at four corners without mismatch (first revision).
-- the phase spread over the corners, −2.3° to +3.6° at 50 MHz on the extracted OTA, which moves the boost by 2.4 dB.
+The figures above follow from three properties of the unit OTA, each listed in `signoff/pending`:
+- n1's parasitic: 42 fF of devices and 117 fF of the OTA's own wiring against 204 fF for τ1 in all (`kutla:ota_port_load`).
+- its delay: 1.6 to 10° of lag at 50 MHz, rising with the control current, which the lead devices take back only in part over the corners (`kutla:lf7_lead_tracking`).
+- the phase spread over the corners, 3.6 to 8.7° of lag at 50 MHz at the tuned control current, which moves the boost by up to 2.9 dB.
 
 ## Mirror banks
 

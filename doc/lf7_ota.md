@@ -143,7 +143,7 @@ The common-mode rows:
 
 What the figures show:
 - **The latch.** No node latches, at power-up or from a dc operating point, at any corner or in any seed of the benches above. The clamps keep the reading OTA's diodes near their bias when its inputs are cut off, and the trims of both polarities hold every node within 100 mV. The first version of this revision, without the clamps, settled at about 0.5 V after power-up at `ss_cold_low` in 7 of 16 seeds on its extracted layout (loop_cm_mc up to 936 mV).
-- **Phase.** The lag is −3.5 to −4.6° on the schematic and −3.5 to −8.5° on the extracted layout, far from the study's window. About 3° of it is the PMOS mirror's pole, which carries half of every output's signal, and the rest the wiring of the mirror nodes (`dp` 70 fF, `ep` and `en` 41 to 45 fF). The spread over the corners follows the mobility, from −3.5° cold to −8.5° hot, because every pole of the mirrors moves with it.
+- **Phase.** The lag is −3.5 to −4.6° on the schematic and −3.5 to −8.5° on the extracted layout, far from the study's window. The filter takes back part of it with a lead device behind each capacitor (design note "lf7 on SKY130", Stability). About 3° of it is the PMOS mirror's pole, which carries half of every output's signal, and the rest the wiring of the mirror nodes (`dp` 70 fF, `ep` and `en` 41 to 45 fF). The spread over the corners follows the mobility, from −3.5° cold to −8.5° hot, because every pole of the mirrors moves with it.
 - **Port capacitance.** The schematic meets both port targets (8.1 fF at an input, 16.8 fF at an output at tt). The layout adds about 14 fF at an input and 65 fF at an output, mostly second-metal tracks across the rows that hold an output's devices and their crossings with the other stripes of those rows.
 - **THD** is worst at the fast corners and at `ss_cold_low`, where the tuned control current gives mr1 and mr2 the least overdrive.
 - **Saturation** is set by the control-current sources mc1 and mc2 at the hot corners, as in the first revision.
@@ -187,7 +187,7 @@ The split by device group comes from ngspice's per-device noise (`noise` with a 
 | common-mode loops and bias | 1.7 | 0.4 | 2 % | 0.1 dB |
 | cascodes | 0 | 0 | 0 % | 0 |
 
-The NMOS diodes (W = 2 µm, L = 0.28 µm) carry the largest share, 24.5 of F alone, because every output takes a copy of their noise through both its NMOS sink and its PMOS source, and about half of it is flicker noise of their small area. `python3 -m kutla.lf7.predict` on the extracted figures of this commit, with every corner's phase error held at the tt value so that its pole fit converges at `ss_hot_low`, gives a dynamic range on `out` of 37.8 to 39.0 dB, against the 55 dB of the specification. At the worst corner an OTA with F = 1 and the same gm would reach about 56 dB, so the row needs F near 1.3, fifty times less than this OTA. The three recorded attempts on F of the first revision (mirror gain, fold, mirror area, section First revision) moved F by at most 15 %, and no attempt on F was made on this revision. The `dr` row of the specification is judged on the filter's own noise bench, which is not built yet (issue 16).
+The NMOS diodes (W = 2 µm, L = 0.28 µm) carry the largest share, 24.5 of F alone, because every output takes a copy of their noise through both its NMOS sink and its PMOS source, and about half of it is flicker noise of their small area. `python3 -m kutla.lf7.predict` on the extracted figures of this commit, with every corner's phase error held at the tt value so that its pole fit converges at `ss_hot_low`, gives a dynamic range on `out` of 37.8 to 39.0 dB, against the 55 dB of the specification. At the worst corner an OTA with F = 1 and the same gm would reach about 56 dB, so the row needs F near 1.3, fifty times less than this OTA. The three recorded attempts on F of the first revision (mirror gain, fold, mirror area, section First revision) moved F by at most 15 %, and no attempt on F was made on this revision. The `dr` row of the specification is judged on the filter's own noise bench, which is not built yet.
 
 ## First revision
 
