@@ -26,10 +26,9 @@ BOOST_WEIGHT = 10.0             # points of ripple that the fit gives for a dB o
 # The transient bench asks a pulse response to fall to a tenth within 100 ns at 50 MHz, a decay
 # of 0.073 times 2 pi fc, so every pole of the model must decay at 0.1 times 2 pi fc or faster.
 DECAY_MARGIN = 0.1
-# Points of ripple for each unit of a pole's real part (2 pi fc) above -DECAY_MARGIN, at each corner.
-# Near the sky130 fit a lattice step trades at most about 1300 points of the rest per unit, so the
-# fit ends within about 0.001 of the margin; steeper weights stall the search on the margin far
-# from the delay fit.
+# Points of ripple for each unit of a pole's real part (2 pi fc) above -DECAY_MARGIN, at each corner
+# and end of the control range. On the fit without lead devices, 3000 and 10000 stalled the search
+# on the margin at 1.3 to 2.7 times the objective.
 DECAY_WEIGHT = 1000.0
 GDR_LIMIT = 5.0                 # %
 GDR_MARGIN = 1.5                # points left for mismatch

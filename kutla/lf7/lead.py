@@ -9,12 +9,12 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from kutla.lf7 import otaports
+from kutla.lf7 import cells, otaports
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lf7-sky130.limits.toml"
 MODEL = "sky130_fd_pr__nfet_01v8"
-LENGTH_UM = 0.15
+LENGTH_UM = cells.LEAD_L
 WIDTHS_UM = (0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 1.25, 1.5, 1.75, 2.0)   # finger widths measured
 PROBE_VOLTS = 1e-3            # drain to source, so the device reads as its small-signal resistance
 LIBRARY = "sky130A/libs.tech/combined"
