@@ -9,15 +9,17 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from kutla.kits import get_kit
 from kutla.lf7 import cells, otaports
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lf7-sky130.limits.toml"
-MODEL = "sky130_fd_pr__nfet_01v8"
+KIT = get_kit("sky130")
+MODEL = KIT.model(cells.LEAD_KIND)
 LENGTH_UM = cells.LEAD_L
 WIDTHS_UM = (0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 1.25, 1.5, 1.75, 2.0)   # finger widths measured
 PROBE_VOLTS = 1e-3            # drain to source, so the device reads as its small-signal resistance
-LIBRARY = "sky130A/libs.tech/combined"
+LIBRARY = Path(KIT.extra["model_library"]).parent     # under $PDK_ROOT
 RESULT = re.compile(r"^\s*resistance\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
