@@ -36,7 +36,7 @@ The plan was put through a review before any design work. The reviewers had only
      - high
      - The row is unchanged and stays binding. The OTA noise factor is measured and the attempts to lower it are recorded (degenerated mirrors, higher overdrive, current moved to the input pairs). The master is powered down once the loop settles. After three recorded attempts the row may be marked out of reach with its best figure.
      - OTA output-noise bench at ss, −40 °C and −10 % supply, compared with the hand bound 1 + 4γ(gm_p + gm_n)/gm. The noise bench on ``out`` at the slow, hot, high-capacitor corner.
-     - in part at build step 5. ``lf7_ota_tb-noise`` measures F per differential output at every corner of ``ota-sky130``: 64 to 141 on the schematic. At ``ss_cold_low`` the thermal part (44) is within 1.4 times the hand figure from the operating point (32), and flicker noise of the signal mirrors and folds makes up 57 % of the total. Three recorded attempts are in the design note "lf7: unit OTA on SKY130". The noise bench on ``out`` is open for build step 6.
+     - in part. ``lf7_ota_tb-noise`` measures F per differential output at every corner of ``ota-sky130``: 66 to 164 on the C-extracted second revision. The comparison with the hand figure was made on the first revision, whose thermal part at ``ss_cold_low`` (44) lay within 1.4 times the hand figure (32) (``kutla:ota_noise_hand``), and its three recorded attempts are in the design note "lf7: unit OTA on SKY130", First revision. The noise bench on ``out`` is not built yet.
    * - R5
      - On SKY130 the ``pfet_01v8`` threshold magnitude is about 1.1 V at ss and −40 °C. A PMOS diode load then needs 1.73 V from a 1.62 V supply, and PMOS input pairs leave the node common mode near 0.2 V. SG13G2 fits with 70 mV to spare.
      - high
@@ -142,7 +142,7 @@ The fixes for C1 to C4 went through one more review, with the requirements and t
      - medium
      - Three recorded attempts: degenerated current sources, the largest overdrive, and the mirror arrangement and gain chosen for least noise. The row stays binding.
      - OTA noise bench with F against the hand figure, and the noise bench on ``out``.
-     - in part at build step 5. F on the schematic is 64 to 141, above the review's range, because flicker noise of the small signal mirrors adds about as much again as the thermal part. The predicted dynamic range on ``out`` is 37.7 to 38.6 dB (design note "lf7: unit OTA on SKY130").
+     - in part. F is 66 to 164 on the C-extracted second revision, above the review's range. At ``ss_hot_low`` on the schematic 60 % of it comes from the NMOS signal mirrors, more than half of that as flicker noise. The dynamic range on ``out`` predicted from the extracted figures is 37.8 to 39.0 dB (design note "lf7: unit OTA on SKY130", Noise), and the noise bench on ``out`` is not built yet.
    * - S5
      - The master wakes at the start of each search and its bias settles in about 0.45 µs, so the MSB trial reads gm up to 36 % low and the two orders of ``rst_n`` and ``tune_en`` give different codes.
      - medium

@@ -110,7 +110,7 @@ The ripple is (max − min) over the mean of the group delay, with the mean take
 
 ### The same capacitors on every host
 
-The sizing of commit a83e425 gave C1 6.42 units on one host and 6.36 on another. Its Nelder–Mead search moved continuously, and its gm search stopped at a tolerance of 1e-5, so the objective stepped by about 1e-4 points wherever the search took one step more. A change in the last bits of any figure then moved the search into another local minimum. Two changes remove that:
+The fit ends on the same capacitors on hosts whose figures differ in the last bits, for two reasons:
 - the gm search stops at 1e-13 nepers, so the objective is continuous to within a few bits (a unit test moves every capacitor by parts in 1e12);
 - the pattern search visits only points of its lattice, so two hosts that differ in the last bits visit the same points and end on the same one. Each start is rounded to the lattice, and the unit choice snaps every trim to the grid.
 
@@ -160,6 +160,10 @@ With the extracted OTA, a transient of the `pulse` bench's kind (the late peak-t
 | ff_hot_low | 0.064 | 0.11 | −0.253 |
 
 The model finds the ringing frequency at `ff_cold_low` within 1 %, but its decay rate of 0.071 against 0.039 in the transient, and it gives `ff_cold_high` a slow decay where the transient grows into a limit cycle. Its first-order stand-in is optimistic at full code on the fast corners by about 0.03 to 0.06 of 2π·fc, which the margin of 0.1 was meant to cover and which the fit could not keep there. The runs were made outside CI, on the netlist of this commit with the C-extracted `lf7_ota` of `ota-sky130` in place of the schematic one.
+
+### Rows without a bench
+
+`thd`, `dr` and `idd` have no bench of the filter yet, and `signoff/pending` holds their rows. The dynamic range predicted from the unit OTA's extracted figures misses the `dr` row by about 16 dB (design note "lf7: unit OTA on SKY130", Noise). That prediction has no lead devices in it. A lead device's channel noise, 4kT/R, reaches its node through the MIM as 4kT/R · x²/(1 + x²) with x = ωRC, and x at fc is at most 0.25 (n7 at `ss_hot_low`). At fc this is at most 0.5 % of the noise F·4kT·gm of one OTA output pair at any corner, and below fc it falls as f², so the lead devices move the predicted dynamic range by less than 0.03 dB. These figures are a hand calculation from the lead and capacitor records, the port record's gm and the F of `ota-sky130` on the C-extracted layout (66 to 164).
 
 ## What the OTA needs
 
