@@ -163,7 +163,7 @@ The model finds the ringing frequency at `ff_cold_low` within 1 %, but its decay
 
 ### Rows without a bench
 
-`thd`, `dr` and `idd` have no bench of the filter yet, and `signoff/pending` holds their rows. The dynamic range predicted from the unit OTA's extracted figures misses the `dr` row by about 16 dB (design note "lf7: unit OTA on SKY130", Noise). That prediction has no lead devices in it. A lead device's channel noise, 4kT/R, reaches its node through the MIM as 4kT/R · x²/(1 + x²) with x = ωRC, and x at fc is at most 0.25 (n7 at `ss_hot_low`). At fc this is at most 0.5 % of the noise F·4kT·gm of one OTA output pair at any corner, and below fc it falls as f², so the lead devices move the predicted dynamic range by less than 0.03 dB. These figures are a hand calculation from the lead and capacitor records, the port record's gm and the F of `ota-sky130` on the C-extracted layout (66 to 164).
+`thd`, `dr` and `idd` have no bench of the filter yet, and `signoff/pending` holds their rows. The dynamic range predicted from the unit OTA's extracted figures misses the `dr` row by 16 to 17 dB (design note "lf7: unit OTA on SKY130", Noise). That prediction has no lead devices in it. A lead device's channel noise, 4kT/R, reaches its node through the MIM as 4kT/R · x²/(1 + x²) with x = ωRC, and x at fc is at most 0.25 (n7 at `ss_hot_low`). At fc this is at most 0.5 % of the noise F·4kT·gm of one OTA output pair at any corner, and below fc it falls as f², so the lead devices move the predicted dynamic range by less than 0.03 dB. These figures are a hand calculation from the lead and capacitor records, the port record's gm and the F of `ota-sky130` on the C-extracted layout (66 to 164).
 
 ## What the OTA needs
 
