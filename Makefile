@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KITS_BUILT = sky130 sg13g2
-CONFIGS = prims-sky130 prims-sg13g2 ota-sky130 lf7-sky130 lf7-sg13g2
+CONFIGS = prims-sky130 prims-sg13g2 ota-sky130 lf7-sky130 lf7-sky130-crossings lf7-sg13g2
 CORNERS = tt,ss_cold_low,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low,ff_hot_high
 
 # How far a row of the unit OTA moves over the corners from its tt value (deg, or % with --relative).
