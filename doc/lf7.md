@@ -161,6 +161,21 @@ With the extracted OTA, a transient of the `pulse` bench's kind (the late peak-t
 
 The model finds the ringing frequency at `ff_cold_low` within 1 %, but its decay rate of 0.071 against 0.039 in the transient, and it gives `ff_cold_high` a slow decay where the transient grows into a limit cycle. Its first-order stand-in is optimistic at full code on the fast corners by about 0.03 to 0.06 of 2π·fc, which the margin of 0.1 was meant to cover and which the fit could not keep there. The runs were made outside CI, on the netlist of this commit with the C-extracted `lf7_ota` of `ota-sky130` in place of the schematic one.
 
+### fc at full code at the crossings
+
+`signoff/lf7-sky130-crossings.toml` holds the rows `fc_low`, `fc_high` and `stable` at the two crossings of the specification's ranges that the nine corners leave out (ss, −40 °C, 1.62 V with low passives; ff, 125 °C, 1.62 V with high passives). On the schematic of this commit fc at code 0 is 17.1 to 38.6 MHz and the pulse dies away there (at most 0.41 %), but fc at full code is 41.9 MHz at `ff_hot_low_caphigh`, where the OTA's gm at 40 µA is least (mobility) and the MIM is largest. The miss stands in `signoff/pending` with the three attempts below, none of which was adopted.
+
+Each attempt changed three things together: every lead's gate on an NMOS diode of one 2 µm lead finger that a PMOS copy of the bias bank feeds with 10 µA, so that a lead's resistance runs from 0.93 to 1.09 times its tt value over the corners instead of 0.65 to 1.70; every lead drawn in whole fingers of 2 µm; and code 0 at 3 µA instead of 5 µA. The capacitors were then sized again by the corner fit. Figures of the schematic benches of `lf7-sky130` and `lf7-sky130-crossings`, and the fit's prediction on the extracted OTA:
+
+| Attempt | fc at full code, nine corners (MHz) | fc at full code, `ff_hot_low_caphigh` (MHz) | boost (dB) | boost_mc at tt (dB) | gdr (%) | Predicted boost, extracted OTA (dB) | Why left out |
+|---|---|---|---|---|---|---|---|
+| this commit | 41.2 to 141 | 41.9 | 0.85 to 3.75 | 1.57 to 4.53 | 11.9 to 19.7 | 2.48 to 5.04 | |
+| 1: fit as it stands, gm scale at tt at the middle of the 3 to 40 µA range | 50.7 to 102 | 42.1 | 0.89 to 2.11, 8 corners outside | 0.10 to 3.32 | not run | 1.81 to 4.39 | boost_mc and the boost worse; crossing still missed |
+| 2: fit taking the worse ripple of both views and the schematic's boost, gm scale at tt 0.95 | 57.1 to 114 | 47.4 | 2.42 to 3.75 | 1.98 to 4.42 | 14.9 to 16.1 | 3.28 to 6.18 | predicted boost at `ff_hot_low` 6.18 against 5.04; crossing still missed |
+| 3: as 2, gm scale at tt at the middle of the range (0.906) | 60.6 to 122 | 50.4 | 2.35 to 3.61 | 1.35 to 5.63 | 17.1 to 18.4 | 3.29 to 6.24 | boost_mc and the predicted boost worse by over a tenth |
+
+In every attempt `node_cm_mc` rose from 103.9 to 112 to 113 mV (sample 10 at `ss_cold_low`). The lead that follows the diode removes the over-compensation at the hot corners, which is what lowered fc at full code at `ss_hot_low` and `ss_hot_high`, but it also takes lead away at the fast hot corners, where the extracted OTA lags most, so a fit that holds the schematic's boost lets the extracted boost rise above 6 dB there. The schematic and extracted OTAs differ by about 2° of lag at 50 MHz, which moves the boost by about 1.5 dB between the two views, so one set of capacitors cannot keep the boost of both where the listed figures have it. The attempts were run outside the repository on commit 3a04264; their code is not committed.
+
 ### Rows without a bench
 
 `thd`, `dr` and `idd` have no bench of the filter yet, and `signoff/pending` holds their rows. The dynamic range predicted from the unit OTA's extracted figures misses the `dr` row by 16 to 17 dB (design note "lf7: unit OTA on SKY130", Noise). That prediction has no lead devices in it. A lead device's channel noise, 4kT/R, reaches its node through the MIM as 4kT/R · x²/(1 + x²) with x = ωRC, and x at fc is at most 0.25 (n7 at `ss_hot_low`). At fc this is at most 0.5 % of the noise F·4kT·gm of one OTA output pair at any corner, and below fc it falls as f², so the lead devices move the predicted dynamic range by less than 0.03 dB. These figures are a hand calculation from the lead and capacitor records, the port record's gm and the F of `ota-sky130` on the C-extracted layout (66 to 164).
