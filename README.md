@@ -25,7 +25,7 @@ The machine's `signoff` command is the project's sign-off. The project configure
 | `prims-sky130` | the 31 sweep cells on SKY130: DRC (KLayout and Magic), LVS (Magic and Netgen), extraction, the pair offset, mirror ratio and capacitor value benches at four corners (tt, ss_cold_low, ff_hot_high, ff_hot_low) with 16 mismatch seeds where matching matters, and the guard-ring fault | OPEN: the 16-seed mirror ratio row is missed (1.57 % against 1.5 %) |
 | `prims-sg13g2` | the same 31 sweep points on SG13G2: DRC (the kit's KLayout deck), LVS (Magic and Netgen), extraction, the same benches at four corners with SG13G2's supplies, and the guard-ring fault | PASS |
 | `ota-sky130` | the unit OTA: DRC, LVS against its xschem schematic and C extraction of its layout, its own corner rows on the extracted netlist (unity frequency at both ends of the control current, gain, integrator phase, THD, supply, saturation margin, node common mode with 16 seeds, F as a stretch row), and its ring fault, and the common mode of two OTAs that read each other after power-up | OPEN: drc, lvs, pex and the fault pass; the second revision meets fu_low, fu_high, gain, supply, gain_hf and the common mode of two OTAs after power-up, and misses phase, THD, saturation, the port capacitances and cm_p and cm_n in one and two seeds (design note "lf7: unit OTA on SKY130") |
-| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows and our own rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays, the lead cells and the banks | OPEN: on the schematic the filter is stable at every corner and at code 0, full code and the level nearest 50 MHz (row `stable`), and `fc_low` is met; `fc_high` misses at `ss_hot_low` and `ss_hot_high` (41.2 and 49.6 MHz), the ripple is 11.9 to 19.7 % and the boost misses at the two hot ss corners (design note "lf7 on SKY130", Results on the schematic); `thd`, `dr` and `idd` have no bench yet |
+| `lf7-sky130` | the specification table of the filter on SKY130: the fc, ripple and boost rows and our own rows on the schematic of `lf7` at nine corners and with 16 seeds, and DRC and LVS of the unit OTA, the arrays, the lead cells and the banks | OPEN: on the schematic the filter is stable at every corner and at code 0, full code and the level nearest 50 MHz (row `stable`), and `fc_low` is met; `fc_high` misses at `ss_hot_low` and `ss_hot_high` (41.2 and 49.6 MHz), the ripple is 11.9 to 19.7 % and the boost misses at the two hot ss corners (design note "lf7 on SKY130", Results on the schematic); with the extracted unit OTA the boost is predicted above 4 dB at tt and the four ff corners (4.03 to 5.04 dB, `kutla lf7 size`); `thd`, `dr` and `idd` have no bench yet |
 | `lf7-sky130-crossings` | the rows `fc_low`, `fc_high` and `stable` of `lf7-sky130` on the schematic at tt and at the two crossings of the specification's ranges that the nine corners leave out (ss, −40 °C, 1.62 V with low passives; ff, 125 °C, 1.62 V with high passives), and the same DRC and LVS | OPEN: `fc_high` misses at `ff_hot_low_caphigh` (41.9 MHz), unmet after three recorded attempts (design note "lf7 on SKY130", fc at full code at the crossings) |
 | `lf7-sg13g2` | the specification table of the filter on SG13G2 | OPEN, no filter yet |
 
