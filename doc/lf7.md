@@ -40,7 +40,7 @@ RC was swept with the fit, each point a full run of `kutla lf7 size` on the port
 | 0.4 ns (this commit) | −0.055 at full code, `ff_cold_high` | no, `ss_hot_low` (needs 1.218, full code gives 1.153) | 25.9 | 1.01 |
 | 0.5 ns | +0.048 at full code, `ff_cold_high` | no, `ss_hot_low` | 34.2 | 0.99 |
 
-No point meets all three. The device's resistance falls at the fast corners, where full code puts fc highest and needs the most lead, and rises at `ss_hot_low`, where the lead lowers the filter's fc and more gm is needed than 40 µA gives. 0.4 ns keeps every pole of the model in the left half plane with the gm scale at tt near one, and gives up fc at full code at `ss_hot_low` (about 47 MHz predicted on the extracted OTA, 41.2 MHz in the schematic run). A lead resistance that tracks the OTA's delay over the corners, or a lower OTA delay, is needed for all three (`kutla:lf7_lead_tracking`). A gate on the `ibias` diode of `lf7_ibn` in place of `vdd` was measured on single devices outside the repository: its resistance runs from 0.84 to 1.83 times tt at L = 0.15 µm and from 0.82 to 1.27 times at L = 0.5 µm, still lowest at ff corners, so it was not fitted.
+No point meets all three. The device's resistance falls at the fast corners, where full code puts fc highest and needs the most lead, and rises at `ss_hot_low`, where the lead lowers the filter's fc and more gm is needed than 40 µA gives. 0.4 ns keeps every pole of the model in the left half plane with the gm scale at tt near one, and gives up fc at full code at `ss_hot_low` (about 47 MHz predicted on the extracted OTA, 41.2 MHz in the schematic run). A lead resistance that tracks the OTA's delay over the corners, or a lower OTA delay, is needed for all three (`kutla:lf7_lead_tracking`). A gate on the `ibias` diode of `lf7_ibn` in place of `vdd` was measured on single devices outside the repository: its resistance runs from 0.84 to 1.83 times tt at L = 0.15 µm and from 0.82 to 1.27 times at L = 0.5 µm, still lowest at ff corners, so it was not fitted. A gate on a diode of one lead finger of its own holds the resistance within 0.93 to 1.09 times tt; it was fitted in three attempts and not adopted (fc at full code at the crossings, below).
 
 The schematic `cells/lf7.sch` is drawn in xschem, apart from the structure table, from the symbols of `lf7_ota`, the arrays (`cells/lf7_capside.sym`, one symbol whose instances name their cell), the lead cells (`cells/lf7_lead.sym`) and the banks, and `make schematics` netlists it to `build/cells/lf7.spice`. `python3 -m kutla.lf7.schematic` compares that netlist with the structure table (`kutla/lf7/structure.py`) OTA by OTA, pair by pair and sign by sign, and fails on any difference, including a lead cell with its sides swapped, its gate off `vdd` or a bottom plate on another net. The netlist is the cell that `signoff/lf7-sky130.toml` holds every row to until the layout exists.
 
